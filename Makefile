@@ -1,0 +1,37 @@
+# ---------------------------------------------------------------------------
+# Makefile  tacrx simulation, tests and sign-off
+# ---------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
+
+.PHONY: sim test pytest signoff tables bench clean
+
+# receiver at one corner
+sim:
+	signoff sim signoff/tacrx.toml rx --corner $(CORNER)
+
+# one bench at one corner: make bench BENCH=lna CORNER=ss_cold
+bench:
+	signoff sim signoff/tacrx.toml $(BENCH) --corner $(CORNER)
+
+# tests, then every sign-off configuration
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+# device tables (generated, committed)
+tables:
+	$(PYTHON) -m tacrx.hbt --out doc/hbt_tables.csv --vce-out doc/hbt_ft_vce.csv --plot doc/plots/hbt_ft.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,107 @@
+tacrx divider testbench
+*===============================================================================
+* div.sp       divide-by-2 and switching core with its loads
+*===============================================================================
+
+*-------------------------------------------------------------------------------
+* Parameters
+*-------------------------------------------------------------------------------
+.param flo    = 11.55e9
+.param lo_emf = 0.6
+.param tskip  = 3n
+.param twin   = 30n
+.param tstep  = {1/(40*flo)}
+.csparam flo   = {flo}
+.csparam tskip = {tskip}
+.csparam twin  = {twin}
+.csparam tstep = {tstep}
+
+*-------------------------------------------------------------------------------
+* Supplies
+*-------------------------------------------------------------------------------
+vsup     vdd     0       {vdd}
+vcore    vddc    0       {vdd}                                 ; core supply alone, for core_ma
+
+*-------------------------------------------------------------------------------
+* Bias
+*-------------------------------------------------------------------------------
+iref     vdd     iref    100u
+xbias    iref vblna vcas vbm vbn vq vclk vdd 0                tacrx_bias
+
+*-------------------------------------------------------------------------------
+* LO, 50 ohm per side, starting at t = 0
+*-------------------------------------------------------------------------------
+* The operating point is solved with the LO at rest, so every latch sits at its
+* symmetric point. The first LO edge and the residue of that solution (near
+* 1e-13 V) set the divider going within 0.5 ns. A divider that never starts
+* has no crossings, and its measures fail.
+vlop     lopsrc  0       dc 0 sin(0 {lo_emf} {flo} 0 0 0)
+vlon     lonsrc  0       dc 0 sin(0 {-lo_emf} {flo} 0 0 0)
+rlop     lopsrc  lop     50
+rlon     lonsrc  lon     50
+
+*-------------------------------------------------------------------------------
+* Switching core and its neighbours
+*-------------------------------------------------------------------------------
+xloin    lop lon clkp clkn vclk 0                              tacrx_loin
+xcore    clkp clkn ip in qp qn bbip bbin bbqp bbqn vq vddc 0  tacrx_core
+
+* The master latch starts from a set state held only in the operating
+* point, because an exactly symmetric divider rests at its metastable point.
+* The transient releases the node at once, and the LO takes over.
+.ic v(xcore.mp)={vdd-0.02} v(xcore.mn)={vdd-0.22}
+
+xmixi    rfi ip in vbm vbn 0                                  tacrx_mixgm
+xmixq    rfq qp qn vbm vbn 0                                  tacrx_mixgm
+
+xloadi   bbip bbin vdd 0                                      tacrx_bbload
+xloadq   bbqp bbqn vdd 0                                      tacrx_bbload
+
+* LNA output stand-in, about 20 ohm of damped tank behind each 1 pF coupler
+rtank    lnaout  0       20
+xcouplei lnaout  rfi     cap_cmim w=26u l=26u
+xcoupleq lnaout  rfq     cap_cmim w=26u l=26u
+
+* wire loads between blocks (estimates)
+cwrfi    rfi     0       20f
+cwrfq    rfq     0       20f
+cwip     ip      0       15f
+cwin     in      0       15f
+cwqp     qp      0       15f
+cwqn     qn      0       15f
+
+*-------------------------------------------------------------------------------
+* Run and measure
+*-------------------------------------------------------------------------------
+.control
+save v(xcore.mp) v(xcore.mn) i(vcore)
+let tend = tskip + twin
+tran $&tstep $&tend 0 $&tstep
+
+* Count the rising zero crossings of the master output inside the window.
+* The first and last of them span whole output periods.
+let out = v(xcore.mp) - v(xcore.mn)
+meas tran tfirst when out=0 rise=1    from=$&tskip
+meas tran tlast  when out=0 rise=last to=$&tend
+let npts      = length(out)
+let above     = out gt 0
+let rising    = (above[1,npts-1] - above[0,npts-2]) gt 0.5
+let inside    = (time[1,npts-1] gt tskip) and (time[0,npts-2] lt tend)
+let crossings = mean(rising and inside) * (npts - 1)
+let periods   = crossings - 1
+let ratio     = flo * (tlast - tfirst) / periods
+let fout_ghz  = periods / (tlast - tfirst) / 1e9
+
+meas tran outmax max out from=$&tskip to=$&tend
+meas tran outmin min out from=$&tskip to=$&tend
+let swing_mv = (outmax - outmin) / 2 * 1000
+meas tran icore avg i(vcore) from=$&tskip to=$&tend
+let core_ma = -icore * 1000
+
+echo "ratio = $&ratio"
+echo "fout_ghz = $&fout_ghz"
+echo "swing_mv = $&swing_mv"
+echo "core_ma = $&core_ma"
+.endc
+
+.end

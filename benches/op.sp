@@ -1,0 +1,43 @@
+tacrx op: HBT collector-emitter voltages with the LO running
+* ---------------------------------------------------------------------------
+* op.sp  whole receiver at its operating point, every HBT listed
+* ---------------------------------------------------------------------------
+.include ../cells/tacrx.spice
+
+.param flo    = 11.65e9
+.param lo_emf = 0.6
+
+vsupply vdd  0 {vdd}
+iref    vdd  iref 100u
+
+rrf   rfin 0 50
+vlop  lopsrc 0 dc 0 sin(0 {lo_emf} {flo})
+vlon  lonsrc 0 dc 0 sin(0 {-lo_emf} {flo})
+rlop  lopsrc lop 50
+rlon  lonsrc lon 50
+
+xrx rfin lop lon iref bbip bbin bbqp bbqn vdd 0 tacrx
+
+* The master latch starts from a set state held only in the operating
+* point, because an exactly symmetric divider rests at its metastable point.
+* The transient releases the node at once, and the LO takes over.
+.ic v(xrx.xcore.mp)={vdd-0.02} v(xrx.xcore.mn)={vdd-0.22}
+
+cbip bbip 0 1p
+cbin bbin 0 1p
+cbqp bbqp 0 1p
+cbqn bbqn 0 1p
+rbbi bbip bbin 10k
+rbbq bbqp bbqn 10k
+
+vmark_flo mark_flo 0 {flo}
+
+* Output is interpolated to a 2 ps grid with the internal step held under
+* 1 ps, so every node can be kept.
+.options method=gear reltol=1e-4 interp
+.control
+save all
+tran 2p 3n 0 1p
+write op.raw
+.endc
+.end

@@ -1,0 +1,48 @@
+tacrx supply: rejection of a 10 mV, 20 MHz ripple on vdd
+* ---------------------------------------------------------------------------
+* supply.sp  supply ripple to the differential baseband, LO running
+* ---------------------------------------------------------------------------
+.include ../cells/tacrx.spice
+
+* stimulus
+.param flo      = 11.55e9
+.param lo_emf   = 0.6
+.param fripple  = 20e6
+.param ripple   = 10m
+
+vsupply vdd  0 dc {vdd} sin({vdd} {ripple} {fripple})
+iref    vdd  iref 100u
+
+* RF port terminated in 50 ohm
+rrf   rfin 0 50
+vlop  lopsrc 0 dc 0 sin(0 {lo_emf} {flo})
+vlon  lonsrc 0 dc 0 sin(0 {-lo_emf} {flo})
+rlop  lopsrc lop 50
+rlon  lonsrc lon 50
+
+xrx rfin lop lon iref bbip bbin bbqp bbqn vdd 0 tacrx
+
+* The master latch starts from a set state held only in the operating
+* point, because an exactly symmetric divider rests at its metastable point.
+* The transient releases the node at once, and the LO takes over.
+.ic v(xrx.xcore.mp)={vdd-0.02} v(xrx.xcore.mn)={vdd-0.22}
+
+* output loads
+cbip bbip 0 1p
+cbin bbin 0 1p
+cbqp bbqp 0 1p
+cbqn bbqn 0 1p
+rbbi bbip bbin 10k
+rbbq bbqp bbqn 10k
+
+vmark_fripple mark_fripple 0 {fripple}
+
+* Output is interpolated to a 5 ps grid with the internal step held under
+* 2 ps, so the saved record stays small while every node is kept.
+.options method=gear reltol=1e-4 interp
+.control
+save v(vdd) v(bbip) v(bbin) v(bbqp) v(bbqn) v(mark_fripple)
+tran 5p 60n 9.95n 2p
+write supply.raw
+.endc
+.end

@@ -1,0 +1,29 @@
+*===============================================================================
+* tacrx_bbload.spice   baseband RC load of one path
+*===============================================================================
+
+.subckt tacrx_bbload p n vdd vss
+
+*-------------------------------------------------------------------------------
+* Load resistors
+*-------------------------------------------------------------------------------
+XRp     vdd   p     vss   rppd w=8u l=8.97u              ; 300 ohm, 72 um2, common mode vdd - 0.33 V
+XRn     vdd   n     vss   rppd w=8u l=8.97u
+
+*-------------------------------------------------------------------------------
+* Filter capacitors
+*-------------------------------------------------------------------------------
+* No capacitor returns to vss alone. Supply ripple then reaches both outputs
+* alike, and capacitor mismatch cannot make it differential. With the 1 pF
+* next-stage load the differential pole sits near 300 MHz.
+XCdiff  p     n     cap_cmim w=14u l=14u                 ; 0.3 pF across the outputs
+XCvp    p     vdd   cap_cmim w=11.5u l=11.5u             ; 0.2 pF to vdd
+XCvn    n     vdd   cap_cmim w=11.5u l=11.5u
+
+*-------------------------------------------------------------------------------
+* Estimated wire loads
+*-------------------------------------------------------------------------------
+Cwp     p     vss   10f
+Cwn     n     vss   10f
+
+.ends tacrx_bbload

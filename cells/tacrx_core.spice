@@ -1,0 +1,190 @@
+*===============================================================================
+* tacrx_core.spice   divide-by-2, followers and I/Q switching quads
+*===============================================================================
+
+.subckt tacrx_core clkp clkn ip in qp qn bbip bbin bbqp bbqn vq vdd vss
+
+* The master latch (mp, mn) drives the I quad and the slave latch (sp, sn)
+* drives the Q quad.
+
+*-------------------------------------------------------------------------------
+* Master latch, transparent while clkp is high
+*-------------------------------------------------------------------------------
+xmloadp   vdd     mp      vss     rppd w=4u l=1.8u            ; 133 ohm, 0.2 V swing keeps Vce above 0.45 V
+xmloadn   vdd     mn      vss     rppd w=4u l=1.8u
+
+* clock pair
+xmclkta   mtrack  clkp    mtail   vss  npn13G2 Nx=1           ; Nx=1 x4 for matching, 0.4 mA each
+xmclktb   mtrack  clkp    mtail   vss  npn13G2 Nx=1
+xmclktc   mtrack  clkp    mtail   vss  npn13G2 Nx=1
+xmclktd   mtrack  clkp    mtail   vss  npn13G2 Nx=1
+xmclkha   mhold   clkn    mtail   vss  npn13G2 Nx=1
+xmclkhb   mhold   clkn    mtail   vss  npn13G2 Nx=1
+xmclkhc   mhold   clkn    mtail   vss  npn13G2 Nx=1
+xmclkhd   mhold   clkn    mtail   vss  npn13G2 Nx=1
+
+* data pair, inverted slave output
+xmdatpa   mp      sp      mtrack  vss  npn13G2 Nx=1           ; Nx=1 x4 for matching
+xmdatpb   mp      sp      mtrack  vss  npn13G2 Nx=1
+xmdatpc   mp      sp      mtrack  vss  npn13G2 Nx=1
+xmdatpd   mp      sp      mtrack  vss  npn13G2 Nx=1
+xmdatna   mn      sn      mtrack  vss  npn13G2 Nx=1
+xmdatnb   mn      sn      mtrack  vss  npn13G2 Nx=1
+xmdatnc   mn      sn      mtrack  vss  npn13G2 Nx=1
+xmdatnd   mn      sn      mtrack  vss  npn13G2 Nx=1
+
+* hold pair
+xmholdpa  mn      mp      mhold   vss  npn13G2 Nx=1           ; Nx=1 x4 for matching
+xmholdpb  mn      mp      mhold   vss  npn13G2 Nx=1
+xmholdpc  mn      mp      mhold   vss  npn13G2 Nx=1
+xmholdpd  mn      mp      mhold   vss  npn13G2 Nx=1
+xmholdna  mp      mn      mhold   vss  npn13G2 Nx=1
+xmholdnb  mp      mn      mhold   vss  npn13G2 Nx=1
+xmholdnc  mp      mn      mhold   vss  npn13G2 Nx=1
+xmholdnd  mp      mn      mhold   vss  npn13G2 Nx=1
+
+* The tail is a resistor because the tail node falls to about 0.5 V at the
+* clock crossing, too little for a current source at -40 C.
+xmtail    mtail   vss     vss     rppd w=4u l=6.4u            ; 407 ohm, 1.6 mA at 0.67 V mean
+
+*-------------------------------------------------------------------------------
+* Slave latch, transparent while clkn is high
+*-------------------------------------------------------------------------------
+xsloadp   vdd     sp      vss     rppd w=4u l=1.8u            ; as the master
+xsloadn   vdd     sn      vss     rppd w=4u l=1.8u
+
+* clock pair
+xsclkta   strack  clkn    stail   vss  npn13G2 Nx=1
+xsclktb   strack  clkn    stail   vss  npn13G2 Nx=1
+xsclktc   strack  clkn    stail   vss  npn13G2 Nx=1
+xsclktd   strack  clkn    stail   vss  npn13G2 Nx=1
+xsclkha   shold   clkp    stail   vss  npn13G2 Nx=1
+xsclkhb   shold   clkp    stail   vss  npn13G2 Nx=1
+xsclkhc   shold   clkp    stail   vss  npn13G2 Nx=1
+xsclkhd   shold   clkp    stail   vss  npn13G2 Nx=1
+
+* data pair, master output
+xsdatpa   sn      mp      strack  vss  npn13G2 Nx=1
+xsdatpb   sn      mp      strack  vss  npn13G2 Nx=1
+xsdatpc   sn      mp      strack  vss  npn13G2 Nx=1
+xsdatpd   sn      mp      strack  vss  npn13G2 Nx=1
+xsdatna   sp      mn      strack  vss  npn13G2 Nx=1
+xsdatnb   sp      mn      strack  vss  npn13G2 Nx=1
+xsdatnc   sp      mn      strack  vss  npn13G2 Nx=1
+xsdatnd   sp      mn      strack  vss  npn13G2 Nx=1
+
+* hold pair
+xsholdpa  sn      sp      shold   vss  npn13G2 Nx=1
+xsholdpb  sn      sp      shold   vss  npn13G2 Nx=1
+xsholdpc  sn      sp      shold   vss  npn13G2 Nx=1
+xsholdpd  sn      sp      shold   vss  npn13G2 Nx=1
+xsholdna  sp      sn      shold   vss  npn13G2 Nx=1
+xsholdnb  sp      sn      shold   vss  npn13G2 Nx=1
+xsholdnc  sp      sn      shold   vss  npn13G2 Nx=1
+xsholdnd  sp      sn      shold   vss  npn13G2 Nx=1
+
+xstail    stail   vss     vss     rppd w=4u l=6.4u
+
+*-------------------------------------------------------------------------------
+* Emitter followers
+*-------------------------------------------------------------------------------
+xfipa     vdd     mp      fip     vss  npn13G2 Nx=1           ; Nx=1 x4 for matching, 1.2 mA
+xfipb     vdd     mp      fip     vss  npn13G2 Nx=1
+xfipc     vdd     mp      fip     vss  npn13G2 Nx=1
+xfipd     vdd     mp      fip     vss  npn13G2 Nx=1
+xfina     vdd     mn      fin     vss  npn13G2 Nx=1
+xfinb     vdd     mn      fin     vss  npn13G2 Nx=1
+xfinc     vdd     mn      fin     vss  npn13G2 Nx=1
+xfind     vdd     mn      fin     vss  npn13G2 Nx=1
+xfqpa     vdd     sp      fqp     vss  npn13G2 Nx=1
+xfqpb     vdd     sp      fqp     vss  npn13G2 Nx=1
+xfqpc     vdd     sp      fqp     vss  npn13G2 Nx=1
+xfqpd     vdd     sp      fqp     vss  npn13G2 Nx=1
+xfqna     vdd     sn      fqn     vss  npn13G2 Nx=1
+xfqnb     vdd     sn      fqn     vss  npn13G2 Nx=1
+xfqnc     vdd     sn      fqn     vss  npn13G2 Nx=1
+xfqnd     vdd     sn      fqn     vss  npn13G2 Nx=1
+
+* Resistor pull-downs, because a current source here would see 1.7 V at
+* 2.7 V and 85 C.
+xpullip   fip     vss     vss     rppd w=2u l=9.5u            ; 1.27 kohm, 1.2 mA at tt
+xpullin   fin     vss     vss     rppd w=2u l=9.5u
+xpullqp   fqp     vss     vss     rppd w=2u l=9.5u
+xpullqn   fqn     vss     vss     rppd w=2u l=9.5u
+
+*-------------------------------------------------------------------------------
+* Quad base coupling and bias
+*-------------------------------------------------------------------------------
+xcoupip   fip     lip     cap_cmim w=10u l=10u                ; 150 fF, 70 mV per side at the quad bases
+xcoupin   fin     lin     cap_cmim w=10u l=10u
+xcoupqp   fqp     lqp     cap_cmim w=10u l=10u
+xcoupqn   fqn     lqn     cap_cmim w=10u l=10u
+
+xbiasip   vq      lip     vss     rppd w=1u l=7.4u            ; 2 kohm, corner far below the LO
+xbiasin   vq      lin     vss     rppd w=1u l=7.4u
+xbiasqp   vq      lqp     vss     rppd w=1u l=7.4u
+xbiasqn   vq      lqn     vss     rppd w=1u l=7.4u
+
+*-------------------------------------------------------------------------------
+* I quad
+*-------------------------------------------------------------------------------
+xiapa     bbip    lip     ip      vss  npn13G2 Nx=1           ; Nx=1 x4 for matching, 0.28 mA each
+xiapb     bbip    lip     ip      vss  npn13G2 Nx=1
+xiapc     bbip    lip     ip      vss  npn13G2 Nx=1
+xiapd     bbip    lip     ip      vss  npn13G2 Nx=1
+xiana     bbin    lin     ip      vss  npn13G2 Nx=1
+xianb     bbin    lin     ip      vss  npn13G2 Nx=1
+xianc     bbin    lin     ip      vss  npn13G2 Nx=1
+xiand     bbin    lin     ip      vss  npn13G2 Nx=1
+xibpa     bbip    lin     in      vss  npn13G2 Nx=1
+xibpb     bbip    lin     in      vss  npn13G2 Nx=1
+xibpc     bbip    lin     in      vss  npn13G2 Nx=1
+xibpd     bbip    lin     in      vss  npn13G2 Nx=1
+xibna     bbin    lip     in      vss  npn13G2 Nx=1
+xibnb     bbin    lip     in      vss  npn13G2 Nx=1
+xibnc     bbin    lip     in      vss  npn13G2 Nx=1
+xibnd     bbin    lip     in      vss  npn13G2 Nx=1
+
+*-------------------------------------------------------------------------------
+* Q quad
+*-------------------------------------------------------------------------------
+xqapa     bbqp    lqp     qp      vss  npn13G2 Nx=1
+xqapb     bbqp    lqp     qp      vss  npn13G2 Nx=1
+xqapc     bbqp    lqp     qp      vss  npn13G2 Nx=1
+xqapd     bbqp    lqp     qp      vss  npn13G2 Nx=1
+xqana     bbqn    lqn     qp      vss  npn13G2 Nx=1
+xqanb     bbqn    lqn     qp      vss  npn13G2 Nx=1
+xqanc     bbqn    lqn     qp      vss  npn13G2 Nx=1
+xqand     bbqn    lqn     qp      vss  npn13G2 Nx=1
+xqbpa     bbqp    lqn     qn      vss  npn13G2 Nx=1
+xqbpb     bbqp    lqn     qn      vss  npn13G2 Nx=1
+xqbpc     bbqp    lqn     qn      vss  npn13G2 Nx=1
+xqbpd     bbqp    lqn     qn      vss  npn13G2 Nx=1
+xqbna     bbqn    lqp     qn      vss  npn13G2 Nx=1
+xqbnb     bbqn    lqp     qn      vss  npn13G2 Nx=1
+xqbnc     bbqn    lqp     qn      vss  npn13G2 Nx=1
+xqbnd     bbqn    lqp     qn      vss  npn13G2 Nx=1
+
+*-------------------------------------------------------------------------------
+* Wire loads (estimates)
+*-------------------------------------------------------------------------------
+cwmp      mp      vss     15f                                 ; latch outputs
+cwmn      mn      vss     15f
+cwsp      sp      vss     15f
+cwsn      sn      vss     15f
+cwclkp    clkp    vss     20f                                 ; clock lines to both latches
+cwclkn    clkn    vss     20f
+cwfip     fip     vss     10f                                 ; follower outputs
+cwfin     fin     vss     10f
+cwfqp     fqp     vss     10f
+cwfqn     fqn     vss     10f
+cwlip     lip     vss     20f                                 ; quad LO lines
+cwlin     lin     vss     20f
+cwlqp     lqp     vss     20f
+cwlqn     lqn     vss     20f
+cwbbip    bbip    vss     10f                                 ; quad collectors
+cwbbin    bbin    vss     10f
+cwbbqp    bbqp    vss     10f
+cwbbqn    bbqn    vss     10f
+
+.ends tacrx_core

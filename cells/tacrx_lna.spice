@@ -1,0 +1,57 @@
+* ----------------------------------------------------------------------------
+* tacrx_lna.spice   cascode LNA with emitter degeneration and couplers
+* ----------------------------------------------------------------------------
+
+.subckt tacrx_lna rfin outi outq vblna vcas vdd vss
+
+* ============================================================================
+* Input match
+* ============================================================================
+cpad     rfin    vss     100f                              ; pad, estimate
+xcb      rfin    nb      cap_cmim w=26u l=26u              ; 1.0 pF DC block, part of the match
+xlb      nb      base    tacrx_coil l=2.92n                ; resonates the input at 5.775 GHz
+
+* Widen the input capacitance with a MIM across base and emitter. The bare
+* device (70 fF) would need about 10 nH of base coil, whose Q = 12 loss
+* (about 33 ohm) would dominate the noise figure.
+xcx      base    emit    cap_cmim w=12.5u l=12.5u          ; 236 fF, cuts Lb to 2.9 nH
+xle      emit    vss     tacrx_coil l=122p                 ; real part of the input to 50 ohm
+
+* ============================================================================
+* Base bias
+* ============================================================================
+* vblna carries 0.5 mA per Nx unit in the replica, which holds 50 kohm per Nx
+* in its base, so the drop across R_B tracks the replica.
+xrb      vblna   base    vss  rppd w=1u l=19.2u b=0        ; R_B = 50 kohm / 10 = 5.0 kohm
+
+* ============================================================================
+* Cascode
+* ============================================================================
+xq1      col1    base    emit    vss  npn13G2 Nx=10        ; 5.0 mA at 0.5 mA/Nx, fT 250 GHz, low rb
+xq2      tank    vcas    col1    vss  npn13G2 Nx=4         ; higher Vbe keeps xq1 under 1.5 V at 2.7 V
+xcdec    vcas    vss     cap_cmim w=40u l=40u              ; 2.4 pF, cascode base decoupler
+
+* ============================================================================
+* Load tank
+* ============================================================================
+* The shunt resistor holds the tank Q near 1, so the gain is set by its value
+* rather than by the coil Q and stays flat across the corners.
+xlt      vdd     tank    tacrx_coil l=1.2n                 ; resonates the tank with xct and the mixer load
+xct      tank    vdd     cap_cmim w=14u l=14u              ; 296 fF, with Lt near 5.8 GHz
+xrt      tank    vdd     vss  rppd w=6u l=1u b=0           ; 55 ohm, 16.5 dB to the mixer bases
+
+* ============================================================================
+* Couplers to the mixer inputs
+* ============================================================================
+xci      tank    outi    cap_cmim w=26u l=26u              ; 1.0 pF, 230 MHz high-pass with 700 ohm bias
+xcq      tank    outq    cap_cmim w=26u l=26u              ; same as xci
+
+* ============================================================================
+* Wire loads, estimate
+* ============================================================================
+cwbase   base    vss     10f
+cwemit   emit    vss     5f
+cwcol    col1    vss     5f
+cwtank   tank    vss     20f
+
+.ends tacrx_lna

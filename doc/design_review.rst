@@ -1,0 +1,134 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  review of the tacrx plan and its coverage
+.. ---------------------------------------------------------------------------
+
+===================================
+tacrx design review
+===================================
+
+1. Scope
+========
+
+The plan of tacrx was reviewed before design against the specification,
+by reading and hand calculation only. Each finding was worked through a
+concrete case at the worst corner. The table in section 2 gives the case,
+its severity, the change made to the plan and the bench, test or run that
+now covers it. No limit of the specification was eased by any fix.
+
+2. Findings
+===========
+
+The findings and their coverage are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At tt a matched LNA gives about 0.3 S from the pad. Into an
+       undamped Q = 12 tank the LNA gain is 35 to 47 dB, so a -40 dBm
+       tone drives the mixer pairs 1 to 7 dB into compression.
+     - serious
+     - Load tank de-Q'd by a shunt rppd to about 20 ohm (16 dB planned),
+       rx tone at -50 dBm.
+     - lna bench prints ``gain_db``; rows ``function_tt`` and
+       ``conv_gain``. The compression run (rx at 10 dB more drive) is
+       listed as open in ``signoff/pending``.
+   * - 2
+     - At ss_cold the quad emitters fall to vq - Vbe + Vt ln 2 at every
+       LO crossing, leaving the mixer pair 0.33 V against a 0.45 V floor.
+       The latch tail node had the same slip.
+     - serious
+     - Trough levels tabulated, vq = Vbe + 1.15 V, mixer tail
+       degeneration at most 0.08 V, latch tails are resistors.
+     - rx bench prints ``vce_min_v`` (least Vce of the mixer and core
+       devices over the window) at every corner. The device tables show
+       fT within 10 % of its 1 V value down to Vce = 0.35 V at 1 mA.
+   * - 3
+     - Every bench port returns to vss, so without a DC block at rfin the
+       LNA base sits near 10 mV and the LNA is off.
+     - serious
+     - Series cap_cmim at rfin, part of the input match; base bias
+       through a resistor.
+     - lna and rx benches print the LNA collector current; row ``s11``.
+   * - 4
+     - A 30 ns chain run holds a fifth of a 20 MHz period, so the model
+       cannot compare its gain with the transistors.
+     - serious
+     - The model chain uses the rx stimulus and window in its nominal
+       runs; mismatch samples run the block runs alone.
+     - Open: the model bench is not built yet and stands in
+       ``signoff/pending``.
+   * - 5
+     - At flo = 11.65 GHz the tone lies below LO/2, so a fixed "Q lags
+       I" expectation reads 180 degrees. Swapped lop and lon cannot be
+       seen at all.
+     - serious
+     - Expected sign from the side of LO/2 and from the latch that drives
+       the I quad. Only I/Q exchange and an inverted quad LO or output
+       pair are claimed as caught.
+     - ``tests/test_measure.py``: tones on both sides of LO/2, exchanged
+       I and Q, inverted Q pair; rows ``iq_phase`` at both LO ends.
+   * - 6
+     - The 50 ns window holds 287.25 or 290.25 RF periods, so an FFT bin
+       reads the pad amplitude 0.91 dB low and the gain 0.91 dB high.
+     - serious
+     - Every amplitude and phase is a least-squares projection onto
+       cosine, sine and DC at exactly its own frequency.
+     - ``tests/test_measure.py``: a tone of 287.25 periods read within
+       0.01 dB.
+   * - 7
+     - At ff_hot and 2.7 V, an NPN sink under the vcas drop, a Vbe
+       multiplier at vq and a beta helper on vdd each exceed 1.5 V.
+     - serious
+     - The 1.5 V rule covers the bias block, no Vbe multiplier above
+       1.4 V, the vcas sink degenerated or stacked, beta helpers with
+       collector resistors.
+     - op bench: every HBT listed from the netlist by
+       ``tacrx/measure.py``, row ``hbt_vce`` at every corner at 2.7 V.
+   * - 8
+     - A divider just outside its lock range slips every 20 ns or so and
+       passes a 6 ns run with 1.999 to 2.001 bounds.
+     - serious
+     - Start from a real LO edge, judge after 3 ns over 30 ns, bounds
+       1.9999 to 2.0001.
+     - div bench, row ``divider_range`` at every corner.
+   * - 9
+     - At ss_cold with 0.6 V open-circuit LO per side, the clock pair Vce
+       falls to 0.29 to 0.44 V.
+     - serious
+     - Nominal LO is 0.6 V open-circuit into the on-chip 50 ohm
+       termination (0.3 V peak at the clock bases), and the divider must
+       also divide at 0.3 V open-circuit.
+     - Row ``divider_range`` with ``lo_emf`` 0.3 and 0.6.
+   * - 10
+     - The kit draws 10 % of emitter area per HBT instance whatever its
+       Nx, so the clock pairs alone give 1.7 to 2.8 degrees at three
+       sigma.
+     - serious
+     - Every matching-critical device is at least four repeated
+       instances, mixer load and degeneration resistors at least 50 um2,
+       I/Q budget redone at 10 % per instance.
+     - Rows ``iq_gain_mismatch`` and ``iq_phase_mismatch`` (10 samples).
+   * - 11
+     - By the plan's own rates the sign-off run took 375 to 550
+       CPU-minutes, over the CI limit on a 2-core machine.
+     - serious
+     - 10 ns settling, rx mismatch rows at the top of the band only,
+       long transients timed in the first build, whole run under 180
+       CPU-minutes.
+     - CPU and wall times of rx, supply and the whole run recorded in the
+       README.
+   * - 12
+     - The core's kind-analog configuration has no locked limits file of
+       its own name.
+     - none
+     - No change: the lock check passes a configuration that includes
+       the locked corners file. The core's own limits are locked with
+       the layout work.
+     - Open with the layout work, listed in ``signoff/pending``.

@@ -1,0 +1,32 @@
+============
+tacrx_bbload
+============
+
+1. Design
+=========
+
+Each baseband output is loaded by 300 ohm of rppd (72 um2) from vdd, which
+puts the common mode at vdd - 0.33 V with 1.1 mA a side. A 0.3 pF cap_cmim
+across the outputs and 0.2 pF from each output to vdd form the filter. No
+capacitor returns to vss alone, so supply ripple reaches both outputs alike
+and capacitor mismatch cannot make it differential.
+
+2. Results
+==========
+
+The figures below come from an AC run at tt of a check deck that is not part
+of the project. It drives the outputs with a differential current and loads
+each with 1 pF to vss and 10 kohm across the pair, as the receiver testbench
+does.
+
+==================================  ==========
+Figure                              tt
+==================================  ==========
+Differential load at 20 MHz         282 ohm
+Differential pole                   311 MHz
+Phase lag at 20 MHz                 3.7 deg
+Differential load at 5.8 GHz        15.2 ohm
+Differential load at 11.6 GHz       7.6 ohm
+==================================  ==========
+
+No design failure was met. The block has no testbench of its own yet.

@@ -1,0 +1,446 @@
+# ---------------------------------------------------------------------------
+# measure.py  bench post-processing for the tacrx decks
+# ---------------------------------------------------------------------------
+"""Figures of the rx, supply and op benches, from the raw files they write."""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# ngspice raw files
+# ---------------------------------------------------------------------------
+
+def read_raw(path):
+    """Return {vector name: array} of the first plot of a real ngspice raw file."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such raw file")
+    with open(path, "rb") as handle:
+        data = handle.read()
+
+    header = {}
+    names = []
+    position = 0
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise MeasureError(f"{path}: header ends before the data")
+        line = data[position:end].decode("ascii", "replace").rstrip("\r")
+        position = end + 1
+        if line.startswith("Binary:") or line.startswith("Values:"):
+            mode = line.split(":")[0]
+            break
+        if line.startswith("Variables:"):
+            count = int(header.get("no. variables", "0"))
+            for _ in range(count):
+                end = data.find(b"\n", position)
+                fields = data[position:end].decode("ascii", "replace").split()
+                position = end + 1
+                if len(fields) < 3:
+                    raise MeasureError(f"{path}: garbled variable line")
+                names.append(fields[1].lower())
+            continue
+        if ":" in line:
+            key, value = line.split(":", 1)
+            header[key.strip().lower()] = value.strip()
+
+    if "complex" in header.get("flags", "").lower():
+        raise MeasureError(f"{path}: complex data, a transient raw file was expected")
+    try:
+        variables = int(header["no. variables"])
+        points = int(header["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header lacks its variable or point count")
+    if variables != len(names) or variables == 0:
+        raise MeasureError(f"{path}: {len(names)} variables listed, {variables} declared")
+
+    if mode == "Binary":
+        needed = 8 * variables * points
+        body = data[position:position + needed]
+        if len(body) < needed:
+            raise MeasureError(f"{path}: {len(body)} bytes of data, {needed} expected")
+        table = np.frombuffer(body, dtype="<f8").reshape(points, variables)
+    else:
+        numbers = []
+        for token in data[position:].decode("ascii", "replace").split():
+            if re.fullmatch(r"\d+", token) and len(numbers) % variables == 0:
+                continue
+            try:
+                numbers.append(float(token))
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable value {token!r}")
+        if len(numbers) != variables * points:
+            raise MeasureError(f"{path}: {len(numbers)} values, {variables * points} expected")
+        table = np.array(numbers).reshape(points, variables)
+
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: data holds NaN or infinity")
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+def vector(vectors, name):
+    key = name.lower()
+    if key not in vectors:
+        raise MeasureError(f"vector {name} is missing from the raw file")
+    return vectors[key]
+
+
+# ---------------------------------------------------------------------------
+# Tone projection
+# ---------------------------------------------------------------------------
+
+def project(time, signal, frequency):
+    """Amplitude, phase in degrees and DC of the tone at exactly this frequency.
+
+    A least-squares fit of cosine, sine and a DC term, weighted by each
+    sample's share of the window, so the window need not hold whole periods
+    and the time steps need not be equal.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 8:
+        raise MeasureError("projection needs two equal vectors of at least 8 samples")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    if frequency <= 0:
+        raise MeasureError("projection frequency must be positive")
+
+    step = np.diff(time)
+    weight = np.zeros_like(time)
+    weight[:-1] += step / 2
+    weight[1:] += step / 2
+    root = np.sqrt(weight)
+
+    omega = 2 * math.pi * frequency
+    basis = np.column_stack([np.cos(omega * time), np.sin(omega * time), np.ones_like(time)])
+    solution, *_ = np.linalg.lstsq(basis * root[:, None], signal * root, rcond=None)
+    cosine, sine, dc = solution
+    amplitude = math.hypot(cosine, sine)
+    phase = math.degrees(math.atan2(-sine, cosine))
+    return amplitude, phase, dc
+
+
+def window(time, length):
+    """Mask of the last `length` seconds of a record that must span it."""
+    span = time[-1] - time[0]
+    if span < length * (1 - 1e-6):
+        raise MeasureError(f"record spans {span:.4g} s, the window needs {length:.4g} s")
+    return time >= time[-1] - length * (1 + 1e-9)
+
+
+def wrap_degrees(angle):
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+# ---------------------------------------------------------------------------
+# I/Q figures
+# ---------------------------------------------------------------------------
+
+# The I quad is switched by the master latch and the Q quad by the slave,
+# which follows the master half an LO period later. With the tone above
+# LO/2 the Q output then leads I by a quarter period of the baseband tone.
+Q_LEAD_ABOVE_DEG = 90.0
+
+
+def baseband_frequency(rf_frequency, lo_frequency):
+    return abs(rf_frequency - lo_frequency / 2)
+
+
+def expected_q_phase(rf_frequency, lo_frequency):
+    """Phase of Q relative to I expected for a tone on this side of LO/2."""
+    offset = rf_frequency - lo_frequency / 2
+    if offset == 0:
+        raise MeasureError("tone sits at LO/2, so the I/Q sign is undefined")
+    return Q_LEAD_ABOVE_DEG if offset > 0 else -Q_LEAD_ABOVE_DEG
+
+
+def iq_error(phase_i, phase_q, rf_frequency, lo_frequency):
+    """Magnitude of the I/Q phase error from the expected quadrature, degrees."""
+    measured = wrap_degrees(phase_q - phase_i)
+    return abs(wrap_degrees(measured - expected_q_phase(rf_frequency, lo_frequency)))
+
+
+def gain_db(output_amplitude, input_amplitude):
+    if input_amplitude <= 0 or output_amplitude <= 0:
+        raise MeasureError("gain needs positive amplitudes")
+    return 20 * math.log10(output_amplitude / input_amplitude)
+
+
+def worst_gain(gain_i, gain_q):
+    return min(gain_i, gain_q)
+
+
+def iq_gain_imbalance(gain_i, gain_q):
+    return abs(gain_i - gain_q)
+
+
+# ---------------------------------------------------------------------------
+# Netlist walk for the HBT list
+# ---------------------------------------------------------------------------
+
+HBT_MODELS = ("npn13g2",)
+
+
+def read_netlist(path, seen=None):
+    """Logical lines of a SPICE file with its .include files spliced in."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such netlist")
+    seen = set() if seen is None else seen
+    folder = os.path.dirname(os.path.abspath(path))
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            text = raw.rstrip("\n")
+            stripped = text.strip()
+            if not stripped or stripped.startswith("*"):
+                continue
+            if stripped.startswith("+") and lines:
+                lines[-1] += " " + stripped[1:]
+                continue
+            lines.append(stripped)
+
+    result = []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".include" and len(words) > 1:
+            target = os.path.join(folder, words[1].strip("'\""))
+            # Kit model files hold no instance of the design
+            if target.endswith(".lib"):
+                continue
+            if target in seen:
+                continue
+            seen.add(target)
+            result.extend(read_netlist(target, seen))
+        else:
+            result.append(line)
+    return result
+
+
+def _positional(words):
+    return [word for word in words if "=" not in word]
+
+
+def hbt_list(lines):
+    """Every npn13G2 in the flattened netlist as (path, collector, base, emitter).
+
+    Names follow ngspice's flattening: an instance x2 inside x1 is x1.x2 and
+    its inner net n is x1.x2.n, all in lower case.
+    """
+    subcircuits = {}
+    top = []
+    current = None
+    in_control = False
+    for line in lines:
+        lowered = line.lower()
+        words = lowered.split()
+        if words[0] == ".control":
+            in_control = True
+            continue
+        if words[0] == ".endc":
+            in_control = False
+            continue
+        if in_control:
+            continue
+        if words[0] == ".subckt":
+            current = words[1]
+            ports = _positional(words[2:])
+            subcircuits[current] = (ports, [])
+            continue
+        if words[0] == ".ends":
+            current = None
+            continue
+        if words[0].startswith("x"):
+            (subcircuits[current][1] if current else top).append(_positional(words))
+
+    found = []
+
+    def walk(instances, prefix, mapping):
+        for fields in instances:
+            name, nodes, model = fields[0], fields[1:-1], fields[-1]
+            path = prefix + name
+
+            def net(node):
+                if node in ("0", "gnd"):
+                    return "0"
+                return mapping.get(node, (prefix + node) if prefix else node)
+
+            if model in HBT_MODELS:
+                if len(nodes) < 3:
+                    raise MeasureError(f"{path}: HBT with {len(nodes)} terminals")
+                found.append((path, net(nodes[0]), net(nodes[1]), net(nodes[2])))
+            elif model in subcircuits:
+                ports, body = subcircuits[model]
+                if len(ports) != len(nodes):
+                    raise MeasureError(f"{path}: {len(nodes)} nodes for {len(ports)} ports of {model}")
+                inner = {port: net(node) for port, node in zip(ports, nodes)}
+                walk(body, path + ".", inner)
+
+    walk(top, "", {})
+    return found
+
+
+def node_voltage(vectors, node):
+    if node == "0":
+        return 0.0
+    return vector(vectors, f"v({node})")
+
+
+def vce_table(vectors, devices, start, stop):
+    """Mean and least Vce of each HBT between start and stop."""
+    time = vector(vectors, "time")
+    mask = (time >= start) & (time <= stop)
+    if mask.sum() < 2:
+        raise MeasureError("no samples between the averaging bounds")
+    span = time[mask]
+    table = []
+    for path, collector, _base, emitter in devices:
+        vce = node_voltage(vectors, collector) - node_voltage(vectors, emitter)
+        vce = np.broadcast_to(vce, time.shape)[mask]
+        mean = np.trapezoid(vce, span) / (span[-1] - span[0])
+        table.append((path, float(mean), float(vce.min())))
+    if not table:
+        raise MeasureError("the netlist holds no HBT")
+    return table
+
+
+def whole_periods(stop, frequency, length):
+    """Start time of the whole periods of this frequency that fit before stop."""
+    periods = math.floor(length * frequency)
+    if periods < 1:
+        raise MeasureError("the record holds no whole LO period")
+    return stop - periods / frequency
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+RX_WINDOW = 50e-9
+OP_WINDOW = 1e-9
+
+
+def marker(vectors, name):
+    values = vector(vectors, f"v({name})")
+    return float(values[-1])
+
+
+def rx_figures(vectors):
+    """Figures of the rx bench from its raw file."""
+    time = vector(vectors, "time")
+    lo_frequency = marker(vectors, "mark_flo")
+    rf_frequency = marker(vectors, "mark_frf")
+    supply = marker(vectors, "mark_vdd")
+    mask = window(time, RX_WINDOW)
+    span = time[mask]
+
+    tone = baseband_frequency(rf_frequency, lo_frequency)
+    rf_amplitude, _, _ = project(span, vector(vectors, "v(rfin)")[mask], rf_frequency)
+    path_i = vector(vectors, "v(bbip)")[mask] - vector(vectors, "v(bbin)")[mask]
+    path_q = vector(vectors, "v(bbqp)")[mask] - vector(vectors, "v(bbqn)")[mask]
+    amplitude_i, phase_i, offset_i = project(span, path_i, tone)
+    amplitude_q, phase_q, offset_q = project(span, path_q, tone)
+
+    gain_i = gain_db(amplitude_i, rf_amplitude)
+    gain_q = gain_db(amplitude_q, rf_amplitude)
+    current = -vector(vectors, "i(vsupply)")[mask]
+    power = supply * np.trapezoid(current, span) / (span[-1] - span[0])
+
+    return {
+        "gain_db": worst_gain(gain_i, gain_q),
+        "gain_i_db": gain_i,
+        "gain_q_db": gain_q,
+        "iq_gain_db": iq_gain_imbalance(gain_i, gain_q),
+        "iq_phase_deg": iq_error(phase_i, phase_q, rf_frequency, lo_frequency),
+        "power_mw": power * 1e3,
+        "offset_i_mv": offset_i * 1e3,
+        "offset_q_mv": offset_q * 1e3,
+        "rf_mv": rf_amplitude * 1e3,
+    }
+
+
+def supply_figures(vectors):
+    """Rejection of the supply ripple at the differential outputs, worse path."""
+    time = vector(vectors, "time")
+    ripple_frequency = marker(vectors, "mark_fripple")
+    mask = window(time, RX_WINDOW)
+    span = time[mask]
+    ripple, _, _ = project(span, vector(vectors, "v(vdd)")[mask], ripple_frequency)
+    rejection = []
+    for positive, negative in (("bbip", "bbin"), ("bbqp", "bbqn")):
+        output = vector(vectors, f"v({positive})")[mask] - vector(vectors, f"v({negative})")[mask]
+        amplitude, _, _ = project(span, output, ripple_frequency)
+        if amplitude <= 0:
+            raise MeasureError("zero ripple at an output")
+        rejection.append(20 * math.log10(ripple / amplitude))
+    return {"psrr_db": min(rejection), "psrr_i_db": rejection[0], "psrr_q_db": rejection[1]}
+
+
+def op_figures(vectors, devices, report=None):
+    """Largest mean Vce over whole LO periods at the end of the run."""
+    time = vector(vectors, "time")
+    lo_frequency = marker(vectors, "mark_flo")
+    stop = float(time[-1])
+    start = whole_periods(stop, lo_frequency, OP_WINDOW)
+    table = vce_table(vectors, devices, start, stop)
+    if report:
+        with open(report, "w") as handle:
+            handle.write("device,vce_mean_v,vce_min_v\n")
+            for path, mean, least in sorted(table, key=lambda row: -row[1]):
+                handle.write(f"{path},{mean:.4f},{least:.4f}\n")
+    worst = max(table, key=lambda row: row[1])
+    return {"vce_max_v": worst[1], "hbt_count": len(table)}
+
+
+def switching_vce_min(vectors, devices, groups=("xmixi", "xmixq", "xcore")):
+    """Least Vce of the mixer and core devices over the window."""
+    time = vector(vectors, "time")
+    mask = window(time, RX_WINDOW)
+    chosen = [d for d in devices if any(f".{g}." in f".{d[0]}" for g in groups)]
+    if not chosen:
+        raise MeasureError("no mixer or core HBT found in the netlist")
+    table = vce_table(vectors, chosen, float(time[mask][0]), float(time[-1]))
+    return min(row[2] for row in table)
+
+
+def emit(figures, stream=sys.stdout):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        stream.write(f"{name} = {value:.6g}\n")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("rx", "supply", "op"):
+        sys.stderr.write("usage: python3 -m tacrx.measure rx|supply|op\n")
+        return 2
+    bench = argv[0]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vectors = read_raw(os.path.join(folder, f"{bench}.raw"))
+        if bench == "rx":
+            figures = rx_figures(vectors)
+            devices = hbt_list(read_netlist(os.path.join(folder, "run.sp")))
+            figures["vce_min_v"] = switching_vce_min(vectors, devices)
+        elif bench == "supply":
+            figures = supply_figures(vectors)
+        else:
+            devices = hbt_list(read_netlist(os.path.join(folder, "run.sp")))
+            figures = op_figures(vectors, devices, os.path.join(folder, "op_vce.csv"))
+        emit(figures)
+    except MeasureError as error:
+        sys.stderr.write(f"measure {bench}: {error}\n")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,288 @@
+# ---------------------------------------------------------------------------
+# test_measure.py  known-answer tests of the bench measurements
+# ---------------------------------------------------------------------------
+import math
+import os
+
+import numpy as np
+import pytest
+
+from tacrx import measure
+from tacrx.measure import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+def write_binary_raw(path, vectors, points=None):
+    names = list(vectors)
+    count = len(next(iter(vectors.values())))
+    header = [
+        "Title: test record",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {count if points is None else points}",
+        "Variables:",
+    ]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    header.append("Binary:")
+    table = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names])
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(header) + "\n").encode())
+        handle.write(table.tobytes())
+
+
+def rx_record(lo, rf, q_shift_deg, gain_i=10.0, gain_q=10.0, invert_q=False, swap=False):
+    """Synthetic rx record: RF of 1 mV at the pad, I and Q at the expected sign."""
+    time = np.arange(0, 60e-9, 1e-12)
+    tone = abs(rf - lo / 2)
+    rf_wave = 1e-3 * np.cos(2 * math.pi * rf * time) + 0.8
+    path_i = gain_i * 1e-3 * np.cos(2 * math.pi * tone * time + 0.3)
+    path_q = gain_q * 1e-3 * np.cos(2 * math.pi * tone * time + 0.3 + math.radians(q_shift_deg))
+    if invert_q:
+        path_q = -path_q
+    if swap:
+        path_i, path_q = path_q, path_i
+    common = 2.1
+    return {
+        "time": time,
+        "v(rfin)": rf_wave,
+        "v(bbip)": common + path_i / 2 + 0.002,
+        "v(bbin)": common - path_i / 2,
+        "v(bbqp)": common + path_q / 2,
+        "v(bbqn)": common - path_q / 2 + 0.001,
+        "i(vsupply)": np.full_like(time, -20e-3),
+        "v(mark_flo)": np.full_like(time, lo),
+        "v(mark_frf)": np.full_like(time, rf),
+        "v(mark_vdd)": np.full_like(time, 2.5),
+    }
+
+
+# ---------------------------------------------------------------------------
+# Projection
+# ---------------------------------------------------------------------------
+
+def test_tone_of_287_25_periods_reads_within_0_01_db():
+    frequency = 5.745e9
+    time = np.arange(0, 50e-9 + 0.5e-12, 1e-12)
+    assert frequency * 50e-9 == pytest.approx(287.25)
+    signal = 1e-3 * np.cos(2 * math.pi * frequency * time + 0.7) + 0.9
+    amplitude, phase, dc = measure.project(time, signal, frequency)
+    assert 20 * math.log10(amplitude / 1e-3) == pytest.approx(0.0, abs=0.01)
+    assert phase == pytest.approx(math.degrees(0.7), abs=0.1)
+    assert dc == pytest.approx(0.9, abs=1e-6)
+
+
+def test_projection_on_unequal_steps():
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate([[0.0, 50e-9], rng.uniform(0, 50e-9, 40000)]))
+    signal = 2e-3 * np.sin(2 * math.pi * 20e6 * time) - 0.05
+    amplitude, phase, dc = measure.project(time, signal, 20e6)
+    assert amplitude == pytest.approx(2e-3, rel=1e-3)
+    assert phase == pytest.approx(-90.0, abs=0.2)
+    assert dc == pytest.approx(-0.05, abs=1e-5)
+
+
+def test_projection_separates_a_factor_of_two():
+    time = np.arange(0, 50e-9, 1e-12)
+    one, _, _ = measure.project(time, np.cos(2 * math.pi * 20e6 * time), 20e6)
+    two, _, _ = measure.project(time, 2 * np.cos(2 * math.pi * 20e6 * time), 20e6)
+    assert 20 * math.log10(two / one) == pytest.approx(6.02, abs=0.01)
+
+
+def test_projection_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        measure.project([0, 1, 2], [0, 1], 1.0)
+    with pytest.raises(MeasureError):
+        measure.project(np.zeros(20), np.zeros(20), 1.0)
+
+
+# ---------------------------------------------------------------------------
+# I/Q sign
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("lo, rf, shift", [
+    (11.45e9, 5.745e9, 90.0),    # tone above LO/2: Q leads
+    (11.65e9, 5.805e9, -90.0),   # tone below LO/2: Q lags
+])
+def test_expected_sign_on_both_sides(lo, rf, shift):
+    figures = measure.rx_figures(rx_record(lo, rf, shift))
+    assert figures["iq_phase_deg"] == pytest.approx(0.0, abs=0.1)
+
+
+@pytest.mark.parametrize("lo, rf, shift", [
+    (11.45e9, 5.745e9, -90.0),
+    (11.65e9, 5.805e9, 90.0),
+])
+def test_wrong_side_sign_reads_180(lo, rf, shift):
+    figures = measure.rx_figures(rx_record(lo, rf, shift))
+    assert figures["iq_phase_deg"] == pytest.approx(180.0, abs=0.1)
+
+
+def test_exchanged_i_and_q_reads_180():
+    figures = measure.rx_figures(rx_record(11.45e9, 5.745e9, 90.0, swap=True))
+    assert figures["iq_phase_deg"] == pytest.approx(180.0, abs=0.1)
+
+
+def test_inverted_q_pair_reads_180():
+    figures = measure.rx_figures(rx_record(11.65e9, 5.805e9, -90.0, invert_q=True))
+    assert figures["iq_phase_deg"] == pytest.approx(180.0, abs=0.1)
+
+
+def test_small_phase_error_keeps_its_size():
+    figures = measure.rx_figures(rx_record(11.45e9, 5.745e9, 93.0))
+    assert figures["iq_phase_deg"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_tone_at_half_lo_is_refused():
+    with pytest.raises(MeasureError):
+        measure.expected_q_phase(5.8e9, 11.6e9)
+
+
+# ---------------------------------------------------------------------------
+# Gain, worst of I and Q, power, offset
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("gain_i, gain_q", [(10.0, 8.0), (8.0, 10.0)])
+def test_worst_of_unequal_paths_in_both_orders(gain_i, gain_q):
+    figures = measure.rx_figures(rx_record(11.45e9, 5.745e9, 90.0, gain_i, gain_q))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(8.0), abs=0.01)
+    assert figures["iq_gain_db"] == pytest.approx(20 * math.log10(10 / 8), abs=0.01)
+    assert figures["gain_i_db"] == pytest.approx(20 * math.log10(gain_i), abs=0.01)
+
+
+def test_power_and_offsets():
+    figures = measure.rx_figures(rx_record(11.45e9, 5.745e9, 90.0))
+    assert figures["power_mw"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["offset_i_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["offset_q_mv"] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_short_record_is_refused():
+    record = rx_record(11.45e9, 5.745e9, 90.0)
+    keep = record["time"] < 40e-9
+    short = {name: values[keep] for name, values in record.items()}
+    with pytest.raises(MeasureError):
+        measure.rx_figures(short)
+
+
+def test_missing_vector_is_refused():
+    record = rx_record(11.45e9, 5.745e9, 90.0)
+    del record["v(bbqn)"]
+    with pytest.raises(MeasureError, match="bbqn"):
+        measure.rx_figures(record)
+
+
+# ---------------------------------------------------------------------------
+# Supply rejection
+# ---------------------------------------------------------------------------
+
+def supply_record(ripple_i, ripple_q):
+    time = np.arange(0, 60e-9, 2e-12)
+    wave = np.sin(2 * math.pi * 20e6 * time)
+    return {
+        "time": time,
+        "v(vdd)": 2.5 + 10e-3 * wave,
+        "v(bbip)": 2.1 + ripple_i * wave,
+        "v(bbin)": np.full_like(time, 2.1),
+        "v(bbqp)": np.full_like(time, 2.1),
+        "v(bbqn)": 2.1 - ripple_q * wave,
+        "v(mark_fripple)": np.full_like(time, 20e6),
+    }
+
+
+@pytest.mark.parametrize("ripple_i, ripple_q", [(100e-6, 50e-6), (50e-6, 100e-6)])
+def test_supply_rejection_takes_the_worse_path(ripple_i, ripple_q):
+    figures = measure.supply_figures(supply_record(ripple_i, ripple_q))
+    assert figures["psrr_db"] == pytest.approx(40.0, abs=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Raw files
+# ---------------------------------------------------------------------------
+
+def test_binary_raw_round_trip(tmp_path):
+    path = tmp_path / "a.raw"
+    write_binary_raw(path, {"time": [0.0, 1.0, 2.0], "v(x)": [3.0, -1.0, 0.5]})
+    vectors = measure.read_raw(str(path))
+    assert list(vectors["v(x)"]) == [3.0, -1.0, 0.5]
+
+
+def test_ascii_raw_case():
+    vectors = measure.read_raw(os.path.join(CASES, "ascii.raw"))
+    assert list(vectors["v(out)"]) == [1.0, 2.0, 4.0]
+    assert vectors["time"][2] == pytest.approx(2e-9)
+
+
+def test_truncated_binary_raw_fails(tmp_path):
+    path = tmp_path / "cut.raw"
+    write_binary_raw(path, {"time": [0.0, 1.0, 2.0], "v(x)": [3.0, -1.0, 0.5]}, points=5)
+    with pytest.raises(MeasureError, match="bytes"):
+        measure.read_raw(str(path))
+
+
+def test_garbled_raw_fails():
+    with pytest.raises(MeasureError):
+        measure.read_raw(os.path.join(CASES, "garbled.raw"))
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        measure.read_raw(str(tmp_path / "none.raw"))
+
+
+def test_main_fails_without_its_raw_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["rx"]) == 1
+    assert "no such raw file" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# HBT list and Vce
+# ---------------------------------------------------------------------------
+
+def test_hbt_list_flattens_the_hierarchy():
+    devices = measure.hbt_list(measure.read_netlist(os.path.join(CASES, "hierarchy.spice")))
+    assert sorted(devices) == sorted([
+        ("xtop.xp.xq1", "a", "xtop.xp.inp", "xtop.mid"),
+        ("xtop.xp.xq2", "b", "xtop.xp.inn", "xtop.mid"),
+        ("xtop.xq3", "xtop.mid", "xtop.bias", "0"),
+        ("xq9", "supply", "a", "0"),
+    ])
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_netlist(str(tmp_path / "none.spice"))
+
+
+def op_record(high, low):
+    time = np.arange(0, 3e-9, 1e-12)
+    lo = 11.65e9
+    return {
+        "time": time,
+        "v(c1)": np.full_like(time, high) + 0.2 * np.sin(2 * math.pi * lo * time),
+        "v(c2)": np.full_like(time, low),
+        "v(e)": np.full_like(time, 0.1),
+        "v(mark_flo)": np.full_like(time, lo),
+    }
+
+
+@pytest.mark.parametrize("first, second", [(1.6, 1.2), (1.2, 1.6)])
+def test_op_takes_the_largest_mean_vce_in_both_orders(first, second):
+    devices = [("xa", "c1", "b", "e"), ("xb", "c2", "b", "e")]
+    figures = measure.op_figures(op_record(first, second), devices)
+    assert figures["vce_max_v"] == pytest.approx(1.5, abs=2e-3)
+    assert figures["hbt_count"] == 2
+
+
+def test_vce_min_sees_the_trough():
+    devices = [("x1.xcore.xq1", "c1", "b", "e"), ("x1.xbias.xq1", "c2", "b", "e")]
+    record = op_record(1.0, 0.2)
+    record["time"] = np.linspace(0, 60e-9, record["time"].size)
+    least = measure.switching_vce_min(record, devices)
+    assert least == pytest.approx(1.0 - 0.1 - 0.2, abs=5e-3)
