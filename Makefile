@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: sim test pytest signoff tables bench clean
+.PHONY: sim test pytest signoff tables bench compression clean
 
 # receiver at one corner
 sim:
@@ -32,6 +32,10 @@ signoff:
 # device tables (generated, committed)
 tables:
 	$(PYTHON) -m tacrx.hbt --out doc/hbt_tables.csv --vce-out doc/hbt_ft_vce.csv --plot doc/plots/hbt_ft.png
+
+# rx at 10 dB more drive (-40 dBm), against the -50 dBm of the rows
+compression:
+	signoff sim signoff/tacrx.toml rx --corner tt --samples 0 --at flo=11.45e9 --at rf_emf=6.325e-3 --out build/signoff/compression
 
 clean:
 	rm -rf build

@@ -46,7 +46,7 @@ vmark_vdd mark_vdd 0 {vdd}
 * 2 ps, so the saved record stays small while every node is kept.
 .options method=gear reltol=1e-4 interp
 .control
-save all
+save all @q.xrx.xlna.xq1.qnpn13g2[ic]
 tran 5p 60n 9.95n 2p
 write rx.raw
 .endc

@@ -64,7 +64,7 @@ XCq     vq    vss   cap_cmim w=40u l=40u
 * The replica current is (vbm - vblna) / Rrep, where the Vbe terms cancel, so
 * it is set by the offset of vbm and follows vdd only through the shunt current.
 XRrep   vbm   vblna vss   rppd w=1u l=4.3u               ; 1.18 kohm, 0.5 mA
-XQrep   vblna brep  vss   vss  npn13G2 Nx=1              ; replica of one LNA unit
+XQrep   vblna brep  vss   vss  npn13G2 Nx=1              ; replica of one LNA unit, 0.5 mA a unit as in xq1 of the LNA
 XRbrep  vblna brep  vss   rppd w=0.5u l=96u              ; 50 kohm, ten times the LNA base resistor
 XCblna  vblna vss   cap_cmim w=40u l=40u
 

@@ -14,7 +14,7 @@ xmloadp   vdd     mp      vss     rppd w=4u l=1.8u            ; 133 ohm, 0.2 V s
 xmloadn   vdd     mn      vss     rppd w=4u l=1.8u
 
 * clock pair
-xmclkta   mtrack  clkp    mtail   vss  npn13G2 Nx=1           ; Nx=1 x4 for matching, 0.4 mA each
+xmclkta   mtrack  clkp    mtail   vss  npn13G2 Nx=1           ; Nx=1 x4 for matching, 0.4 mA each, fT 230 GHz (device table, tt)
 xmclktb   mtrack  clkp    mtail   vss  npn13G2 Nx=1
 xmclktc   mtrack  clkp    mtail   vss  npn13G2 Nx=1
 xmclktd   mtrack  clkp    mtail   vss  npn13G2 Nx=1
@@ -88,7 +88,7 @@ xstail    stail   vss     vss     rppd w=4u l=6.4u
 *-------------------------------------------------------------------------------
 * Emitter followers
 *-------------------------------------------------------------------------------
-xfipa     vdd     mp      fip     vss  npn13G2 Nx=1           ; Nx=1 x4 for matching, 1.2 mA
+xfipa     vdd     mp      fip     vss  npn13G2 Nx=1           ; Nx=1 x4 for matching, 1.2 mA, fT 195 GHz a unit (device table, tt)
 xfipb     vdd     mp      fip     vss  npn13G2 Nx=1
 xfipc     vdd     mp      fip     vss  npn13G2 Nx=1
 xfipd     vdd     mp      fip     vss  npn13G2 Nx=1
@@ -128,7 +128,7 @@ xbiasqn   vq      lqn     vss     rppd w=1u l=7.4u
 *-------------------------------------------------------------------------------
 * I quad
 *-------------------------------------------------------------------------------
-xiapa     bbip    lip     ip      vss  npn13G2 Nx=1           ; Nx=1 x4 for matching, 0.28 mA each
+xiapa     bbip    lip     ip      vss  npn13G2 Nx=1           ; Nx=1 x4 for matching, 0.28 mA each, fT 185 GHz (device table, tt)
 xiapb     bbip    lip     ip      vss  npn13G2 Nx=1
 xiapc     bbip    lip     ip      vss  npn13G2 Nx=1
 xiapd     bbip    lip     ip      vss  npn13G2 Nx=1

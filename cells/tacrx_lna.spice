@@ -27,7 +27,7 @@ xrb      vblna   base    vss  rppd w=1u l=19.2u b=0        ; R_B = 50 kohm / 10 
 * ============================================================================
 * Cascode
 * ============================================================================
-xq1      col1    base    emit    vss  npn13G2 Nx=10        ; 5.0 mA at 0.5 mA/Nx, fT 250 GHz, low rb
+xq1      col1    base    emit    vss  npn13G2 Nx=10        ; 5.0 mA, fT 235 GHz, rb 6.7 ohm, NFmin 0.5 dB (device table, tt)
 xq2      tank    vcas    col1    vss  npn13G2 Nx=4         ; higher Vbe keeps xq1 under 1.5 V at 2.7 V
 xcdec    vcas    vss     cap_cmim w=40u l=40u              ; 2.4 pF, cascode base decoupler
 

@@ -17,7 +17,7 @@ XCbref  bref  vss   cap_cmim w=40u l=40u                 ; 2.4 pF, AC ground at 
 *-------------------------------------------------------------------------------
 * Input pair, four instances a side
 *-------------------------------------------------------------------------------
-XQp1    cp    rf    ep    vss  npn13G2 Nx=1              ; 0.275 mA each
+XQp1    cp    rf    ep    vss  npn13G2 Nx=1              ; 0.275 mA each, fT 185 GHz (device table, tt)
 XQp2    cp    rf    ep    vss  npn13G2 Nx=1
 XQp3    cp    rf    ep    vss  npn13G2 Nx=1
 XQp4    cp    rf    ep    vss  npn13G2 Nx=1

@@ -37,8 +37,7 @@ The findings and their coverage are listed below.
      - Load tank de-Q'd by a shunt rppd to about 20 ohm (16 dB planned),
        rx tone at -50 dBm.
      - lna bench prints ``gain_db``; rows ``function_tt`` and
-       ``conv_gain``. The compression run (rx at 10 dB more drive) is
-       listed as open in ``signoff/pending``.
+       ``conv_gain``; ``make compression`` runs rx at 10 dB more drive.
    * - 2
      - At ss_cold the quad emitters fall to vq - Vbe + Vt ln 2 at every
        LO crossing, leaving the mixer pair 0.33 V against a 0.45 V floor.
@@ -132,3 +131,34 @@ The findings and their coverage are listed below.
        the locked corners file. The core's own limits are locked with
        the layout work.
      - Open with the layout work, listed in ``signoff/pending``.
+
+3. Second review
+================
+
+A second reading of the plan against the specification found the case
+below. It was checked by simulation and kept as rows of the project's own
+configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - "300 mV peak per side from 50 ohm" may mean 0.3 V open-circuit.
+       Gain, I/Q and supply rows ran at 0.6 V only, while the latch tails
+       are resistors, so latch current, quad drive and clock-edge slope
+       all fall with the weaker drive and the clock-pair share of the
+       phase budget doubles.
+     - serious
+     - Own rows run conversion gain, I/Q gain and phase (nominal and
+       under mismatch at the top of the band) and supply rejection at
+       0.3 V open-circuit. The locked rows keep 0.6 V.
+     - Rows ``conv_gain_lo_low``, ``iq_gain_lo_low``,
+       ``iq_phase_lo_low``, ``iq_gain_mismatch_lo_low``,
+       ``iq_phase_mismatch_lo_low`` and ``psrr_lo_low`` in
+       ``signoff/tacrx.toml``.

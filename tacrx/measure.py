@@ -325,6 +325,11 @@ def whole_periods(stop, frequency, length):
 
 RX_WINDOW = 50e-9
 OP_WINDOW = 1e-9
+LNA_CURRENT = "i(@q.xrx.xlna.xq1.qnpn13g2[ic])"
+
+
+def mean(values, time):
+    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
 
 
 def marker(vectors, name):
@@ -351,7 +356,8 @@ def rx_figures(vectors):
     gain_i = gain_db(amplitude_i, rf_amplitude)
     gain_q = gain_db(amplitude_q, rf_amplitude)
     current = -vector(vectors, "i(vsupply)")[mask]
-    power = supply * np.trapezoid(current, span) / (span[-1] - span[0])
+    power = supply * mean(current, span)
+    lna_current = mean(vector(vectors, LNA_CURRENT)[mask], span)
 
     return {
         "gain_db": worst_gain(gain_i, gain_q),
@@ -363,6 +369,7 @@ def rx_figures(vectors):
         "offset_i_mv": offset_i * 1e3,
         "offset_q_mv": offset_q * 1e3,
         "rf_mv": rf_amplitude * 1e3,
+        "lna_ic_ma": lna_current * 1e3,
     }
 
 

@@ -56,6 +56,7 @@ def rx_record(lo, rf, q_shift_deg, gain_i=10.0, gain_q=10.0, invert_q=False, swa
         "v(bbqp)": common + path_q / 2,
         "v(bbqn)": common - path_q / 2 + 0.001,
         "i(vsupply)": np.full_like(time, -20e-3),
+        "i(@q.xrx.xlna.xq1.qnpn13g2[ic])": 5e-3 + 1e-3 * np.sin(2 * math.pi * 1e9 * time),
         "v(mark_flo)": np.full_like(time, lo),
         "v(mark_frf)": np.full_like(time, rf),
         "v(mark_vdd)": np.full_like(time, 2.5),
@@ -158,6 +159,7 @@ def test_worst_of_unequal_paths_in_both_orders(gain_i, gain_q):
 def test_power_and_offsets():
     figures = measure.rx_figures(rx_record(11.45e9, 5.745e9, 90.0))
     assert figures["power_mw"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["lna_ic_ma"] == pytest.approx(5.0, abs=1e-3)
     assert figures["offset_i_mv"] == pytest.approx(2.0, abs=0.01)
     assert figures["offset_q_mv"] == pytest.approx(-1.0, abs=0.01)
 

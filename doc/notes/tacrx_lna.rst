@@ -62,22 +62,27 @@ vss      ground
 3. Results
 ==========
 
-The testbench ``lna.sp`` loads outi and outq with a stand-in for each mixer
-input (700 ohm to 1.5 V and 150 fF), because the mixer input stage was not yet
-available. It biases vblna with the replica of the bias block (Nx = 1 at
-0.5 mA, 50 kohm base resistor) and feeds vcas from vdd - 0.46 V through
-100 ohm. The figures below were printed by ``lna.sp`` in plain ngspice with the
-corner headers of the PDK.
+The testbench ``lna.sp`` biases the LNA from ``tacrx_bias`` and loads outi
+and outq with both ``tacrx_mixgm`` stages, whose collectors return to 1.15 V
+through 24 ohm (the emitter impedance of a quad pair at its crossing). The
+figures below were printed by ``lna.sp`` in the whole sign-off run of commit
+048ed16.
 
 ==========  ========  ========  ========  ===================
 Figure      tt        ss_cold   ff_hot    Limit
 ==========  ========  ========  ========  ===================
-s11_db      -33.4     -18.4     -17.1     -9 or less
-nf_db       1.93      1.73      2.07      4.5 or less
-mu_min      1.049     1.043     1.057     1 or more
-gain_db     16.49     16.57     16.11
-ic_ma       4.89      4.79      5.38
+s11_db      -33.1     -18.3     -16.8     -9 or less
+nf_db       1.93      1.73      2.06      4.5 or less
+mu_min      1.130     1.107     1.144     1 or more
 ==========  ========  ========  ========  ===================
+
+A first cut of the testbench, run in plain ngspice with the corner headers of
+the PDK, loaded the couplers with a stand-in for each mixer input (700 ohm to
+1.5 V and 150 fF) and fed vblna from a replica with an ideal 0.5 mA source.
+It read a gain of 16.49 dB and a collector current of 4.89 mA at tt, with
+mu_min of 1.049. With the real mixer stages and bias block, a
+``signoff sim`` run of the same testbench at tt read mu_min 1.130, a gain
+of 16.87 dB and 5.07 mA.
 
 The noise figure is taken from .noise with a noiseless 50 ohm source resistor
 (``noisy=0``) and adds 4 k T0 R with T0 = 290 K, so it does not follow the corner
