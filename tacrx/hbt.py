@@ -126,15 +126,25 @@ def device_deck(corner, size, base_currents, resistance, reactance):
     return "\n".join(lines) + "\n"
 
 
-def base_current_deck(corner, size):
-    """Collector current against base current at the table's Vce."""
+def common_emitter(title, corner, size, base_current, control):
+    """Grounded-emitter device at Vce = VCE, driven by a base current source."""
     lines = [
-        "npn13G2 base current sweep",
+        title,
         header(corner),
         f"VC c 0 {VCE}",
-        "IB 0 b 1u",
+        f"IB 0 b {base_current}",
         "XQ c b 0 0 npn13G2 Nx=" + str(size),
         ".control",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def base_current_deck(corner, size):
+    """Collector current against base current at the table's Vce."""
+    return common_emitter("npn13G2 base current sweep", corner, size, "1u", [
         f"dc IB {SWEEP_START:.3e} {SWEEP_STOP:.3e} {SWEEP_STEP:.3e}",
         "let ic = -i(vc)",
         "let index = 0",
@@ -143,22 +153,13 @@ def base_current_deck(corner, size):
         "  echo sweep $&index $&collector",
         "  let index = index + 1",
         "end",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    ])
 
 
 def vce_deck(corner, size, base_current):
     """fT against Vce with the base current of the planned collector current."""
     points = " ".join(f"{value}" for value in VCE_POINTS)
-    lines = [
-        "npn13G2 fT against Vce",
-        header(corner),
-        "VC c 0 1.0",
-        f"IB 0 b dc {base_current:.6e} ac 1",
-        "XQ c b 0 0 npn13G2 Nx=" + str(size),
-        ".control",
+    return common_emitter("npn13G2 fT against Vce", corner, size, f"dc {base_current:.6e} ac 1", [
         f"let points = vector({len(VCE_POINTS)})",
         f"compose points values {points}",
         "let index = 0",
@@ -173,10 +174,7 @@ def vce_deck(corner, size, base_current):
         "  echo gain $&index $&h21",
         "  let index = index + 1",
         "end",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    ])
 
 
 def run(deck, folder):
