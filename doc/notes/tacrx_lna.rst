@@ -65,8 +65,8 @@ vss      ground
 The testbench ``lna.sp`` biases the LNA from ``tacrx_bias`` and loads outi
 and outq with both ``tacrx_mixgm`` stages, whose collectors return to 1.15 V
 through 24 ohm (the emitter impedance of a quad pair at its crossing). The
-figures below were printed by ``lna.sp`` in the whole sign-off run of commit
-048ed16.
+figures below were printed by ``lna.sp`` in the whole sign-off run of
+``.ci/run`` on commit f83e088.
 
 ==========  ========  ========  ========  ===================
 Figure      tt        ss_cold   ff_hot    Limit

@@ -15,37 +15,47 @@ A cascode LNA with inductive emitter degeneration drives two Gilbert-cell mixers
 
 ## 1. Results
 
-The figures below come from `signoff run signoff/tacrx.toml` on commit 048ed16 (whole run, schematic netlists with estimated pad and wire loads; nothing is drawn or extracted yet). Each row is held at tt, ss_cold (2.3 V, -40 C, slow devices) and ff_hot (2.7 V, 85 C, fast devices) unless it says otherwise. Rows marked "own" are the project's additions at the weaker reading of the LO level (0.3 V open-circuit per side).
+The figures below come from one run, named CI-f83e088 in the table: `.ci/run` on a clean clone of commit f83e088, whose `signoff run signoff/tacrx.toml` ran whole on the schematic netlists with estimated pad and wire loads (nothing is drawn or extracted yet). Each row is held at tt, ss_cold (2.3 V, -40 C, slow devices) and ff_hot (2.7 V, 85 C, fast devices) unless it says otherwise. Rows marked "own" are the project's additions at the weaker reading of the LO level (0.3 V open-circuit per side).
 
-| Row | Limit | tt | Worst corner | Netlist | Status |
-|---|---|---|---|---|---|
-| function_tt, conversion gain at tt | >= 18 dB | 24.61 dB | tt (tt only) | schematic | met |
-| conv_gain | >= 18 dB | 24.61 dB | 23.15 dB, ff_hot, 11.65 GHz | schematic | met |
-| s11 | <= -9 dB | -33.1 dB | -16.8 dB, ff_hot | schematic | met |
-| lna_nf | <= 4.5 dB | 1.93 dB | 2.06 dB, ff_hot | schematic | met |
-| lna_stability, mu from 1 to 30 GHz | >= 1 | 1.130 | 1.107, ss_cold | schematic | met |
-| iq_gain | <= 0.4 dB | 0.003 dB | 0.005 dB, ff_hot | schematic | met |
-| iq_phase | <= 3.7 deg | 0.013 deg | 0.020 deg, ff_hot | schematic | met |
-| iq_gain_mismatch, 10 samples | <= 0.4 dB | 0.142 dB | tt only | schematic | met |
-| iq_phase_mismatch, 10 samples | <= 3.7 deg | 1.37 deg | tt only | schematic | met |
-| psrr | >= 40 dB | 92.9 dB | 89.6 dB, ss_cold | schematic | met |
-| psrr_mismatch, 10 samples | >= 40 dB | 47.3 dB | tt only | schematic | met |
-| power | <= 70 mW | 48.5 mW | tt only | schematic | met |
-| hbt_vce at 2.7 V | <= 1.5 V | 1.350 V | 1.448 V, ff_hot | schematic | met |
-| divider_range, both LO ends and levels | 1.9999 to 2.0001 | 2.0000 | 2.0000 at every corner | schematic | met |
-| model_agreement | <= 0.5 dB | | | | pending, model not built |
-| nf_cascade (stretch) | estimate | | | | pending, model not built |
-| iip2 (stretch) | >= 30 dBm | | | | pending, model not built |
-| offset_i (stretch), sigma of 10 samples | <= 1 mV | 3.65 mV | tt only | schematic | missed |
-| offset_q (stretch), sigma of 10 samples | <= 1 mV | 2.48 mV | tt only | schematic | missed |
-| conv_gain_lo_low (own) | >= 18 dB | 24.36 dB | 22.75 dB, ff_hot | schematic | met |
-| iq_gain_lo_low (own) | <= 0.4 dB | 0.004 dB | 0.007 dB, ff_hot | schematic | met |
-| iq_phase_lo_low (own) | <= 3.7 deg | 0.017 deg | 0.026 deg, ff_hot | schematic | met |
-| iq_gain_mismatch_lo_low (own), 10 samples | <= 0.4 dB | 0.155 dB | tt only | schematic | met |
-| iq_phase_mismatch_lo_low (own), 10 samples | <= 3.7 deg | 2.30 deg | tt only | schematic | met |
-| psrr_lo_low (own) | >= 40 dB | 92.0 dB | 88.9 dB, ss_cold | schematic | met |
+| Row | Limit | tt | Worst corner | Netlist | Status | Run |
+|---|---|---|---|---|---|---|
+| function_tt, conversion gain at tt | >= 18 dB | 24.61 dB | tt (tt only) | schematic | met | CI-f83e088 |
+| conv_gain | >= 18 dB | 24.61 dB | 23.15 dB, ff_hot, 11.65 GHz | schematic | met | CI-f83e088 |
+| s11 | <= -9 dB | -33.1 dB | -16.8 dB, ff_hot | schematic | met | CI-f83e088 |
+| lna_nf | <= 4.5 dB | 1.93 dB | 2.06 dB, ff_hot | schematic | met | CI-f83e088 |
+| lna_stability, mu from 1 to 30 GHz | >= 1 | 1.130 | 1.107, ss_cold | schematic | met | CI-f83e088 |
+| iq_gain | <= 0.4 dB | 0.003 dB | 0.005 dB, ff_hot | schematic | met | CI-f83e088 |
+| iq_phase | <= 3.7 deg | 0.013 deg | 0.020 deg, ff_hot | schematic | met | CI-f83e088 |
+| iq_gain_mismatch, 10 samples | <= 0.4 dB | 0.142 dB | tt only | schematic | met | CI-f83e088 |
+| iq_phase_mismatch, 10 samples | <= 3.7 deg | 1.37 deg | tt only | schematic | met | CI-f83e088 |
+| psrr | >= 40 dB | 92.9 dB | 89.6 dB, ss_cold | schematic | met | CI-f83e088 |
+| psrr_mismatch, 10 samples | >= 40 dB | 47.3 dB | tt only | schematic | met | CI-f83e088 |
+| power | <= 70 mW | 48.5 mW | tt only | schematic | met | CI-f83e088 |
+| hbt_vce at 2.7 V | <= 1.5 V | 1.350 V | 1.448 V, ff_hot | schematic | met | CI-f83e088 |
+| divider_range, both LO ends and levels | 1.9999 to 2.0001 | 2.0000 | 2.0000 at every corner | schematic | met | CI-f83e088 |
+| model_agreement | <= 0.5 dB | | | | pending, model not built | |
+| nf_cascade (stretch) | estimate | | | | pending, model not built | |
+| iip2 (stretch) | >= 30 dBm | | | | pending, model not built | |
+| offset_i (stretch), sigma of 10 samples | <= 1 mV | 3.65 mV | tt only | schematic | missed | CI-f83e088 |
+| offset_q (stretch), sigma of 10 samples | <= 1 mV | 2.48 mV | tt only | schematic | missed | CI-f83e088 |
+| conv_gain_lo_low (own) | >= 18 dB | 24.36 dB | 22.75 dB, ff_hot | schematic | met | CI-f83e088 |
+| iq_gain_lo_low (own) | <= 0.4 dB | 0.004 dB | 0.007 dB, ff_hot | schematic | met | CI-f83e088 |
+| iq_phase_lo_low (own) | <= 3.7 deg | 0.017 deg | 0.026 deg, ff_hot | schematic | met | CI-f83e088 |
+| iq_gain_mismatch_lo_low (own), 10 samples | <= 0.4 dB | 0.155 dB | tt only | schematic | met | CI-f83e088 |
+| iq_phase_mismatch_lo_low (own), 10 samples | <= 3.7 deg | 2.30 deg | tt only | schematic | met | CI-f83e088 |
+| psrr_lo_low (own) | >= 40 dB | 92.0 dB | 88.9 dB, ss_cold | schematic | met | CI-f83e088 |
 
-The rx bench also prints the gain of each path, the LNA collector current (5.07 mA at tt) and the least Vce of the mixer and core devices over its window (0.50 V at tt, 11.45 GHz), from `signoff sim signoff/tacrx.toml rx --corner tt --samples 0 --at flo=11.45e9`. The same run at 10 dB more drive (`make compression`, -40 dBm) read 24.717 dB against 24.734 dB, a change of 0.017 dB.
+The rx bench also prints the gain of each path, the LNA collector current and the least Vce of the mixer and core devices over its window. Run CI-f83e088 printed the values below at 11.45 GHz (11.65 GHz differs by less than 0.2 dB and 2 mV).
+
+| Corner | Gain I | Gain Q | LNA current | Least Vce, mixer and core |
+|---|---|---|---|---|
+| tt | 24.73 dB | 24.74 dB | 5.07 mA | 0.505 V |
+| ss_cold | 25.78 dB | 25.78 dB | 4.69 mA | 0.542 V |
+| ff_hot | 23.18 dB | 23.18 dB | 6.03 mA | 0.429 V |
+
+The least Vce stays above the floors of 0.45 V at -40 C and 0.35 V at 85 C. The rx run at 10 dB more drive (`make compression`, -40 dBm, tt, 11.45 GHz) was made on the working tree just before commit 55de341, whose circuit equals that of f83e088, and its raw file was read with `python3 -m tacrx.measure rx`. It gave 24.717 dB against 24.734 dB at -50 dBm, a change of 0.017 dB.
+
+The bias and mixgm decks are design benches with no row. `signoff run` lists them as not run, and `make bench BENCH=bias` runs them.
 
 The noise figure of the LNA comes from .noise on transistors. ngspice has no periodic noise analysis, so no noise figure of the clocked mixer is given yet; the cascaded figure will be a model estimate.
 
@@ -67,15 +77,15 @@ The project needs the sign-off command `signoff`, installed on the machine with 
 
 ## 3. Run time
 
-The times below were taken on this machine (8 cores, one ngspice thread a run) with `time`.
+The times below were taken on this machine (8 cores, one ngspice thread a run) with `time`. The single runs were `signoff sim` at tt with two runs side by side, so CPU is their user time halved.
 
 | Run | CPU | Wall |
 |---|---|---|
-| rx, one run at tt (60 ns transient, 5 ps output grid) | 94 s | 94 s |
-| supply, one run at tt | 94 s | 94 s |
-| div, one run at tt | 35 s | 35 s |
+| rx, one run at tt (60 ns transient, 5 ps output grid) | 94 s | 99 s |
+| supply, one run at tt | 94 s | 101 s |
+| div, one run at tt | 35 s | 37 s |
 | op, one run at tt | 8 s | 8 s |
-| whole `signoff run signoff/tacrx.toml` (commit 048ed16) | 85.4 min | 11 min 18 s |
+| whole `.ci/run`, run CI-f83e088 | 90.6 min | 12 min 1 s |
 
 Both long transients are under the plan's 4 CPU-minutes, and the whole run is under half of its 180 CPU-minutes, which keeps a 2-core machine near 45 minutes.
 
