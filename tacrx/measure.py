@@ -136,6 +136,11 @@ def window(time, length):
     return time >= time[-1] - length * (1 + 1e-9)
 
 
+def mean(values, time):
+    """Time average over the span of the samples."""
+    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
+
+
 def wrap_degrees(angle):
     return (angle + 180.0) % 360.0 - 180.0
 
@@ -304,8 +309,7 @@ def vce_table(vectors, devices, start, stop):
     for path, collector, _base, emitter in devices:
         vce = node_voltage(vectors, collector) - node_voltage(vectors, emitter)
         vce = np.broadcast_to(vce, time.shape)[mask]
-        mean = np.trapezoid(vce, span) / (span[-1] - span[0])
-        table.append((path, float(mean), float(vce.min())))
+        table.append((path, mean(vce, span), float(vce.min())))
     if not table:
         raise MeasureError("the netlist holds no HBT")
     return table
@@ -326,10 +330,6 @@ def whole_periods(stop, frequency, length):
 RX_WINDOW = 50e-9
 OP_WINDOW = 1e-9
 LNA_CURRENT = "i(@q.xrx.xlna.xq1.qnpn13g2[ic])"
-
-
-def mean(values, time):
-    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
 
 
 def marker(vectors, name):

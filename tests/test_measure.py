@@ -215,7 +215,7 @@ def test_binary_raw_round_trip(tmp_path):
 
 
 def test_ascii_raw_case():
-    vectors = measure.read_raw(os.path.join(CASES, "ascii.raw"))
+    vectors = measure.read_raw(os.path.join(CASES, "ascii_record.txt"))
     assert list(vectors["v(out)"]) == [1.0, 2.0, 4.0]
     assert vectors["time"][2] == pytest.approx(2e-9)
 
@@ -229,7 +229,7 @@ def test_truncated_binary_raw_fails(tmp_path):
 
 def test_garbled_raw_fails():
     with pytest.raises(MeasureError):
-        measure.read_raw(os.path.join(CASES, "garbled.raw"))
+        measure.read_raw(os.path.join(CASES, "garbled_record.txt"))
 
 
 def test_missing_raw_fails(tmp_path):
