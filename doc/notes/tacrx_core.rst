@@ -137,9 +137,9 @@ against ideal switching.
 6. Design failures
 ==================
 
-No design failure was met in this first cut. Note that the divider starts from
-the residue of the operating point (1e-13 V at tt, 4e-15 V at ff_hot), which
-the first LO cycles amplify to full swing within 0.5 ns at all three corners
-with lo_emf = 0.3. An exactly
-symmetric solution would stay metastable, and the bench would then fail for
-want of crossings rather than pass.
+The first cut left the divider to start from the residue of the operating
+point (1e-13 V at tt, 4e-15 V at ff_hot), which the first LO cycles amplified
+to full swing within 0.5 ns. An exactly symmetric solution would have stayed
+metastable. Every bench that runs the core now holds the master latch outputs
+apart in the operating point with ``.ic``, which the transient releases at
+once (see the top-cell notes).
