@@ -3,6 +3,13 @@ tacrx divider testbench
 * div.sp       divide-by-2 and switching core with its loads
 *===============================================================================
 
+* neighbours of the core; a configuration that lists a cell replaces its copy
+.include ../cells/tacrx_bias.spice
+.include ../cells/tacrx_loin.spice
+.include ../cells/tacrx_mixgm.spice
+.include ../cells/tacrx_bbload.spice
+.include ../cells/tacrx_core.spice
+
 *-------------------------------------------------------------------------------
 * Parameters
 *-------------------------------------------------------------------------------
