@@ -2,10 +2,12 @@
 # Makefile  tacrx simulation, tests and sign-off
 # ---------------------------------------------------------------------------
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+PCELLS  := rppd_w4_l1p8 rppd_w4_l6p4 rppd_w2_l9p5 rppd_w1_l7p4 cmim_w10_l10
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: sim test pytest signoff tables bench compression clean
+.PHONY: sim test pytest signoff tables bench compression layout clean
 
 # receiver at one corner
 sim:
@@ -21,13 +23,21 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# core layout: kit PCells one at a time, then the gdstk script
+layout:
+	mkdir -p build/gds/pcells
+	for name in $(PCELLS); do \
+		$(KLAYOUT_PYTHON) layout/pcells.py $$name build/gds/pcells/$$name.gds || exit 1; \
+	done
+	$(PYTHON) layout/tacrx_core.py
 
 # device tables (generated, committed)
 tables:

@@ -165,26 +165,4 @@ xqbnb     bbqn    lqp     qn      vss  npn13G2 Nx=1
 xqbnc     bbqn    lqp     qn      vss  npn13G2 Nx=1
 xqbnd     bbqn    lqp     qn      vss  npn13G2 Nx=1
 
-*-------------------------------------------------------------------------------
-* Wire loads (estimates)
-*-------------------------------------------------------------------------------
-cwmp      mp      vss     15f                                 ; latch outputs
-cwmn      mn      vss     15f
-cwsp      sp      vss     15f
-cwsn      sn      vss     15f
-cwclkp    clkp    vss     20f                                 ; clock lines to both latches
-cwclkn    clkn    vss     20f
-cwfip     fip     vss     10f                                 ; follower outputs
-cwfin     fin     vss     10f
-cwfqp     fqp     vss     10f
-cwfqn     fqn     vss     10f
-cwlip     lip     vss     20f                                 ; quad LO lines
-cwlin     lin     vss     20f
-cwlqp     lqp     vss     20f
-cwlqn     lqn     vss     20f
-cwbbip    bbip    vss     10f                                 ; quad collectors
-cwbbin    bbin    vss     10f
-cwbbqp    bbqp    vss     10f
-cwbbqn    bbqn    vss     10f
-
 .ends tacrx_core
