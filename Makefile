@@ -7,7 +7,7 @@ PCELLS  := rppd_w4_l1p8 rppd_w4_l6p4 rppd_w2_l9p5 rppd_w1_l7p4 cmim_w10_l10
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: sim test pytest signoff tables bench compression layout clean
+.PHONY: sim test pytest signoff tables bench compression layout layout-plot clean
 
 # receiver at one corner
 sim:
@@ -38,6 +38,10 @@ layout:
 		$(KLAYOUT_PYTHON) layout/pcells.py $$name build/gds/pcells/$$name.gds || exit 1; \
 	done
 	$(PYTHON) layout/tacrx_core.py
+
+# layout plot for the core note (generated, committed)
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py build/gds/tacrx_core.gds doc/plots/tacrx_core_layout.png
 
 # device tables (generated, committed)
 tables:

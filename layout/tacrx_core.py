@@ -21,13 +21,15 @@ AXIS = 8.0              # first device column from the core axis
 OUT = "build/gds/tacrx_core.gds"
 PCELLS = "build/gds/pcells"
 
-# Supply widths. The design figure is 1 mA per um of Metal3 or Metal4 width
-# (see the layout note for the current of each line).
-VDD_RAIL = 5.0          # Metal3, top rail, 4.8 mA a half at ff_hot
-VDD_TRUNK = 4.0         # Metal4, followers, 2.9 mA a half at ff_hot
-VSS_RAIL = 3.0          # Metal3, tails (rail 1) and pull-downs (rail 2)
-VSS_TRUNK = 4.0         # Metal4, joins both vss rails and the ties
-WIDE = 1.2              # quad collector and emitter lines, 1.1 mA each
+# Widths of the lines that carry DC, against the kit's rule of 2 mA per um
+# on Metal2 to Metal5 and 0.4 mA a via (process specification, maximum
+# current densities, 105 C). Currents are at ff_hot, where the core draws
+# 9.6 mA, so each half at most 4.8 mA.
+VDD_RAIL = 5.0          # Metal3, 4.8 mA each side of the port, 0.96 mA/um
+VDD_TRUNK = 4.0         # Metal4, followers of a half, under 4.8 mA, 1.2 mA/um
+VSS_RAIL = 3.0          # Metal3, 4.8 mA near the port, 1.6 mA/um
+VSS_TRUNK = 4.0         # Metal4, one tail, under 4.8 mA, 1.2 mA/um
+WIDE = 0.8              # Metal3 quad lines, 1.1 mA, 1.4 mA/um
 SIGNAL = 0.4
 
 LAYER = {
@@ -171,9 +173,9 @@ quad_bottom = quad_top[::-1]
 X_ROW = AXIS + PITCH * len(pair)                # latch and follower rows
 X_QUAD = AXIS + PITCH * len(quad_top)           # quad rows
 X_OUT = max(X_ROW, X_QUAD) + 1.0
-X_OA, X_OB, X_HOLD = X_OUT + 0.2, X_OUT + 1.0, X_OUT + 2.0
-X_VDD = X_OUT + 3.0 + VDD_TRUNK / 2
-X_VSS = X_OUT + 8.0 + VSS_TRUNK / 2
+X_OA, X_OB, X_HOLD = X_OUT + 0.4, X_OUT + 1.6, X_OUT + 2.8
+X_VDD = X_OUT + 4.0 + VDD_TRUNK / 2
+X_VSS = X_OUT + 9.0 + VSS_TRUNK / 2
 X_EDGE = X_VSS + VSS_TRUNK / 2
 X_LATCH = AXIS + PITCH * len(pair) / 2          # latch and follower centre
 X_QC = AXIS + PITCH * len(quad_top) / 2         # quad and coupler centre
@@ -184,12 +186,13 @@ AXIS_X = {"oa": 0.8, "ob": 1.8, "ia": 2.8, "ib": 3.8, "ckt": 4.8, "ckh": 5.8}
 # ===========================================================================
 # Switching quad, two rows
 # ===========================================================================
-# Bottom and top channels carry ea, eb (emitters) and ca, cb (collectors);
-# the middle channel carries the LO lines la and lb.
-Y_Q2 = 7.7
+# The top and bottom channels carry the emitter lines (ea, eb) between the
+# collector lines (ca, cb), in mirrored order, so each line has the same
+# neighbours and the same mean distance to the rows.
+Y_Q2 = 9.0
 Y_Q1 = Y_Q2 + 6.66
-QUAD_LOW = {"ea": 0.8, "eb": 2.6, "ca": 4.4, "cb": 6.2}
-QUAD_HIGH = {"ea": Y_Q1 + 2.1, "eb": Y_Q1 + 3.9, "ca": Y_Q1 + 5.7, "cb": Y_Q1 + 7.5}
+QUAD_LOW = {"ca": Y_Q2 - 1.9, "ea": Y_Q2 - 3.9, "eb": Y_Q2 - 5.9, "cb": Y_Q2 - 7.9}
+QUAD_HIGH = {"cb": Y_Q1 + 1.9, "eb": Y_Q1 + 3.9, "ea": Y_Q1 + 5.9, "ca": Y_Q1 + 7.9}
 Y_LA = (Y_Q1 + Y_Q2) / 2 + 0.4
 Y_LB = Y_LA - 0.8
 LO = {"la": Y_LA, "lb": Y_LB}
@@ -201,7 +204,7 @@ row(Y_Q1, [QUAD[k] for k in quad_top], False, QUAD_HIGH, LO, QUAD_HIGH)
 row(Y_Q2, [QUAD[k] for k in quad_bottom], True, QUAD_LOW, LO, QUAD_LOW, b_dx=C_DX)
 
 x_first = AXIS + PITCH / 2 - 1.2
-for k, net in enumerate(["ea", "eb", "ca", "cb"]):
+for k, net in enumerate(["ca", "ea", "eb", "cb"]):
     x = X_OUT + 0.6 + 2.0 * k
     for bus in (QUAD_LOW, QUAD_HIGH):
         hline(half, "m3", bus[net], x_first, x + WIDE / 2, WIDE)
@@ -225,9 +228,9 @@ hline(half, "m3", Y_VQ, 0.0, 4.5, SIGNAL)
 # ===========================================================================
 # Couplers, pull-downs and LO routes
 # ===========================================================================
-Y_RAIL2 = 25.0
-Y_JOG = 27.0
-Y_CAP = 28.6                                    # MIM corner; plate from 28.0
+Y_RAIL2 = QUAD_HIGH["ca"] + 2.6
+Y_JOG = Y_RAIL2 + 2.0
+Y_CAP = Y_JOG + 1.6                             # MIM corner, plate 0.6 below
 CAP_X = {"a": X_QC - 11.0, "b": X_QC + 1.0}
 for part in "ab":
     half.add(gdstk.Reference(device[COUPLER], (CAP_X[part], Y_CAP)))
@@ -239,15 +242,16 @@ for net, (x_exit, x_drop) in ROUTE.items():
     vline(half, "m5", x_exit, Y_JOG - 0.25, Y_CAP - 0.3, 0.5)
     hline(half, "m5", Y_JOG, min(x_exit, x_drop) - 0.25, max(x_exit, x_drop) + 0.25, 0.5)
     vline(half, "m5", x_drop, LO[net] - 0.25, Y_JOG + 0.25, 0.5)
-    stack(half, x_drop, LO[net], 3, 5)
 
 # pull-downs beside the couplers, heads to fa or fb and vss rail 2
-Y_FB, Y_FA, Y_FVDD = 41.0, 42.8, 44.7
+Y_FB = Y_CAP + 12.4
+Y_FA = Y_FB + 1.8
+Y_FVDD = Y_FA + 1.9
 FOLLOWER = {"fa": Y_FA, "fb": Y_FB, "vdd": Y_FVDD}
 for net, x in (("fa", X_QC - 14.8), ("fb", X_QC + 12.8)):
     low, high = rppd(PULL, x, Y_CAP)
-    stub(half, high[0], high[1], FOLLOWER[net], 1.0)
-    stub(half, low[0], low[1], Y_RAIL2, 1.0)
+    stub(half, high[0], high[1], FOLLOWER[net], 1.9)
+    stub(half, low[0], low[1], Y_RAIL2, 1.9)
 
 # coupler top plates (TopMetal1) to the follower outputs
 for net, part in (("fa", "a"), ("fb", "b")):
@@ -264,7 +268,7 @@ cuts(half, 3, X_VSS - VSS_TRUNK / 2, Y_RAIL2 - VSS_RAIL / 2,
 # ===========================================================================
 # Emitter followers, one flipped row
 # ===========================================================================
-Y_F = 47.0
+Y_F = Y_FVDD + 2.3
 F1 = {"oa": Y_F + 1.9, "ob": Y_F + 2.7}
 FOLLOW = {"a": ("vdd", "oa", "fa"), "b": ("vdd", "ob", "fb")}
 row(Y_F, [FOLLOW[k] for k in pair], True, FOLLOWER, F1, FOLLOWER,
@@ -277,23 +281,23 @@ for net in ("fa", "fb"):
 # ===========================================================================
 # Latch: tail, clock, data and hold rows, loads
 # ===========================================================================
-Y_RAIL1 = 53.0
+Y_RAIL1 = Y_F + 6.0
 hline(half, "m3", Y_RAIL1, 0.0, X_EDGE, VSS_RAIL)
 cuts(half, 3, X_VSS - VSS_TRUNK / 2, Y_RAIL1 - VSS_RAIL / 2,
      X_VSS + VSS_TRUNK / 2, Y_RAIL1 + VSS_RAIL / 2)
 
-low, high = rppd(TAIL, X_LATCH - 2.0, 56.6)
-Y_TAIL = 64.6
-stub(half, X_LATCH, high[1], Y_TAIL, 1.0)
-stub(half, X_LATCH, low[1], Y_RAIL1, 1.0)
+low, high = rppd(TAIL, X_LATCH - 2.0, Y_RAIL1 + 3.6)
+Y_TAIL = Y_RAIL1 + 11.6
+stub(half, X_LATCH, high[1], Y_TAIL, 2.6)
+stub(half, X_LATCH, low[1], Y_RAIL1, 2.6)
 
-Y_K = 68.1
+Y_K = Y_TAIL + 3.5
 Y_D = Y_K + 7.11
 Y_H = Y_D + 7.11
-D = {"tail": Y_TAIL, "ckh": 65.8, "ckt": 66.6}
+D = {"tail": Y_TAIL, "ckh": Y_TAIL + 1.2, "ckt": Y_TAIL + 2.0}
 C = {"hold": Y_K + 1.7, "trk": Y_K + 2.9, "ib": Y_K + 3.9, "ia": Y_K + 4.7}
-B = {"hold": Y_D + 1.8, "oa": Y_D + 2.9, "ob": Y_D + 3.7}
-A = {"oa": Y_H + 1.8, "ob": Y_H + 2.6}
+B = {"hold": Y_D + 1.8, "oa": Y_D + 3.0, "ob": Y_D + 4.2}
+A = {"oa": Y_H + 1.8, "ob": Y_H + 3.0}
 
 CLOCK = {"a": ("trk", "ckt", "tail"), "b": ("hold", "ckh", "tail")}
 DATA = {"a": ("oa", "ia", "trk"), "b": ("ob", "ib", "trk")}
@@ -312,19 +316,20 @@ hline(half, "m3", C["trk"], x_first, x_last, 0.8)
 hline(half, "m3", C["ia"], AXIS_X["ia"] - 0.2, x_last, SIGNAL)
 hline(half, "m3", C["ib"], AXIS_X["ib"] - 0.2, x_last, SIGNAL)
 hline(half, "m3", B["hold"], x_first, X_HOLD + 0.4, 0.8)
-hline(half, "m3", B["oa"], AXIS_X["oa"] - 0.2, X_OA + 0.2, SIGNAL)
-hline(half, "m3", B["ob"], AXIS_X["ob"] - 0.2, X_OB + 0.2, SIGNAL)
+hline(half, "m3", B["oa"], AXIS_X["oa"] - 0.2, X_OA + 0.4, 0.8)
+hline(half, "m3", B["ob"], AXIS_X["ob"] - 0.2, X_OB + 0.4, 0.8)
 for net in ("oa", "ob"):
-    hline(half, "m3", A[net], x_first, X_OA + 0.2 if net == "oa" else X_OB + 0.2, SIGNAL)
-    hline(half, "m3", F1[net], x_first, X_OA + 0.2 if net == "oa" else X_OB + 0.2, SIGNAL)
+    x_strap = X_OA if net == "oa" else X_OB
+    hline(half, "m3", A[net], x_first, x_strap + 0.4, 0.8)
+    hline(half, "m3", F1[net], x_first, x_strap + 0.4, SIGNAL)
 
 # loads
 Y_VDD = Y_H + 10.2
 for net, x in (("oa", X_LATCH - 5.0), ("ob", X_LATCH + 1.0)):
     low, high = rppd(LOAD, x, Y_H + 5.0)
-    xs = X_LATCH - 2.0 if net == "oa" else X_LATCH + 2.0
-    stub(half, xs, low[1], A[net], 0.6)
-    stub(half, xs, high[1], Y_VDD, 0.6)
+    xs = X_LATCH - 1.7 if net == "oa" else X_LATCH + 1.7
+    stub(half, xs, low[1], A[net], 1.2)
+    stub(half, xs, high[1], Y_VDD, 1.2)
 hline(half, "m3", Y_VDD, 0.0, X_VDD + VDD_TRUNK / 2, VDD_RAIL)
 cuts(half, 3, X_VDD - VDD_TRUNK / 2, Y_VDD - VDD_RAIL / 2, X_VDD + VDD_TRUNK / 2, Y_VDD + VDD_RAIL / 2)
 
@@ -332,9 +337,10 @@ cuts(half, 3, X_VDD - VDD_TRUNK / 2, Y_VDD - VDD_RAIL / 2, X_VDD + VDD_TRUNK / 2
 # Outer straps and trunks (Metal4)
 # ===========================================================================
 for net, x in (("oa", X_OA), ("ob", X_OB)):
-    vline(half, "m4", x, F1[net] - 0.2, A[net] + 0.2, SIGNAL)
-    for y in (F1[net], B[net], A[net]):
-        via(half, 3, x, y, 0.4)
+    vline(half, "m4", x, F1[net] - 0.2, A[net] + 0.4, 0.8)
+    via(half, 3, x, F1[net], 0.4)
+    for y in (B[net], A[net]):
+        cuts(half, 3, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
 vline(half, "m4", X_HOLD, C["hold"] - 0.4, B["hold"] + 0.4, 0.8)
 for y in (C["hold"], B["hold"]):
     cuts(half, 3, X_HOLD - 0.4, y - 0.4, X_HOLD + 0.4, y + 0.4)
@@ -368,6 +374,12 @@ for net, y in Y_JUMP.items():
     hline(top, "m5", y, min(xs) - 0.25, max(xs) + 0.25, SIGNAL)
     for x in xs:
         cuts(top, 4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+# LO route ends, one via stack a side
+for side in (-1, 1):
+    for net, (x_exit, x_drop) in ROUTE.items():
+        via(top, 3, side * x_drop, LO[net])
+        via(top, 4, side * x_drop, LO[net])
+
 label(top, "m5", "clkp", 0.0, Y_JUMP["clkp"])
 label(top, "m5", "clkn", 0.0, Y_JUMP["clkn"])
 label(top, "m3", "vdd", 0.0, Y_VDD)
