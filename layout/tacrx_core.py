@@ -134,7 +134,7 @@ def rppd(name, x, y):
 # ===========================================================================
 # Device rows
 # ===========================================================================
-def row(y, kinds, flip, c_bus, b_bus, e_bus, b_dx=0.0, widths=None):
+def row(y, kinds, flip, c_bus, b_bus, e_bus, b_dx=0.0, widths=None, tie=True):
     """Row of npn13G2 cells from AXIS outwards, each strapped to its buses.
 
     kinds lists (collector, base, emitter) nets a cell; the bus maps give the
@@ -150,12 +150,12 @@ def row(y, kinds, flip, c_bus, b_bus, e_bus, b_dx=0.0, widths=None):
 
         # substrate tie on the cell's own ring
         tie_y = y + s * TIE_Y
-        for k in range(12):
+        for k in range(12 if tie else 0):
             cx = x - 2.75 + 0.5 * k
             box(half, "cont", cx - 0.08, tie_y - 0.08, cx + 0.08, tie_y + 0.08)
-    tie_y = y + s * TIE_Y
-    hline(half, "m1", tie_y, AXIS + 0.3, X_VSS, 0.34)
-    stack(half, X_VSS, tie_y, 1, 4)
+    if tie:
+        hline(half, "m1", tie_y, AXIS + 0.3, X_VSS, 0.34)
+        stack(half, X_VSS, tie_y, 1, 4)
 
 
 def interleave(count, names):
@@ -173,9 +173,9 @@ quad_bottom = quad_top[::-1]
 X_ROW = AXIS + PITCH * len(pair)                # latch and follower rows
 X_QUAD = AXIS + PITCH * len(quad_top)           # quad rows
 X_OUT = max(X_ROW, X_QUAD) + 1.0
-X_OA, X_OB, X_HOLD = X_OUT + 0.4, X_OUT + 1.6, X_OUT + 2.8
-X_VDD = X_OUT + 4.0 + VDD_TRUNK / 2
-X_VSS = X_OUT + 9.0 + VSS_TRUNK / 2
+X_OA, X_HOLD, X_OB = X_OUT + 0.4, X_OUT + 1.8, X_OUT + 3.2
+X_VDD = X_OUT + 5.0 + VDD_TRUNK / 2
+X_VSS = X_OUT + 10.0 + VSS_TRUNK / 2
 X_EDGE = X_VSS + VSS_TRUNK / 2
 X_LATCH = AXIS + PITCH * len(pair) / 2          # latch and follower centre
 X_QC = AXIS + PITCH * len(quad_top) / 2         # quad and coupler centre
@@ -269,7 +269,7 @@ cuts(half, 3, X_VSS - VSS_TRUNK / 2, Y_RAIL2 - VSS_RAIL / 2,
 # Emitter followers, one flipped row
 # ===========================================================================
 Y_F = Y_FVDD + 2.3
-F1 = {"oa": Y_F + 1.9, "ob": Y_F + 2.7}
+F1 = {"oa": Y_F + 1.9, "ob": Y_F + 3.9}
 FOLLOW = {"a": ("vdd", "oa", "fa"), "b": ("vdd", "ob", "fb")}
 row(Y_F, [FOLLOW[k] for k in pair], True, FOLLOWER, F1, FOLLOWER,
     widths={"vdd": 0.6, "fa": 0.3, "fb": 0.3})
@@ -281,46 +281,46 @@ for net in ("fa", "fb"):
 # ===========================================================================
 # Latch: tail, clock, data and hold rows, loads
 # ===========================================================================
-Y_RAIL1 = Y_F + 6.0
+Y_RAIL1 = Y_F + 8.0
 hline(half, "m3", Y_RAIL1, 0.0, X_EDGE, VSS_RAIL)
 cuts(half, 3, X_VSS - VSS_TRUNK / 2, Y_RAIL1 - VSS_RAIL / 2,
      X_VSS + VSS_TRUNK / 2, Y_RAIL1 + VSS_RAIL / 2)
 
 low, high = rppd(TAIL, X_LATCH - 2.0, Y_RAIL1 + 3.6)
-Y_TAIL = Y_RAIL1 + 11.6
+Y_TAIL = Y_RAIL1 + 12.8
 stub(half, X_LATCH, high[1], Y_TAIL, 2.6)
 stub(half, X_LATCH, low[1], Y_RAIL1, 2.6)
 
-Y_K = Y_TAIL + 3.5
+Y_K = Y_TAIL + 2.7
 Y_D = Y_K + 7.11
 Y_H = Y_D + 7.11
-D = {"tail": Y_TAIL, "ckh": Y_TAIL + 1.2, "ckt": Y_TAIL + 2.0}
-C = {"hold": Y_K + 1.7, "trk": Y_K + 2.9, "ib": Y_K + 3.9, "ia": Y_K + 4.7}
-B = {"hold": Y_D + 1.8, "oa": Y_D + 3.0, "ob": Y_D + 4.2}
-A = {"oa": Y_H + 1.8, "ob": Y_H + 3.0}
+D = {"ckh": Y_TAIL - 1.2, "tail": Y_TAIL, "ckt": Y_TAIL + 1.2}
+C = {"trk": Y_K + 1.5, "hold": Y_K + 2.6, "ia": Y_K + 4.1, "ib": Y_K + 5.6}
+B = {"oa": Y_D + 1.8, "hold": Y_D + 3.2, "ob": Y_D + 4.6}
+A = {"oa": Y_H + 1.8, "ob": Y_H + 3.4}
 
 CLOCK = {"a": ("trk", "ckt", "tail"), "b": ("hold", "ckh", "tail")}
 DATA = {"a": ("oa", "ia", "trk"), "b": ("ob", "ib", "trk")}
 HOLD = {"a": ("ob", "oa", "hold"), "b": ("oa", "ob", "hold")}
 row(Y_K, [CLOCK[k] for k in pair], False, C, D, D)
-row(Y_D, [DATA[k] for k in pair], False, B, C, C)
-row(Y_H, [HOLD[k] for k in pair], False, A, B, B)
+row(Y_D, [DATA[k] for k in pair], False, B, C, C, tie=False)
+row(Y_H, [HOLD[k] for k in pair], False, A, B, B, tie=False)
 
 x_first = AXIS + PITCH / 2 - 1.0
 x_last = X_ROW - PITCH / 2 + 1.0
 hline(half, "m3", D["tail"], x_first, x_last, WIDE)
 hline(half, "m3", D["ckt"], AXIS_X["ckt"] - 0.2, x_last, SIGNAL)
 hline(half, "m3", D["ckh"], AXIS_X["ckh"] - 0.2, x_last, SIGNAL)
-hline(half, "m3", C["hold"], x_first, X_HOLD + 0.4, 0.8)
-hline(half, "m3", C["trk"], x_first, x_last, 0.8)
+hline(half, "m3", C["hold"], x_first, X_HOLD + 0.4, 0.6)
+hline(half, "m3", C["trk"], x_first, x_last, 0.6)
 hline(half, "m3", C["ia"], AXIS_X["ia"] - 0.2, x_last, SIGNAL)
 hline(half, "m3", C["ib"], AXIS_X["ib"] - 0.2, x_last, SIGNAL)
-hline(half, "m3", B["hold"], x_first, X_HOLD + 0.4, 0.8)
-hline(half, "m3", B["oa"], AXIS_X["oa"] - 0.2, X_OA + 0.4, 0.8)
-hline(half, "m3", B["ob"], AXIS_X["ob"] - 0.2, X_OB + 0.4, 0.8)
+hline(half, "m3", B["hold"], x_first, X_HOLD + 0.4, 0.6)
+hline(half, "m3", B["oa"], AXIS_X["oa"] - 0.2, X_OA + 0.3, 0.6)
+hline(half, "m3", B["ob"], AXIS_X["ob"] - 0.2, X_OB + 0.3, 0.6)
 for net in ("oa", "ob"):
     x_strap = X_OA if net == "oa" else X_OB
-    hline(half, "m3", A[net], x_first, x_strap + 0.4, 0.8)
+    hline(half, "m3", A[net], x_first, x_strap + 0.3, 0.6)
     hline(half, "m3", F1[net], x_first, x_strap + 0.4, SIGNAL)
 
 # loads
@@ -337,15 +337,15 @@ cuts(half, 3, X_VDD - VDD_TRUNK / 2, Y_VDD - VDD_RAIL / 2, X_VDD + VDD_TRUNK / 2
 # Outer straps and trunks (Metal4)
 # ===========================================================================
 for net, x in (("oa", X_OA), ("ob", X_OB)):
-    vline(half, "m4", x, F1[net] - 0.2, A[net] + 0.4, 0.8)
+    vline(half, "m4", x, F1[net] - 0.2, A[net] + 0.3, 0.6)
     via(half, 3, x, F1[net], 0.4)
     for y in (B[net], A[net]):
-        cuts(half, 3, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+        cuts(half, 3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 vline(half, "m4", X_HOLD, C["hold"] - 0.4, B["hold"] + 0.4, 0.8)
 for y in (C["hold"], B["hold"]):
     cuts(half, 3, X_HOLD - 0.4, y - 0.4, X_HOLD + 0.4, y + 0.4)
 vline(half, "m4", X_VDD, Y_FVDD - 1.0, Y_VDD + VDD_RAIL / 2, VDD_TRUNK)
-vline(half, "m4", X_VSS, Y_Q2 - TIE_Y - 0.3, Y_H + TIE_Y + 0.3, VSS_TRUNK)
+vline(half, "m4", X_VSS, Y_Q2 - TIE_Y - 0.3, Y_K + TIE_Y + 0.3, VSS_TRUNK)
 
 # ===========================================================================
 # Axis straps (Metal4), joined across the axis by Metal5 jumpers
