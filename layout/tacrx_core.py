@@ -193,8 +193,8 @@ Y_Q2 = 9.0
 Y_Q1 = Y_Q2 + 6.66
 QUAD_LOW = {"ca": Y_Q2 - 1.9, "ea": Y_Q2 - 3.9, "eb": Y_Q2 - 5.9, "cb": Y_Q2 - 7.9}
 QUAD_HIGH = {"cb": Y_Q1 + 1.9, "eb": Y_Q1 + 3.9, "ea": Y_Q1 + 5.9, "ca": Y_Q1 + 7.9}
-Y_LA = (Y_Q1 + Y_Q2) / 2 + 0.4
-Y_LB = Y_LA - 0.8
+Y_LA = Y_Q1 - 1.66                      # LO lines apart, each 1.2 um from a tie
+Y_LB = Y_Q2 + 1.66
 LO = {"la": Y_LA, "lb": Y_LB}
 
 # unit: (collector, base, emitter)
@@ -236,8 +236,8 @@ for part in "ab":
     half.add(gdstk.Reference(device[COUPLER], (CAP_X[part], Y_CAP)))
 
 # Both LO routes leave the plate, bend twice and drop to their line. The jog
-# of la is longer by the line pitch, so both routes are of equal length.
-ROUTE = {"la": (X_QC - 2.6, X_QC - 0.8), "lb": (X_QC + 1.8, X_QC + 0.8)}
+# of la is longer by the spacing of the lines, so both are of equal length.
+ROUTE = {"la": (X_QC - 1.8 - (Y_LA - Y_LB), X_QC - 0.8), "lb": (X_QC + 1.8, X_QC + 0.8)}
 for net, (x_exit, x_drop) in ROUTE.items():
     vline(half, "m5", x_exit, Y_JOG - 0.25, Y_CAP - 0.3, 0.5)
     hline(half, "m5", Y_JOG, min(x_exit, x_drop) - 0.25, max(x_exit, x_drop) + 0.25, 0.5)
@@ -276,7 +276,7 @@ row(Y_F, [FOLLOW[k] for k in pair], True, FOLLOWER, F1, FOLLOWER,
 hline(half, "m3", Y_FVDD, AXIS + 1.0, X_VDD + VDD_TRUNK / 2, 2.0)
 cuts(half, 3, X_VDD - VDD_TRUNK / 2, Y_FVDD - 1.0, X_VDD + VDD_TRUNK / 2, Y_FVDD + 1.0)
 for net in ("fa", "fb"):
-    hline(half, "m3", FOLLOWER[net], AXIS + 1.0, X_ROW - 1.0, WIDE)
+    hline(half, "m3", FOLLOWER[net], AXIS + 1.0, max(X_ROW - 1.0, X_QC + 14.8), WIDE)
 
 # ===========================================================================
 # Latch: tail, clock, data and hold rows, loads
