@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-PCELLS  := rppd_w4_l1p8 rppd_w4_l6p4 rppd_w2_l9p5 rppd_w1_l7p4 cmim_w10_l10
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
@@ -34,7 +33,7 @@ signoff: layout
 # core layout: kit PCells one at a time, then the gdstk script
 layout:
 	mkdir -p build/gds/pcells
-	for name in $(PCELLS); do \
+	for name in $$($(PYTHON) layout/tacrx_core.py --pcells); do \
 		$(KLAYOUT_PYTHON) layout/pcells.py $$name build/gds/pcells/$$name.gds || exit 1; \
 	done
 	$(PYTHON) layout/tacrx_core.py

@@ -10,17 +10,13 @@ sys.path += [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 
-# name, PCell, parameters
-DEVICES = {
-    "rppd_w4_l1p8":  ("rppd", {"w": "4u", "l": "1.8u", "b": 0}),
-    "rppd_w4_l6p4":  ("rppd", {"w": "4u", "l": "6.4u", "b": 0}),
-    "rppd_w2_l9p5":  ("rppd", {"w": "2u", "l": "9.5u", "b": 0}),
-    "rppd_w1_l7p4":  ("rppd", {"w": "1u", "l": "7.4u", "b": 0}),
-    "cmim_w10_l10":  ("cmim", {"w": "10u", "l": "10u"}),
-}
-
+# A name such as rppd_w4_l1p8 gives the PCell and its width and length in um.
 name, out = sys.argv[1], sys.argv[2]
-pcell, params = DEVICES[name]
+pcell, width, length = name.split("_")
+params = {"w": width[1:].replace("p", ".") + "u", "l": length[1:].replace("p", ".") + "u"}
+if pcell == "rppd":
+    params["b"] = 0
+
 layout = db.Layout()
 cell = layout.create_cell(pcell, "SG13_dev", params)
 cell.name = name

@@ -2,6 +2,7 @@
 # tacrx_core.py  layout of the divider, followers and switching quads
 # ---------------------------------------------------------------------------
 import os
+import sys
 
 import gdstk
 
@@ -14,7 +15,7 @@ LOAD = "rppd_w4_l1p8"   # latch loads, 133 ohm
 TAIL = "rppd_w4_l6p4"   # latch tails, 407 ohm
 PULL = "rppd_w2_l9p5"   # follower pull-downs, 1.27 kohm
 BIAS = "rppd_w1_l7p4"   # quad base bias, 2 kohm
-COUPLER = "cmim_w10_l10"
+COUPLER = "cmim_w10_l10"  # 150 fF
 
 PITCH = 6.7             # npn13G2 cell pitch, pSD rings abut
 AXIS = 8.0              # first device column from the core axis
@@ -111,6 +112,17 @@ def label(cell, layer, text, x, y):
 # ===========================================================================
 # Kit cells
 # ===========================================================================
+def size(name):
+    """Width and length in um from a PCell name such as rppd_w4_l1p8."""
+    _, w, length = name.split("_")
+    return float(w[1:].replace("p", ".")), float(length[1:].replace("p", "."))
+
+
+# the Makefile asks for the PCells to make before the layout
+if sys.argv[1:] == ["--pcells"]:
+    print(" ".join(sorted({LOAD, TAIL, PULL, BIAS, COUPLER})))
+    sys.exit(0)
+
 kit = gdstk.read_gds(os.path.join(os.environ["PDK_ROOT"],
                                   "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
 npn = kit["npn13G2"]
@@ -126,8 +138,7 @@ for name in (LOAD, TAIL, PULL, BIAS, COUPLER):
 def rppd(name, x, y):
     """Place an rppd with its body from y upwards; return its head centres."""
     half.add(gdstk.Reference(device[name], (x, y)))
-    w = float(name.split("_")[1][1:].replace("p", "."))
-    length = float(name.split("_")[2][1:].replace("p", "."))
+    w, length = size(name)
     return (x + w / 2, y - 0.28), (x + w / 2, y + length + 0.28)
 
 
@@ -218,9 +229,10 @@ for net in ("la", "lb"):
 # ===========================================================================
 # Quad bias resistors, beside the axis
 # ===========================================================================
-Y_VQ = 0.6
+Y_BIAS = Y_LB - 1.44 - size(BIAS)[1]
+Y_VQ = Y_BIAS - 1.22
 for net, x in (("la", 1.5), ("lb", 3.5)):
-    low, high = rppd(BIAS, x, 1.82)
+    low, high = rppd(BIAS, x, Y_BIAS)
     stub(half, high[0], high[1], LO[net])
     stub(half, low[0], low[1], Y_VQ)
 hline(half, "m3", Y_VQ, 0.0, 4.5, SIGNAL)
@@ -231,7 +243,9 @@ hline(half, "m3", Y_VQ, 0.0, 4.5, SIGNAL)
 Y_RAIL2 = QUAD_HIGH["ca"] + 2.6
 Y_JOG = Y_RAIL2 + 2.0
 Y_CAP = Y_JOG + 1.6                             # MIM corner, plate 0.6 below
-CAP_X = {"a": X_QC - 11.0, "b": X_QC + 1.0}
+CAP = size(COUPLER)[0]
+W_PULL, L_PULL = size(PULL)
+CAP_X = {"a": X_QC - 1.0 - CAP, "b": X_QC + 1.0}
 for part in "ab":
     half.add(gdstk.Reference(device[COUPLER], (CAP_X[part], Y_CAP)))
 
@@ -244,22 +258,22 @@ for net, (x_exit, x_drop) in ROUTE.items():
     vline(half, "m5", x_drop, LO[net] - 0.25, Y_JOG + 0.25, 0.5)
 
 # pull-downs beside the couplers, heads to fa or fb and vss rail 2
-Y_FB = Y_CAP + 12.4
+Y_FB = Y_CAP + max(CAP, L_PULL) + 2.4
 Y_FA = Y_FB + 1.8
 Y_FVDD = Y_FA + 1.9
 FOLLOWER = {"fa": Y_FA, "fb": Y_FB, "vdd": Y_FVDD}
-for net, x in (("fa", X_QC - 14.8), ("fb", X_QC + 12.8)):
+for net, x in (("fa", X_QC - CAP - 2.8 - W_PULL), ("fb", X_QC + CAP + 2.8)):
     low, high = rppd(PULL, x, Y_CAP)
     stub(half, high[0], high[1], FOLLOWER[net], 1.9)
     stub(half, low[0], low[1], Y_RAIL2, 1.9)
 
 # coupler top plates (TopMetal1) to the follower outputs
 for net, part in (("fa", "a"), ("fb", "b")):
-    x = CAP_X[part] + 5.0
+    x = CAP_X[part] + CAP / 2
     stack(half, x, FOLLOWER[net], 3, 5)
     box(half, "m5", x - 0.45, FOLLOWER[net] - 0.45, x + 0.45, FOLLOWER[net] + 0.45)
     box(half, "tv1", x - 0.21, FOLLOWER[net] - 0.21, x + 0.21, FOLLOWER[net] + 0.21)
-    box(half, "tm1", x - 1.0, Y_CAP + 9.0, x + 1.0, FOLLOWER[net] + 1.0)
+    box(half, "tm1", x - 1.0, Y_CAP + CAP - 1.0, x + 1.0, FOLLOWER[net] + 1.0)
 
 hline(half, "m3", Y_RAIL2, 0.0, X_EDGE, VSS_RAIL)
 cuts(half, 3, X_VSS - VSS_TRUNK / 2, Y_RAIL2 - VSS_RAIL / 2,
@@ -276,7 +290,7 @@ row(Y_F, [FOLLOW[k] for k in pair], True, FOLLOWER, F1, FOLLOWER,
 hline(half, "m3", Y_FVDD, AXIS + 1.0, X_VDD + VDD_TRUNK / 2, 2.0)
 cuts(half, 3, X_VDD - VDD_TRUNK / 2, Y_FVDD - 1.0, X_VDD + VDD_TRUNK / 2, Y_FVDD + 1.0)
 for net in ("fa", "fb"):
-    hline(half, "m3", FOLLOWER[net], AXIS + 1.0, max(X_ROW - 1.0, X_QC + 14.8), WIDE)
+    hline(half, "m3", FOLLOWER[net], AXIS + 1.0, max(X_ROW - 1.0, X_QC + CAP + 4.8), WIDE)
 
 # ===========================================================================
 # Latch: tail, clock, data and hold rows, loads
@@ -286,8 +300,8 @@ hline(half, "m3", Y_RAIL1, 0.0, X_EDGE, VSS_RAIL)
 cuts(half, 3, X_VSS - VSS_TRUNK / 2, Y_RAIL1 - VSS_RAIL / 2,
      X_VSS + VSS_TRUNK / 2, Y_RAIL1 + VSS_RAIL / 2)
 
-low, high = rppd(TAIL, X_LATCH - 2.0, Y_RAIL1 + 3.6)
-Y_TAIL = Y_RAIL1 + 12.8
+low, high = rppd(TAIL, X_LATCH - size(TAIL)[0] / 2, Y_RAIL1 + 3.6)
+Y_TAIL = Y_RAIL1 + 6.4 + size(TAIL)[1]
 stub(half, X_LATCH, high[1], Y_TAIL, 2.6)
 stub(half, X_LATCH, low[1], Y_RAIL1, 2.6)
 
@@ -324,8 +338,9 @@ for net in ("oa", "ob"):
     hline(half, "m3", F1[net], x_first, x_strap + 0.4, SIGNAL)
 
 # loads
-Y_VDD = Y_H + 10.2
-for net, x in (("oa", X_LATCH - 5.0), ("ob", X_LATCH + 1.0)):
+W_LOAD, L_LOAD = size(LOAD)
+Y_VDD = Y_H + 8.4 + L_LOAD
+for net, x in (("oa", X_LATCH - 1.0 - W_LOAD), ("ob", X_LATCH + 1.0)):
     low, high = rppd(LOAD, x, Y_H + 5.0)
     xs = X_LATCH - 1.7 if net == "oa" else X_LATCH + 1.7
     stub(half, xs, low[1], A[net], 1.2)
