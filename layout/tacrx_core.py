@@ -31,6 +31,7 @@ VDD_TRUNK = 4.0         # Metal4, followers of a half, under 4.8 mA, 1.2 mA/um
 VSS_RAIL = 3.0          # Metal3, 4.8 mA near the port, 1.6 mA/um
 VSS_TRUNK = 4.0         # Metal4, one tail, under 4.8 mA, 1.2 mA/um
 WIDE = 0.8              # Metal3 quad lines, 1.1 mA, 1.4 mA/um
+TAIL_LINE = 1.2         # Metal3 latch tail, 1.6 mA at tt, 1.3 mA/um
 SIGNAL = 0.4
 
 LAYER = {
@@ -322,7 +323,7 @@ row(Y_H, [HOLD[k] for k in pair], False, A, B, B, tie=False)
 
 x_first = AXIS + PITCH / 2 - 1.0
 x_last = X_ROW - PITCH / 2 + 1.0
-hline(half, "m3", D["tail"], x_first, x_last, WIDE)
+hline(half, "m3", D["tail"], x_first, x_last, TAIL_LINE)
 hline(half, "m3", D["ckt"], AXIS_X["ckt"] - 0.2, x_last, SIGNAL)
 hline(half, "m3", D["ckh"], AXIS_X["ckh"] - 0.2, x_last, SIGNAL)
 hline(half, "m3", C["hold"], x_first, X_HOLD + 0.4, 0.6)
