@@ -23,7 +23,8 @@ pull-downs buffer them for the quads. Each follower reaches its quad LO line
 through a 150 fF cap_cmim, and each LO line takes vq through 2 kohm. Every
 matched device (clock, data and hold pairs, followers, quads) is four repeated
 npn13G2 of Nx=1. Both latches carry the same loads, and all four quad inputs
-have the same coupler, bias resistor and wire load.
+have the same coupler and bias resistor. The core is drawn (section 6), and
+every bench simulates its extracted netlist.
 
 2. Ports
 ========
@@ -49,7 +50,10 @@ vss          ground and substrate
 The divider testbench (div.sp) holds tacrx_loin, tacrx_core, tacrx_bias fed
 with 100 uA, both tacrx_mixgm stages behind a 20 ohm stand-in for the LNA
 output, and both tacrx_bbload cells. The LO comes from two 50 ohm sources
-(lo_emf open-circuit per side). The figures below were printed by div.sp at tt.
+(lo_emf open-circuit per side). The figures of this section and the next were
+printed on the schematic with its estimated wire loads, before the core was
+drawn; section 6.6 gives the figures of the extracted core. The figures below
+were printed by div.sp at tt.
 
 =========  ======  =====  ========  ========  =======  =====
 flo (GHz)  lo_emf  ratio  fout_ghz  swing_mv  core_ma  CPU s
@@ -134,7 +138,204 @@ The plan gives no LO amplitude at the quad bases. The couplers set about
 estimate for a sine of that amplitude puts the switching loss at about 0.5 dB
 against ideal switching.
 
-6. Design failures
+6. Layout
+=========
+
+6.1 Floorplan
+-------------
+
+layout/tacrx_core.py draws the core with gdstk from the kit's fixed npn13G2
+cell (Nx = 1, read from sg13g2_pr.gds) and from rppd and cmim cells that the
+kit's PCells write, one PCell a run, into build/gds/pcells (layout/pcells.py).
+``make layout`` runs both and writes build/gds/tacrx_core.gds. The cell
+measures 153.2 x 98.2 um and holds 96 npn13G2, 14 rppd and 4 cap_cmim.
+
+One half of the core holds a latch, its four followers with their couplers
+and pull-downs, the two bias resistors of its LO lines and one quad. The other
+half is the same cell mirrored about the core axis (x = 0), so the master
+latch and the I quad lie on the left and the slave latch and the Q quad on the
+right. Only the six Metal5 jumpers that cross the axis (sp, sn, mn, mp, clkp,
+clkn), the via stacks at the ends of the LO routes and the port labels are
+drawn in the top cell.
+
+The half cell names its nets neutrally: la and lb are the LO lines (lip and
+lin on the left, lqp and lqn on the right), ca and cb the quad collectors
+(bbip and bbin, bbqp and bbqn), ea and eb the quad emitters (ip and in, qp
+and qn), fa and fb the follower outputs. The bands of one half are listed
+below from the bottom up (y of the row centres or lines, in um).
+
+============================  =========  ===========================================
+Band                          y          Contents
+============================  =========  ===========================================
+Quad lines, bottom            1.1 - 7.1  cb, eb, ea, ca in Metal3, 0.8 um
+Quad, bottom row (flipped)    9.0        8 npn13G2
+LO lines                      10.7, 14   lb, la in Metal3, 0.4 um
+Quad, top row                 15.7       8 npn13G2
+Quad lines, top               17.6-23.6  cb, eb, ea, ca in Metal3, 0.8 um
+vss rail 2                    26.2       Metal3, 3 um
+Couplers and pull-downs       29.2-40.4  2 cap_cmim 10 x 10 um, 2 rppd 2 / 9.5 um
+Follower outputs, vdd         42.2-45.9  fb, fa, vdd in Metal3
+Followers (flipped)           48.2       8 npn13G2
+vss rail 1                    56.2       Metal3, 3 um
+Tail resistor                 59.8-66.2  rppd 4 / 6.4 um
+Clock pair                    71.7       8 npn13G2
+Data pair                     78.8       8 npn13G2
+Hold pair                     85.9       8 npn13G2
+Loads                         90.9-92.7  2 rppd 4 / 1.8 um
+vdd rail                      96.1       Metal3, 5 um
+============================  =========  ===========================================
+
+Each npn13G2 pin reaches its net through a short vertical Metal2 strap to a
+horizontal Metal3 line: the collector strap at 0.6 um left of the cell
+centre, the base strap at the centre (0.6 um left in the flipped quad row)
+and the emitter strap 0.6 um right. No strap crosses another strap, so every
+row can take any mix of nets. Metal4 joins the lines of one net across rows,
+at the outer edge of each half, and brings the nets that cross the axis to
+the jumpers at its inner edge. The vss trunk (Metal4, outer edge) joins both
+vss rails and the substrate ties, which are Cont and Metal1 on the ring of
+every npn13G2 cell in the clock, follower and quad rows. The data and hold
+rows carry no tie, so that no vss line runs under their output lines; the
+hold-pair cells lie 17.1 um (centre to tie) from the clock-row ties. The
+coupler's top plate (TopMetal1) takes the follower output and its bottom
+plate (Metal5) the LO line, as the schematic orders them.
+
+6.2 Matching order
+------------------
+
+The order of each matched array, listed from the axis outwards in the left
+half and mirrored in the right, is given below. Each device's centroid lies at
+the centre of its array.
+
+=================  ==================  ============================================
+Array              Order               Devices
+=================  ==================  ============================================
+Clock pair         a b b a a b b a     a: collector on mtrack, b: on mhold
+Data pair          a b b a a b b a     a: p side (mp), b: n side (mn)
+Hold pair          a b b a a b b a     a: collector on mn, b: collector on mp
+Followers          a b b a a b b a     a: fip, b: fin
+Quad, top row      1 2 3 4 4 3 2 1     1 xiap, 2 xian, 3 xibp, 4 xibn
+Quad, bottom row   top row reversed    the same for four units a device
+=================  ==================  ============================================
+
+QUAD_UNITS and PAIR_UNITS at the head of the script set the counts. A quad
+row repeats 1 2 3 4 and 4 3 2 1 in turn, one group for every two units. With six
+or eight units a quad device, and the schematic grown to match, the same
+script drew cells of 206.8 and 260.4 um width that passed drc and lvs
+(``signoff run signoff/tacrx_core.toml --only drc,lvs`` on a copy of the
+tree). The coupler, bias, load, tail and pull-down sizes are the PCell names
+at the head of the script, and the places that depend on them follow.
+
+6.3 LO routes
+-------------
+
+Each coupler's bottom plate is left by a 0.5 um Metal5 route that runs 1.0 um
+down from the plate, jogs sideways and drops to its LO line between the quad
+rows, where one Via4 and one Via3 end it. The la jog is 4.34 um and the lb
+jog 1.0 um, because the lb line lies 3.34 um lower, so both routes measure
+19.5 um with two bends and two vias. Both LO lines run 57.2 um in Metal3 along
+the quad and end at 1.6 um from the axis beside the bias resistors. The
+extraction gives 14.5 fF on lip and lqp and 14.3 fF on lin and lqn, of which
+2.9 fF lies between the two lines of a quad.
+
+6.4 Supplies and current density
+--------------------------------
+
+The kit's rule for DC current (process specification, maximum current
+densities, 11 years at 105 C) is 1 mA/um on Metal1, 2 mA/um on Metal2 to
+Metal5 for lines wider than 0.3 um (0.6 mA for 0.2 to 0.3 um), 15 mA/um on
+TopMetal1 and 0.4 mA a Via1 to Via4. The core draws 9.63 mA at ff_hot and
+0.6 V drive, so each half carries at most 4.8 mA. The lines that carry DC are
+listed below.
+
+===========================  ======  =========  ==================  ===========
+Line                         Layer   Width, um  Current             mA/um
+===========================  ======  =========  ==================  ===========
+vdd rail                     Metal3  5.0        4.8 mA a side       0.96
+vdd trunk, followers         Metal4  4.0        under 4.8 mA        under 1.2
+vss rails 1 and 2            Metal3  3.0        under 4.8 mA        under 1.6
+vss trunk                    Metal4  4.0        under 4.8 mA        under 1.2
+Quad collector and emitter   Metal3  0.8        1.1 mA              1.4
+Latch tail line              Metal3  1.2        1.6 mA (tt)         1.3
+Latch output lines           Metal3  0.6        0.8 mA mean (tt)    1.3
+Follower outputs             Metal3  0.8        1.2 mA (tt)         1.5
+===========================  ======  =========  ==================  ===========
+
+The resistor straps carry two vias a level at the loads (0.8 mA mean), five
+at the tails and four at the pull-downs. Every npn13G2 strap has one via a
+level. A latch unit carries 0.4 mA at its peak at tt and half that on
+average, a follower unit 0.3 mA and a quad unit 0.28 mA.
+
+6.5 Sign-off
+------------
+
+``signoff run signoff/tacrx_core.toml -j 2`` on commit 8a64ef4 gave SIGNOFF
+PASS: zero errors in the kit's KLayout deck, an LVS match, the extraction
+(502.5 fF of wiring), core_divides met in all 12 runs on the extracted core,
+and the planted fault core_lo_via caught by lvs. The whole run took 3 min
+33 s of wall time and 6 min 48 s of CPU on this machine (AMD EPYC, 8 cores).
+
+6.6 Extraction against the schematic
+------------------------------------
+
+The div figures below were printed in that run on the extracted core and are
+set against the schematic's figures of section 3, which carried the
+estimated wire loads.
+
+=======  =========  ======  =================  ================
+Corner   flo (GHz)  lo_emf  swing_mv sch / ex  core_ma sch / ex
+=======  =========  ======  =================  ================
+tt       11.45      0.3     185.7 / 188.0      7.78 / 7.78
+tt       11.45      0.6     220.7 / 228.6      8.12 / 8.13
+tt       11.65      0.3     185.7 / 187.7      7.78 / 7.78
+tt       11.65      0.6     220.6 / 228.0      8.12 / 8.13
+ss_cold  11.45      0.6     233.6 / 240.0      6.86 / 6.86
+ff_hot   11.45      0.6     208.5 / 215.0      9.62 / 9.63
+=======  =========  ======  =================  ================
+
+The ratio read 2 in every run. The core current is set by the resistor tails
+and pull-downs, so the wiring leaves it alone. The swing (the peak of
+v(mp) - v(mn)) rose by 7 to 8 mV at 0.6 V drive, although the latch outputs
+carry 37.4 fF (mp), 40.3 fF (mn), 38.9 fF (sp) and 38.4 fF (sn) against the
+15 fF estimate, 9.9 fF of it between the two outputs of a latch. The rise
+comes from the latch tail nodes, which the schematic left bare and which
+carry 22.5 fF each once drawn, two thirds of it to the clock lines. The same bench
+at tt, 11.65 GHz and 0.6 V printed 228.0 mV on the extracted netlist
+simulated as the core's schematic, 218.3 mV with the capacitors of mtail and
+stail taken out, and 222.7 mV on the schematic with no wire load at all.
+
+The rx bench on the extracted core, ``signoff sim signoff/tacrx.toml rx
+--corner tt --samples 0 --at flo=11.65e9`` on commit 8a64ef4, is set against
+the same command on a configuration under build/ that simulates the schematic
+with its estimated wire loads.
+
+===================  =========================  ==========================
+Figure               Schematic, estimated wire  Extracted core
+===================  =========================  ==========================
+gain_db              24.61 (I 24.62, Q 24.61)   24.47 (I 24.48, Q 24.47)
+iq_gain_db           0.0029                     0.0041
+iq_phase_deg         0.0032                     0.076
+gain_db, lo_emf 0.3  24.36                      24.15
+iq_phase, lo_emf 0.3 0.0040                     0.097
+power_mw             48.46                      48.47
+vce_min_v            0.506                      0.541
+CPU a run            60 s                       64 s
+===================  =========================  ==========================
+
+The CPU time is half the user time of the two runs that each command ran side
+by side (AMD EPYC, 8 cores). The gain falls by 0.14 dB and the I/Q phase
+error rises to 0.08 deg, against limits of 18 dB and 3.7 deg. With no wire
+load at all the schematic read 24.77 dB. Three more runs of the same command
+at 0.6 V drive, each on the extracted netlist of commit f642df4 (which
+differs only in a narrower tail line) with the capacitors of one group of
+nets taken out, show where the loss lies. Without those of the latch nets the
+gain read 24.66 dB and the phase error 0.0075 deg, without those of the
+follower and LO nets 24.60 dB and 0.069 deg, and without those of the quad
+collector and emitter nets 24.53 dB and 0.076 deg. The latch wiring therefore
+sets most of the loss and all of the phase error. The two halves are mirror
+images, but the master takes the slave output inverted, so the lines that
+cross the axis give mn 2.9 fF more than mp while sp and sn differ by 0.5 fF.
+
+7. Design failures
 ==================
 
 The first cut left the divider to start from the residue of the operating
@@ -143,3 +344,38 @@ to full swing within 0.5 ns. An exactly symmetric solution would have stayed
 metastable. Every bench that runs the core now holds the master latch outputs
 apart in the operating point with ``.ic``, which the transient releases at
 once (see the top-cell notes).
+
+The layout met the failures below, each with its cause and fix.
+
+- KLayout pSD.b (0.31 um): the loads' pSD lay 0.21 um from the pSD ring of
+  the hold-pair cells. The loads moved 0.4 um up.
+- KLayout V3.b1: via arrays of more than 3 x 3 cuts need more space than the
+  0.26 um first drawn. Every array is now drawn at 0.30 um.
+- KLayout M4.b: the hold strap at the outer edge lay 0.2 um from the strap
+  of the n-side output. The outer straps were spaced again.
+- LVS refused the schematic's estimated wire loads as ideal elements. They
+  were removed, as the plan foresees for a drawn block.
+- LVS found 35 nets against 31: on each side the fin or fqn line fell into
+  three pieces, and no follower output matched.
+  The common-centroid helper took the count of each device as the number of
+  ABBA groups, so every latch and follower row held two units a device, and
+  the follower output lines, sized from that short row, missed a pull-down and
+  a coupler. The helper now takes the count of each device (half of it for
+  each quad row), and the lines reach the pull-downs whatever the row length.
+- The first extraction put 11 fF between bbip and in but 2.4 fF between bbip
+  and ip, because the quad lines ran ea, eb, ca, cb in both channels. They
+  now run in mirrored order (ca, ea, eb, cb above the quad, cb, eb, ea, ca
+  below) at a 2 um pitch, which gives every line the same neighbours.
+- The same extraction put 58 to 66 fF on each latch output, 32 fF of it
+  between mp and mn, where the output lines of a latch ran side by side
+  0.4 um apart over 55 um. The lines are now 1.0 um or more apart with the
+  hold line between them, clear of the vdd trunk, and the data and hold rows
+  lost their tie lines, which ran under the mn and sn lines. The outputs now
+  carry 37 to 40 fF.
+- The LO lines of a quad ran 0.4 um apart and coupled 8.3 fF. They now lie
+  3.34 um apart, each 1.2 um from a row's tie line, which cut the coupling to
+  2.9 fF and raised the rx gain on the extracted core from 24.39 to 24.47 dB
+  at tt and 11.65 GHz.
+- The first straps of the resistors held one or two vias, which carry 0.4 mA
+  each under the kit's rule, against the 1.6 mA of a tail. The tail straps
+  now hold five vias a level, the pull-downs four and the loads two.
