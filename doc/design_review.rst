@@ -130,7 +130,8 @@ The findings and their coverage are listed below.
      - No change: the lock check passes a configuration that includes
        the locked corners file. The core's own limits are locked with
        the layout work.
-     - Open with the layout work, listed in ``signoff/pending``.
+     - ``signoff/tacrx_core.limits.toml``, locked and included by
+       ``signoff/tacrx_core.toml``, whose lock check passes.
 
 3. Second review
 ================

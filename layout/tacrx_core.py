@@ -287,7 +287,7 @@ Y_F = Y_FVDD + 2.3
 F1 = {"oa": Y_F + 1.9, "ob": Y_F + 3.9}
 FOLLOW = {"a": ("vdd", "oa", "fa"), "b": ("vdd", "ob", "fb")}
 row(Y_F, [FOLLOW[k] for k in pair], True, FOLLOWER, F1, FOLLOWER,
-    widths={"vdd": 0.6, "fa": 0.3, "fb": 0.3})
+    widths={"vdd": 0.6})
 hline(half, "m3", Y_FVDD, AXIS + 1.0, X_VDD + VDD_TRUNK / 2, 2.0)
 cuts(half, 3, X_VDD - VDD_TRUNK / 2, Y_FVDD - 1.0, X_VDD + VDD_TRUNK / 2, Y_FVDD + 1.0)
 for net in ("fa", "fb"):

@@ -73,7 +73,7 @@ The tests and every sign-off configuration, as CI runs them:
 
 `make bench BENCH=lna CORNER=ss_cold` runs one bench at one corner, `make tables` regenerates the device tables and `make compression` the compression run.
 
-The project needs the sign-off command `signoff`, installed on the machine with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the model, the drawn core and the planted faults land, the verdict is SIGNOFF OPEN, with every failed item on the pending list.
+The project needs the sign-off command `signoff`, installed on the machine with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the model and the remaining planted faults land, the verdict of the receiver is SIGNOFF OPEN, with every failed item on the pending list.
 
 ## 3. Run time
 
@@ -94,6 +94,7 @@ Both long transients are under the plan's 4 CPU-minutes, and the whole run is un
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top cell `tacrx.spice` |
+| layout/ | gdstk script of the drawn core, its PCell step and its plot (`make layout`, `make layout-plot`) |
 | benches/ | ngspice decks: rx, supply, lna, div, op, and the block decks bias and mixgm |
 | tacrx/measure.py | bench post-processing (tone projection, I/Q sign, Vce list) |
 | tacrx/hbt.py | npn13G2 device tables against collector current (`make tables`) |
