@@ -2,7 +2,8 @@
 # Makefile  tacrx simulation, tests and sign-off
 # ---------------------------------------------------------------------------
 PYTHON  ?= python3
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+# the kit PCells need the klayout module: $(PYTHON_EXE) where it is set
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
