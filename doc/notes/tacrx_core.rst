@@ -268,11 +268,13 @@ average, a follower unit 0.3 mA and a quad unit 0.28 mA.
 6.5 Sign-off
 ------------
 
-``signoff run signoff/tacrx_core.toml -j 2`` on commit 8a64ef4 gave SIGNOFF
+``signoff run signoff/tacrx_core.toml -j 2`` on commit a3fdc81 gave SIGNOFF
 PASS: zero errors in the kit's KLayout deck, an LVS match, the extraction
 (502.5 fF of wiring), core_divides met in all 12 runs on the extracted core,
 and the planted fault core_lo_via caught by lvs. The whole run took 3 min
-33 s of wall time and 6 min 48 s of CPU on this machine (AMD EPYC, 8 cores).
+40 s of wall time and 7 min 2 s of CPU on this machine (AMD EPYC, 8 cores).
+The same command on commit 8a64ef4, whose layout is the same, printed the
+same figures.
 
 6.6 Extraction against the schematic
 ------------------------------------
