@@ -308,7 +308,8 @@ stail taken out, and 222.7 mV on the schematic with no wire load at all.
 The rx bench on the extracted core, ``signoff sim signoff/tacrx.toml rx
 --corner tt --samples 0 --at flo=11.65e9`` on commit 8a64ef4, is set against
 the same command on a configuration under build/ that simulates the schematic
-with its estimated wire loads.
+with its estimated wire loads. Each command ran lo_emf = 0.6 V and the
+project's own row at 0.3 V.
 
 ===================  =========================  ==========================
 Figure               Schematic, estimated wire  Extracted core
@@ -316,8 +317,8 @@ Figure               Schematic, estimated wire  Extracted core
 gain_db              24.61 (I 24.62, Q 24.61)   24.47 (I 24.48, Q 24.47)
 iq_gain_db           0.0029                     0.0041
 iq_phase_deg         0.0032                     0.076
-gain_db, lo_emf 0.3  24.36                      24.15
-iq_phase, lo_emf 0.3 0.0040                     0.097
+gain_db at 0.3 V     24.36                      24.15
+iq_phase at 0.3 V    0.0040                     0.097
 power_mw             48.46                      48.47
 vce_min_v            0.506                      0.541
 CPU a run            60 s                       64 s
