@@ -2,10 +2,12 @@
 # Makefile  tacrx simulation, tests and sign-off
 # ---------------------------------------------------------------------------
 PYTHON  ?= python3
+# the kit PCells need the klayout module: $(PYTHON_EXE) where it is set
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: sim test pytest signoff tables bench compression clean
+.PHONY: sim test pytest signoff tables bench compression layout layout-plot clean
 
 # receiver at one corner
 sim:
@@ -21,13 +23,25 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# core layout: kit PCells one at a time, then the gdstk script
+layout:
+	mkdir -p build/gds/pcells
+	for name in $$($(PYTHON) layout/tacrx_core.py --pcells); do \
+		$(KLAYOUT_PYTHON) layout/pcells.py $$name build/gds/pcells/$$name.gds || exit 1; \
+	done
+	$(PYTHON) layout/tacrx_core.py
+
+# layout plot for the core note (generated, committed)
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py build/gds/tacrx_core.gds doc/plots/tacrx_core_layout.png
 
 # device tables (generated, committed)
 tables:
