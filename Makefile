@@ -4,16 +4,21 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
+JOBS    ?= 3
 
-.PHONY: sim test pytest signoff tables bench compression clean
+.PHONY: sim mismatch test pytest signoff tables bench compression crossings clean
 
-# receiver at one corner
+# nominal receiver at one corner, both ends of the LO range, no samples
 sim:
-	signoff sim signoff/tacrx.toml rx --corner $(CORNER)
+	signoff sim signoff/tacrx.toml rx --corner $(CORNER) --samples 0 --at lo_emf=0.6 -j $(JOBS)
+
+# rx and supply rows under mismatch at tt, with their nominal runs
+mismatch:
+	signoff sim signoff/tacrx.toml rx supply --corner tt -j $(JOBS) --out build/signoff/mismatch
 
 # one bench at one corner: make bench BENCH=lna CORNER=ss_cold
 bench:
-	signoff sim signoff/tacrx.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/tacrx.toml $(BENCH) --corner $(CORNER) -j $(JOBS)
 
 # tests, then every sign-off configuration
 test: pytest signoff
@@ -35,7 +40,11 @@ tables:
 
 # rx at 10 dB more drive (-40 dBm), against the -50 dBm of the rows
 compression:
-	signoff sim signoff/tacrx.toml rx --corner tt --samples 0 --at flo=11.45e9 --at rf_emf=6.325e-3 --out build/signoff/compression
+	signoff sim signoff/tacrx.toml rx --corner tt --samples 0 --at flo=11.45e9 --at rf_emf=6.325e-3 --at lo_emf=0.6 -j 1 --out build/signoff/compression
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings:
+	signoff sim crossings/tacrx_crossings.toml lna div op bias mixgm rx -j $(JOBS) --out build/signoff/crossings
 
 clean:
 	rm -rf build

@@ -17,6 +17,7 @@ tacrx divider testbench
 .param lo_emf = 0.6
 .param tskip  = 3n
 .param twin   = 30n
+.param split  = 0.2
 .param tstep  = {1/(40*flo)}
 .csparam flo   = {flo}
 .csparam tskip = {tskip}
@@ -38,10 +39,9 @@ xbias    iref vblna vcas vbm vbn vq vclk vdd 0                tacrx_bias
 *-------------------------------------------------------------------------------
 * LO, 50 ohm per side, starting at t = 0
 *-------------------------------------------------------------------------------
-* The operating point is solved with the LO at rest, so every latch sits at its
-* symmetric point. The first LO edge and the residue of that solution (near
-* 1e-13 V) set the divider going within 0.5 ns. A divider that never starts
-* has no crossings, and its measures fail.
+* The operating point is solved with the LO at rest and the master latch held
+* split by .ic (below), so the divider starts from a defined state. A divider
+* that never starts has no crossings, and its measures fail.
 vlop     lopsrc  0       dc 0 sin(0 {lo_emf} {flo} 0 0 0)
 vlon     lonsrc  0       dc 0 sin(0 {-lo_emf} {flo} 0 0 0)
 rlop     lopsrc  lop     50
@@ -53,10 +53,11 @@ rlon     lonsrc  lon     50
 xloin    lop lon clkp clkn vclk 0                              tacrx_loin
 xcore    clkp clkn ip in qp qn bbip bbin bbqp bbqn vq vddc 0  tacrx_core
 
-* The master latch starts from a set state held only in the operating
-* point, because an exactly symmetric divider rests at its metastable point.
-* The transient releases the node at once, and the LO takes over.
-.ic v(xcore.mp)={vdd-0.02} v(xcore.mn)={vdd-0.22}
+* The master latch outputs are held split about their mid level in the
+* operating point, because an exactly symmetric divider rests at its
+* metastable point. The transient releases them at once. The default split
+* is a full latch swing; split = 1m shows that a small one also starts.
+.ic v(xcore.mp)={vdd-0.12+split/2} v(xcore.mn)={vdd-0.12-split/2}
 
 xmixi    rfi ip in vbm vbn 0                                  tacrx_mixgm
 xmixq    rfq qp qn vbm vbn 0                                  tacrx_mixgm
@@ -105,10 +106,17 @@ let swing_mv = (outmax - outmin) / 2 * 1000
 meas tran icore avg i(vcore) from=$&tskip to=$&tend
 let core_ma = -icore * 1000
 
+* Start: the first time the master output reaches 0.1 V of either sign,
+* about half its swing. A divider that never starts fails this measure.
+let outabs = abs(out)
+meas tran tstart when outabs=0.1 rise=1
+let start_periods = tstart * flo
+
 echo "ratio = $&ratio"
 echo "fout_ghz = $&fout_ghz"
 echo "swing_mv = $&swing_mv"
 echo "core_ma = $&core_ma"
+echo "start_periods = $&start_periods"
 .endc
 
 .end

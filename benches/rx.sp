@@ -42,12 +42,30 @@ vmark_flo mark_flo 0 {flo}
 vmark_frf mark_frf 0 {frf}
 vmark_vdd mark_vdd 0 {vdd}
 
-* Output is interpolated to a 5 ps grid with the internal step held under
-* 2 ps, so the saved record stays small while every node is kept.
-.options method=gear reltol=1e-4 interp
+* Time step and settling, checked against a run at 1 ps and 10 ns
+.param tmax    = 4p
+.param tsettle = 5n
+.csparam tmax  = {tmax}
+.csparam tstop = {tsettle + 50n}
+.csparam tsave = {tsettle - 50p}
+
+* Only the vectors that tacrx/measure.py reads are kept: the ports, the
+* supply current, the LNA current and the terminals of every mixer and core
+* HBT for vce_min_v, named by net so that an extracted core keeps them.
+.options method=trap reltol=1e-4 interp
 .control
-save all @q.xrx.xlna.xq1.qnpn13g2[ic]
-tran 5p 60n 9.95n 2p
+save v(rfin) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vsupply) v(vdd)
+save v(mark_flo) v(mark_frf) v(mark_vdd) @q.xrx.xlna.xq1.qnpn13g2[ic]
+save v(xrx.ip) v(xrx.in) v(xrx.qp) v(xrx.qn)
+save v(xrx.xmixi.ep) v(xrx.xmixi.en) v(xrx.xmixi.tail)
+save v(xrx.xmixi.et1) v(xrx.xmixi.et2) v(xrx.xmixi.et3) v(xrx.xmixi.et4)
+save v(xrx.xmixq.ep) v(xrx.xmixq.en) v(xrx.xmixq.tail)
+save v(xrx.xmixq.et1) v(xrx.xmixq.et2) v(xrx.xmixq.et3) v(xrx.xmixq.et4)
+save v(xrx.xcore.mp) v(xrx.xcore.mn) v(xrx.xcore.sp) v(xrx.xcore.sn)
+save v(xrx.xcore.mtrack) v(xrx.xcore.mhold) v(xrx.xcore.mtail)
+save v(xrx.xcore.strack) v(xrx.xcore.shold) v(xrx.xcore.stail)
+save v(xrx.xcore.fip) v(xrx.xcore.fin) v(xrx.xcore.fqp) v(xrx.xcore.fqn)
+tran 5p $&tstop $&tsave $&tmax
 write rx.raw
 .endc
 .end

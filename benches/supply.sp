@@ -37,12 +37,17 @@ rbbq bbqp bbqn 10k
 
 vmark_fripple mark_fripple 0 {fripple}
 
-* Output is interpolated to a 5 ps grid with the internal step held under
-* 2 ps, so the saved record stays small while every node is kept.
-.options method=gear reltol=1e-4 interp
+* Time step and settling, checked against a run at 1 ps and 10 ns
+.param tmax    = 4p
+.param tsettle = 5n
+.csparam tmax  = {tmax}
+.csparam tstop = {tsettle + 50n}
+.csparam tsave = {tsettle - 50p}
+
+.options method=trap reltol=1e-4 interp
 .control
 save v(vdd) v(bbip) v(bbin) v(bbqp) v(bbqn) v(mark_fripple)
-tran 5p 60n 9.95n 2p
+tran 5p $&tstop $&tsave $&tmax
 write supply.raw
 .endc
 .end

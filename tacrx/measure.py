@@ -406,6 +406,12 @@ def op_figures(vectors, devices, report=None):
     return {"vce_max_v": worst[1], "hbt_count": len(table)}
 
 
+def terminal_nets(devices):
+    """Collector and emitter nets of these HBTs, ground left out."""
+    return sorted({net for _path, collector, _base, emitter in devices
+                   for net in (collector, emitter) if net != "0"})
+
+
 def switching_vce_min(vectors, devices, groups=("xmixi", "xmixq", "xcore")):
     """Least Vce of the mixer and core devices over the window."""
     time = vector(vectors, "time")
@@ -413,6 +419,12 @@ def switching_vce_min(vectors, devices, groups=("xmixi", "xmixq", "xcore")):
     chosen = [d for d in devices if any(f".{g}." in f".{d[0]}" for g in groups)]
     if not chosen:
         raise MeasureError("no mixer or core HBT found in the netlist")
+
+    # The deck saves these nets by name, so a renamed or unsaved net must stop the run
+    missing = [net for net in terminal_nets(chosen) if f"v({net})" not in vectors]
+    if missing:
+        raise MeasureError(f"{len(missing)} terminal nets of the mixer and core HBTs "
+                           f"are not saved: {' '.join(missing)}")
     table = vce_table(vectors, chosen, float(time[mask][0]), float(time[-1]))
     return min(row[2] for row in table)
 

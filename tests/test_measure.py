@@ -288,3 +288,25 @@ def test_vce_min_sees_the_trough():
     record["time"] = np.linspace(0, 60e-9, record["time"].size)
     least = measure.switching_vce_min(record, devices)
     assert least == pytest.approx(1.0 - 0.1 - 0.2, abs=5e-3)
+
+
+def test_terminal_nets_leave_out_ground_and_bases():
+    devices = [("x1.xcore.xq1", "c1", "b", "e"), ("x1.xcore.xq2", "c2", "b", "0")]
+    assert measure.terminal_nets(devices) == ["c1", "c2", "e"]
+
+
+def test_vce_min_fails_on_an_unsaved_net():
+    devices = [("x1.xcore.xq1", "c1", "b", "e"), ("x1.xmixi.xq1", "c2", "b", "e2")]
+    record = op_record(1.0, 0.2)
+    record["time"] = np.linspace(0, 60e-9, record["time"].size)
+    with pytest.raises(MeasureError, match="e2"):
+        measure.switching_vce_min(record, devices)
+
+
+def test_vce_min_takes_the_lower_device_in_both_orders():
+    record = op_record(1.0, 0.2)
+    record["time"] = np.linspace(0, 60e-9, record["time"].size)
+    record["v(c3)"] = np.full_like(record["time"], 0.6)
+    first = [("x1.xcore.xq1", "c1", "b", "e"), ("x1.xmixq.xq1", "c3", "b", "e")]
+    for devices in (first, first[::-1]):
+        assert measure.switching_vce_min(record, devices) == pytest.approx(0.5, abs=1e-9)

@@ -63,15 +63,19 @@ Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
 ## 2. Use
 
-The receiver at the typical corner (both ends of the LO range, 10 mismatch samples at the top of the band):
+The nominal receiver at the typical corner, at both ends of the LO range with 0.6 V open-circuit LO per side and no mismatch samples (two rx runs side by side, about a minute of wall time):
 
     make sim
+
+The rx and supply rows under mismatch at tt (the 10-sample runs of both LO levels, with their nominal runs):
+
+    make mismatch
 
 The tests and every sign-off configuration, as CI runs them:
 
     make test
 
-`make bench BENCH=lna CORNER=ss_cold` runs one bench at one corner, `make tables` regenerates the device tables and `make compression` the compression run.
+`make bench BENCH=lna CORNER=ss_cold` runs one bench at one corner, `make tables` regenerates the device tables, `make compression` the compression run and `make crossings` the block benches at the crossings of the ranges (outside CI). `JOBS` sets the cores that a target may use (3 by default).
 
 The project needs the sign-off command `signoff`, installed on the machine with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the model, the drawn core and the planted faults land, the verdict is SIGNOFF OPEN, with every failed item on the pending list.
 
