@@ -69,9 +69,13 @@ XRbrep  vblna brep  vss   rppd w=0.5u l=96u              ; 50 kohm, ten times th
 XCblna  vblna vss   cap_cmim w=40u l=40u
 
 *-------------------------------------------------------------------------------
-* LNA cascode base (vcas), fixed drop from vdd
+* LNA cascode base (vcas), drop from vdd
 *-------------------------------------------------------------------------------
-XRcas   vdd   vcas  vss   rppd w=0.5u l=8u               ; 4.2 kohm x 110 uA
+* xq2 of the LNA takes the drop plus its Vbe and xq1 the rest of vdd, so at
+* 2.7 V the drop must rise as Vbe falls. Part of it is rsil, whose +3100 ppm/K
+* gives the rise, and part rppd, which spreads less between passive corners.
+XRcas   vdd   rcas  vss   rppd w=0.5u l=4.75u            ; 2.4 kohm, 0.27 V at tt
+XRcasil rcas  vcas  vss   rsil w=0.5u l=134u             ; 1.9 kohm, 0.21 V at tt
 XQcasc  vcas  vq    scas  vss  npn13G2 Nx=1              ; cascode holds the sink Vce under 1.5 V
 XQcass  scas  vbn   ecas  vss  npn13G2 Nx=1              ; 100 uA sink, copy of the reference
 XRcass  ecas  vss   vss   rsil w=0.5u l=103u
