@@ -37,9 +37,10 @@ rbbq bbqp bbqn 10k
 
 vmark_fripple mark_fripple 0 {fripple}
 
-* Time step and settling, checked against a run at 1 ps and 10 ns
+* Time step and settling, checked against a run at 1 ps and 10 ns. The
+* ripple starts with the run, and the bias lines need the whole 10 ns.
 .param tmax    = 4p
-.param tsettle = 5n
+.param tsettle = 10n
 .csparam tmax  = {tmax}
 .csparam tstop = {tsettle + 50n}
 .csparam tsave = {tsettle - 50p}
