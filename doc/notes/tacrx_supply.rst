@@ -2,9 +2,9 @@
 .. tacrx_supply.rst  supply ripple rejection of the receiver
 .. ---------------------------------------------------------------------------
 
-============================
+=============================
 tacrx supply ripple rejection
-============================
+=============================
 
 1. Design
 =========
@@ -21,22 +21,29 @@ differs from its twin.
 ==========
 
 The rows below were run by ``signoff sim signoff/tacrx.toml supply --corner tt``
-with 10 samples (seeds 1 to 10). The figure is the worse of I and Q for the
-worst sample.
+with 10 samples (seeds 1 to 10), except where the run names one seed. The
+figure is the worse of I and Q for the worst sample.
 
-=======================  ========  ================  =================  ===============
-Row                      LO level  Worst sample      Run                Deck
-=======================  ========  ================  =================  ===============
-psrr_mismatch            0.6 V     47.3 dB           CI-f83e088         gear, 2 ps
-psrr_mismatch_lo_low     0.3 V     44.7 dB, no. 7    working tree of    gear, 2 ps
-                                                     commit ace0aaa
-psrr_mismatch_lo_low     0.3 V     ROW2 dB, no. 7    commit 6eb22a7     trapezoidal,
-                                                                        4 ps
-=======================  ========  ================  =================  ===============
+=====================  ========  ==============  ===================================
+Row                    LO level  Worst sample    Run
+=====================  ========  ==============  ===================================
+psrr_mismatch          0.6 V     47.3 dB         CI-f83e088 (gear, 2 ps steps)
+psrr_mismatch_lo_low   0.3 V     44.7 dB, no. 7  seed 7 alone, cells of commit
+                                                 ace0aaa, gear, 2 ps steps
+psrr_mismatch_lo_low   0.3 V     44.9 dB, no. 7  cells of commit ace0aaa, present
+                                                 deck but 5 ns settling
+psrr_mismatch_lo_low   0.3 V     46.3 dB, no. 10 commit 6eb22a7, present deck
+=====================  ========  ==============  ===================================
+
+Commit 8195bbf added an rsil device to the bias block. The kit draws the
+mismatch of each instance in netlist order, so every device after it took a
+new draw, and the samples of commit 6eb22a7 are not those of ace0aaa. Its
+10 samples read 46.3 to 61.8 dB.
 
 The nominal rows read 92.9 dB (psrr) and 92.0 dB (psrr_lo_low) in run
-CI-f83e088 and 87 dB on the present deck. Near 1 uV of output ripple these
-figures read the integration error of the run rather than the circuit.
+CI-f83e088 and 92.2 dB at 0.3 V on commit 6eb22a7. Near 1 uV of output
+ripple these figures read the integration error of the run as much as the
+circuit (87.0 dB with 5 ns settling).
 
 3. Path under mismatch
 ======================
@@ -47,14 +54,15 @@ parameter mm_ok set to 0 (npn13G2, rppd, rsil and cap_cmim all have it). The
 variants were made in scratch copies of the sample runs of
 psrr_mismatch_lo_low (0.3 V LO, tt, seeds 1 to 10, 10 ns settling,
 trapezoidal 4 ps steps) and run with the same ngspice set-up as
-``signoff sim``. A device with mm_ok = 0 draws no number, so each variant is a
-new draw of the devices left on and not a part of the sample of the same
-seed. The groups are therefore compared by their spread over the 10 seeds.
+``signoff sim``. The block-alone runs of seed 7 do not add up, as phasors,
+to the ripple of sample 7, so switching devices off changes the draws of the
+others. Each variant is then a new draw of the devices left on, and the
+groups are compared by their spread over the 10 seeds.
 
 ======================================  ===========  ===========  ==========
 Mismatch left on                        Worst (dB)   Best (dB)    Worst seed
 ======================================  ===========  ===========  ==========
-every device (the row)                  44.9         53.2         7
+every device (the row, 5 ns settling)   44.9         53.2         7
 tacrx_core, every device                46.2         57.5         5
 the 32 quad HBTs of tacrx_core alone    43.9         54.2         4
 tacrx_core without the quad HBTs        67.8         87.4         3
@@ -73,6 +81,5 @@ common-mode ripple leaves as a differential current. The same quad mismatch
 sets the baseband offset, and a change of the quads moves both figures. The
 runs did not separate the collector path from the base path.
 
-The weaker LO level costs about 2.5 dB against 0.6 V, because the quads
-switch more slowly and spend longer in the region where their mismatch
-counts. The worst sample keeps 4.7 dB over the 40 dB limit.
+The worst sample at 0.3 V LO lies 2.6 dB under the worst at 0.6 V on the
+same deck (44.7 against 47.3 dB) and keeps 4.7 dB over the 40 dB limit.
