@@ -162,3 +162,45 @@ configuration.
        ``iq_phase_lo_low``, ``iq_gain_mismatch_lo_low``,
        ``iq_phase_mismatch_lo_low`` and ``psrr_lo_low`` in
        ``signoff/tacrx.toml``.
+
+4. Review of the first build
+============================
+
+The first build was reviewed against the specification and the plan after
+run CI-f83e088. Each case below was worked through by simulation on the
+schematic, and the fix is kept as a row, a run or a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Supply rejection under mismatch ran at 0.6 V LO only, while at
+       0.3 V it ran nominal only (88.9 dB) and mismatch limits it. Seed 7
+       at 0.3 V read 44.7 dB against 47.3 dB at 0.6 V.
+     - moderate
+     - Own row at 0.3 V with 10 samples. Runs with mismatch left on in one
+       group of devices at a time name the switching quads as the path
+       (43.9 dB worst with the quads alone, 67.8 dB with the rest of the
+       core, 73.2 dB with every other block). No circuit change: the
+       worst sample keeps more than 4 dB of margin.
+     - Row ``psrr_mismatch_lo_low`` (46.3 dB worst on commit 6eb22a7);
+       supply note.
+   * - 15
+     - The LNA input device xq1 read Vce = 1.448 V at ff_hot and 2.7 V,
+       52 mV under the 1.5 V rule, and the cascode xq2 1.430 V at
+       ss_cold. The rppd drop of vcas shrinks at the fast passive corner
+       while Vbe falls with temperature.
+     - serious
+     - vcas drop split between rppd and rsil, so it rises with
+       temperature. The largest of xq1 and xq2 is now 1.414 V, 86 mV
+       under the rule, at every corner and 2.7 V crossing. LNA gain and
+       NF move by less than 0.03 dB, S11 by less than 0.15 dB, mu by
+       less than 0.001.
+     - Row ``hbt_vce``; op at the 2.7 V crossings in
+       ``crossings/tacrx_crossings.toml``; bias note.

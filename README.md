@@ -15,15 +15,15 @@ A cascode LNA with inductive emitter degeneration drives two Gilbert-cell mixers
 
 ## 1. Results
 
-The figures below come from one run, named CI-f83e088 in the table: `.ci/run` on a clean clone of commit f83e088, whose `signoff run signoff/tacrx.toml` ran whole on the schematic netlists with estimated pad and wire loads (nothing is drawn or extracted yet). Each row is held at tt, ss_cold (2.3 V, -40 C, slow devices) and ff_hot (2.7 V, 85 C, fast devices) unless it says otherwise. Rows marked "own" are the project's additions at the weaker reading of the LO level (0.3 V open-circuit per side).
+Most figures below come from one run, named CI-f83e088 in the table: `.ci/run` on a clean clone of commit f83e088, whose `signoff run signoff/tacrx.toml` ran whole on the schematic netlists with estimated pad and wire loads (nothing is drawn or extracted yet). Rows that the later changes to the vcas drop, the supply deck and the divider deck moved name their own runs: sim-f9b5f14 is `signoff sim signoff/tacrx.toml lna op --corner tt,ss_cold,ff_hot` on commit f9b5f14, sim-6eb22a7 is `signoff sim signoff/tacrx.toml supply --corner tt --at lo_emf=0.3` on commit 6eb22a7, and sim-split is `signoff sim signoff/tacrx.toml div --corner tt,ss_cold,ff_hot --at lo_emf=0.3 --at split=1e-3` on commit 6eb22a7. Each row is held at tt, ss_cold (2.3 V, -40 C, slow devices) and ff_hot (2.7 V, 85 C, fast devices) unless it says otherwise. Rows marked "own" are the project's additions at the weaker reading of the LO level (0.3 V open-circuit per side).
 
 | Row | Limit | tt | Worst corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
 | function_tt, conversion gain at tt | >= 18 dB | 24.61 dB | tt (tt only) | schematic | met | CI-f83e088 |
 | conv_gain | >= 18 dB | 24.61 dB | 23.15 dB, ff_hot, 11.65 GHz | schematic | met | CI-f83e088 |
-| s11 | <= -9 dB | -33.1 dB | -16.8 dB, ff_hot | schematic | met | CI-f83e088 |
-| lna_nf | <= 4.5 dB | 1.93 dB | 2.06 dB, ff_hot | schematic | met | CI-f83e088 |
-| lna_stability, mu from 1 to 30 GHz | >= 1 | 1.130 | 1.107, ss_cold | schematic | met | CI-f83e088 |
+| s11 | <= -9 dB | -33.2 dB | -16.9 dB, ff_hot | schematic | met | sim-f9b5f14 |
+| lna_nf | <= 4.5 dB | 1.93 dB | 2.06 dB, ff_hot | schematic | met | sim-f9b5f14 |
+| lna_stability, mu from 1 to 30 GHz | >= 1 | 1.130 | 1.107, ss_cold | schematic | met | sim-f9b5f14 |
 | iq_gain | <= 0.4 dB | 0.003 dB | 0.005 dB, ff_hot | schematic | met | CI-f83e088 |
 | iq_phase | <= 3.7 deg | 0.013 deg | 0.020 deg, ff_hot | schematic | met | CI-f83e088 |
 | iq_gain_mismatch, 10 samples | <= 0.4 dB | 0.142 dB | tt only | schematic | met | CI-f83e088 |
@@ -31,7 +31,7 @@ The figures below come from one run, named CI-f83e088 in the table: `.ci/run` on
 | psrr | >= 40 dB | 92.9 dB | 89.6 dB, ss_cold | schematic | met | CI-f83e088 |
 | psrr_mismatch, 10 samples | >= 40 dB | 47.3 dB | tt only | schematic | met | CI-f83e088 |
 | power | <= 70 mW | 48.5 mW | tt only | schematic | met | CI-f83e088 |
-| hbt_vce at 2.7 V | <= 1.5 V | 1.350 V | 1.448 V, ff_hot | schematic | met | CI-f83e088 |
+| hbt_vce at 2.7 V | <= 1.5 V | 1.348 V | 1.414 V, ss_cold | schematic | met | sim-f9b5f14 |
 | divider_range, both LO ends and levels | 1.9999 to 2.0001 | 2.0000 | 2.0000 at every corner | schematic | met | CI-f83e088 |
 | model_agreement | <= 0.5 dB | | | | pending, model not built | |
 | nf_cascade (stretch) | estimate | | | | pending, model not built | |
@@ -44,6 +44,9 @@ The figures below come from one run, named CI-f83e088 in the table: `.ci/run` on
 | iq_gain_mismatch_lo_low (own), 10 samples | <= 0.4 dB | 0.155 dB | tt only | schematic | met | CI-f83e088 |
 | iq_phase_mismatch_lo_low (own), 10 samples | <= 3.7 deg | 2.30 deg | tt only | schematic | met | CI-f83e088 |
 | psrr_lo_low (own) | >= 40 dB | 92.0 dB | 88.9 dB, ss_cold | schematic | met | CI-f83e088 |
+| psrr_mismatch_lo_low (own), 10 samples | >= 40 dB | 46.3 dB | tt only | schematic | met | sim-6eb22a7 |
+| divider_start_split (own), 1 mV start, LO periods | <= 3 | 0.17 | 0.62, ss_cold | schematic | met | sim-split |
+| divider_range_split (own), 1 mV start | 1.9999 to 2.0001 | 2.0000 | 2.0000 at every corner | schematic | met | sim-split |
 
 The rx bench also prints the gain of each path, the LNA collector current and the least Vce of the mixer and core devices over its window. Run CI-f83e088 printed the values below at 11.45 GHz (11.65 GHz differs by less than 0.2 dB and 2 mV).
 
@@ -63,11 +66,11 @@ Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
 ## 2. Use
 
-The nominal receiver at the typical corner, at both ends of the LO range with 0.6 V open-circuit LO per side and no mismatch samples (two rx runs side by side, about a minute of wall time):
+The nominal receiver at the typical corner, at both ends of the LO range with 0.6 V open-circuit LO per side and no mismatch samples (two rx runs side by side, 43 s of wall time on the machine of section 3):
 
     make sim
 
-The rx and supply rows under mismatch at tt (the 10-sample runs of both LO levels, with their nominal runs):
+The rows at the weaker LO level that it prints ran at 0.6 V there, because the target sets the LO level of every row. The rx and supply rows under mismatch at tt (the 10-sample runs of both LO levels, with their nominal runs):
 
     make mismatch
 
@@ -81,17 +84,22 @@ The project needs the sign-off command `signoff`, installed on the machine with 
 
 ## 3. Run time
 
-The times below were taken on this machine (8 cores, one ngspice thread a run) with `time`. The single runs were `signoff sim` at tt with two runs side by side, so CPU is their user time halved.
+The times below were taken on this machine (AMD EPYC, 8 cores, with other jobs running) with `time`. The rx and supply runs were `ngspice -b` in a run folder that `signoff sim` had written at tt, 11.45 GHz and 0.6 V LO, with signoff's own ngspice set-up (one thread), an rx and a supply run side by side. Each figure is the range of two such pairs. "Before" is the deck of commit ace0aaa (gear, 2 ps steps, 10 ns settling, rx saving every node), "after" the deck of commit 6eb22a7 (trapezoidal, 4 ps steps, 5 ns settling for rx and 10 ns for supply, rx saving 45 vectors).
 
 | Run | CPU | Wall |
 |---|---|---|
-| rx, one run at tt (60 ns transient, 5 ps output grid) | 94 s | 99 s |
-| supply, one run at tt | 94 s | 101 s |
+| rx, one run at tt, before (raw file 75.8 MB) | 62 to 63 s | 63 s |
+| rx, one run at tt, after (raw file 3.5 MB) | 40 to 42 s | 40 to 42 s |
+| supply, one run at tt, before | 63 to 65 s | 63 to 65 s |
+| supply, one run at tt, after | 48 to 51 s | 48 to 51 s |
 | div, one run at tt | 35 s | 37 s |
 | op, one run at tt | 8 s | 8 s |
-| whole `.ci/run`, run CI-f83e088 | 90.6 min | 12 min 1 s |
+| `make sim`, two rx runs side by side | 82 s | 43 s |
+| `make crossings`, 42 runs on 3 cores | 19.3 min | 6 min 37 s |
+| whole `.ci/run`, run CI-f83e088, before | 90.6 min | 12 min 1 s |
+| whole `.ci/run` after these changes | not yet measured | not yet measured |
 
-Both long transients are under the plan's 4 CPU-minutes, and the whole run is under half of its 180 CPU-minutes, which keeps a 2-core machine near 45 minutes.
+The rx deck was checked against runs at 1 ps steps and 10 ns settling, on the cells of commit ace0aaa. At tt and 0.6 V LO, 11.45 GHz, the gain read 24.7509 dB against 24.750 dB (gear, 1 ps) and the phase error 0.029 against 0.013 degrees; at 0.3 V LO, 11.65 GHz, 24.372 against 24.383 dB (trapezoidal, 1 ps) and 0.038 against 0.004 degrees. Gear at 4 ps read the gain 0.051 dB low, so the step and the method were changed together. The supply deck keeps 10 ns of settling, because sample 7 of psrr_mismatch_lo_low on the cells of commit ace0aaa read 44.94 dB with 5 ns and 44.67 dB with 10 ns (44.65 dB with 15 ns). Against 1 ps steps (44.76 dB) it reads 0.08 dB low, as the old gear deck did (44.67 dB).
 
 ## 4. Files
 
