@@ -204,3 +204,49 @@ schematic, and the fix is kept as a row, a run or a test.
        less than 0.001.
      - Row ``hbt_vce``; op at the 2.7 V crossings in
        ``crossings/tacrx_crossings.toml``; bias note.
+   * - 16
+     - The sign-off run was over its CI budget before any extraction. An
+       rx run took 62 CPU-seconds and saved every node (75.8 MB a run,
+       2.4 GB in a CI run), and gear held the step at 2 ps.
+     - moderate
+     - Trapezoidal steps of at most 4 ps (gear at 4 ps read the gain
+       0.051 dB low), 5 ns of settling in rx, and rx saves only the 45
+       vectors that ``tacrx/measure.py`` reads, with the mixer and core
+       terminals named by net. The Vce measurement fails and names every
+       terminal net that the raw file lacks. rx now takes 40 to 42 s and
+       supply 48 to 51 s against 62 to 65 s.
+     - Checks against 1 ps runs and the run-time table in the README;
+       ``tests/test_measure.py`` (unsaved net, terminal nets, worst of
+       two devices in both orders).
+   * - 17
+     - The divider deck said that the divider starts from the residue of
+       the operating point, while it sets ``.ic``. The 200 mV that
+       ``.ic`` holds would also hide a divider that cannot leave a small
+       split.
+     - minor
+     - Comment says what the deck does. A ``split`` parameter sets the
+       ``.ic``, and the deck prints the start time in LO periods from a
+       ``meas`` that fails when the master output never reaches 0.1 V.
+       From 1 mV the divider starts within 0.62 LO periods (ss_cold).
+     - Rows ``divider_start_split`` and ``divider_range_split`` (0.3 V
+       LO, both LO ends). A copy of the deck whose threshold cannot be
+       reached voided its run in ``signoff sim``.
+   * - 18
+     - ``make sim``, the command for the main job, ran 24 rx transients
+       with mismatch and took 12 minutes.
+     - minor
+     - ``make sim`` runs the nominal receiver at tt at both LO ends
+       (43 s of wall time), and ``make mismatch`` runs the rows under
+       mismatch.
+     - README, section 2.
+   * - 19
+     - The crossings of the ranges (slow devices with fast passives, fast
+       devices with slow passives, slow and fast devices at 2.7 V and
+       -40 C, slow devices at 2.3 V and 85 C) had not been run.
+     - moderate
+     - Each block's shortest bench ran once at each crossing. Every row
+       was met; the nearest are the conversion gain of slow devices at
+       2.3 V and 85 C (22.7 dB) and S11 of fast devices at 2.7 V and
+       -40 C (-13.7 dB). The crossing that the vcas drop depends on is
+       kept in CI.
+     - ``make crossings``; crossings note; row ``hbt_vce_fast_cold``.
