@@ -143,3 +143,15 @@ to full swing within 0.5 ns. An exactly symmetric solution would have stayed
 metastable. Every bench that runs the core now holds the master latch outputs
 apart in the operating point with ``.ic``, which the transient releases at
 once (see the top-cell notes).
+
+In div.sp the split is the parameter ``split`` (200 mV by default, about a
+latch swing, centred on vdd - 0.12 V), and the deck prints ``start_periods``,
+the time for the master output to reach 0.1 V in LO periods, from a measure
+that fails when it never does. Started from 1 mV at 0.3 V LO, the divider
+reached 0.1 V within 0.17 LO periods at tt, 0.62 at ss_cold and 0.21 at
+ff_hot, and divided by exactly 2 at both LO ends (``signoff sim
+signoff/tacrx.toml div --corner tt,ss_cold,ff_hot --at lo_emf=0.3 --at
+split=1e-3`` on commit 6eb22a7, rows divider_start_split and
+divider_range_split). The start is this fast because the slave latch, which
+the operating point leaves half tracking, already amplifies the 1 mV into a
+full state before the transient begins.

@@ -24,16 +24,16 @@ The rows below were run by ``signoff sim signoff/tacrx.toml supply --corner tt``
 with 10 samples (seeds 1 to 10), except where the run names one seed. The
 figure is the worse of I and Q for the worst sample.
 
-=====================  ========  ==============  ===================================
-Row                    LO level  Worst sample    Run
-=====================  ========  ==============  ===================================
-psrr_mismatch          0.6 V     47.3 dB         CI-f83e088 (gear, 2 ps steps)
-psrr_mismatch_lo_low   0.3 V     44.7 dB, no. 7  seed 7 alone, cells of commit
-                                                 ace0aaa, gear, 2 ps steps
-psrr_mismatch_lo_low   0.3 V     44.9 dB, no. 7  cells of commit ace0aaa, present
-                                                 deck but 5 ns settling
-psrr_mismatch_lo_low   0.3 V     46.3 dB, no. 10 commit 6eb22a7, present deck
-=====================  ========  ==============  ===================================
+=====================  ========  ================  ===================================
+Row                    LO level  Worst sample      Run
+=====================  ========  ================  ===================================
+psrr_mismatch          0.6 V     47.3 dB           CI-f83e088 (gear, 2 ps steps)
+psrr_mismatch_lo_low   0.3 V     44.7 dB, no. 7    seed 7 alone, cells of commit
+                                                   ace0aaa, gear, 2 ps steps
+psrr_mismatch_lo_low   0.3 V     44.9 dB, no. 7    cells of commit ace0aaa, present
+                                                   deck but 5 ns settling
+psrr_mismatch_lo_low   0.3 V     46.3 dB, no. 10   commit 6eb22a7, present deck
+=====================  ========  ================  ===================================
 
 Commit 8195bbf added an rsil device to the bias block. The kit draws the
 mismatch of each instance in netlist order, so every device after it took a
