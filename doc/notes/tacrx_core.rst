@@ -153,5 +153,6 @@ ff_hot, and divided by exactly 2 at both LO ends (``signoff sim
 signoff/tacrx.toml div --corner tt,ss_cold,ff_hot --at lo_emf=0.3 --at
 split=1e-3`` on commit 6eb22a7, rows divider_start_split and
 divider_range_split). The start is this fast because the slave latch, which
-the operating point leaves half tracking, already amplifies the 1 mV into a
-full state before the transient begins.
+the operating point leaves half tracking, already turns the 1 mV into a
+73 mV split at tt before the transient begins (initial transient solution
+in the run log).
