@@ -43,9 +43,10 @@ vmark_frf mark_frf 0 {frf}
 vmark_vdd mark_vdd 0 {vdd}
 
 * Time step and settling, checked against a run at 1 ps and 10 ns. The
-* trapezoidal rule holds the gain within 0.02 dB of that run at a 4 ps step,
-* where gear needs 2 ps.
-.param tmax    = 4p
+* trapezoidal rule holds the gain within 0.02 dB of that run at a 3 ps step,
+* where gear needs 2 ps. At 4 ps the I/Q phase at ff_hot read 0.19 degrees
+* against 0.006.
+.param tmax    = 3p
 .param tsettle = 5n
 .csparam tmax  = {tmax}
 .csparam tstop = {tsettle + 50n}
