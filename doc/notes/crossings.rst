@@ -37,7 +37,10 @@ configuration carry the limits of the specification rows of the same name.
 The run was ``make crossings`` (``signoff sim crossings/tacrx_crossings.toml
 lna div op bias mixgm rx -j 3``) on commit 6eb22a7. Its 42 runs took 19.3
 CPU-minutes and 6 min 37 s of wall time on an AMD EPYC (8 cores, 3 used, with
-other jobs running).
+other jobs running). The rx deck then moved from 4 ps to 3 ps steps, so the
+rx figures below are from ``signoff sim crossings/tacrx_crossings.toml rx``
+on commit e0ea04a, whose circuit is the same. The 4 ps runs had read the same
+gains within 0.01 dB and phase errors up to 0.031 degrees.
 
 2. Results
 ==========
@@ -49,11 +52,11 @@ limit of each row.
 Figure                       ss_fastrc  ff_slowrc  ss_high    ff_high    ss_low     Limit
                              low_cold   low_hot    cold       cold       hot
 ===========================  =========  =========  =========  =========  =========  ===========
-rx gain_db                   23.96      25.23      25.92      25.76      22.71      >= 18
+rx gain_db                   23.96      25.24      25.93      25.76      22.71      >= 18
 rx iq_gain_db                0.003      0.002      0.003      0.004      0.002      <= 0.4
-rx iq_phase_deg              0.018      0.008      0.031      0.019      0.013      <= 3.7
-rx power_mw                  41.9       41.7       52.2       59.2       39.8
-rx vce_min_v (mixer, core)   0.495      0.415      0.582      0.499      0.454      0.45 cold,
+rx iq_phase_deg              0.021      0.008      0.014      0.019      0.013      <= 3.7
+rx power_mw                  41.9       41.8       52.2       59.2       39.8
+rx vce_min_v (mixer, core)   0.496      0.413      0.583      0.499      0.453      0.45 cold,
                                                                                     0.35 hot
 lna s11_db                   -20.4      -20.8      -19.0      -13.7      -14.9      <= -9
 lna nf_db                    1.66       2.16       1.73       1.35       2.66       <= 4.5

@@ -84,7 +84,7 @@ The project needs the sign-off command `signoff`, installed on the machine with 
 
 ## 3. Run time
 
-The times below were taken on this machine (AMD EPYC, 8 cores, with other jobs running) with `time`. The rx and supply runs were `ngspice -b` in a run folder that `signoff sim` had written at tt, 11.45 GHz and 0.6 V LO, with signoff's own ngspice set-up (one thread), an rx and a supply run side by side. Each figure is the range of two such pairs. "Before" is the deck of commit ace0aaa (gear, 2 ps steps, 10 ns settling, rx saving every node), "after" the deck of commit 6eb22a7 (trapezoidal, 4 ps steps, 5 ns settling for rx and 10 ns for supply, rx saving 45 vectors).
+The times below were taken on this machine (AMD EPYC, 8 cores, with other jobs running) with `time`. The rx and supply runs were `ngspice -b` in a run folder that `signoff sim` had written at tt, 11.45 GHz and 0.6 V LO, with signoff's own ngspice set-up (one thread), an rx and a supply run side by side. Each figure is the range of two such pairs. "Before" is the deck of commit ace0aaa (gear, 2 ps steps, 10 ns settling, rx saving every node), "after" the deck of commit e0ea04a (trapezoidal, 3 ps steps for rx and 4 ps for supply, 5 ns settling for rx and 10 ns for supply, rx saving 45 vectors).
 
 | Run | CPU | Wall |
 |---|---|---|
@@ -99,7 +99,15 @@ The times below were taken on this machine (AMD EPYC, 8 cores, with other jobs r
 | whole `.ci/run`, run CI-f83e088, before | 90.6 min | 12 min 1 s |
 | whole `.ci/run` after these changes | not yet measured | not yet measured |
 
-The rx deck was checked against runs at 1 ps steps and 10 ns settling, on the cells of commit ace0aaa. At tt and 0.6 V LO, 11.45 GHz, the gain read 24.7509 dB against 24.750 dB (gear, 1 ps) and the phase error 0.029 against 0.013 degrees; at 0.3 V LO, 11.65 GHz, 24.372 against 24.383 dB (trapezoidal, 1 ps) and 0.038 against 0.004 degrees. Gear at 4 ps read the gain 0.051 dB low, so the step and the method were changed together. The supply deck keeps 10 ns of settling, because sample 7 of psrr_mismatch_lo_low on the cells of commit ace0aaa read 44.94 dB with 5 ns and 44.67 dB with 10 ns (44.65 dB with 15 ns). Against 1 ps steps (44.76 dB) it reads 0.08 dB low, as the old gear deck did (44.67 dB).
+The rx deck was checked against runs at 1 ps steps and 10 ns settling. At 3 ps steps and 5 ns settling it read the figures below (the 11.45 GHz run on the cells of commit ace0aaa, the others on those of commit e0ea04a, whose circuit equals that of 6eb22a7).
+
+| Corner, LO | Gain, 3 ps | Gain, 1 ps | I/Q phase, 3 ps | I/Q phase, 1 ps |
+|---|---|---|---|---|
+| tt, 11.45 GHz, 0.6 V | 24.753 dB | 24.750 dB (gear) | 0.027 deg | 0.013 deg (gear) |
+| tt, 11.65 GHz, 0.3 V | 24.375 dB | 24.381 dB | 0.027 deg | 0.004 deg |
+| ff_hot, 11.65 GHz, 0.6 V | 23.141 dB | 23.137 dB | 0.037 deg | 0.006 deg |
+
+Gear at 4 ps read the gain at tt 0.051 dB low, so the step and the method were changed together. Trapezoidal steps of 4 ps held the gain but read the phase at ff_hot as 0.19 degrees, so rx keeps 3 ps, which cost about the same CPU time at tt. The supply deck keeps 10 ns of settling, because sample 7 of psrr_mismatch_lo_low on the cells of commit ace0aaa read 44.94 dB with 5 ns and 44.67 dB with 10 ns (44.65 dB with 15 ns). Against 1 ps steps (44.76 dB) it reads 0.08 dB low, as the old gear deck did (44.67 dB).
 
 ## 4. Files
 
