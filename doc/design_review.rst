@@ -209,12 +209,13 @@ schematic, and the fix is kept as a row, a run or a test.
        rx run took 62 CPU-seconds and saved every node (75.8 MB a run,
        2.4 GB in a CI run), and gear held the step at 2 ps.
      - moderate
-     - Trapezoidal steps of at most 4 ps (gear at 4 ps read the gain
-       0.051 dB low), 5 ns of settling in rx, and rx saves only the 45
-       vectors that ``tacrx/measure.py`` reads, with the mixer and core
-       terminals named by net. The Vce measurement fails and names every
-       terminal net that the raw file lacks. rx now takes 40 to 42 s and
-       supply 48 to 51 s against 62 to 65 s.
+     - Trapezoidal steps of at most 3 ps in rx and 4 ps in supply (gear
+       at 4 ps read the gain 0.051 dB low, trapezoidal at 4 ps the I/Q
+       phase at ff_hot 0.19 degrees high), 5 ns of settling in rx, and rx
+       saves only the 45 vectors that ``tacrx/measure.py`` reads, with the
+       mixer and core terminals named by net. The Vce measurement fails
+       and names every terminal net that the raw file lacks. rx now takes
+       41 s and supply 47 to 51 s against 62 to 65 s.
      - Checks against 1 ps runs and the run-time table in the README;
        ``tests/test_measure.py`` (unsaved net, terminal nets, worst of
        two devices in both orders).
@@ -236,7 +237,7 @@ schematic, and the fix is kept as a row, a run or a test.
        with mismatch and took 12 minutes.
      - minor
      - ``make sim`` runs the nominal receiver at tt at both LO ends
-       (43 s of wall time), and ``make mismatch`` runs the rows under
+       (41 s of wall time), and ``make mismatch`` runs the rows under
        mismatch.
      - README, section 2.
    * - 19

@@ -66,7 +66,7 @@ Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
 ## 2. Use
 
-The nominal receiver at the typical corner, at both ends of the LO range with 0.6 V open-circuit LO per side and no mismatch samples (two rx runs side by side, 43 s of wall time on the machine of section 3):
+The nominal receiver at the typical corner, at both ends of the LO range with 0.6 V open-circuit LO per side and no mismatch samples (two rx runs side by side, 41 s of wall time on the machine of section 3):
 
     make sim
 
@@ -84,17 +84,17 @@ The project needs the sign-off command `signoff`, installed on the machine with 
 
 ## 3. Run time
 
-The times below were taken on this machine (AMD EPYC, 8 cores, with other jobs running) with `time`. The rx and supply runs were `ngspice -b` in a run folder that `signoff sim` had written at tt, 11.45 GHz and 0.6 V LO, with signoff's own ngspice set-up (one thread), an rx and a supply run side by side. Each figure is the range of two such pairs. "Before" is the deck of commit ace0aaa (gear, 2 ps steps, 10 ns settling, rx saving every node), "after" the deck of commit e0ea04a (trapezoidal, 3 ps steps for rx and 4 ps for supply, 5 ns settling for rx and 10 ns for supply, rx saving 45 vectors).
+The times below were taken on this machine (AMD EPYC, 8 cores, with other jobs running) with `time`. The rx and supply runs were `ngspice -b` in a run folder that `signoff sim` had written at tt, 11.45 GHz and 0.6 V LO, with signoff's own ngspice set-up (one thread), an rx and a supply run side by side. Each figure is the range of two such pairs (four for the supply run after the change). "Before" is the deck of commit ace0aaa (gear, 2 ps steps, 10 ns settling, rx saving every node), "after" the deck of commit e0ea04a (trapezoidal, 3 ps steps for rx and 4 ps for supply, 5 ns settling for rx and 10 ns for supply, rx saving 45 vectors).
 
 | Run | CPU | Wall |
 |---|---|---|
 | rx, one run at tt, before (raw file 75.8 MB) | 62 to 63 s | 63 s |
-| rx, one run at tt, after (raw file 3.5 MB) | 40 to 42 s | 40 to 42 s |
+| rx, one run at tt, after (raw file 3.5 MB) | 41 s | 41 s |
 | supply, one run at tt, before | 63 to 65 s | 63 to 65 s |
-| supply, one run at tt, after | 48 to 51 s | 48 to 51 s |
+| supply, one run at tt, after | 47 to 51 s | 47 to 51 s |
 | div, one run at tt | 35 s | 37 s |
 | op, one run at tt | 8 s | 8 s |
-| `make sim`, two rx runs side by side | 82 s | 43 s |
+| `make sim`, two rx runs side by side | 82 s | 41 s |
 | `make crossings`, 42 runs on 3 cores | 19.3 min | 6 min 37 s |
 | whole `.ci/run`, run CI-f83e088, before | 90.6 min | 12 min 1 s |
 | whole `.ci/run` after these changes | not yet measured | not yet measured |
