@@ -33,6 +33,7 @@ psrr_mismatch_lo_low   0.3 V     44.7 dB, no. 7    seed 7 alone, cells of commit
 psrr_mismatch_lo_low   0.3 V     44.9 dB, no. 7    cells of commit ace0aaa, present
                                                    deck but 5 ns settling
 psrr_mismatch_lo_low   0.3 V     46.3 dB, no. 10   commit 6eb22a7, present deck
+psrr_mismatch          0.6 V     48.9 dB, no. 10   ``make mismatch``, commit afa7822
 =====================  ========  ================  ===================================
 
 Commit 8195bbf added an rsil device to the bias block. The kit draws the

@@ -15,7 +15,7 @@ A cascode LNA with inductive emitter degeneration drives two Gilbert-cell mixers
 
 ## 1. Results
 
-Most figures below come from one run, named CI-f83e088 in the table: `.ci/run` on a clean clone of commit f83e088, whose `signoff run signoff/tacrx.toml` ran whole on the schematic netlists with estimated pad and wire loads (nothing is drawn or extracted yet). Rows that the later changes to the vcas drop, the supply deck and the divider deck moved name their own runs: sim-f9b5f14 is `signoff sim signoff/tacrx.toml lna op --corner tt,ss_cold,ff_hot` on commit f9b5f14, sim-6eb22a7 is `signoff sim signoff/tacrx.toml supply --corner tt --at lo_emf=0.3` on commit 6eb22a7, and sim-split is `signoff sim signoff/tacrx.toml div --corner tt,ss_cold,ff_hot --at lo_emf=0.3 --at split=1e-3` on commit 6eb22a7. Each row is held at tt, ss_cold (2.3 V, -40 C, slow devices) and ff_hot (2.7 V, 85 C, fast devices) unless it says otherwise. Rows marked "own" are the project's additions at the weaker reading of the LO level (0.3 V open-circuit per side).
+Most figures below come from one run, named CI-f83e088 in the table: `.ci/run` on a clean clone of commit f83e088, whose `signoff run signoff/tacrx.toml` ran whole on the schematic netlists with estimated pad and wire loads (nothing is drawn or extracted yet). Rows that the later changes to the vcas drop, the supply deck and the divider deck moved name their own runs: sim-f9b5f14 is `signoff sim signoff/tacrx.toml lna op --corner tt,ss_cold,ff_hot` on commit f9b5f14, sim-6eb22a7 is `signoff sim signoff/tacrx.toml supply --corner tt --at lo_emf=0.3` on commit 6eb22a7, sim-split is `signoff sim signoff/tacrx.toml div --corner tt,ss_cold,ff_hot --at lo_emf=0.3 --at split=1e-3` on commit 6eb22a7, and mismatch-afa7822 is `make mismatch` on commit afa7822. The rsil device that commit 8195bbf added to the bias block changed the draw of every later device, so the mismatch rows of mismatch-afa7822 are new samples, not those of CI-f83e088. Each row is held at tt, ss_cold (2.3 V, -40 C, slow devices) and ff_hot (2.7 V, 85 C, fast devices) unless it says otherwise. Rows marked "own" are the project's additions at the weaker reading of the LO level (0.3 V open-circuit per side).
 
 | Row | Limit | tt | Worst corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
@@ -26,25 +26,25 @@ Most figures below come from one run, named CI-f83e088 in the table: `.ci/run` o
 | lna_stability, mu from 1 to 30 GHz | >= 1 | 1.130 | 1.107, ss_cold | schematic | met | sim-f9b5f14 |
 | iq_gain | <= 0.4 dB | 0.003 dB | 0.005 dB, ff_hot | schematic | met | CI-f83e088 |
 | iq_phase | <= 3.7 deg | 0.013 deg | 0.020 deg, ff_hot | schematic | met | CI-f83e088 |
-| iq_gain_mismatch, 10 samples | <= 0.4 dB | 0.142 dB | tt only | schematic | met | CI-f83e088 |
-| iq_phase_mismatch, 10 samples | <= 3.7 deg | 1.37 deg | tt only | schematic | met | CI-f83e088 |
+| iq_gain_mismatch, 10 samples | <= 0.4 dB | 0.209 dB | tt only | schematic | met | mismatch-afa7822 |
+| iq_phase_mismatch, 10 samples | <= 3.7 deg | 1.38 deg | tt only | schematic | met | mismatch-afa7822 |
 | psrr | >= 40 dB | 92.9 dB | 89.6 dB, ss_cold | schematic | met | CI-f83e088 |
-| psrr_mismatch, 10 samples | >= 40 dB | 47.3 dB | tt only | schematic | met | CI-f83e088 |
+| psrr_mismatch, 10 samples | >= 40 dB | 48.9 dB | tt only | schematic | met | mismatch-afa7822 |
 | power | <= 70 mW | 48.5 mW | tt only | schematic | met | CI-f83e088 |
 | hbt_vce at 2.7 V | <= 1.5 V | 1.348 V | 1.414 V, ss_cold | schematic | met | sim-f9b5f14 |
 | divider_range, both LO ends and levels | 1.9999 to 2.0001 | 2.0000 | 2.0000 at every corner | schematic | met | CI-f83e088 |
 | model_agreement | <= 0.5 dB | | | | pending, model not built | |
 | nf_cascade (stretch) | estimate | | | | pending, model not built | |
 | iip2 (stretch) | >= 30 dBm | | | | pending, model not built | |
-| offset_i (stretch), sigma of 10 samples | <= 1 mV | 3.65 mV | tt only | schematic | missed | CI-f83e088 |
-| offset_q (stretch), sigma of 10 samples | <= 1 mV | 2.48 mV | tt only | schematic | missed | CI-f83e088 |
+| offset_i (stretch), sigma of 10 samples | <= 1 mV | 3.19 mV | tt only | schematic | missed | mismatch-afa7822 |
+| offset_q (stretch), sigma of 10 samples | <= 1 mV | 1.22 mV | tt only | schematic | missed | mismatch-afa7822 |
 | conv_gain_lo_low (own) | >= 18 dB | 24.36 dB | 22.75 dB, ff_hot | schematic | met | CI-f83e088 |
 | iq_gain_lo_low (own) | <= 0.4 dB | 0.004 dB | 0.007 dB, ff_hot | schematic | met | CI-f83e088 |
 | iq_phase_lo_low (own) | <= 3.7 deg | 0.017 deg | 0.026 deg, ff_hot | schematic | met | CI-f83e088 |
-| iq_gain_mismatch_lo_low (own), 10 samples | <= 0.4 dB | 0.155 dB | tt only | schematic | met | CI-f83e088 |
-| iq_phase_mismatch_lo_low (own), 10 samples | <= 3.7 deg | 2.30 deg | tt only | schematic | met | CI-f83e088 |
+| iq_gain_mismatch_lo_low (own), 10 samples | <= 0.4 dB | 0.211 dB | tt only | schematic | met | mismatch-afa7822 |
+| iq_phase_mismatch_lo_low (own), 10 samples | <= 3.7 deg | 1.31 deg | tt only | schematic | met | mismatch-afa7822 |
 | psrr_lo_low (own) | >= 40 dB | 92.0 dB | 88.9 dB, ss_cold | schematic | met | CI-f83e088 |
-| psrr_mismatch_lo_low (own), 10 samples | >= 40 dB | 46.3 dB | tt only | schematic | met | sim-6eb22a7 |
+| psrr_mismatch_lo_low (own), 10 samples | >= 40 dB | 46.3 dB | tt only | schematic | met | sim-6eb22a7, mismatch-afa7822 |
 | divider_start_split (own), 1 mV start, LO periods | <= 3 | 0.17 | 0.62, ss_cold | schematic | met | sim-split |
 | divider_range_split (own), 1 mV start | 1.9999 to 2.0001 | 2.0000 | 2.0000 at every corner | schematic | met | sim-split |
 
@@ -96,6 +96,7 @@ The times below were taken on this machine (AMD EPYC, 8 cores, with other jobs r
 | op, one run at tt | 8 s | 8 s |
 | `make sim`, two rx runs side by side | 82 s | 41 s |
 | `make crossings`, 42 runs on 3 cores | 19.3 min | 6 min 37 s |
+| `make mismatch`, 46 runs on 3 cores, run mismatch-afa7822 | 31.1 min | 10 min 46 s |
 | whole `.ci/run`, run CI-f83e088, before | 90.6 min | 12 min 1 s |
 | whole `.ci/run` after these changes | not yet measured | not yet measured |
 
