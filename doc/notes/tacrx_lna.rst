@@ -54,7 +54,7 @@ outi     coupler output to the I mixer base, DC set by the mixer bias resistor
 outq     coupler output to the Q mixer base, DC set by the mixer bias resistor
 vblna    voltage of a Nx = 1 replica at 0.5 mA with 50 kohm in its base,
          draws the base current of Q1 (about 7 uA at tt)
-vcas     about vdd - 0.46 V, draws the base current of Q2, decoupled in the cell
+vcas     about vdd - 0.48 V, draws the base current of Q2, decoupled in the cell
 vdd      5 mA through the tank coil
 vss      ground
 =======  ========================================================================
@@ -95,7 +95,9 @@ outi about as a probe would. Its least value falls at 30 GHz in every corner.
 
 The greatest Vce at 2.7 V is that of Q1, 1.41 V at ff_hot (Q2 reads 1.27 V),
 from the operating point of the same testbench. The least is Q1 at ss_cold,
-0.89 V.
+0.89 V. These figures predate the split vcas drop. The drop now sets the
+margin of Q1 and Q2 to the 1.5 V rule, as given in tacrx_bias, section 4
+(LNA cascode margin), where the largest of the two at 2.7 V is 1.414 V.
 
 4. Coil check
 =============

@@ -119,5 +119,6 @@ Gear at 4 ps read the gain at tt 0.051 dB low, so the step and the method were c
 | tacrx/measure.py | bench post-processing (tone projection, I/Q sign, Vce list) |
 | tacrx/hbt.py | npn13G2 device tables against collector current (`make tables`) |
 | signoff/ | configuration, locked limits (copies), pending list |
+| crossings/ | configuration of the runs at the crossings of the ranges (`make crossings`, outside CI) |
 | tests/ | pytest tests, with hand-written inputs in tests/cases/ |
 | doc/ | design review table, design notes, device tables and plots |
