@@ -15,7 +15,7 @@ A cascode LNA with inductive emitter degeneration drives two Gilbert-cell mixers
 
 ## 1. Results
 
-Most figures below come from one run, named CI-f83e088 in the table: `.ci/run` on a clean clone of commit f83e088, whose `signoff run signoff/tacrx.toml` ran whole on the schematic netlists with estimated pad and wire loads (nothing is drawn or extracted yet). Rows that the later changes to the vcas drop, the supply deck and the divider deck moved name their own runs: sim-f9b5f14 is `signoff sim signoff/tacrx.toml lna op --corner tt,ss_cold,ff_hot` on commit f9b5f14, sim-6eb22a7 is `signoff sim signoff/tacrx.toml supply --corner tt --at lo_emf=0.3` on commit 6eb22a7, sim-split is `signoff sim signoff/tacrx.toml div --corner tt,ss_cold,ff_hot --at lo_emf=0.3 --at split=1e-3` on commit 6eb22a7, mismatch-afa7822 is `make mismatch` on commit afa7822, and sim-5a399c9 is `signoff sim signoff/tacrx.toml op --corner ff_hot --at vdd=2.7 --at temp=-40` on commit 5a399c9. The rsil device that commit 8195bbf added to the bias block changed the draw of every later device, so the mismatch rows of mismatch-afa7822 are new samples, not those of CI-f83e088. Each row is held at tt, ss_cold (2.3 V, -40 C, slow devices) and ff_hot (2.7 V, 85 C, fast devices) unless it says otherwise. Rows marked "own" are the project's additions at the weaker reading of the LO level (0.3 V open-circuit per side).
+Most figures below come from one run, named CI-f83e088 in the table: `.ci/run` on a clean clone of commit f83e088, whose `signoff run signoff/tacrx.toml` ran whole on the schematic netlists with estimated pad and wire loads (nothing is drawn or extracted yet). Rows that the later changes to the vcas drop, the supply deck and the divider deck moved name their own runs: sim-f9b5f14 is `signoff sim signoff/tacrx.toml lna op --corner tt,ss_cold,ff_hot` on commit f9b5f14, sim-6eb22a7 is `signoff sim signoff/tacrx.toml supply --corner tt --at lo_emf=0.3` on commit 6eb22a7, sim-split is `signoff sim signoff/tacrx.toml div --corner tt,ss_cold,ff_hot --at lo_emf=0.3 --at split=1e-3` on commit 6eb22a7, mismatch-afa7822 is `make mismatch` on commit afa7822, and sim-5a399c9 is `signoff sim signoff/tacrx.toml op --corner ff_hot --at vdd=2.7 --at temp=-40` on commit 5a399c9. The rsil device that commit 8195bbf added to the bias block changed the draw of every later device, so the mismatch rows of mismatch-afa7822 are new samples, not those of CI-f83e088. Each row is held at tt, ss_cold (2.3 V, -40 C, slow devices) and ff_hot (2.7 V, 85 C, fast devices) unless it says otherwise. Rows marked "own" are the project's additions: most run at the weaker reading of the LO level (0.3 V open-circuit per side), one holds a crossing of the ranges and two the divider start from a small split.
 
 | Row | Limit | tt | Worst corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
