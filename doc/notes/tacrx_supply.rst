@@ -42,9 +42,10 @@ new draw, and the samples of commit 6eb22a7 are not those of ace0aaa. Its
 10 samples read 46.3 to 61.8 dB.
 
 The nominal rows read 92.9 dB (psrr) and 92.0 dB (psrr_lo_low) in run
-CI-f83e088 and 92.2 dB at 0.3 V on commit 6eb22a7. Near 1 uV of output
-ripple these figures read the integration error of the run as much as the
-circuit (87.0 dB with 5 ns settling).
+CI-f83e088, and 85.2 dB and 92.2 dB on the present deck (``make mismatch``,
+commit afa7822). Near 1 uV of output ripple these figures read the
+integration error of the run as much as the circuit (87.0 dB at 0.6 V with
+5 ns settling).
 
 3. Path under mismatch
 ======================
@@ -53,8 +54,8 @@ The path was found by runs in which the mismatch of one group of devices
 was left on and every other kit device of the receiver had its instance
 parameter mm_ok set to 0 (npn13G2, rppd, rsil and cap_cmim all have it). The
 variants were made in scratch copies of the sample runs of
-psrr_mismatch_lo_low (0.3 V LO, tt, seeds 1 to 10, 10 ns settling,
-trapezoidal 4 ps steps) and run with the same ngspice set-up as
+psrr_mismatch_lo_low on the cells of commit ace0aaa (0.3 V LO, tt, seeds 1
+to 10, 10 ns settling, trapezoidal 4 ps steps) and run with the same ngspice set-up as
 ``signoff sim``. The block-alone runs of seed 7 do not add up, as phasors,
 to the ripple of sample 7, so switching devices off changes the draws of the
 others. Each variant is then a new draw of the devices left on, and the
@@ -78,9 +79,10 @@ The ripple under mismatch is therefore carried by the switching quads. vdd
 moves the quad collectors through the baseband loads and the quad bases
 through vq and the LO followers, and a quad whose four devices differ in
 area steers the mixer current unevenly as those levels move, so part of the
-common-mode ripple leaves as a differential current. The same quad mismatch
-sets the baseband offset, and a change of the quads moves both figures. The
-runs did not separate the collector path from the base path.
+common-mode ripple leaves as a differential current. The runs did not
+separate the collector path from the base path. A change of the quad
+section, such as one for the baseband offset, will move this figure, and
+the two psrr_mismatch rows hold it.
 
 The worst sample at 0.3 V LO lies 2.6 dB under the worst at 0.6 V on the
 same deck (44.7 against 47.3 dB) and keeps 4.7 dB over the 40 dB limit.
