@@ -113,9 +113,12 @@ equally: xq2 at ss_cold and xq1 at ff_hot and at fast devices with fast
 passives at -40 C.
 
 The figures below are the largest mean Vce of xq1 and xq2, printed in the
-op_vce.csv of the op testbench at 2.7 V (``signoff sim`` of op on the
-working tree with the old drop, and on the working tree of commit 8195bbf with
-the split one; crossings from ``crossings/tacrx_crossings.toml``).
+op_vce.csv of the op testbench at 2.7 V. The rppd columns come from
+``signoff sim`` of op on commit ace0aaa, the split columns from
+``signoff sim signoff/tacrx.toml lna op --corner tt,ss_cold,ff_hot`` on
+commit f9b5f14 and, for the crossing, from ``make crossings`` on commit
+6eb22a7 (the crossing with the rppd drop ran from the same configuration
+on the cells of ace0aaa).
 
 ======================================  ===========  ===========  ===========  ===========
 Corner at 2.7 V                         xq1, rppd    xq2, rppd    xq1, split   xq2, split
