@@ -132,8 +132,9 @@ fast devices, fast passives, -40 C      1.384        1.293        1.407        1
 The least margin is 86 mV (xq2 at ss_cold). Slow devices at 2.7 V and -40 C
 with slow passives are the ss_cold row. No other HBT of the receiver comes
 within 130 mV of 1.5 V at these corners; the next is the beta helper of the
-bias block at 1.366 V at ff_hot. The LNA figures move by less than 0.15 mA
-and 0.03 dB (lna testbench at tt, ss_cold and ff_hot, before and after).
+bias block at 1.366 V at ff_hot. The LNA current moves by less than 0.15 mA,
+its gain and noise figure by less than 0.03 dB and S11 by less than 0.12 dB
+(lna testbench at tt, ss_cold and ff_hot, before and after).
 
 5. Departures from the plan
 ===========================
