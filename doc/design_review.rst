@@ -163,3 +163,92 @@ configuration.
        ``iq_phase_lo_low``, ``iq_gain_mismatch_lo_low``,
        ``iq_phase_mismatch_lo_low`` and ``psrr_lo_low`` in
        ``signoff/tacrx.toml``.
+
+4. Review of the first build
+============================
+
+The first build was reviewed against the specification and the plan after
+run CI-f83e088. Each case below was worked through by simulation on the
+schematic, and the fix is kept as a row, a run or a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Supply rejection under mismatch ran at 0.6 V LO only, while at
+       0.3 V it ran nominal only (88.9 dB) and mismatch limits it. Seed 7
+       at 0.3 V read 44.7 dB against 47.3 dB at 0.6 V.
+     - moderate
+     - Own row at 0.3 V with 10 samples. Runs with mismatch left on in one
+       group of devices at a time name the switching quads as the path
+       (43.9 dB worst with the quads alone, 67.8 dB with the rest of the
+       core, 73.2 dB with every other block). No circuit change: the
+       worst sample keeps more than 4 dB of margin.
+     - Row ``psrr_mismatch_lo_low`` (46.3 dB worst on commit 6eb22a7);
+       supply note.
+   * - 15
+     - The LNA input device xq1 read Vce = 1.448 V at ff_hot and 2.7 V,
+       52 mV under the 1.5 V rule, and the cascode xq2 1.430 V at
+       ss_cold. The rppd drop of vcas shrinks at the fast passive corner
+       while Vbe falls with temperature.
+     - serious
+     - vcas drop split between rppd and rsil, so it rises with
+       temperature. The largest of xq1 and xq2 is now 1.414 V, 86 mV
+       under the rule, at every corner and 2.7 V crossing. LNA gain and
+       NF move by less than 0.03 dB, S11 by less than 0.15 dB, mu by
+       less than 0.001.
+     - Row ``hbt_vce``; op at the 2.7 V crossings in
+       ``crossings/tacrx_crossings.toml``; bias note.
+   * - 16
+     - The sign-off run was over its CI budget before any extraction. An
+       rx run took 62 CPU-seconds and saved every node (75.8 MB a run,
+       2.4 GB in a CI run), and gear held the step at 2 ps.
+     - moderate
+     - Trapezoidal steps of at most 3 ps in rx and 4 ps in supply (gear
+       at 4 ps read the gain 0.051 dB low, trapezoidal at 4 ps the I/Q
+       phase at ff_hot 0.19 degrees high), 5 ns of settling in rx, and rx
+       saves only the 45 vectors that ``tacrx/measure.py`` reads, with the
+       mixer and core terminals named by net. The Vce measurement fails
+       and names every terminal net that the raw file lacks. rx now takes
+       41 s and supply 47 to 51 s against 62 to 65 s.
+     - Checks against 1 ps runs and the run-time table in the README;
+       ``tests/test_measure.py`` (unsaved net, terminal nets, worst of
+       two devices in both orders).
+   * - 17
+     - The divider deck said that the divider starts from the residue of
+       the operating point, while it sets ``.ic``. The 200 mV that
+       ``.ic`` holds would also hide a divider that cannot leave a small
+       split.
+     - minor
+     - Comment says what the deck does. A ``split`` parameter sets the
+       ``.ic``, and the deck prints the start time in LO periods from a
+       ``meas`` that fails when the master output never reaches 0.1 V.
+       From 1 mV the divider starts within 0.62 LO periods (ss_cold).
+     - Rows ``divider_start_split`` and ``divider_range_split`` (0.3 V
+       LO, both LO ends). A copy of the deck whose threshold cannot be
+       reached voided its run in ``signoff sim``.
+   * - 18
+     - ``make sim``, the command for the main job, ran 24 rx transients
+       with mismatch and took 12 minutes.
+     - minor
+     - ``make sim`` runs the nominal receiver at tt at both LO ends
+       (41 s of wall time), and ``make mismatch`` runs the rows under
+       mismatch.
+     - README, section 2.
+   * - 19
+     - The crossings of the ranges (slow devices with fast passives, fast
+       devices with slow passives, slow and fast devices at 2.7 V and
+       -40 C, slow devices at 2.3 V and 85 C) had not been run.
+     - moderate
+     - Each block's shortest bench ran once at each crossing. Every row
+       was met; the nearest are the conversion gain of slow devices at
+       2.3 V and 85 C (22.7 dB) and S11 of fast devices at 2.7 V and
+       -40 C (-13.7 dB). The crossing that the vcas drop depends on is
+       kept in CI.
+     - ``make crossings``; crossings note; row ``hbt_vce_fast_cold``.

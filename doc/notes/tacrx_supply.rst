@@ -1,0 +1,88 @@
+.. ---------------------------------------------------------------------------
+.. tacrx_supply.rst  supply ripple rejection of the receiver
+.. ---------------------------------------------------------------------------
+
+=============================
+tacrx supply ripple rejection
+=============================
+
+1. Design
+=========
+
+The supply testbench (supply.sp) puts a 10 mV, 20 MHz ripple on vdd with the
+LO running and the RF port terminated, and reads the ripple at the
+differential baseband outputs by projection at exactly 20 MHz. Every block of
+the receiver is differential or returns its AC ground to vdd, so a matched
+receiver rejects the ripple to the numerical floor of the run (about 87 dB
+at tt). What remains under mismatch is set by how far one path of a block
+differs from its twin.
+
+2. Results
+==========
+
+The rows below were run by ``signoff sim signoff/tacrx.toml supply --corner tt``
+with 10 samples (seeds 1 to 10), except where the run names one seed. The
+figure is the worse of I and Q for the worst sample.
+
+=====================  ========  ================  ===================================
+Row                    LO level  Worst sample      Run
+=====================  ========  ================  ===================================
+psrr_mismatch          0.6 V     47.3 dB           CI-f83e088 (gear, 2 ps steps)
+psrr_mismatch_lo_low   0.3 V     44.7 dB, no. 7    seed 7 alone, cells of commit
+                                                   ace0aaa, gear, 2 ps steps
+psrr_mismatch_lo_low   0.3 V     44.9 dB, no. 7    cells of commit ace0aaa, present
+                                                   deck but 5 ns settling
+psrr_mismatch_lo_low   0.3 V     46.3 dB, no. 10   commit 6eb22a7, present deck
+psrr_mismatch          0.6 V     48.9 dB, no. 10   ``make mismatch``, commit afa7822
+=====================  ========  ================  ===================================
+
+Commit 8195bbf added an rsil device to the bias block. The kit draws the
+mismatch of each instance in netlist order, so every device after it took a
+new draw, and the samples of commit 6eb22a7 are not those of ace0aaa. Its
+10 samples read 46.3 to 61.8 dB.
+
+The nominal rows read 92.9 dB (psrr) and 92.0 dB (psrr_lo_low) in run
+CI-f83e088, and 85.2 dB and 92.2 dB on the present deck (``make mismatch``,
+commit afa7822). Near 1 uV of output ripple these figures read the
+integration error of the run as much as the circuit (87.0 dB at 0.6 V with
+5 ns settling).
+
+3. Path under mismatch
+======================
+
+The path was found by runs in which the mismatch of one group of devices
+was left on and every other kit device of the receiver had its instance
+parameter mm_ok set to 0 (npn13G2, rppd, rsil and cap_cmim all have it). The
+variants were made in scratch copies of the sample runs of
+psrr_mismatch_lo_low on the cells of commit ace0aaa (0.3 V LO, tt, seeds 1
+to 10, 10 ns settling, trapezoidal 4 ps steps) and run with the same ngspice set-up as
+``signoff sim``. The block-alone runs of seed 7 do not add up, as phasors,
+to the ripple of sample 7, so switching devices off changes the draws of the
+others. Each variant is then a new draw of the devices left on, and the
+groups are compared by their spread over the 10 seeds.
+
+======================================  ===========  ===========  ==========
+Mismatch left on                        Worst (dB)   Best (dB)    Worst seed
+======================================  ===========  ===========  ==========
+every device (the row, 5 ns settling)   44.9         53.2         7
+tacrx_core, every device                46.2         57.5         5
+the 32 quad HBTs of tacrx_core alone    43.9         54.2         4
+tacrx_core without the quad HBTs        67.8         87.4         3
+every block but tacrx_core              73.2         89.3         3
+======================================  ===========  ===========  ==========
+
+A run of seed 7 with each block alone confirmed the order: tacrx_core alone
+gave 53.2 dB, tacrx_bbload 79.1 dB, tacrx_mixgm 80.5 dB and tacrx_bias,
+tacrx_lna and tacrx_loin over 90 dB.
+
+The ripple under mismatch is therefore carried by the switching quads. vdd
+moves the quad collectors through the baseband loads and the quad bases
+through vq and the LO followers, and a quad whose four devices differ in
+area steers the mixer current unevenly as those levels move, so part of the
+common-mode ripple leaves as a differential current. The runs did not
+separate the collector path from the base path. A change of the quad
+section, such as one for the baseband offset, will move this figure, and
+the two psrr_mismatch rows hold it.
+
+The worst sample at 0.3 V LO lies 2.6 dB under the worst at 0.6 V on the
+same deck (44.7 against 47.3 dB) and keeps 4.7 dB over the 40 dB limit.
