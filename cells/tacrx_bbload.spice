@@ -7,8 +7,8 @@
 *-------------------------------------------------------------------------------
 * Load resistors
 *-------------------------------------------------------------------------------
-XRp     vdd   p     vss   rppd w=8u l=8.97u              ; 300 ohm, 72 um2, common mode vdd - 0.33 V
-XRn     vdd   n     vss   rppd w=8u l=8.97u
+XRp     vdd   p     vss   rppd w=16u l=18.2u             ; 300 ohm, common mode vdd - 0.33 V, 291 um2 for offset
+XRn     vdd   n     vss   rppd w=16u l=18.2u
 
 *-------------------------------------------------------------------------------
 * Filter capacitors
