@@ -10,8 +10,8 @@
 *-------------------------------------------------------------------------------
 * Master latch, transparent while clkp is high
 *-------------------------------------------------------------------------------
-xmloadp   vdd     mp      vss     rppd w=4u l=1.8u            ; 133 ohm, 0.2 V swing keeps Vce above 0.45 V
-xmloadn   vdd     mn      vss     rppd w=4u l=1.8u
+xmloadp   vdd     mp      vss     rppd w=4u l=2.6u            ; 186 ohm, 0.3 V swing for quad drive, data pair Vce 0.38 V at ff_hot
+xmloadn   vdd     mn      vss     rppd w=4u l=2.6u
 
 * clock pair
 xmclkta   mtrack  clkp    mtail   vss  npn13G2 Nx=1           ; Nx=1 x4 for matching, 0.4 mA each, fT 230 GHz (device table, tt)
@@ -50,8 +50,8 @@ xmtail    mtail   vss     vss     rppd w=4u l=6.4u            ; 407 ohm, 1.6 mA 
 *-------------------------------------------------------------------------------
 * Slave latch, transparent while clkn is high
 *-------------------------------------------------------------------------------
-xsloadp   vdd     sp      vss     rppd w=4u l=1.8u            ; as the master
-xsloadn   vdd     sn      vss     rppd w=4u l=1.8u
+xsloadp   vdd     sp      vss     rppd w=4u l=2.6u            ; as the master
+xsloadn   vdd     sn      vss     rppd w=4u l=2.6u
 
 * clock pair
 xsclkta   strack  clkn    stail   vss  npn13G2 Nx=1
@@ -115,10 +115,10 @@ xpullqn   fqn     vss     vss     rppd w=2u l=9.5u
 *-------------------------------------------------------------------------------
 * Quad base coupling and bias
 *-------------------------------------------------------------------------------
-xcoupip   fip     lip     cap_cmim w=10u l=10u                ; 150 fF, 70 mV per side at the quad bases
-xcoupin   fin     lin     cap_cmim w=10u l=10u
-xcoupqp   fqp     lqp     cap_cmim w=10u l=10u
-xcoupqn   fqn     lqn     cap_cmim w=10u l=10u
+xcoupip   fip     lip     cap_cmim w=20u l=20u                ; 600 fF, 0.13 V per side at the quad bases
+xcoupin   fin     lin     cap_cmim w=20u l=20u
+xcoupqp   fqp     lqp     cap_cmim w=20u l=20u
+xcoupqn   fqn     lqn     cap_cmim w=20u l=20u
 
 xbiasip   vq      lip     vss     rppd w=1u l=7.4u            ; 2 kohm, corner far below the LO
 xbiasin   vq      lin     vss     rppd w=1u l=7.4u
