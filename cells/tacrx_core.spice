@@ -128,22 +128,38 @@ xbiasqn   vq      lqn     vss     rppd w=1u l=7.4u
 *-------------------------------------------------------------------------------
 * I quad
 *-------------------------------------------------------------------------------
-xiapa     bbip    lip     ip      vss  npn13G2 Nx=1           ; Nx=1 x4 for matching, 0.28 mA each, fT 185 GHz (device table, tt)
+xiapa     bbip    lip     ip      vss  npn13G2 Nx=1           ; Nx=1 x8 for offset, 0.14 mA each when on, fT 120 GHz (device table, tt)
 xiapb     bbip    lip     ip      vss  npn13G2 Nx=1
 xiapc     bbip    lip     ip      vss  npn13G2 Nx=1
 xiapd     bbip    lip     ip      vss  npn13G2 Nx=1
+xiape     bbip    lip     ip      vss  npn13G2 Nx=1
+xiapf     bbip    lip     ip      vss  npn13G2 Nx=1
+xiapg     bbip    lip     ip      vss  npn13G2 Nx=1
+xiaph     bbip    lip     ip      vss  npn13G2 Nx=1
 xiana     bbin    lin     ip      vss  npn13G2 Nx=1
 xianb     bbin    lin     ip      vss  npn13G2 Nx=1
 xianc     bbin    lin     ip      vss  npn13G2 Nx=1
 xiand     bbin    lin     ip      vss  npn13G2 Nx=1
+xiane     bbin    lin     ip      vss  npn13G2 Nx=1
+xianf     bbin    lin     ip      vss  npn13G2 Nx=1
+xiang     bbin    lin     ip      vss  npn13G2 Nx=1
+xianh     bbin    lin     ip      vss  npn13G2 Nx=1
 xibpa     bbip    lin     in      vss  npn13G2 Nx=1
 xibpb     bbip    lin     in      vss  npn13G2 Nx=1
 xibpc     bbip    lin     in      vss  npn13G2 Nx=1
 xibpd     bbip    lin     in      vss  npn13G2 Nx=1
+xibpe     bbip    lin     in      vss  npn13G2 Nx=1
+xibpf     bbip    lin     in      vss  npn13G2 Nx=1
+xibpg     bbip    lin     in      vss  npn13G2 Nx=1
+xibph     bbip    lin     in      vss  npn13G2 Nx=1
 xibna     bbin    lip     in      vss  npn13G2 Nx=1
 xibnb     bbin    lip     in      vss  npn13G2 Nx=1
 xibnc     bbin    lip     in      vss  npn13G2 Nx=1
 xibnd     bbin    lip     in      vss  npn13G2 Nx=1
+xibne     bbin    lip     in      vss  npn13G2 Nx=1
+xibnf     bbin    lip     in      vss  npn13G2 Nx=1
+xibng     bbin    lip     in      vss  npn13G2 Nx=1
+xibnh     bbin    lip     in      vss  npn13G2 Nx=1
 
 *-------------------------------------------------------------------------------
 * Q quad
@@ -152,18 +168,34 @@ xqapa     bbqp    lqp     qp      vss  npn13G2 Nx=1
 xqapb     bbqp    lqp     qp      vss  npn13G2 Nx=1
 xqapc     bbqp    lqp     qp      vss  npn13G2 Nx=1
 xqapd     bbqp    lqp     qp      vss  npn13G2 Nx=1
+xqape     bbqp    lqp     qp      vss  npn13G2 Nx=1
+xqapf     bbqp    lqp     qp      vss  npn13G2 Nx=1
+xqapg     bbqp    lqp     qp      vss  npn13G2 Nx=1
+xqaph     bbqp    lqp     qp      vss  npn13G2 Nx=1
 xqana     bbqn    lqn     qp      vss  npn13G2 Nx=1
 xqanb     bbqn    lqn     qp      vss  npn13G2 Nx=1
 xqanc     bbqn    lqn     qp      vss  npn13G2 Nx=1
 xqand     bbqn    lqn     qp      vss  npn13G2 Nx=1
+xqane     bbqn    lqn     qp      vss  npn13G2 Nx=1
+xqanf     bbqn    lqn     qp      vss  npn13G2 Nx=1
+xqang     bbqn    lqn     qp      vss  npn13G2 Nx=1
+xqanh     bbqn    lqn     qp      vss  npn13G2 Nx=1
 xqbpa     bbqp    lqn     qn      vss  npn13G2 Nx=1
 xqbpb     bbqp    lqn     qn      vss  npn13G2 Nx=1
 xqbpc     bbqp    lqn     qn      vss  npn13G2 Nx=1
 xqbpd     bbqp    lqn     qn      vss  npn13G2 Nx=1
+xqbpe     bbqp    lqn     qn      vss  npn13G2 Nx=1
+xqbpf     bbqp    lqn     qn      vss  npn13G2 Nx=1
+xqbpg     bbqp    lqn     qn      vss  npn13G2 Nx=1
+xqbph     bbqp    lqn     qn      vss  npn13G2 Nx=1
 xqbna     bbqn    lqp     qn      vss  npn13G2 Nx=1
 xqbnb     bbqn    lqp     qn      vss  npn13G2 Nx=1
 xqbnc     bbqn    lqp     qn      vss  npn13G2 Nx=1
 xqbnd     bbqn    lqp     qn      vss  npn13G2 Nx=1
+xqbne     bbqn    lqp     qn      vss  npn13G2 Nx=1
+xqbnf     bbqn    lqp     qn      vss  npn13G2 Nx=1
+xqbng     bbqn    lqp     qn      vss  npn13G2 Nx=1
+xqbnh     bbqn    lqp     qn      vss  npn13G2 Nx=1
 
 *-------------------------------------------------------------------------------
 * Wire loads (estimates)
