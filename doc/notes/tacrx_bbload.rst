@@ -5,17 +5,22 @@ tacrx_bbload
 1. Design
 =========
 
-Each baseband output is loaded by 300 ohm of rppd (72 um2) from vdd, which
-puts the common mode at vdd - 0.33 V with 1.1 mA a side. A 0.3 pF cap_cmim
-across the outputs and 0.2 pF from each output to vdd form the filter. No
-capacitor returns to vss alone, so supply ripple reaches both outputs alike
-and capacitor mismatch cannot make it differential.
+Each baseband output is loaded by 300 ohm of rppd (16 x 18.2 um, 291 um2)
+from vdd, which puts the common mode at vdd - 0.33 V with 1.1 mA a side. The
+loads carry their full current, so their mismatch appears directly as offset.
+At the first cut's 72 um2 they alone gave 0.84 mV of offset sigma (tacrx_core
+note, section 5.1), and four times the area halves that to an estimated
+0.42 mV. A 0.3 pF cap_cmim across the outputs and 0.2 pF from each output to
+vdd form the filter. No capacitor returns to vss alone, so supply ripple
+reaches both outputs alike and capacitor mismatch cannot make it
+differential.
 
 2. Results
 ==========
 
 The figures below come from an AC run at tt of a check deck that is not part
-of the project. It drives the outputs with a differential current and loads
+of the project, made on the first cut with 72 um2 loads and not repeated on
+the larger ones. It drives the outputs with a differential current and loads
 each with 1 pF to vss and 10 kohm across the pair, as the receiver testbench
 does.
 
