@@ -115,7 +115,7 @@ xpullqn   fqn     vss     vss     rppd w=2u l=9.5u
 *-------------------------------------------------------------------------------
 * Quad base coupling and bias
 *-------------------------------------------------------------------------------
-xcoupip   fip     lip     cap_cmim w=20u l=20u                ; 600 fF, 0.13 V per side at the quad bases
+xcoupip   fip     lip     cap_cmim w=20u l=20u                ; 600 fF, 0.12 V per side at the quad bases
 xcoupin   fin     lin     cap_cmim w=20u l=20u
 xcoupqp   fqp     lqp     cap_cmim w=20u l=20u
 xcoupqn   fqn     lqn     cap_cmim w=20u l=20u
