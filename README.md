@@ -45,7 +45,7 @@ The figures below come from one run, named CI-f83e088 in the table: `.ci/run` on
 | iq_phase_mismatch_lo_low (own), 10 samples | <= 3.7 deg | 2.30 deg | tt only | schematic | met | CI-f83e088 |
 | psrr_lo_low (own) | >= 40 dB | 92.0 dB | 88.9 dB, ss_cold | schematic | met | CI-f83e088 |
 
-Commit 559f94f, after this run, strengthened the quad drive, doubled the quad devices and enlarged the baseband load resistors for the offset rows. There `signoff sim signoff/tacrx.toml rx --corner tt --samples 10 --at flo=11.65e9` gave 0.54 mV (offset_i) and 0.97 mV (offset_q), both met, and the rows that the change can move stayed inside their limits. The tacrx_core note, section 5, gives those runs, and the table above stays that of run CI-f83e088 until the next clean-clone run.
+Commits 55d64cb to 559f94f, made after this run, strengthened the quad drive, doubled the quad devices and enlarged the baseband load resistors for the offset rows. On 559f94f `signoff sim signoff/tacrx.toml rx --corner tt --samples 10 --at flo=11.65e9` gave 0.54 mV (offset_i) and 0.97 mV (offset_q), both met, and the rows that the change can move stayed inside their limits. The tacrx_core note, section 5, gives those runs, and the table above stays that of run CI-f83e088 until the next clean-clone run.
 
 The rx bench also prints the gain of each path, the LNA collector current and the least Vce of the mixer and core devices over its window. Run CI-f83e088 printed the values below at 11.45 GHz (11.65 GHz differs by less than 0.2 dB and 2 mV).
 
