@@ -91,31 +91,36 @@ present circuit.
 ===========
 
 The levels below come from a copy of div.sp that saves the inner nets, at
-11.65 GHz and lo_emf = 0.6 over a 3 ns window. The Vce figures are the least
-over the window unless marked as a mean.
+11.65 GHz and lo_emf = 0.6, run with ngspice on the circuit of commit 559f94f.
+The window is 3 ns long and starts at 10 ns, because the quad LO lines settle
+through 2 kohm and the 600 fF couplers with a time constant of about 1.3 ns.
+The Vce figures are the least over the window unless marked otherwise.
 
 ==============================  =====  =======  ======
 Level                           tt     ss_cold  ff_hot
 ==============================  =====  =======  ======
-clock pair Vce (V)              0.85   0.54     1.15
-clock pair Vce, mean (V)        1.01   0.70     1.32
-data pair Vce (V)               0.50   0.59     0.43
-hold pair Vce (V)               0.52   0.60     0.44
-quad Vce (V)                    0.88   0.60     1.17
-mixer pair Vce (V)              0.56   0.58     0.54
-follower Vce, highest (V)       1.06   1.13     1.00
+clock pair Vce (V)              0.83   0.52     1.14
+clock pair Vce, mean (V)        1.00   0.69     1.31
+clock pair Vce, highest (V)     1.25   0.93     1.55
+data pair Vce (V)               0.45   0.53     0.38
+hold pair Vce (V)               0.49   0.57     0.40
+quad Vce (V)                    0.80   0.52     1.10
+mixer pair Vce (V)              0.58   0.59     0.56
+follower Vce, highest (V)       1.13   1.20     1.07
 latch tail node, trough (V)     0.54   0.56     0.51
-quad emitters, trough (V)       1.22   1.26     1.18
+quad emitters, trough (V)       1.24   1.27     1.20
 clock, differential peak (V)    0.56   0.58     0.54
-quad LO, differential peak (V)  0.147  0.157    0.144
+quad LO, differential peak (V)  0.246  0.254    0.236
+latch, differential peak (V)    0.300  0.311    0.287
 vclk (V)                        1.34   1.43     1.25
 vq (V)                          2.03   2.14     1.91
 baseband common mode (V)        2.17   1.94     2.41
 ==============================  =====  =======  ======
 
 Every conducting device keeps its Vce floor (0.45 V at -40 C, 0.35 V at
-85 C). The highest mean Vce at 2.7 V is the clock pair's 1.32 V. The off clock
-device reaches 1.56 V at ff_hot for part of each cycle.
+85 C). The data pair at ff_hot has the least margin, 0.03 V, and the quads at
+ss_cold 0.07 V. The highest mean Vce at 2.7 V is the clock pair's 1.31 V. The
+off clock device reaches 1.55 V at ff_hot for part of each cycle.
 
 5. Baseband offset
 ==================
@@ -186,7 +191,13 @@ and each sample moved by the expected ratio. Attempt 2 raises the quad LO from
 Attempt 3 adds devices and so draws anew. The quad estimate for it is a
 factor 0.75 (eight devices, with the LO 5 % lower for the added base
 capacitance), so part of its fall from attempt 2 is the draw.
-A draw with ``--seed 2 --at lo_emf=0.6`` on the same commit gave SEED2.
+A second draw on the same commit (the command above with ``--seed 2 --at
+lo_emf=0.6``, 334 s of wall time, 901 CPU seconds) gave 0.77 mV (I) and
+0.94 mV (Q). Over the forty values of both draws the offset sigma is about
+0.82 mV, so the rows are met with a thin margin, and a draw of ten samples
+can read above 1 mV (at that sigma about one draw in seven). At
+lo_emf = 0.3, where no offset row is held, the fixed-seed run of attempt 3
+gave 0.78 mV (I) and 1.34 mV (Q).
 
 The same runs printed the binding figures at tt and 11.65 GHz below (gain and
 power from the nominal run, the I/Q figures the worst of ten samples). The
