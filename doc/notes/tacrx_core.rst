@@ -158,7 +158,7 @@ baseband loads (resistors and filter capacitors)     0.88         0.80
 bias, LNA and LO input                               0.001        0.000
 ===================================================  ===========  ===========
 
-The run with every device reproduces run CI-f83e088 to the last digit.
+The run with every device reproduces run CI-f83e088 to the printed digits.
 Switching a group off changes the sequence of random draws, so the samples of
 one run are not those of another, and ten samples fix a sigma only to about
 25 %. Taken over I and Q together, the quads give 2.4 mV and the loads 0.84 mV,
@@ -185,23 +185,23 @@ none      ace0aaa  as run CI-f83e088                                     3.65   
 3         559f94f  eight quad devices a side in place of four            0.54      0.97
 ========  =======  ====================================================  ========  ========
 
-Attempts 1 and 2 keep the device count, so their samples are the same draws
-and each sample moved by the expected ratio. Attempt 2 raises the quad LO from
-0.147 to 0.246 V differential peak at tt and roughly halved every sample.
-Attempt 3 adds devices and so draws anew. The quad estimate for it is a
-factor 0.75 (eight devices, with the LO 5 % lower for the added base
-capacitance), so part of its fall from attempt 2 is the draw.
-A second draw on the same commit (the command above with ``--seed 2 --at
-lo_emf=0.6``, 334 s of wall time, 901 CPU seconds) gave 0.77 mV (I) and
-0.94 mV (Q). Over the forty values of both draws the offset sigma is about
-0.82 mV, so the rows are met with a thin margin, and a draw of ten samples
-can read above 1 mV (at that sigma about one draw in seven). At
-lo_emf = 0.3, where no offset row is held, the fixed-seed run of attempt 3
-gave 0.78 mV (I) and 1.34 mV (Q).
+Attempts 1 and 2 keep the device count, so their samples are the same draws and
+compare one by one. Attempt 2 raises the quad LO from 0.147 to 0.246 V
+differential peak at tt and roughly halved every sample. Attempt 3 adds devices
+and so draws anew. The quad estimate for it is a factor 0.75 (eight devices,
+with the LO 5 % lower for the added base capacitance), so part of its fall from
+attempt 2 is the draw. A second draw on the same commit (the command above with
+``--seed 2 --at lo_emf=0.6``, 334 s of wall time, 901 CPU seconds) gave 0.77 mV
+(I) and 0.94 mV (Q). Over the forty values of both draws the offset sigma is
+about 0.82 mV, so the rows are met with a thin margin, and a draw of ten
+samples can read above 1 mV (at that sigma about one draw in seven). At lo_emf
+= 0.3, where no offset row is held, the fixed-seed run of attempt 3 gave 0.78
+mV (I) and 1.34 mV (Q).
 
 The same runs printed the binding figures at tt and 11.65 GHz below (gain and
 power from the nominal run, the I/Q figures the worst of ten samples). The
-figures of attempt 0 come from the every-device run and run CI-f83e088.
+column none takes gain, power and vce_min_v from the nominal run of the
+contributor study and the I/Q figures from run CI-f83e088.
 
 ==============================  ======  ======  ======  ======  =====
 Figure                          none    1       2       3       Limit
