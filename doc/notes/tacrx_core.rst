@@ -264,7 +264,10 @@ CI-f83e088 were printed at 11.45 GHz, which the README gives as within 2 mV of
 11.65 GHz. The least Vce at ff_hot belongs to the data pair, and its 26 mV
 margin is the cost of the larger swing. The supply rejection fell in the
 typical run and rose in the worst sample. Every figure stays inside its
-limit.
+limit. The core's own configuration
+(``signoff sim signoff/tacrx_core.toml div -j 3``, on commit 50e0349, whose
+netlist is that of 559f94f) read a ratio of 2 in all twelve runs of
+core_divides, in 152 s of wall time and 450 CPU seconds (AMD EPYC).
 
 5.4 Layout
 ----------
