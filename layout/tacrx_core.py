@@ -9,13 +9,13 @@ import gdstk
 # ===========================================================================
 # Design constants
 # ===========================================================================
-QUAD_UNITS = 4          # repeated npn13G2 of each quad device (even)
+QUAD_UNITS = 8          # repeated npn13G2 of each quad device (even)
 PAIR_UNITS = 4          # repeated npn13G2 of each latch and follower device
-LOAD = "rppd_w4_l1p8"   # latch loads, 133 ohm
+LOAD = "rppd_w4_l2p6"   # latch loads, 186 ohm
 TAIL = "rppd_w4_l6p4"   # latch tails, 407 ohm
 PULL = "rppd_w2_l9p5"   # follower pull-downs, 1.27 kohm
 BIAS = "rppd_w1_l7p4"   # quad base bias, 2 kohm
-COUPLER = "cmim_w10_l10"  # 150 fF
+COUPLER = "cmim_w20_l20"  # 600 fF
 
 PITCH = 6.7             # npn13G2 cell pitch, pSD rings abut
 AXIS = 8.0              # first device column from the core axis
@@ -263,7 +263,7 @@ Y_FB = Y_CAP + max(CAP, L_PULL) + 2.4
 Y_FA = Y_FB + 1.8
 Y_FVDD = Y_FA + 1.9
 FOLLOWER = {"fa": Y_FA, "fb": Y_FB, "vdd": Y_FVDD}
-for net, x in (("fa", X_QC - CAP - 2.8 - W_PULL), ("fb", X_QC + CAP + 2.8)):
+for net, x in (("fa", X_QC - CAP - 4.3 - W_PULL), ("fb", X_QC + CAP + 4.3)):
     low, high = rppd(PULL, x, Y_CAP)
     stub(half, high[0], high[1], FOLLOWER[net], 1.9)
     stub(half, low[0], low[1], Y_RAIL2, 1.9)
