@@ -252,3 +252,18 @@ schematic, and the fix is kept as a row, a run or a test.
        -40 C (-13.7 dB). The crossing that the vcas drop depends on is
        kept in CI.
      - ``make crossings``; crossings note; row ``hbt_vce_fast_cold``.
+   * - 20
+     - The baseband offset missed its stretch limit (sigma 3.65 mV on I
+       and 2.48 mV on Q against 1 mV). The quad LO lines swung only
+       0.15 V differential peak, so a quad Vbe mismatch moved each LO
+       crossing and gave mV-level DC across the loads.
+     - moderate
+     - Runs with mismatch left on in one block at a time named the quads
+       (1.68 and 3.01 mV alone) and the baseband load resistors (0.88 and
+       0.80 mV). Three attempts were kept: load resistors of four times
+       the area, a stronger quad drive (186 ohm latch loads, 600 fF
+       couplers, 0.25 V at the quad bases) and eight quad devices a side.
+       The schematic then read 0.54 and 0.97 mV. The data pair keeps
+       0.38 V at ff_hot against its 0.35 V floor.
+     - Rows ``offset_i`` and ``offset_q`` (stretch); rx ``vce_min_v`` at
+       every corner; core note, section 5.
