@@ -314,7 +314,7 @@ layout/tacrx_core.py draws the core with gdstk from the kit's fixed npn13G2
 cell (Nx = 1, read from sg13g2_pr.gds) and from rppd and cmim cells that the
 kit's PCells write, one PCell a run, into build/gds/pcells (layout/pcells.py).
 ``make layout`` runs both and writes build/gds/tacrx_core.gds. The cell
-measures 153.2 x 98.2 um and holds 96 npn13G2, 14 rppd and 4 cap_cmim.
+measures 260.4 x 109.0 um and holds 128 npn13G2, 14 rppd and 4 cap_cmim.
 
 One half of the core holds a latch, its four followers with their couplers
 and pull-downs, the two bias resistors of its LO lines and one quad. The other
@@ -330,26 +330,31 @@ lin on the left, lqp and lqn on the right), ca and cb the quad collectors
 and qn), fa and fb the follower outputs. The bands of one half are listed
 below from the bottom up (y of the row centres or lines, in um).
 
-============================  =========  ===========================================
-Band                          y          Contents
-============================  =========  ===========================================
-Quad lines, bottom            1.1 - 7.1  cb, eb, ea, ca in Metal3, 0.8 um
-Quad, bottom row (flipped)    9.0        8 npn13G2
-LO lines                      10.7, 14   lb, la in Metal3, 0.4 um
-Quad, top row                 15.7       8 npn13G2
-Quad lines, top               17.6-23.6  cb, eb, ea, ca in Metal3, 0.8 um
-vss rail 2                    26.2       Metal3, 3 um
-Couplers and pull-downs       29.2-40.4  2 cap_cmim 10 x 10 um, 2 rppd 2 / 9.5 um
-Follower outputs, vdd         42.2-45.9  fb, fa, vdd in Metal3
-Followers (flipped)           48.2       8 npn13G2
-vss rail 1                    56.2       Metal3, 3 um
-Tail resistor                 59.8-66.2  rppd 4 / 6.4 um
-Clock pair                    71.7       8 npn13G2
-Data pair                     78.8       8 npn13G2
-Hold pair                     85.9       8 npn13G2
-Loads                         90.9-92.7  2 rppd 4 / 1.8 um
-vdd rail                      96.1       Metal3, 5 um
-============================  =========  ===========================================
+==========================  =============  ========================================
+Band                        y              Contents
+==========================  =============  ========================================
+Quad lines, bottom          1.1 - 7.1      cb, eb, ea, ca in Metal3, 0.8 um
+Quad, bottom row (flipped)  9.0            16 npn13G2
+LO lines                    10.7 and 14.0  lb, la in Metal3, 0.4 um
+Quad, top row               15.7           16 npn13G2
+Quad lines, top             17.6 - 23.6    cb, eb, ea, ca in Metal3, 0.8 um
+vss rail 2                  26.2           Metal3, 3 um
+Couplers and pull-downs     29.8 - 49.8    2 cap_cmim 20 x 20 um, 2 rppd 2 / 9.5 um
+Follower outputs, vdd       52.2 - 55.9    fb, fa, vdd in Metal3
+Followers (flipped)         58.2           8 npn13G2
+vss rail 1                  66.2           Metal3, 3 um
+Tail resistor               69.8 - 76.2    rppd 4 / 6.4 um
+Clock pair                  81.7           8 npn13G2
+Data pair                   88.8           8 npn13G2
+Hold pair                   95.9           8 npn13G2
+Loads                       100.9 - 103.5  2 rppd 4 / 2.6 um
+vdd rail                    106.9          Metal3, 5 um
+==========================  =============  ========================================
+
+The quad rows reach 115.2 um from the axis and the latch and follower rows
+61.6 um, with the supply trunks beyond the quad rows. The couplers and
+pull-downs sit above the quad centre (61.6 um from the axis), and the latch
+and its followers are centred at 34.8 um.
 
 Each npn13G2 pin reaches its net through a short vertical Metal2 strap to a
 horizontal Metal3 line: the collector strap at 0.6 um left of the cell
