@@ -38,8 +38,11 @@ rbbq bbqp bbqn 10k
 vmark_fripple mark_fripple 0 {fripple}
 
 * Time step and settling, checked against a run at 1 ps and 10 ns. The
-* ripple starts with the run, and the bias lines need the whole 10 ns.
-.param tmax    = 4p
+* ripple starts with the run, and the bias lines need the whole 10 ns. At
+* 2 ps the rejection reads within 0.01 dB of the 1 ps run, at 4 ps 0.11 dB
+* low. reltol moves it more (0.2 dB from 1e-4 to 1e-5), because the output
+* ripple is some 3e-5 of the node voltages.
+.param tmax    = 2p
 .param tsettle = 10n
 .csparam tmax  = {tmax}
 .csparam tstop = {tsettle + 50n}
