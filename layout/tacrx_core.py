@@ -88,10 +88,14 @@ def stack(cell, x, y, low, high, size=0.5):
         via(cell, level, x, y, size)
 
 
-def stub(cell, x, y_pin, y_bus, width=0.3, via1=True):
-    """Metal2 strap from a Metal1 pin (or Metal2 at y_pin) to a Metal3 bus."""
+def stub(cell, x, y_pin, y_bus, width=0.3, via1=True, reach=None):
+    """Metal2 strap from a Metal1 pin (or Metal2 at y_pin) to a Metal3 bus.
+
+    reach carries the strap on past its bus, so that it crosses the same
+    lines as the strap of its twin net."""
     up = 1 if y_bus > y_pin else -1
-    box(cell, "m2", x - width / 2, y_pin - up * 0.105, x + width / 2, y_bus + up * 0.15)
+    y_end = y_bus if reach is None else reach
+    box(cell, "m2", x - width / 2, y_pin - up * 0.105, x + width / 2, y_end + up * 0.15)
     if via1:
         cuts(cell, 1, x - width / 2 + 0.05, y_pin - 0.105, x + width / 2 - 0.05, y_pin + 0.105)
         box(cell, "m2", x - width / 2, y_pin - 0.105, x + width / 2, y_pin + 0.105)
@@ -146,19 +150,19 @@ def rppd(name, x, y):
 # ===========================================================================
 # Device rows
 # ===========================================================================
-def row(y, kinds, flip, c_bus, b_bus, e_bus, b_dx=0.0, widths=None, tie=True):
+def row(y, kinds, flip, c_bus, b_bus, e_bus, b_dx=0.0, widths=None, tie=True, reach=None):
     """Row of npn13G2 cells from AXIS outwards, each strapped to its buses.
 
     kinds lists (collector, base, emitter) nets a cell; the bus maps give the
     y of each net's Metal3 line. A flipped row has its collector below."""
     s = -1 if flip else 1
-    widths = widths or {}
+    widths, reach = widths or {}, reach or {}
     for i, (c, b, e) in enumerate(kinds):
         x = AXIS + PITCH * (i + 0.5)
         half.add(gdstk.Reference(npn, (x, y), x_reflection=flip))
-        stub(half, x + C_DX, y + s * C_Y, c_bus[c], widths.get(c, 0.3))
-        stub(half, x + b_dx, y + s * B_Y, b_bus[b])
-        stub(half, x + E_DX, y, e_bus[e], widths.get(e, 0.3), via1=False)
+        stub(half, x + C_DX, y + s * C_Y, c_bus[c], widths.get(c, 0.3), reach=reach.get(c))
+        stub(half, x + b_dx, y + s * B_Y, b_bus[b], reach=reach.get(b))
+        stub(half, x + E_DX, y, e_bus[e], widths.get(e, 0.3), via1=False, reach=reach.get(e))
 
         # substrate tie on the cell's own ring
         tie_y = y + s * TIE_Y
@@ -198,13 +202,15 @@ AXIS_X = {"oa": 0.8, "ob": 1.8, "ia": 2.8, "ib": 3.8, "ckt": 4.8, "ckh": 5.8}
 # ===========================================================================
 # Switching quad, two rows
 # ===========================================================================
-# The top and bottom channels carry the emitter lines (ea, eb) between the
-# collector lines (ca, cb), in mirrored order, so each line has the same
-# neighbours and the same mean distance to the rows.
+# The emitter lines (ea, eb) run between the collector lines in both
+# channels, and ca and cb trade places between them: ca lies next to ea and
+# the top row in one, cb next to ea and the bottom row in the other. A vss
+# rail lies beyond each channel. The collector lines then see the same
+# neighbours under the swap of the two sides, and each sees ea as much as eb.
 Y_Q2 = 9.0
 Y_Q1 = Y_Q2 + 6.66
-QUAD_LOW = {"ca": Y_Q2 - 1.9, "ea": Y_Q2 - 3.9, "eb": Y_Q2 - 5.9, "cb": Y_Q2 - 7.9}
-QUAD_HIGH = {"cb": Y_Q1 + 1.9, "eb": Y_Q1 + 3.9, "ea": Y_Q1 + 5.9, "ca": Y_Q1 + 7.9}
+QUAD_LOW = {"cb": Y_Q2 - 1.9, "ea": Y_Q2 - 3.9, "eb": Y_Q2 - 5.9, "ca": Y_Q2 - 7.9}
+QUAD_HIGH = {"ca": Y_Q1 + 1.9, "ea": Y_Q1 + 3.9, "eb": Y_Q1 + 5.9, "cb": Y_Q1 + 7.9}
 Y_LA = Y_Q1 - 1.66                      # LO lines apart, each 1.2 um from a tie
 Y_LB = Y_Q2 + 1.66
 LO = {"la": Y_LA, "lb": Y_LB}
@@ -215,11 +221,15 @@ QUAD = {"1": ("ca", "la", "ea"), "2": ("cb", "lb", "ea"),
 row(Y_Q1, [QUAD[k] for k in quad_top], False, QUAD_HIGH, LO, QUAD_HIGH)
 row(Y_Q2, [QUAD[k] for k in quad_bottom], True, QUAD_LOW, LO, QUAD_LOW, b_dx=C_DX)
 
+# Two eb trunks flank the others, so that ea and eb each lie beside both ca
+# and cb
+TRUNKS = ["eb", "ca", "ea", "cb", "eb"]
 x_first = AXIS + PITCH / 2 - 1.2
-for k, net in enumerate(["ca", "ea", "eb", "cb"]):
+x_last = X_OUT + 0.6 + 2.0 * (len(TRUNKS) - 1) + WIDE / 2
+for k, net in enumerate(TRUNKS):
     x = X_OUT + 0.6 + 2.0 * k
     for bus in (QUAD_LOW, QUAD_HIGH):
-        hline(half, "m3", bus[net], x_first, x + WIDE / 2, WIDE)
+        hline(half, "m3", bus[net], x_first, x_last, WIDE)
         cuts(half, 3, x - WIDE / 2, bus[net] - WIDE / 2, x + WIDE / 2, bus[net] + WIDE / 2)
     vline(half, "m4", x, QUAD_LOW[net] - WIDE / 2, QUAD_HIGH[net] + WIDE / 2, WIDE)
 
@@ -241,7 +251,8 @@ hline(half, "m3", Y_VQ, 0.0, 4.5, SIGNAL)
 # ===========================================================================
 # Couplers, pull-downs and LO routes
 # ===========================================================================
-Y_RAIL2 = QUAD_HIGH["ca"] + 2.6
+Y_RAIL0 = min(QUAD_LOW.values()) - 2.6
+Y_RAIL2 = max(QUAD_HIGH.values()) + 2.6
 Y_JOG = Y_RAIL2 + 2.0
 Y_CAP = Y_JOG + 1.6                             # MIM corner, plate 0.6 below
 CAP = size(COUPLER)[0]
@@ -259,13 +270,16 @@ for net, (x_exit, x_drop) in ROUTE.items():
     vline(half, "m5", x_drop, LO[net] - 0.25, Y_JOG + 0.25, 0.5)
 
 # pull-downs beside the couplers, heads to fa or fb and vss rail 2
-Y_FB = Y_CAP + max(CAP, L_PULL) + 2.4
+# The follower outputs run between two vdd lines, and every strap to fb
+# reaches on to fa and every strap to fa on to fb, so both see vdd alike.
+Y_FVDD2 = Y_CAP + max(CAP, L_PULL) + 2.4
+Y_FB = Y_FVDD2 + 1.9
 Y_FA = Y_FB + 1.8
 Y_FVDD = Y_FA + 1.9
 FOLLOWER = {"fa": Y_FA, "fb": Y_FB, "vdd": Y_FVDD}
 for net, x in (("fa", X_QC - CAP - 4.3 - W_PULL), ("fb", X_QC + CAP + 4.3)):
     low, high = rppd(PULL, x, Y_CAP)
-    stub(half, high[0], high[1], FOLLOWER[net], 1.9)
+    stub(half, high[0], high[1], FOLLOWER[net], 1.9, reach=Y_FA)
     stub(half, low[0], low[1], Y_RAIL2, 1.9)
 
 # coupler top plates (TopMetal1) to the follower outputs
@@ -274,11 +288,11 @@ for net, part in (("fa", "a"), ("fb", "b")):
     stack(half, x, FOLLOWER[net], 3, 5)
     box(half, "m5", x - 0.45, FOLLOWER[net] - 0.45, x + 0.45, FOLLOWER[net] + 0.45)
     box(half, "tv1", x - 0.21, FOLLOWER[net] - 0.21, x + 0.21, FOLLOWER[net] + 0.21)
-    box(half, "tm1", x - 1.0, Y_CAP + CAP - 1.0, x + 1.0, FOLLOWER[net] + 1.0)
+    box(half, "tm1", x - 1.0, Y_CAP + CAP - 1.0, x + 1.0, Y_FA + 1.0)
 
-hline(half, "m3", Y_RAIL2, 0.0, X_EDGE, VSS_RAIL)
-cuts(half, 3, X_VSS - VSS_TRUNK / 2, Y_RAIL2 - VSS_RAIL / 2,
-     X_VSS + VSS_TRUNK / 2, Y_RAIL2 + VSS_RAIL / 2)
+for y in (Y_RAIL0, Y_RAIL2):
+    hline(half, "m3", y, 0.0, X_EDGE, VSS_RAIL)
+    cuts(half, 3, X_VSS - VSS_TRUNK / 2, y - VSS_RAIL / 2, X_VSS + VSS_TRUNK / 2, y + VSS_RAIL / 2)
 
 # ===========================================================================
 # Emitter followers, one flipped row
@@ -287,9 +301,10 @@ Y_F = Y_FVDD + 2.3
 F1 = {"oa": Y_F + 1.9, "ob": Y_F + 3.9}
 FOLLOW = {"a": ("vdd", "oa", "fa"), "b": ("vdd", "ob", "fb")}
 row(Y_F, [FOLLOW[k] for k in pair], True, FOLLOWER, F1, FOLLOWER,
-    widths={"vdd": 0.6})
-hline(half, "m3", Y_FVDD, AXIS + 1.0, X_VDD + VDD_TRUNK / 2, 2.0)
-cuts(half, 3, X_VDD - VDD_TRUNK / 2, Y_FVDD - 1.0, X_VDD + VDD_TRUNK / 2, Y_FVDD + 1.0)
+    widths={"vdd": 0.6}, reach={"fa": Y_FB})
+for y in (Y_FVDD, Y_FVDD2):
+    hline(half, "m3", y, AXIS + 1.0, X_VDD + VDD_TRUNK / 2, 2.0)
+    cuts(half, 3, X_VDD - VDD_TRUNK / 2, y - 1.0, X_VDD + VDD_TRUNK / 2, y + 1.0)
 for net in ("fa", "fb"):
     hline(half, "m3", FOLLOWER[net], AXIS + 1.0, max(X_ROW - 1.0, X_QC + CAP + 4.8), WIDE)
 
@@ -360,8 +375,8 @@ for net, x in (("oa", X_OA), ("ob", X_OB)):
 vline(half, "m4", X_HOLD, C["hold"] - 0.4, B["hold"] + 0.4, 0.8)
 for y in (C["hold"], B["hold"]):
     cuts(half, 3, X_HOLD - 0.4, y - 0.4, X_HOLD + 0.4, y + 0.4)
-vline(half, "m4", X_VDD, Y_FVDD - 1.0, Y_VDD + VDD_RAIL / 2, VDD_TRUNK)
-vline(half, "m4", X_VSS, Y_Q2 - TIE_Y - 0.3, Y_K + TIE_Y + 0.3, VSS_TRUNK)
+vline(half, "m4", X_VDD, Y_FVDD2 - 1.0, Y_VDD + VDD_RAIL / 2, VDD_TRUNK)
+vline(half, "m4", X_VSS, Y_RAIL0 - VSS_RAIL / 2, Y_K + TIE_Y + 0.3, VSS_TRUNK)
 
 # ===========================================================================
 # Axis straps (Metal4), joined across the axis by Metal5 jumpers
