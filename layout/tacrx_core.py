@@ -94,7 +94,7 @@ def stub(cell, x, y_pin, y_bus, width=0.3, via1=True, reach=None):
     reach carries the strap on past its bus, so that it crosses the same
     lines as the strap of its twin net."""
     up = 1 if y_bus > y_pin else -1
-    y_end = y_bus if reach is None else reach
+    y_end = y_bus if reach is None or (reach - y_bus) * up < 0 else reach
     box(cell, "m2", x - width / 2, y_pin - up * 0.105, x + width / 2, y_end + up * 0.15)
     if via1:
         cuts(cell, 1, x - width / 2 + 0.05, y_pin - 0.105, x + width / 2 - 0.05, y_pin + 0.105)
@@ -183,13 +183,16 @@ def interleave(count, names):
 
 
 pair = interleave(PAIR_UNITS, ["a", "b"])
+# The clock row turns its second half round, so that the hold collector
+# straps, which rise past ia and ib, lie beside as many ia as ib base straps
+clock = pair[:PAIR_UNITS] + interleave(PAIR_UNITS // 2, ["b", "a"])
 quad_top = interleave(QUAD_UNITS // 2, ["1", "2", "3", "4"])
 quad_bottom = quad_top[::-1]
 
 X_ROW = AXIS + PITCH * len(pair)                # latch and follower rows
 X_QUAD = AXIS + PITCH * len(quad_top)           # quad rows
 X_OUT = max(X_ROW, X_QUAD) + 1.0
-X_OA, X_HOLD, X_OB = X_OUT + 0.4, X_OUT + 1.8, X_OUT + 3.2
+X_OA, X_HOLD, X_OB = X_ROW + 1.4, X_ROW + 2.8, X_ROW + 4.2
 X_VDD = X_OUT + 5.0 + VDD_TRUNK / 2
 X_VSS = X_OUT + 10.0 + VSS_TRUNK / 2
 X_EDGE = X_VSS + VSS_TRUNK / 2
@@ -301,7 +304,7 @@ Y_F = Y_FVDD + 2.3
 F1 = {"oa": Y_F + 1.9, "ob": Y_F + 3.9}
 FOLLOW = {"a": ("vdd", "oa", "fa"), "b": ("vdd", "ob", "fb")}
 row(Y_F, [FOLLOW[k] for k in pair], True, FOLLOWER, F1, FOLLOWER,
-    widths={"vdd": 0.6}, reach={"fa": Y_FB})
+    widths={"vdd": 0.6}, reach={"fa": Y_FB, "oa": F1["ob"]})
 for y in (Y_FVDD, Y_FVDD2):
     hline(half, "m3", y, AXIS + 1.0, X_VDD + VDD_TRUNK / 2, 2.0)
     cuts(half, 3, X_VDD - VDD_TRUNK / 2, y - 1.0, X_VDD + VDD_TRUNK / 2, y + 1.0)
@@ -311,7 +314,7 @@ for net in ("fa", "fb"):
 # ===========================================================================
 # Latch: tail, clock, data and hold rows, loads
 # ===========================================================================
-Y_RAIL1 = Y_F + 8.0
+Y_RAIL1 = Y_F + 11.0
 hline(half, "m3", Y_RAIL1, 0.0, X_EDGE, VSS_RAIL)
 cuts(half, 3, X_VSS - VSS_TRUNK / 2, Y_RAIL1 - VSS_RAIL / 2,
      X_VSS + VSS_TRUNK / 2, Y_RAIL1 + VSS_RAIL / 2)
@@ -325,16 +328,23 @@ Y_K = Y_TAIL + 2.7
 Y_D = Y_K + 7.11
 Y_H = Y_D + 7.11
 D = {"ckh": Y_TAIL - 1.2, "tail": Y_TAIL, "ckt": Y_TAIL + 1.2}
-C = {"trk": Y_K + 1.5, "hold": Y_K + 2.6, "ia": Y_K + 4.1, "ib": Y_K + 5.6}
-B = {"oa": Y_D + 1.8, "hold": Y_D + 3.2, "ob": Y_D + 4.6}
+# ia and ib lie each between hold and a track line, and every strap that
+# crosses one of a twin pair crosses the other
+C = {"trk": Y_K + 1.5, "ia": Y_K + 2.6, "hold": Y_K + 3.7, "ib": Y_K + 4.8, "trk2": Y_K + 5.9}
+B = {"oa": Y_D + 2.5, "hold": Y_D + 3.5, "ob": Y_D + 4.5}
 A = {"oa": Y_H + 1.8, "ob": Y_H + 3.4}
 
 CLOCK = {"a": ("trk", "ckt", "tail"), "b": ("hold", "ckh", "tail")}
 DATA = {"a": ("oa", "ia", "trk"), "b": ("ob", "ib", "trk")}
 HOLD = {"a": ("ob", "oa", "hold"), "b": ("oa", "ob", "hold")}
-row(Y_K, [CLOCK[k] for k in pair], False, C, D, D)
-row(Y_D, [DATA[k] for k in pair], False, B, C, C, tie=False)
-row(Y_H, [HOLD[k] for k in pair], False, A, B, B, tie=False)
+row(Y_K, [CLOCK[k] for k in clock], False, C, D, D, reach={"hold": C["ib"]})
+row(Y_D, [DATA[k] for k in pair], False, B, C, C, tie=False,
+    reach={"oa": B["ob"], "ib": C["ia"]})
+row(Y_H, [HOLD[k] for k in pair], False, A, B, B, tie=False,
+    reach={"oa": A["ob"], "ob": B["oa"], "hold": B["oa"]})
+for i in range(len(pair)):
+    x = AXIS + PITCH * (i + 0.5) + E_DX
+    cuts(half, 2, x - 0.1, C["trk2"] - 0.15, x + 0.1, C["trk2"] + 0.15)
 
 x_first = AXIS + PITCH / 2 - 1.0
 x_last = X_ROW - PITCH / 2 + 1.0
@@ -343,6 +353,7 @@ hline(half, "m3", D["ckt"], AXIS_X["ckt"] - 0.2, x_last, SIGNAL)
 hline(half, "m3", D["ckh"], AXIS_X["ckh"] - 0.2, x_last, SIGNAL)
 hline(half, "m3", C["hold"], x_first, X_HOLD + 0.4, 0.6)
 hline(half, "m3", C["trk"], x_first, x_last, 0.6)
+hline(half, "m3", C["trk2"], x_first, x_last, 0.6)
 hline(half, "m3", C["ia"], AXIS_X["ia"] - 0.2, x_last, SIGNAL)
 hline(half, "m3", C["ib"], AXIS_X["ib"] - 0.2, x_last, SIGNAL)
 hline(half, "m3", B["hold"], x_first, X_HOLD + 0.4, 0.6)
@@ -359,7 +370,7 @@ Y_VDD = Y_H + 8.4 + L_LOAD
 for net, x in (("oa", X_LATCH - 1.0 - W_LOAD), ("ob", X_LATCH + 1.0)):
     low, high = rppd(LOAD, x, Y_H + 5.0)
     xs = X_LATCH - 1.7 if net == "oa" else X_LATCH + 1.7
-    stub(half, xs, low[1], A[net], 1.2)
+    stub(half, xs, low[1], A[net], 1.2, reach=A["oa"])
     stub(half, xs, high[1], Y_VDD, 1.2)
 hline(half, "m3", Y_VDD, 0.0, X_VDD + VDD_TRUNK / 2, VDD_RAIL)
 cuts(half, 3, X_VDD - VDD_TRUNK / 2, Y_VDD - VDD_RAIL / 2, X_VDD + VDD_TRUNK / 2, Y_VDD + VDD_RAIL / 2)
