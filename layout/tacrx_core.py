@@ -351,18 +351,20 @@ x_last = X_ROW - PITCH / 2 + 1.0
 hline(half, "m3", D["tail"], x_first, x_last, TAIL_LINE)
 hline(half, "m3", D["ckt"], AXIS_X["ckt"] - 0.2, x_last, SIGNAL)
 hline(half, "m3", D["ckh"], AXIS_X["ckh"] - 0.2, x_last, SIGNAL)
-hline(half, "m3", C["hold"], x_first, X_HOLD + 0.4, 0.6)
+hline(half, "m3", C["hold"], x_first, X_OB + 0.3, 0.6)
 hline(half, "m3", C["trk"], x_first, x_last, 0.6)
 hline(half, "m3", C["trk2"], x_first, x_last, 0.6)
 hline(half, "m3", C["ia"], AXIS_X["ia"] - 0.2, x_last, SIGNAL)
 hline(half, "m3", C["ib"], AXIS_X["ib"] - 0.2, x_last, SIGNAL)
-hline(half, "m3", B["hold"], x_first, X_HOLD + 0.4, 0.6)
-hline(half, "m3", B["oa"], AXIS_X["oa"] - 0.2, X_OA + 0.3, 0.6)
-hline(half, "m3", B["ob"], AXIS_X["ob"] - 0.2, X_OB + 0.3, 0.6)
+hline(half, "m3", B["hold"], x_first, X_OB + 0.3, 0.6)
+
+# Both outputs run their lines out to the ob strap, so oa and ob are of one
+# length and cross the same straps
+hline(half, "m3", B["oa"], AXIS_X["oa"] - 0.2, X_OB + 0.3, 0.6)
+hline(half, "m3", B["ob"], AXIS_X["oa"] - 0.2, X_OB + 0.3, 0.6)
 for net in ("oa", "ob"):
-    x_strap = X_OA if net == "oa" else X_OB
-    hline(half, "m3", A[net], x_first, x_strap + 0.3, 0.6)
-    hline(half, "m3", F1[net], x_first, x_strap + 0.4, SIGNAL)
+    hline(half, "m3", A[net], x_first, X_OB + 0.3, 0.6)
+    hline(half, "m3", F1[net], x_first, X_OB + 0.4, SIGNAL)
 
 # loads
 W_LOAD, L_LOAD = size(LOAD)
@@ -383,7 +385,7 @@ for net, x in (("oa", X_OA), ("ob", X_OB)):
     via(half, 3, x, F1[net], 0.4)
     for y in (B[net], A[net]):
         cuts(half, 3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-vline(half, "m4", X_HOLD, C["hold"] - 0.4, B["hold"] + 0.4, 0.8)
+vline(half, "m4", X_HOLD, C["hold"] - 0.4, B["ob"] + 0.4, 0.8)
 for y in (C["hold"], B["hold"]):
     cuts(half, 3, X_HOLD - 0.4, y - 0.4, X_HOLD + 0.4, y + 0.4)
 vline(half, "m4", X_VDD, Y_FVDD2 - 1.0, Y_VDD + VDD_RAIL / 2, VDD_TRUNK)
@@ -392,8 +394,9 @@ vline(half, "m4", X_VSS, Y_RAIL0 - VSS_RAIL / 2, Y_K + TIE_Y + 0.3, VSS_TRUNK)
 # ===========================================================================
 # Axis straps (Metal4), joined across the axis by Metal5 jumpers
 # ===========================================================================
+# clock jumpers above the output lines, away from the latch jumpers
 Y_JUMP = {"sp": Y_D - 2.4, "sn": Y_D - 1.6, "mn": Y_D - 0.8,
-          "mp": Y_D, "clkp": Y_D + 0.8, "clkn": Y_D + 1.6}
+          "mp": Y_D, "clkp": Y_D + 6.5, "clkn": Y_D + 7.3}
 # net of each axis strap on the right half (slave) and the left (master)
 RIGHT = {"oa": "sp", "ob": "sn", "ia": "mn", "ib": "mp", "ckt": "clkn", "ckh": "clkp"}
 LEFT = {"oa": "mp", "ob": "mn", "ia": "sp", "ib": "sn", "ckt": "clkp", "ckh": "clkn"}
