@@ -301,7 +301,11 @@ for y in (Y_RAIL0, Y_RAIL2):
 # Emitter followers, one flipped row
 # ===========================================================================
 Y_F = Y_FVDD + 2.3
-F1 = {"oa": Y_F + 1.9, "ob": Y_F + 3.9}
+# Each output line of a channel runs between two lines of one fixed net (vss
+# here, hold in the channel above the data row), so oa and ob see the rows
+# and rails alike
+F1 = {"oa": Y_F + 1.68, "ob": Y_F + 4.08}
+F1_VSS = [Y_F + 0.48, Y_F + 2.88, Y_F + 5.28]
 FOLLOW = {"a": ("vdd", "oa", "fa"), "b": ("vdd", "ob", "fb")}
 row(Y_F, [FOLLOW[k] for k in pair], True, FOLLOWER, F1, FOLLOWER,
     widths={"vdd": 0.6}, reach={"fa": Y_FB, "oa": F1["ob"]})
@@ -310,6 +314,9 @@ for y in (Y_FVDD, Y_FVDD2):
     cuts(half, 3, X_VDD - VDD_TRUNK / 2, y - 1.0, X_VDD + VDD_TRUNK / 2, y + 1.0)
 for net in ("fa", "fb"):
     hline(half, "m3", FOLLOWER[net], AXIS + 1.0, max(X_ROW - 1.0, X_QC + CAP + 4.8), WIDE)
+for y in F1_VSS:
+    hline(half, "m3", y, x_first, X_VSS + VSS_TRUNK / 2, SIGNAL)
+    cuts(half, 3, X_VSS - VSS_TRUNK / 2, y - 0.2, X_VSS + VSS_TRUNK / 2, y + 0.2)
 
 # ===========================================================================
 # Latch: tail, clock, data and hold rows, loads
@@ -331,8 +338,10 @@ D = {"ckh": Y_TAIL - 1.2, "tail": Y_TAIL, "ckt": Y_TAIL + 1.2}
 # ia and ib lie each between hold and a track line, and every strap that
 # crosses one of a twin pair crosses the other
 C = {"trk": Y_K + 1.5, "ia": Y_K + 2.6, "hold": Y_K + 3.7, "ib": Y_K + 4.8, "trk2": Y_K + 5.9}
-B = {"oa": Y_D + 2.5, "hold": Y_D + 3.5, "ob": Y_D + 4.5}
-A = {"oa": Y_H + 1.8, "ob": Y_H + 3.4}
+B = {"oa": Y_D + 2.4, "ob": Y_D + 4.8, "hold": Y_D + 6.0}
+B_HOLD = [Y_D + 1.2, Y_D + 3.6, Y_D + 6.0]
+A = {"oa": Y_H + 2.4, "ob": Y_H + 4.8}
+A_HOLD = [Y_H + 1.2, Y_H + 3.6, Y_H + 6.0]
 
 CLOCK = {"a": ("trk", "ckt", "tail"), "b": ("hold", "ckh", "tail")}
 DATA = {"a": ("oa", "ia", "trk"), "b": ("ob", "ib", "trk")}
@@ -341,10 +350,11 @@ row(Y_K, [CLOCK[k] for k in clock], False, C, D, D, reach={"hold": C["ib"]})
 row(Y_D, [DATA[k] for k in pair], False, B, C, C, tie=False,
     reach={"oa": B["ob"], "ib": C["ia"]})
 row(Y_H, [HOLD[k] for k in pair], False, A, B, B, tie=False,
-    reach={"oa": A["ob"], "ob": B["oa"], "hold": B["oa"]})
+    reach={"oa": A["ob"], "ob": B["oa"], "hold": B_HOLD[0]})
 for i in range(len(pair)):
     x = AXIS + PITCH * (i + 0.5) + E_DX
-    cuts(half, 2, x - 0.1, C["trk2"] - 0.15, x + 0.1, C["trk2"] + 0.15)
+    for y in [C["trk2"]] + B_HOLD[:2]:
+        cuts(half, 2, x - 0.1, y - 0.15, x + 0.1, y + 0.15)
 
 x_first = AXIS + PITCH / 2 - 1.0
 x_last = X_ROW - PITCH / 2 + 1.0
@@ -356,7 +366,8 @@ hline(half, "m3", C["trk"], x_first, x_last, 0.6)
 hline(half, "m3", C["trk2"], x_first, x_last, 0.6)
 hline(half, "m3", C["ia"], AXIS_X["ia"] - 0.2, x_last, SIGNAL)
 hline(half, "m3", C["ib"], AXIS_X["ib"] - 0.2, x_last, SIGNAL)
-hline(half, "m3", B["hold"], x_first, X_OB + 0.3, 0.6)
+for y in B_HOLD + A_HOLD:
+    hline(half, "m3", y, x_first, X_OB + 0.3, SIGNAL)
 
 # Both outputs run their lines out to the ob strap, so oa and ob are of one
 # length and cross the same straps
@@ -381,13 +392,14 @@ cuts(half, 3, X_VDD - VDD_TRUNK / 2, Y_VDD - VDD_RAIL / 2, X_VDD + VDD_TRUNK / 2
 # Outer straps and trunks (Metal4)
 # ===========================================================================
 for net, x in (("oa", X_OA), ("ob", X_OB)):
-    vline(half, "m4", x, F1[net] - 0.2, A[net] + 0.3, 0.6)
+    vline(half, "m4", x, F1_VSS[0] - 0.3, A["ob"] + 0.3, 0.6)
     via(half, 3, x, F1[net], 0.4)
     for y in (B[net], A[net]):
         cuts(half, 3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-vline(half, "m4", X_HOLD, C["hold"] - 0.4, B["ob"] + 0.4, 0.8)
-for y in (C["hold"], B["hold"]):
-    cuts(half, 3, X_HOLD - 0.4, y - 0.4, X_HOLD + 0.4, y + 0.4)
+vline(half, "m4", X_HOLD, C["hold"] - 0.4, A_HOLD[-1] + 0.4, 0.8)
+cuts(half, 3, X_HOLD - 0.4, C["hold"] - 0.3, X_HOLD + 0.4, C["hold"] + 0.3)
+for y in B_HOLD + A_HOLD:
+    cuts(half, 3, X_HOLD - 0.4, y - 0.2, X_HOLD + 0.4, y + 0.2)
 vline(half, "m4", X_VDD, Y_FVDD2 - 1.0, Y_VDD + VDD_RAIL / 2, VDD_TRUNK)
 vline(half, "m4", X_VSS, Y_RAIL0 - VSS_RAIL / 2, Y_K + TIE_Y + 0.3, VSS_TRUNK)
 
