@@ -316,7 +316,7 @@ for net in ("fa", "fb"):
     hline(half, "m3", FOLLOWER[net], AXIS + 1.0, max(X_ROW - 1.0, X_QC + CAP + 4.8), WIDE)
 for y in F1_VSS:
     hline(half, "m3", y, x_first, X_VSS + VSS_TRUNK / 2, SIGNAL)
-    cuts(half, 3, X_VSS - VSS_TRUNK / 2, y - 0.2, X_VSS + VSS_TRUNK / 2, y + 0.2)
+    cuts(half, 3, X_VSS + 0.8, y - 0.2, X_VSS + VSS_TRUNK / 2, y + 0.2)  # clear of the tie stack
 
 # ===========================================================================
 # Latch: tail, clock, data and hold rows, loads
