@@ -314,7 +314,7 @@ layout/tacrx_core.py draws the core with gdstk from the kit's fixed npn13G2
 cell (Nx = 1, read from sg13g2_pr.gds) and from rppd and cmim cells that the
 kit's PCells write, one PCell a run, into build/gds/pcells (layout/pcells.py).
 ``make layout`` runs both and writes build/gds/tacrx_core.gds. The cell
-measures 260.4 x 109.0 um and holds 128 npn13G2, 14 rppd and 4 cap_cmim.
+measures 260.4 x 117.3 um and holds 128 npn13G2, 14 rppd and 4 cap_cmim.
 
 One half of the core holds a latch, its four followers with their couplers
 and pull-downs, the two bias resistors of its LO lines and one quad. The other
@@ -333,26 +333,32 @@ below from the bottom up (y of the row centres or lines, in um).
 ==========================  =============  ========================================
 Band                        y              Contents
 ==========================  =============  ========================================
-Quad lines, bottom          1.1 - 7.1      cb, eb, ea, ca in Metal3, 0.8 um
+vss rail 0                  -1.5           Metal3, 3 um
+Quad lines, bottom          1.1 - 7.1      ca, eb, ea, cb in Metal3, 0.8 um
 Quad, bottom row (flipped)  9.0            16 npn13G2
 LO lines                    10.7 and 14.0  lb, la in Metal3, 0.4 um
 Quad, top row               15.7           16 npn13G2
-Quad lines, top             17.6 - 23.6    cb, eb, ea, ca in Metal3, 0.8 um
+Quad lines, top             17.6 - 23.6    ca, ea, eb, cb in Metal3, 0.8 um
 vss rail 2                  26.2           Metal3, 3 um
 Couplers and pull-downs     29.8 - 49.8    2 cap_cmim 20 x 20 um, 2 rppd 2 / 9.5 um
-Follower outputs, vdd       52.2 - 55.9    fb, fa, vdd in Metal3
-Followers (flipped)         58.2           8 npn13G2
-vss rail 1                  66.2           Metal3, 3 um
-Tail resistor               69.8 - 76.2    rppd 4 / 6.4 um
-Clock pair                  81.7           8 npn13G2
-Data pair                   88.8           8 npn13G2
-Hold pair                   95.9           8 npn13G2
-Loads                       100.9 - 103.5  2 rppd 4 / 2.6 um
-vdd rail                    106.9          Metal3, 5 um
+Follower outputs, vdd       52.2 - 57.8    vdd, fb, fa, vdd in Metal3
+Followers (flipped)         60.1           8 npn13G2
+Follower bases              60.5 - 65.3    vss, oa, vss, ob, vss in Metal3
+vss rail 1                  71.1           Metal3, 3 um
+Tail resistor               74.7 - 81.1    rppd 4 / 6.4 um
+Clock lines                 82.7 - 85.1    ckh, tail, ckt in Metal3
+Clock pair                  86.6           8 npn13G2
+Data bases                  88.1 - 92.5    trk, ia, hold, ib, trk in Metal3
+Data pair                   93.7           8 npn13G2
+Latch outputs               94.9 - 99.7    hold, oa, hold, ob, hold in Metal3
+Hold pair                   100.8          8 npn13G2
+Latch outputs               102.0 - 106.8  hold, oa, hold, ob, hold in Metal3
+Loads                       105.8 - 108.4  2 rppd 4 / 2.6 um
+vdd rail                    111.8          Metal3, 5 um
 ==========================  =============  ========================================
 
 The quad rows reach 115.2 um from the axis and the latch and follower rows
-61.6 um, with the supply trunks beyond the quad rows. The couplers and
+61.6 um, with the quad trunks and the supply trunks beyond the quad rows. The couplers and
 pull-downs sit above the quad centre (61.6 um from the axis), and the latch
 and its followers are centred at 34.8 um.
 
@@ -360,15 +366,47 @@ Each npn13G2 pin reaches its net through a short vertical Metal2 strap to a
 horizontal Metal3 line: the collector strap at 0.6 um left of the cell
 centre, the base strap at the centre (0.6 um left in the flipped quad row)
 and the emitter strap 0.6 um right. No strap crosses another strap, so every
-row can take any mix of nets. Metal4 joins the lines of one net across rows,
-at the outer edge of each half, and brings the nets that cross the axis to
-the jumpers at its inner edge. The vss trunk (Metal4, outer edge) joins both
-vss rails and the substrate ties, which are Cont and Metal1 on the ring of
+row can take any mix of nets. Metal4 joins the lines of one net across rows:
+the quad lines at the outer edge of each half, the latch outputs and hold
+lines in three straps (oa, hold, ob at 63.0, 64.4 and 65.8 um) just beyond
+the latch rows. Metal4 also brings the nets that cross the axis to the
+jumpers at its inner edge. The vss trunk (Metal4, outer edge) joins the three
+vss rails, the vss lines of the follower band and the substrate ties, which are Cont and Metal1 on the ring of
 every npn13G2 cell in the clock, follower and quad rows. The data and hold
 rows carry no tie, so that no vss line runs under their output lines; the
 hold-pair cells lie 17.1 um (centre to tie) from the clock-row ties. The
 coupler's top plate (TopMetal1) takes the follower output and its bottom
 plate (Metal5) the LO line, as the schematic orders them.
+
+The circuit maps onto itself when the two sides of every differential pair
+are exchanged (mp with mn, sp with sn, fip with fin, fqp with fqn, lip with
+lin, lqp with lqn, bbip with bbin, bbqp with bbqn), because the master takes
+the slave output inverted. In the half cell this is the exchange of oa with
+ob, ia with ib, fa with fb, la with lb and ca with cb. The wiring is drawn so
+that each net of a pair sees the same capacitance to every other net as its
+twin sees to the image of that net, for a supply ripple reaches the
+baseband output only through the difference. The rules below give that.
+
+- Each latch output line runs between two lines of one fixed net: vss in the
+  follower base band, hold in the two bands beside the hold pair. Both
+  outputs of a latch run out to the same x, and their outer straps span the
+  same rows.
+- In the data base band ia and ib each lie between a hold line and a track
+  line (trk is drawn twice, joined by the data-pair emitter straps).
+- The follower outputs run between two vdd lines (the lower one carries no
+  current).
+- In the quad bands ca lies next to ea and the top row in one channel, and
+  cb next to ea and the bottom row in the other. A vss rail lies beyond each
+  channel. The quad trunks run in the order eb, ca, ea, cb, eb, so that ea
+  and eb each lie beside both collector trunks.
+- Every strap that crosses one line of a pair on its way to its own line is
+  matched by a strap of the twin net that crosses the other, carried on past
+  its own line where needed (the reach argument of the strap helper). For the
+  same reason the clock row takes the order a b b a b a a b, so that the hold
+  collector straps, which rise past ia and ib, lie beside as many ia as ib
+  base straps.
+- The clock jumpers lie 6.5 and 7.3 um above the data row, apart from the
+  latch jumpers.
 
 7.2 Matching order
 ------------------
@@ -380,7 +418,7 @@ the centre of its array.
 =================  ==================  ============================================
 Array              Order               Devices
 =================  ==================  ============================================
-Clock pair         a b b a a b b a     a: collector on mtrack, b: on mhold
+Clock pair         a b b a b a a b     a: collector on mtrack, b: on mhold
 Data pair          a b b a a b b a     a: p side (mp), b: n side (mn)
 Hold pair          a b b a a b b a     a: collector on mn, b: collector on mp
 Followers          a b b a a b b a     a: fip, b: fin
@@ -405,8 +443,9 @@ rows, where one Via4 and one Via3 end it. The la jog is 4.34 um and the lb
 jog 1.0 um, because the lb line lies 3.34 um lower, so both routes measure
 19.5 um with two bends and two vias. Both LO lines run 57.2 um in Metal3 along
 the quad and end at 1.6 um from the axis beside the bias resistors. The
-extraction gives 14.5 fF on lip and lqp and 14.3 fF on lin and lqn, of which
-2.9 fF lies between the two lines of a quad.
+extraction of the present layout (every extracted capacitor on the net, run
+sym4 of section 7.7) gives 27.0 fF on lip and lqp and 26.8 fF on lin and
+lqn, of which 4.9 fF lies between the two lines of a quad.
 
 7.4 Supplies and current density
 --------------------------------
@@ -428,8 +467,16 @@ vss trunk                    Metal4  4.0        under 4.8 mA        under 1.2
 Quad collector and emitter   Metal3  0.8        1.1 mA              1.4
 Latch tail line              Metal3  1.2        1.6 mA (tt)         1.3
 Latch output lines           Metal3  0.6        0.8 mA mean (tt)    1.3
+Hold line, clock pair        Metal3  0.6        0.8 mA mean (tt)    1.3
+Hold lines, hold pair        Metal3  3 x 0.4    0.8 mA mean (tt)    0.7
 Follower outputs             Metal3  0.8        1.2 mA (tt)         1.5
 ===========================  ======  =========  ==================  ===========
+
+The three hold lines beside the data pair are joined at every hold-pair
+emitter strap and at the hold strap, so they share the current evenly. The
+hold lines beside the hold pair, the vss lines of the follower base band, the
+lower vdd line of the follower band and vss rail 0 carry no current. They are
+there for the symmetry of section 7.1.
 
 The resistor straps carry two vias a level at the loads (0.8 mA mean), five
 at the tails and four at the pull-downs. Every npn13G2 strap has one via a
@@ -450,9 +497,10 @@ same figures.
 7.6 Extraction against the schematic
 ------------------------------------
 
-The div figures below were printed in that run on the extracted core and are
-set against the schematic's figures of section 3, which carried the
-estimated wire loads.
+The div figures below were printed by the same command on commit a3fdc81,
+before the wiring was redrawn for symmetry (section 7.7), on the extracted
+core. They are set against the schematic's figures of section 3, which
+carried the estimated wire loads.
 
 =======  =========  ======  =================  ================
 Corner   flo (GHz)  lo_emf  swing_mv sch / ex  core_ma sch / ex
@@ -508,6 +556,80 @@ collector and emitter nets 24.53 dB and 0.076 deg. The latch wiring therefore
 sets most of the loss and all of the phase error. The two halves are mirror
 images, but the master takes the slave output inverted, so the lines that
 cross the axis give mn 2.9 fF more than mp while sp and sn differ by 0.5 fF.
+
+7.7 Symmetry and supply rejection
+---------------------------------
+
+The supply row (10 mV ripple at 20 MHz on vdd, the differential baseband
+output, LO running, no mismatch) is met with 86.1 dB at tt on the schematic.
+Run CI-abaaba1 on the extracted core of the first layout gave 49.4 dB at tt
+and 44.3 dB at ss_cold (75.3 dB at ss_cold on the schematic). The lines of the
+first layout gave each net of a pair other neighbours than its twin, so the
+ripple, which moves both nets of a pair alike, drove them through unequal
+capacitances. The wiring was then redrawn by the rules of section 7.1, one
+step a commit, and each step was judged by the pair differences of its
+extraction (``signoff extract signoff/tacrx_core.toml``, each extracted
+capacitor set against the capacitor between the images of its two nets) and
+by ``signoff sim signoff/tacrx.toml supply --corner tt,ss_cold --samples 0
+-j 4``.
+
+==========  ==============================================  ==========  ===========  ============
+Commit      Change                                          Sum of      psrr tt      psrr ss_cold
+                                                            pair diff.  (dB)         (dB)
+                                                            (fF)
+==========  ==============================================  ==========  ===========  ============
+abaaba1     first layout (run CI-abaaba1)                   75.8        49.4         44.3
+94d7077     quad collector lines trade places, vss rail 0,  19.7        62.8         58.6
+            follower outputs between two vdd lines
+591e0f3     latch bands and straps alike for both outputs,  10.4        65.8         66.3
+            latch straps beside the rows
+3364387     output lines of one length, clock jumpers       9.5         66.4         64.7
+            apart
+594e57f     output lines between hold and vss lines         5.8         82.2         73.4
+==========  ==============================================  ==========  ===========  ============
+
+The sum runs over every capacitor of the extraction and its image, each pair
+counted once (727 to 834 fF of wiring in all). The figures of the last row
+are those of commit 28d2adc too, whose extraction is the same capacitor for
+capacitor. The largest pair differences before and after are listed below,
+the positive net first (fF).
+
+=====================  =============  =============
+Capacitor and image    abaaba1        594e57f
+=====================  =============  =============
+bbip-ip, bbin-ip       12.56 / 4.32   8.84 / 8.76
+bbip-in, bbin-in       4.30 / 12.86   9.44 / 9.66
+fip-vdd, fin-vdd       8.85 / 2.46    9.66 / 9.78
+mp-vss, mn-vss         15.90 / 18.50  17.13 / 17.30
+bbip-vss, bbin-vss     16.79 / 14.28  17.51 / 17.38
+fip-vss, fin-vss       7.50 / 9.80    8.65 / 8.65
+mp-shold, mn-shold     0.06 / 1.94    4.39 / 4.42
+mp-vdd, mn-vdd         1.55 / 2.31    0.14 / 0.15
+mhold-mp, mhold-mn     10.62 / 9.89   20.66 / 20.44
+mp-mtrack, mn-mtrack   1.15 / 0.80    0.86 / 0.82
+mp-sn, mn-sp           0.98 / 0.28    0.27 / 0.29
+mp-sp, mn-sn           1.19 / 0.86    0.52 / 0.86
+clkp-mp, clkp-mn       0.82 / 0.19    0.20 / 0.28
+fip-lip, fin-lin       1.43 / 1.73    1.40 / 1.41
+lip-vss, lin-vss       13.94 / 13.77  13.90 / 13.71
+=====================  =============  =============
+
+Copies of a tt run folder with the extracted capacitors of chosen nets made
+symmetric by hand (each averaged with its image), one ngspice run each, show
+which differences still cost rejection. On commit 591e0f3 every capacitor
+made symmetric gave 83.7 dB, those of the latch outputs alone 84.2 dB,
+against 65.8 dB as drawn. On commit 3364387 (66.4 dB as drawn) the latch
+outputs' capacitors to vss alone gave 75.2 dB, to the track nodes alone
+70.8 dB, and to each other, the clocks, hold and tail nodes and vdd 65.9 dB.
+The rejection is therefore lost mostly where the latch outputs, which carry
+the ripple as a common-mode signal through their loads, see a fixed net
+unequally.
+
+The shield lines add load. Each latch output carries 57.7 to 57.9 fF of
+extracted wiring, 20.4 to 20.7 fF of it to its own latch's hold node, and
+the output lines of a band now lie 0.6 um from a shield on each side.
+The remaining differences lie in the axis jumpers (mp-sp against mn-sn), in
+the LO lines and in the quad emitter lines, each under 0.35 fF.
 
 8. Design failures
 ==================
@@ -566,3 +688,12 @@ The layout met the failures below, each with its cause and fix.
 - The first straps of the resistors held one or two vias, which carry 0.4 mA
   each under the kit's rule, against the 1.6 mA of a tail. The tail straps
   now hold five vias a level, the pull-downs four and the loads two.
+- Supply rejection on the extracted core fell to 49.4 dB at tt and 44.3 dB
+  at ss_cold (run CI-abaaba1), against 86.1 and 75.3 dB on the schematic.
+  The lines gave each net of a differential pair other neighbours than its
+  twin (fip 8.85 fF to vdd against 2.46 fF on fin, bbip 12.6 fF to ip against
+  4.3 fF on bbin, mp 15.9 fF to vss against 18.5 fF on mn), so the ripple,
+  common to both nets of a pair, reached them through unequal capacitances.
+  The wiring was redrawn so that every net of a pair sees the same
+  capacitances as its twin (sections 7.1 and 7.7). The supply bench then
+  gave 82.2 dB at tt and 73.4 dB at ss_cold on commit 594e57f.
