@@ -486,13 +486,25 @@ average, a follower unit 0.3 mA and a quad unit 0.28 mA.
 7.5 Sign-off
 ------------
 
-``signoff run signoff/tacrx_core.toml -j 2`` on commit a3fdc81 gave SIGNOFF
-PASS: zero errors in the kit's KLayout deck, an LVS match, the extraction
-(502.5 fF of wiring), core_divides met in all 12 runs on the extracted core,
-and the planted fault core_lo_via caught by lvs. The whole run took 3 min
-40 s of wall time and 7 min 2 s of CPU on this machine (AMD EPYC, 8 cores).
-The same command on commit 8a64ef4, whose layout is the same, printed the
-same figures.
+``signoff run signoff/tacrx_core.toml -j 4`` on commit b4f3dbe gave SIGNOFF
+PASS: zero errors in the kit's KLayout deck, an LVS match (146 devices, 13
+ports), the extraction (833.7 fF of wiring), core_divides met in all 12 runs
+on the extracted core, and the planted fault core_lo_via caught by lvs. The
+spec check took 121 s and the whole run under 3.5 min of wall time (AMD EPYC,
+8 cores). The same command on commit a3fdc81, before the symmetric wiring,
+gave the same verdict with 502.5 fF of wiring.
+
+The divider runs of that sign-off printed a ratio of 2 everywhere and the
+swings below (peak of v(mp) - v(mn), mV).
+
+=======  ==================  ==================  =======
+Corner   lo_emf 0.3 (mV)     lo_emf 0.6 (mV)     core_ma
+         11.45 / 11.65 GHz   11.45 / 11.65 GHz   at 0.6
+=======  ==================  ==================  =======
+tt       238.9 / 237.4       284.4 / 282.1       8.01
+ss_cold  241.7 / 239.8       286.2 / 283.5       6.75
+ff_hot   232.9 / 231.9       279.4 / 278.0       9.50
+=======  ==================  ==================  =======
 
 7.6 Extraction against the schematic
 ------------------------------------
