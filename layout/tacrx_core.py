@@ -301,9 +301,8 @@ for y in (Y_RAIL0, Y_RAIL2):
 # Emitter followers, one flipped row
 # ===========================================================================
 Y_F = Y_FVDD + 2.3
-# Each output line of a channel runs between two lines of one fixed net (vss
-# here, hold in the channel above the data row), so oa and ob see the rows
-# and rails alike
+# Each latch output line runs between two lines of one fixed net (vss here,
+# hold beside the hold pair), so oa and ob see the rows and rails alike
 F1 = {"oa": Y_F + 1.68, "ob": Y_F + 4.08}
 F1_VSS = [Y_F + 0.48, Y_F + 2.88, Y_F + 5.28]
 FOLLOW = {"a": ("vdd", "oa", "fa"), "b": ("vdd", "ob", "fb")}
@@ -351,6 +350,7 @@ row(Y_D, [DATA[k] for k in pair], False, B, C, C, tie=False,
     reach={"oa": B["ob"], "ib": C["ia"]})
 row(Y_H, [HOLD[k] for k in pair], False, A, B, B, tie=False,
     reach={"oa": A["ob"], "ob": B["oa"], "hold": B_HOLD[0]})
+# track and hold lines joined at every emitter strap
 for i in range(len(pair)):
     x = AXIS + PITCH * (i + 0.5) + E_DX
     for y in [C["trk2"]] + B_HOLD[:2]:

@@ -637,6 +637,31 @@ The rejection is therefore lost mostly where the latch outputs, which carry
 the ripple as a common-mode signal through their loads, see a fixed net
 unequally.
 
+The rows that the wiring can move were rerun on the extracted core of commit
+fff6420 (whose layout is that of 594e57f) with ``signoff sim
+signoff/tacrx.toml rx supply --corner tt,ss_cold,ff_hot --samples 0 -j 4``
+and are set below against run CI-abaaba1 (worst over both LO ends, 11.45 and
+11.65 GHz).
+
+====================================  ===========  ===========  ===========
+Figure                                CI-abaaba1   fff6420      Limit
+====================================  ===========  ===========  ===========
+gain, worst (dB, ff_hot)              23.34        23.32        >= 18
+gain at 0.3 V, worst (dB, ff_hot)                  23.16        >= 18
+iq_gain, worst (dB)                   0.019        0.017        <= 0.4
+iq_phase, worst (deg, ss_cold)        0.19         0.12         <= 3.7
+iq_phase at 0.3 V, worst (deg)                     0.15         <= 3.7
+power, worst (mW, ff_hot)                          59.95        <= 70
+psrr, tt (dB)                         49.4         82.2         >= 40
+psrr, ss_cold (dB)                    44.3         73.4         >= 40
+psrr, ff_hot (dB)                                  82.6         >= 40
+psrr_lo_low, worst (dB, ss_cold)      47.6         73.5         >= 40
+vce_min_v, ff_hot (V)                              0.423
+====================================  ===========  ===========  ===========
+
+The gain moved by 0.02 dB and the I/Q errors fell. The supply rejection
+lies 3.9 dB under the schematic at tt and 1.9 dB at ss_cold.
+
 The shield lines add load. Each latch output carries 57.7 to 57.9 fF of
 extracted wiring, 20.4 to 20.7 fF of it to its own latch's hold node, and
 the output lines of a band now lie 0.6 um from a shield on each side.
