@@ -638,13 +638,13 @@ the ripple as a common-mode signal through their loads, see a fixed net
 unequally.
 
 The rows that the wiring can move were rerun on the extracted core of commit
-fff6420 (whose layout is that of 594e57f) with ``signoff sim
+046aa78 (whose extraction is that of 594e57f) with ``signoff sim
 signoff/tacrx.toml rx supply --corner tt,ss_cold,ff_hot --samples 0 -j 4``
 and are set below against run CI-abaaba1 (worst over both LO ends, 11.45 and
 11.65 GHz).
 
 ====================================  ===========  ===========  ===========
-Figure                                CI-abaaba1   fff6420      Limit
+Figure                                CI-abaaba1   046aa78      Limit
 ====================================  ===========  ===========  ===========
 gain, worst (dB, ff_hot)              23.34        23.32        >= 18
 gain at 0.3 V, worst (dB, ff_hot)                  23.16        >= 18
