@@ -486,13 +486,14 @@ average, a follower unit 0.3 mA and a quad unit 0.28 mA.
 7.5 Sign-off
 ------------
 
-``signoff run signoff/tacrx_core.toml -j 4`` on commit b4f3dbe gave SIGNOFF
+``signoff run signoff/tacrx_core.toml -j 4`` on commit b027422 gave SIGNOFF
 PASS: zero errors in the kit's KLayout deck, an LVS match (146 devices, 13
 ports), the extraction (833.7 fF of wiring), core_divides met in all 12 runs
 on the extracted core, and the planted fault core_lo_via caught by lvs. The
-spec check took 121 s and the whole run under 3.5 min of wall time (AMD EPYC,
-8 cores). The same command on commit a3fdc81, before the symmetric wiring,
-gave the same verdict with 502.5 fF of wiring.
+run took 2 min 40 s of wall time and 9 min 55 s of CPU (AMD EPYC, 8 cores).
+The same command on commit b4f3dbe, whose layout is the same, printed the
+same figures. On commit a3fdc81, before the symmetric wiring, it gave the
+same verdict with 502.5 fF of wiring.
 
 The divider runs of that sign-off printed a ratio of 2 everywhere and the
 swings below (peak of v(mp) - v(mn), mV).
