@@ -88,10 +88,14 @@ def stack(cell, x, y, low, high, size=0.5):
         via(cell, level, x, y, size)
 
 
-def stub(cell, x, y_pin, y_bus, width=0.3, via1=True):
-    """Metal2 strap from a Metal1 pin (or Metal2 at y_pin) to a Metal3 bus."""
+def stub(cell, x, y_pin, y_bus, width=0.3, via1=True, reach=None):
+    """Metal2 strap from a Metal1 pin (or Metal2 at y_pin) to a Metal3 bus.
+
+    reach carries the strap on past its bus, so that it crosses the same
+    lines as the strap of its twin net."""
     up = 1 if y_bus > y_pin else -1
-    box(cell, "m2", x - width / 2, y_pin - up * 0.105, x + width / 2, y_bus + up * 0.15)
+    y_end = y_bus if reach is None or (reach - y_bus) * up < 0 else reach
+    box(cell, "m2", x - width / 2, y_pin - up * 0.105, x + width / 2, y_end + up * 0.15)
     if via1:
         cuts(cell, 1, x - width / 2 + 0.05, y_pin - 0.105, x + width / 2 - 0.05, y_pin + 0.105)
         box(cell, "m2", x - width / 2, y_pin - 0.105, x + width / 2, y_pin + 0.105)
@@ -146,19 +150,19 @@ def rppd(name, x, y):
 # ===========================================================================
 # Device rows
 # ===========================================================================
-def row(y, kinds, flip, c_bus, b_bus, e_bus, b_dx=0.0, widths=None, tie=True):
+def row(y, kinds, flip, c_bus, b_bus, e_bus, b_dx=0.0, widths=None, tie=True, reach=None):
     """Row of npn13G2 cells from AXIS outwards, each strapped to its buses.
 
     kinds lists (collector, base, emitter) nets a cell; the bus maps give the
     y of each net's Metal3 line. A flipped row has its collector below."""
     s = -1 if flip else 1
-    widths = widths or {}
+    widths, reach = widths or {}, reach or {}
     for i, (c, b, e) in enumerate(kinds):
         x = AXIS + PITCH * (i + 0.5)
         half.add(gdstk.Reference(npn, (x, y), x_reflection=flip))
-        stub(half, x + C_DX, y + s * C_Y, c_bus[c], widths.get(c, 0.3))
-        stub(half, x + b_dx, y + s * B_Y, b_bus[b])
-        stub(half, x + E_DX, y, e_bus[e], widths.get(e, 0.3), via1=False)
+        stub(half, x + C_DX, y + s * C_Y, c_bus[c], widths.get(c, 0.3), reach=reach.get(c))
+        stub(half, x + b_dx, y + s * B_Y, b_bus[b], reach=reach.get(b))
+        stub(half, x + E_DX, y, e_bus[e], widths.get(e, 0.3), via1=False, reach=reach.get(e))
 
         # substrate tie on the cell's own ring
         tie_y = y + s * TIE_Y
@@ -179,13 +183,16 @@ def interleave(count, names):
 
 
 pair = interleave(PAIR_UNITS, ["a", "b"])
+# The clock row turns its second half round, so that the hold collector
+# straps, which rise past ia and ib, lie beside as many ia as ib base straps
+clock = pair[:PAIR_UNITS] + interleave(PAIR_UNITS // 2, ["b", "a"])
 quad_top = interleave(QUAD_UNITS // 2, ["1", "2", "3", "4"])
 quad_bottom = quad_top[::-1]
 
 X_ROW = AXIS + PITCH * len(pair)                # latch and follower rows
 X_QUAD = AXIS + PITCH * len(quad_top)           # quad rows
 X_OUT = max(X_ROW, X_QUAD) + 1.0
-X_OA, X_HOLD, X_OB = X_OUT + 0.4, X_OUT + 1.8, X_OUT + 3.2
+X_OA, X_HOLD, X_OB = X_ROW + 1.4, X_ROW + 2.8, X_ROW + 4.2
 X_VDD = X_OUT + 5.0 + VDD_TRUNK / 2
 X_VSS = X_OUT + 10.0 + VSS_TRUNK / 2
 X_EDGE = X_VSS + VSS_TRUNK / 2
@@ -198,13 +205,15 @@ AXIS_X = {"oa": 0.8, "ob": 1.8, "ia": 2.8, "ib": 3.8, "ckt": 4.8, "ckh": 5.8}
 # ===========================================================================
 # Switching quad, two rows
 # ===========================================================================
-# The top and bottom channels carry the emitter lines (ea, eb) between the
-# collector lines (ca, cb), in mirrored order, so each line has the same
-# neighbours and the same mean distance to the rows.
+# The emitter lines (ea, eb) run between the collector lines in both
+# channels, and ca and cb trade places between them: ca lies next to ea and
+# the top row in one, cb next to ea and the bottom row in the other. A vss
+# rail lies beyond each channel. The collector lines then see the same
+# neighbours under the swap of the two sides, and each sees ea as much as eb.
 Y_Q2 = 9.0
 Y_Q1 = Y_Q2 + 6.66
-QUAD_LOW = {"ca": Y_Q2 - 1.9, "ea": Y_Q2 - 3.9, "eb": Y_Q2 - 5.9, "cb": Y_Q2 - 7.9}
-QUAD_HIGH = {"cb": Y_Q1 + 1.9, "eb": Y_Q1 + 3.9, "ea": Y_Q1 + 5.9, "ca": Y_Q1 + 7.9}
+QUAD_LOW = {"cb": Y_Q2 - 1.9, "ea": Y_Q2 - 3.9, "eb": Y_Q2 - 5.9, "ca": Y_Q2 - 7.9}
+QUAD_HIGH = {"ca": Y_Q1 + 1.9, "ea": Y_Q1 + 3.9, "eb": Y_Q1 + 5.9, "cb": Y_Q1 + 7.9}
 Y_LA = Y_Q1 - 1.66                      # LO lines apart, each 1.2 um from a tie
 Y_LB = Y_Q2 + 1.66
 LO = {"la": Y_LA, "lb": Y_LB}
@@ -215,11 +224,15 @@ QUAD = {"1": ("ca", "la", "ea"), "2": ("cb", "lb", "ea"),
 row(Y_Q1, [QUAD[k] for k in quad_top], False, QUAD_HIGH, LO, QUAD_HIGH)
 row(Y_Q2, [QUAD[k] for k in quad_bottom], True, QUAD_LOW, LO, QUAD_LOW, b_dx=C_DX)
 
+# Two eb trunks flank the others, so that ea and eb each lie beside both ca
+# and cb
+TRUNKS = ["eb", "ca", "ea", "cb", "eb"]
 x_first = AXIS + PITCH / 2 - 1.2
-for k, net in enumerate(["ca", "ea", "eb", "cb"]):
+x_last = X_OUT + 0.6 + 2.0 * (len(TRUNKS) - 1) + WIDE / 2
+for k, net in enumerate(TRUNKS):
     x = X_OUT + 0.6 + 2.0 * k
     for bus in (QUAD_LOW, QUAD_HIGH):
-        hline(half, "m3", bus[net], x_first, x + WIDE / 2, WIDE)
+        hline(half, "m3", bus[net], x_first, x_last, WIDE)
         cuts(half, 3, x - WIDE / 2, bus[net] - WIDE / 2, x + WIDE / 2, bus[net] + WIDE / 2)
     vline(half, "m4", x, QUAD_LOW[net] - WIDE / 2, QUAD_HIGH[net] + WIDE / 2, WIDE)
 
@@ -241,7 +254,8 @@ hline(half, "m3", Y_VQ, 0.0, 4.5, SIGNAL)
 # ===========================================================================
 # Couplers, pull-downs and LO routes
 # ===========================================================================
-Y_RAIL2 = QUAD_HIGH["ca"] + 2.6
+Y_RAIL0 = min(QUAD_LOW.values()) - 2.6
+Y_RAIL2 = max(QUAD_HIGH.values()) + 2.6
 Y_JOG = Y_RAIL2 + 2.0
 Y_CAP = Y_JOG + 1.6                             # MIM corner, plate 0.6 below
 CAP = size(COUPLER)[0]
@@ -259,13 +273,16 @@ for net, (x_exit, x_drop) in ROUTE.items():
     vline(half, "m5", x_drop, LO[net] - 0.25, Y_JOG + 0.25, 0.5)
 
 # pull-downs beside the couplers, heads to fa or fb and vss rail 2
-Y_FB = Y_CAP + max(CAP, L_PULL) + 2.4
+# The follower outputs run between two vdd lines, and every strap to fb
+# reaches on to fa and every strap to fa on to fb, so both see vdd alike.
+Y_FVDD2 = Y_CAP + max(CAP, L_PULL) + 2.4
+Y_FB = Y_FVDD2 + 1.9
 Y_FA = Y_FB + 1.8
 Y_FVDD = Y_FA + 1.9
 FOLLOWER = {"fa": Y_FA, "fb": Y_FB, "vdd": Y_FVDD}
 for net, x in (("fa", X_QC - CAP - 4.3 - W_PULL), ("fb", X_QC + CAP + 4.3)):
     low, high = rppd(PULL, x, Y_CAP)
-    stub(half, high[0], high[1], FOLLOWER[net], 1.9)
+    stub(half, high[0], high[1], FOLLOWER[net], 1.9, reach=Y_FA)
     stub(half, low[0], low[1], Y_RAIL2, 1.9)
 
 # coupler top plates (TopMetal1) to the follower outputs
@@ -274,29 +291,36 @@ for net, part in (("fa", "a"), ("fb", "b")):
     stack(half, x, FOLLOWER[net], 3, 5)
     box(half, "m5", x - 0.45, FOLLOWER[net] - 0.45, x + 0.45, FOLLOWER[net] + 0.45)
     box(half, "tv1", x - 0.21, FOLLOWER[net] - 0.21, x + 0.21, FOLLOWER[net] + 0.21)
-    box(half, "tm1", x - 1.0, Y_CAP + CAP - 1.0, x + 1.0, FOLLOWER[net] + 1.0)
+    box(half, "tm1", x - 1.0, Y_CAP + CAP - 1.0, x + 1.0, Y_FA + 1.0)
 
-hline(half, "m3", Y_RAIL2, 0.0, X_EDGE, VSS_RAIL)
-cuts(half, 3, X_VSS - VSS_TRUNK / 2, Y_RAIL2 - VSS_RAIL / 2,
-     X_VSS + VSS_TRUNK / 2, Y_RAIL2 + VSS_RAIL / 2)
+for y in (Y_RAIL0, Y_RAIL2):
+    hline(half, "m3", y, 0.0, X_EDGE, VSS_RAIL)
+    cuts(half, 3, X_VSS - VSS_TRUNK / 2, y - VSS_RAIL / 2, X_VSS + VSS_TRUNK / 2, y + VSS_RAIL / 2)
 
 # ===========================================================================
 # Emitter followers, one flipped row
 # ===========================================================================
 Y_F = Y_FVDD + 2.3
-F1 = {"oa": Y_F + 1.9, "ob": Y_F + 3.9}
+# Each latch output line runs between two lines of one fixed net (vss here,
+# hold beside the hold pair), so oa and ob see the rows and rails alike
+F1 = {"oa": Y_F + 1.68, "ob": Y_F + 4.08}
+F1_VSS = [Y_F + 0.48, Y_F + 2.88, Y_F + 5.28]
 FOLLOW = {"a": ("vdd", "oa", "fa"), "b": ("vdd", "ob", "fb")}
 row(Y_F, [FOLLOW[k] for k in pair], True, FOLLOWER, F1, FOLLOWER,
-    widths={"vdd": 0.6})
-hline(half, "m3", Y_FVDD, AXIS + 1.0, X_VDD + VDD_TRUNK / 2, 2.0)
-cuts(half, 3, X_VDD - VDD_TRUNK / 2, Y_FVDD - 1.0, X_VDD + VDD_TRUNK / 2, Y_FVDD + 1.0)
+    widths={"vdd": 0.6}, reach={"fa": Y_FB, "oa": F1["ob"]})
+for y in (Y_FVDD, Y_FVDD2):
+    hline(half, "m3", y, AXIS + 1.0, X_VDD + VDD_TRUNK / 2, 2.0)
+    cuts(half, 3, X_VDD - VDD_TRUNK / 2, y - 1.0, X_VDD + VDD_TRUNK / 2, y + 1.0)
 for net in ("fa", "fb"):
     hline(half, "m3", FOLLOWER[net], AXIS + 1.0, max(X_ROW - 1.0, X_QC + CAP + 4.8), WIDE)
+for y in F1_VSS:
+    hline(half, "m3", y, x_first, X_VSS + VSS_TRUNK / 2, SIGNAL)
+    cuts(half, 3, X_VSS + 0.8, y - 0.2, X_VSS + VSS_TRUNK / 2, y + 0.2)  # clear of the tie stack
 
 # ===========================================================================
 # Latch: tail, clock, data and hold rows, loads
 # ===========================================================================
-Y_RAIL1 = Y_F + 8.0
+Y_RAIL1 = Y_F + 11.0
 hline(half, "m3", Y_RAIL1, 0.0, X_EDGE, VSS_RAIL)
 cuts(half, 3, X_VSS - VSS_TRUNK / 2, Y_RAIL1 - VSS_RAIL / 2,
      X_VSS + VSS_TRUNK / 2, Y_RAIL1 + VSS_RAIL / 2)
@@ -310,33 +334,48 @@ Y_K = Y_TAIL + 2.7
 Y_D = Y_K + 7.11
 Y_H = Y_D + 7.11
 D = {"ckh": Y_TAIL - 1.2, "tail": Y_TAIL, "ckt": Y_TAIL + 1.2}
-C = {"trk": Y_K + 1.5, "hold": Y_K + 2.6, "ia": Y_K + 4.1, "ib": Y_K + 5.6}
-B = {"oa": Y_D + 1.8, "hold": Y_D + 3.2, "ob": Y_D + 4.6}
-A = {"oa": Y_H + 1.8, "ob": Y_H + 3.4}
+# ia and ib lie each between hold and a track line, and every strap that
+# crosses one of a twin pair crosses the other
+C = {"trk": Y_K + 1.5, "ia": Y_K + 2.6, "hold": Y_K + 3.7, "ib": Y_K + 4.8, "trk2": Y_K + 5.9}
+B = {"oa": Y_D + 2.4, "ob": Y_D + 4.8, "hold": Y_D + 6.0}
+B_HOLD = [Y_D + 1.2, Y_D + 3.6, Y_D + 6.0]
+A = {"oa": Y_H + 2.4, "ob": Y_H + 4.8}
+A_HOLD = [Y_H + 1.2, Y_H + 3.6, Y_H + 6.0]
 
 CLOCK = {"a": ("trk", "ckt", "tail"), "b": ("hold", "ckh", "tail")}
 DATA = {"a": ("oa", "ia", "trk"), "b": ("ob", "ib", "trk")}
 HOLD = {"a": ("ob", "oa", "hold"), "b": ("oa", "ob", "hold")}
-row(Y_K, [CLOCK[k] for k in pair], False, C, D, D)
-row(Y_D, [DATA[k] for k in pair], False, B, C, C, tie=False)
-row(Y_H, [HOLD[k] for k in pair], False, A, B, B, tie=False)
+row(Y_K, [CLOCK[k] for k in clock], False, C, D, D, reach={"hold": C["ib"]})
+row(Y_D, [DATA[k] for k in pair], False, B, C, C, tie=False,
+    reach={"oa": B["ob"], "ib": C["ia"]})
+row(Y_H, [HOLD[k] for k in pair], False, A, B, B, tie=False,
+    reach={"oa": A["ob"], "ob": B["oa"], "hold": B_HOLD[0]})
+# track and hold lines joined at every emitter strap
+for i in range(len(pair)):
+    x = AXIS + PITCH * (i + 0.5) + E_DX
+    for y in [C["trk2"]] + B_HOLD[:2]:
+        cuts(half, 2, x - 0.1, y - 0.15, x + 0.1, y + 0.15)
 
 x_first = AXIS + PITCH / 2 - 1.0
 x_last = X_ROW - PITCH / 2 + 1.0
 hline(half, "m3", D["tail"], x_first, x_last, TAIL_LINE)
 hline(half, "m3", D["ckt"], AXIS_X["ckt"] - 0.2, x_last, SIGNAL)
 hline(half, "m3", D["ckh"], AXIS_X["ckh"] - 0.2, x_last, SIGNAL)
-hline(half, "m3", C["hold"], x_first, X_HOLD + 0.4, 0.6)
+hline(half, "m3", C["hold"], x_first, X_OB + 0.3, 0.6)
 hline(half, "m3", C["trk"], x_first, x_last, 0.6)
+hline(half, "m3", C["trk2"], x_first, x_last, 0.6)
 hline(half, "m3", C["ia"], AXIS_X["ia"] - 0.2, x_last, SIGNAL)
 hline(half, "m3", C["ib"], AXIS_X["ib"] - 0.2, x_last, SIGNAL)
-hline(half, "m3", B["hold"], x_first, X_HOLD + 0.4, 0.6)
-hline(half, "m3", B["oa"], AXIS_X["oa"] - 0.2, X_OA + 0.3, 0.6)
-hline(half, "m3", B["ob"], AXIS_X["ob"] - 0.2, X_OB + 0.3, 0.6)
+for y in B_HOLD + A_HOLD:
+    hline(half, "m3", y, x_first, X_OB + 0.3, SIGNAL)
+
+# Both outputs run their lines out to the ob strap, so oa and ob are of one
+# length and cross the same straps
+hline(half, "m3", B["oa"], AXIS_X["oa"] - 0.2, X_OB + 0.3, 0.6)
+hline(half, "m3", B["ob"], AXIS_X["oa"] - 0.2, X_OB + 0.3, 0.6)
 for net in ("oa", "ob"):
-    x_strap = X_OA if net == "oa" else X_OB
-    hline(half, "m3", A[net], x_first, x_strap + 0.3, 0.6)
-    hline(half, "m3", F1[net], x_first, x_strap + 0.4, SIGNAL)
+    hline(half, "m3", A[net], x_first, X_OB + 0.3, 0.6)
+    hline(half, "m3", F1[net], x_first, X_OB + 0.4, SIGNAL)
 
 # loads
 W_LOAD, L_LOAD = size(LOAD)
@@ -344,7 +383,7 @@ Y_VDD = Y_H + 8.4 + L_LOAD
 for net, x in (("oa", X_LATCH - 1.0 - W_LOAD), ("ob", X_LATCH + 1.0)):
     low, high = rppd(LOAD, x, Y_H + 5.0)
     xs = X_LATCH - 1.7 if net == "oa" else X_LATCH + 1.7
-    stub(half, xs, low[1], A[net], 1.2)
+    stub(half, xs, low[1], A[net], 1.2, reach=A["oa"])
     stub(half, xs, high[1], Y_VDD, 1.2)
 hline(half, "m3", Y_VDD, 0.0, X_VDD + VDD_TRUNK / 2, VDD_RAIL)
 cuts(half, 3, X_VDD - VDD_TRUNK / 2, Y_VDD - VDD_RAIL / 2, X_VDD + VDD_TRUNK / 2, Y_VDD + VDD_RAIL / 2)
@@ -353,21 +392,23 @@ cuts(half, 3, X_VDD - VDD_TRUNK / 2, Y_VDD - VDD_RAIL / 2, X_VDD + VDD_TRUNK / 2
 # Outer straps and trunks (Metal4)
 # ===========================================================================
 for net, x in (("oa", X_OA), ("ob", X_OB)):
-    vline(half, "m4", x, F1[net] - 0.2, A[net] + 0.3, 0.6)
+    vline(half, "m4", x, F1_VSS[0] - 0.3, A["ob"] + 0.3, 0.6)
     via(half, 3, x, F1[net], 0.4)
     for y in (B[net], A[net]):
         cuts(half, 3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-vline(half, "m4", X_HOLD, C["hold"] - 0.4, B["hold"] + 0.4, 0.8)
-for y in (C["hold"], B["hold"]):
-    cuts(half, 3, X_HOLD - 0.4, y - 0.4, X_HOLD + 0.4, y + 0.4)
-vline(half, "m4", X_VDD, Y_FVDD - 1.0, Y_VDD + VDD_RAIL / 2, VDD_TRUNK)
-vline(half, "m4", X_VSS, Y_Q2 - TIE_Y - 0.3, Y_K + TIE_Y + 0.3, VSS_TRUNK)
+vline(half, "m4", X_HOLD, C["hold"] - 0.4, A_HOLD[-1] + 0.4, 0.8)
+cuts(half, 3, X_HOLD - 0.4, C["hold"] - 0.3, X_HOLD + 0.4, C["hold"] + 0.3)
+for y in B_HOLD + A_HOLD:
+    cuts(half, 3, X_HOLD - 0.4, y - 0.2, X_HOLD + 0.4, y + 0.2)
+vline(half, "m4", X_VDD, Y_FVDD2 - 1.0, Y_VDD + VDD_RAIL / 2, VDD_TRUNK)
+vline(half, "m4", X_VSS, Y_RAIL0 - VSS_RAIL / 2, Y_K + TIE_Y + 0.3, VSS_TRUNK)
 
 # ===========================================================================
 # Axis straps (Metal4), joined across the axis by Metal5 jumpers
 # ===========================================================================
+# clock jumpers above the output lines, away from the latch jumpers
 Y_JUMP = {"sp": Y_D - 2.4, "sn": Y_D - 1.6, "mn": Y_D - 0.8,
-          "mp": Y_D, "clkp": Y_D + 0.8, "clkn": Y_D + 1.6}
+          "mp": Y_D, "clkp": Y_D + 6.5, "clkn": Y_D + 7.3}
 # net of each axis strap on the right half (slave) and the left (master)
 RIGHT = {"oa": "sp", "ob": "sn", "ia": "mn", "ib": "mp", "ckt": "clkn", "ckh": "clkp"}
 LEFT = {"oa": "mp", "ob": "mn", "ia": "sp", "ib": "sn", "ckt": "clkp", "ckh": "clkn"}
