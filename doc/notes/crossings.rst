@@ -34,13 +34,14 @@ the LO range (11.55 GHz, 0.6 V open-circuit LO per side). op, whose row holds
 at 2.7 V only, ran at the two crossings at 2.7 V. The rows of the
 configuration carry the limits of the specification rows of the same name.
 
-The run was ``make crossings JOBS=5`` (``signoff sim
-crossings/tacrx_crossings.toml lna div op bias mixgm rx -j 5``) on commit
-b47c5ab, with the core extracted from its layout as in the sign-off
-configuration. Its 42 runs took 21.1 CPU-minutes and 4 min 18 s of wall time
-on an AMD EPYC (8 cores, 5 used, with other jobs running). An earlier run on
-the schematic of commit 6eb22a7, before the quad drive and quad count were
-changed for the baseband offset, met every row as well.
+The run was ``make crossings JOBS=8`` (``signoff sim
+crossings/tacrx_crossings.toml lna div op bias mixgm rx -j 8``) on commit
+01a0776, with the core extracted from its layout as in the sign-off
+configuration. Its 42 runs took 21.0 CPU-minutes and 2 min 59 s of wall time
+on an AMD EPYC (8 cores). Two earlier runs met every row as well: one on the
+schematic of commit 6eb22a7, before the quad drive and quad count were
+changed for the baseband offset, and one on the extracted core of commit
+b47c5ab, before its wiring was made symmetric.
 
 2. Results
 ==========
@@ -52,11 +53,11 @@ limit of each row.
 Figure                       ss_fastrc  ff_slowrc  ss_high    ff_high    ss_low     Limit
                              low_cold   low_hot    cold       cold       hot
 ===========================  =========  =========  =========  =========  =========  ===========
-rx gain_db                   23.87      25.22      25.73      25.66      22.77      >= 18
-rx iq_gain_db                0.004      0.011      0.008      0.001      0.016      <= 0.4
-rx iq_phase_deg              0.054      0.072      0.004      0.048      0.062      <= 3.7
+rx gain_db                   23.86      25.21      25.72      25.66      22.74      >= 18
+rx iq_gain_db                0.003      0.008      0.008      0.001      0.012      <= 0.4
+rx iq_phase_deg              0.002      0.017      0.043      0.060      0.010      <= 3.7
 rx power_mw                  41.6       41.5       51.9       58.9       39.5
-rx vce_min_v (mixer, core)   0.502      0.398      0.548      0.496      0.428      0.45 cold,
+rx vce_min_v (mixer, core)   0.503      0.402      0.551      0.498      0.434      0.45 cold,
                                                                                     0.35 hot
 lna s11_db                   -20.4      -20.8      -19.0      -13.7      -14.9      <= -9
 lna nf_db                    1.66       2.16       1.73       1.35       2.66       <= 4.5
@@ -66,8 +67,8 @@ lna ic_ma                    4.96       4.85       5.08       5.99       4.34
 op vce_max_v                 (2.3 V)    (2.3 V)    1.414      1.407      (2.3 V)    <= 1.5
 div ratio, 4 runs each       2          2          2          2          2          1.9999 to
                                                                                     2.0001
-div swing_mv, least          220.4      242.5      241.8      235.2      223.0
-div start_periods, most      0.37       0.37       0.38       0.32       0.43
+div swing_mv, least          223.5      245.2      245.5      239.1      224.2
+div start_periods, most      0.37       0.36       0.37       0.31       0.42
 bias replica_ma              0.508      0.498      0.511      0.563      0.447
 bias unit_ma                 0.478      0.608      0.554      0.519      0.581
 bias vcas_v                  1.913      1.730      2.210      2.306      1.732
@@ -77,14 +78,14 @@ mixgm gm_ms                  15.2       13.7       14.4       16.7       12.8
 ===========================  =========  =========  =========  =========  =========  ===========
 
 The least Vce of the mixer and core devices keeps the floor of its
-temperature at every crossing, by 48 mV at the tightest (fast devices with
-slow passives at 2.3 V and 85 C, 0.398 V against 0.35 V). The largest Vce at 2.7 V is that of the LNA
+temperature at every crossing, by 52 mV at the tightest (fast devices with
+slow passives at 2.3 V and 85 C, 0.402 V against 0.35 V). The largest Vce at 2.7 V is that of the LNA
 cascode xq2 at slow devices and -40 C (1.414 V), which is the ss_cold row at
 2.7 V. div start_periods is printed with the 200 mV start of the rows here;
 the start from 1 mV is a row of its own at the locked corners.
 
 The crossings that cost most are slow devices at 2.3 V and 85 C, where the LNA
-replica falls to 0.447 mA and the conversion gain to 22.8 dB (4.8 dB over
+replica falls to 0.447 mA and the conversion gain to 22.7 dB (4.7 dB over
 its limit), and fast devices at 2.7 V and -40 C, where S11 reads -13.7 dB
 (4.7 dB of margin). The passive crossings move the tail unit current by
 -13 % and +10 % against tt, and the conversion gain stays 5.9 dB over its
