@@ -267,3 +267,18 @@ schematic, and the fix is kept as a row, a run or a test.
        0.38 V at ff_hot against its 0.35 V floor.
      - Rows ``offset_i`` and ``offset_q`` (stretch); rx ``vce_min_v`` at
        every corner; core note, section 5.
+   * - 21
+     - On the first drawn core, supply rejection fell from 86.1 to 49.4 dB
+       at tt and from 75.3 to 44.3 dB at ss_cold (run CI-abaaba1). Each
+       net of a differential pair saw other capacitances than its twin
+       (fip to vdd 8.85 fF against fin 2.46 fF, mp to vss 15.9 fF against
+       mn 18.5 fF), and vdd ripple turned differential through them.
+     - serious
+     - The wiring was made symmetric under the swap of every pair: quad
+       collector lines trade places between channels, the follower outputs
+       lie between two vdd lines, the latch outputs run between lines of
+       one fixed net, and straps cross the same lines as their twins'.
+       Supply rejection on the extracted core now reads 82.2 dB at tt and
+       73.4 dB at ss_cold.
+     - Rows ``psrr`` and ``psrr_lo_low`` on the extracted core; core
+       note, sections 7.7 and 8.
