@@ -510,65 +510,53 @@ ff_hot   232.9 / 231.9       279.4 / 278.0       9.50
 7.6 Extraction against the schematic
 ------------------------------------
 
-The div figures below were printed by the same command on commit a3fdc81,
-before the wiring was redrawn for symmetry (section 7.7), on the extracted
-core. They are set against the schematic's figures of section 3, which
-carried the estimated wire loads.
+The figures below set the extracted core of the final layout (run
+CI-7cc2e1f, ``.ci/run`` on a clean clone of commit 7cc2e1f) against the
+core's schematic, which no longer carries estimated wire loads (run
+sch-d87da97, ``signoff sim signoff/tacrx.toml rx supply lna div op
+--schematic -j 7`` on commit d87da97, whose circuit is the same). The div
+runs are at 11.45 GHz.
 
-=======  =========  ======  =================  ================
-Corner   flo (GHz)  lo_emf  swing_mv sch / ex  core_ma sch / ex
-=======  =========  ======  =================  ================
-tt       11.45      0.3     185.7 / 188.0      7.78 / 7.78
-tt       11.45      0.6     220.7 / 228.6      8.12 / 8.13
-tt       11.65      0.3     185.7 / 187.7      7.78 / 7.78
-tt       11.65      0.6     220.6 / 228.0      8.12 / 8.13
-ss_cold  11.45      0.6     233.6 / 240.0      6.86 / 6.86
-ff_hot   11.45      0.6     208.5 / 215.0      9.62 / 9.63
-=======  =========  ======  =================  ================
+=======  ======  =================  ================
+Corner   lo_emf  swing_mv sch / ex  core_ma sch / ex
+=======  ======  =================  ================
+tt       0.3     259.9 / 238.9      7.67 / 7.67
+tt       0.6     308.7 / 284.4      8.01 / 8.01
+ss_cold  0.3     274.3 / 241.7      6.42 / 6.42
+ss_cold  0.6     324.5 / 286.2      6.75 / 6.75
+ff_hot   0.3     243.6 / 232.9      9.16 / 9.15
+ff_hot   0.6     291.6 / 279.4      9.50 / 9.50
+=======  ======  =================  ================
 
 The ratio read 2 in every run. The core current is set by the resistor tails
-and pull-downs, so the wiring leaves it alone. The swing (the peak of
-v(mp) - v(mn)) rose by 7 to 8 mV at 0.6 V drive, although the latch outputs
-carry 37.4 fF (mp), 40.3 fF (mn), 38.9 fF (sp) and 38.4 fF (sn) against the
-15 fF estimate, 9.9 fF of it between the two outputs of a latch. The rise
-comes from the latch tail nodes, which the schematic left bare and which
-carry 22.5 fF each once drawn, two thirds of it to the clock lines. The same bench
-at tt, 11.65 GHz and 0.6 V printed 228.0 mV on the extracted netlist
-simulated as the core's schematic, 218.3 mV with the capacitors of mtail and
-stail taken out, and 222.7 mV on the schematic with no wire load at all.
+and pull-downs, so the wiring leaves it alone. The latch swing falls by 11
+to 38 mV with the wiring, about 58 fF on each latch output (section 7.7).
+The smaller swing gives back headroom to the data and clock pairs.
 
-The rx bench on the extracted core, ``signoff sim signoff/tacrx.toml rx
---corner tt --samples 0 --at flo=11.65e9`` on commit 8a64ef4, is set against
-the same command on a configuration under build/ that simulates the schematic
-with its estimated wire loads. Each command ran lo_emf = 0.6 V and the
-project's own row at 0.3 V.
+The rx bench at tt gave the figures below in the same two runs.
 
-===================  =========================  ==========================
-Figure               Schematic, estimated wire  Extracted core
-===================  =========================  ==========================
-gain_db              24.61 (I 24.62, Q 24.61)   24.47 (I 24.48, Q 24.47)
-iq_gain_db           0.0029                     0.0041
-iq_phase_deg         0.0032                     0.076
-gain_db at 0.3 V     24.36                      24.15
-iq_phase at 0.3 V    0.0040                     0.097
-power_mw             48.46                      48.47
-vce_min_v            0.506                      0.541
-CPU a run            60 s                       64 s
-===================  =========================  ==========================
+=======================  ==================  ==================
+Figure                   Schematic           Extracted core
+=======================  ==================  ==================
+gain_db, 11.45 GHz       25.02               24.69
+gain_db, 11.65 GHz       24.91               24.57
+gain_db at 0.3 V LO      24.99               24.60
+iq_gain_db, worst        0.0057              0.0094
+iq_phase_deg, worst      0.049               0.082
+power_mw                 48.16               48.16
+vce_min_v                0.441               0.486
+=======================  ==================  ==================
 
-The CPU time is half the user time of the two runs that each command ran side
-by side (AMD EPYC, 8 cores). The gain falls by 0.14 dB and the I/Q phase
-error rises to 0.08 deg, against limits of 18 dB and 3.7 deg. With no wire
-load at all the schematic read 24.77 dB. Three more runs of the same command
-at 0.6 V drive, each on the extracted netlist of commit f642df4 (which
-differs only in a narrower tail line) with the capacitors of one group of
-nets taken out, show where the loss lies. Without those of the latch nets the
-gain read 24.66 dB and the phase error 0.0075 deg, without those of the
-follower and LO nets 24.60 dB and 0.069 deg, and without those of the quad
-collector and emitter nets 24.53 dB and 0.076 deg. The latch wiring therefore
-sets most of the loss and all of the phase error. The two halves are mirror
-images, but the master takes the slave output inverted, so the lines that
-cross the axis give mn 2.9 fF more than mp while sp and sn differ by 0.5 fF.
+The gain falls by 0.33 to 0.39 dB with the smaller quad drive that the
+lower latch swing gives, and the I/Q errors stay under 0.1 degree and
+0.01 dB at tt. Over the corners the extracted core's least Vce of the mixer
+and core devices is 0.463 V at ss_cold (floor 0.45 V, the master hold-side
+clock pair) and 0.423 V at ff_hot (floor 0.35 V, the slave data pair), where
+the schematic read 0.497 and 0.365 V. The device tables (doc/hbt_ft_vce.csv)
+put fT at ss_cold within 4 % of its 0.45 V value down to Vce = 0.35 V, so
+the floors keep margin of their own. The first layout, before the wiring
+was made symmetric, read 24.47 dB and 0.076 degrees at tt and 11.65 GHz on
+the circuit with four quad devices a side (commit 8a64ef4).
 
 7.7 Symmetry and supply rejection
 ---------------------------------
