@@ -11,15 +11,15 @@ JOBS    ?= 4
 .PHONY: sim mismatch test pytest signoff tables bench compression crossings layout layout-plot clean
 
 # nominal receiver at one corner: both ends of the LO range, both LO levels, no samples
-sim:
+sim: layout
 	signoff sim signoff/tacrx.toml rx --corner $(CORNER) --samples 0 -j $(JOBS)
 
 # rx and supply rows under mismatch at tt, with their nominal runs
-mismatch:
+mismatch: layout
 	signoff sim signoff/tacrx.toml rx supply --corner tt -j $(JOBS) --out build/signoff/mismatch
 
 # one bench at one corner: make bench BENCH=lna CORNER=ss_cold
-bench:
+bench: layout
 	signoff sim signoff/tacrx.toml $(BENCH) --corner $(CORNER) -j $(JOBS)
 
 # tests, then every sign-off configuration
@@ -53,11 +53,11 @@ tables:
 	$(PYTHON) -m tacrx.hbt --out doc/hbt_tables.csv --vce-out doc/hbt_ft_vce.csv --plot doc/plots/hbt_ft.png
 
 # rx at 10 dB more drive (-40 dBm), against the -50 dBm of the rows
-compression:
+compression: layout
 	signoff sim signoff/tacrx.toml rx --corner tt --samples 0 --at flo=11.45e9 --at rf_emf=6.325e-3 --at lo_emf=0.6 -j 1 --out build/signoff/compression
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings:
+crossings: layout
 	signoff sim crossings/tacrx_crossings.toml lna div op bias mixgm rx -j $(JOBS) --out build/signoff/crossings
 
 clean:

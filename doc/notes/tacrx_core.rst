@@ -222,6 +222,20 @@ The larger latch swing costs headroom (section 4), and the I/Q phase under
 mismatch grew by 0.2 to 0.3 deg. Both stay inside their limits. The gain rose
 by 0.24 dB, as the quads now switch more fully.
 
+Later runs of the offset rows on the same circuit read as below. On the
+extracted core the latch swing is about 8 % lower (section 7.6), so the quad
+drive is too, and the extracted devices take other draws than the schematic's.
+offset_i stays over its stretch limit there and is listed in signoff/pending.
+
+==================================================  ========  ========
+Run                                                 offset_i  offset_q
+                                                    (mV)      (mV)
+==================================================  ========  ========
+sch-d87da97, schematic with no wire loads           0.39      0.54
+CI-abaaba1, extracted core of the first layout      1.13      0.85
+CI-7cc2e1f, extracted core of the final layout      1.10      0.88
+==================================================  ========  ========
+
 5.3 Binding rows of attempt 3
 -----------------------------
 
@@ -551,7 +565,7 @@ The gain falls by 0.33 to 0.39 dB with the smaller quad drive that the
 lower latch swing gives, and the I/Q errors stay under 0.1 degree and
 0.01 dB at tt. Over the corners the extracted core's least Vce of the mixer
 and core devices is 0.463 V at ss_cold (floor 0.45 V, the master hold-side
-clock pair) and 0.423 V at ff_hot (floor 0.35 V, the slave data pair), where
+clock pair) and 0.423 V at ff_hot (floor 0.35 V, the master data pair), where
 the schematic read 0.497 and 0.365 V. The device tables (doc/hbt_ft_vce.csv)
 put fT at ss_cold within 4 % of its 0.45 V value down to Vce = 0.35 V, so
 the floors keep margin of their own. The first layout, before the wiring

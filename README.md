@@ -15,61 +15,70 @@ A cascode LNA with inductive emitter degeneration drives two Gilbert-cell mixers
 
 ## 1. Results
 
-Most figures below come from one run, named CI-f83e088 in the table: `.ci/run` on a clean clone of commit f83e088, whose `signoff run signoff/tacrx.toml` ran whole on the schematic netlists with estimated pad and wire loads (nothing is drawn or extracted yet). Rows that the later changes to the vcas drop, the supply deck and the divider deck moved name their own runs: sim-f9b5f14 is `signoff sim signoff/tacrx.toml lna op --corner tt,ss_cold,ff_hot` on commit f9b5f14, sim-6eb22a7 is `signoff sim signoff/tacrx.toml supply --corner tt --at lo_emf=0.3` on commit 6eb22a7, sim-split is `signoff sim signoff/tacrx.toml div --corner tt,ss_cold,ff_hot --at lo_emf=0.3 --at split=1e-3` on commit 6eb22a7, mismatch-afa7822 is `make mismatch` on commit afa7822, and sim-5a399c9 is `signoff sim signoff/tacrx.toml op --corner ff_hot --at vdd=2.7 --at temp=-40` on commit 5a399c9. The rsil device that commit 8195bbf added to the bias block changed the draw of every later device, so the mismatch rows of mismatch-afa7822 are new samples, not those of CI-f83e088. Each row is held at tt, ss_cold (2.3 V, -40 C, slow devices) and ff_hot (2.7 V, 85 C, fast devices) unless it says otherwise. Rows marked "own" are the project's additions: most run at the weaker reading of the LO level (0.3 V open-circuit per side), one holds a crossing of the ranges and two the divider start from a small split.
+The switching core (divider, followers and both quads) is drawn by a gdstk script and signed off in its own configuration: zero errors in the kit's KLayout deck, an LVS match, capacitance-only extraction, and the divider row met on the extracted core at every corner. Every row of the receiver's configuration then simulates the extracted core, with the other blocks as schematics with estimated pad and wire loads. The figures below come from two runs:
 
-| Row | Limit | tt | Worst corner | Netlist | Status | Run |
-|---|---|---|---|---|---|---|
-| function_tt, conversion gain at tt | >= 18 dB | 24.61 dB | tt (tt only) | schematic | met | CI-f83e088 |
-| conv_gain | >= 18 dB | 24.61 dB | 23.15 dB, ff_hot, 11.65 GHz | schematic | met | CI-f83e088 |
-| s11 | <= -9 dB | -33.2 dB | -16.9 dB, ff_hot | schematic | met | sim-f9b5f14 |
-| lna_nf | <= 4.5 dB | 1.93 dB | 2.06 dB, ff_hot | schematic | met | sim-f9b5f14 |
-| lna_stability, mu from 1 to 30 GHz | >= 1 | 1.130 | 1.107, ss_cold | schematic | met | sim-f9b5f14 |
-| iq_gain | <= 0.4 dB | 0.003 dB | 0.005 dB, ff_hot | schematic | met | CI-f83e088 |
-| iq_phase | <= 3.7 deg | 0.013 deg | 0.020 deg, ff_hot | schematic | met | CI-f83e088 |
-| iq_gain_mismatch, 10 samples | <= 0.4 dB | 0.209 dB | tt only | schematic | met | mismatch-afa7822 |
-| iq_phase_mismatch, 10 samples | <= 3.7 deg | 1.38 deg | tt only | schematic | met | mismatch-afa7822 |
-| psrr | >= 40 dB | 92.9 dB | 89.6 dB, ss_cold | schematic | met | CI-f83e088 |
-| psrr_mismatch, 10 samples | >= 40 dB | 48.9 dB | tt only | schematic | met | mismatch-afa7822 |
-| power | <= 70 mW | 48.5 mW | tt only | schematic | met | CI-f83e088 |
-| hbt_vce at 2.7 V | <= 1.5 V | 1.348 V | 1.414 V, ss_cold | schematic | met | sim-f9b5f14 |
-| hbt_vce_fast_cold (own), 2.7 V, fast devices and passives at -40 C | <= 1.5 V | | 1.407 V (ff_hot only) | schematic | met | sim-5a399c9 |
-| divider_range, both LO ends and levels | 1.9999 to 2.0001 | 2.0000 | 2.0000 at every corner | schematic | met | CI-f83e088 |
-| model_agreement | <= 0.5 dB | | | | pending, model not built | |
-| nf_cascade (stretch) | estimate | | | | pending, model not built | |
-| iip2 (stretch) | >= 30 dBm | | | | pending, model not built | |
-| offset_i (stretch), sigma of 10 samples | <= 1 mV | 3.19 mV | tt only | schematic | missed | mismatch-afa7822 |
-| offset_q (stretch), sigma of 10 samples | <= 1 mV | 1.22 mV | tt only | schematic | missed | mismatch-afa7822 |
-| conv_gain_lo_low (own) | >= 18 dB | 24.36 dB | 22.75 dB, ff_hot | schematic | met | CI-f83e088 |
-| iq_gain_lo_low (own) | <= 0.4 dB | 0.004 dB | 0.007 dB, ff_hot | schematic | met | CI-f83e088 |
-| iq_phase_lo_low (own) | <= 3.7 deg | 0.017 deg | 0.026 deg, ff_hot | schematic | met | CI-f83e088 |
-| iq_gain_mismatch_lo_low (own), 10 samples | <= 0.4 dB | 0.211 dB | tt only | schematic | met | mismatch-afa7822 |
-| iq_phase_mismatch_lo_low (own), 10 samples | <= 3.7 deg | 1.31 deg | tt only | schematic | met | mismatch-afa7822 |
-| psrr_lo_low (own) | >= 40 dB | 92.0 dB | 88.9 dB, ss_cold | schematic | met | CI-f83e088 |
-| psrr_mismatch_lo_low (own), 10 samples | >= 40 dB | 46.3 dB | tt only | schematic | met | sim-6eb22a7, mismatch-afa7822 |
-| divider_start_split (own), 1 mV start, LO periods | <= 3 | 0.17 | 0.62, ss_cold | schematic | met | sim-split |
-| divider_range_split (own), 1 mV start | 1.9999 to 2.0001 | 2.0000 | 2.0000 at every corner | schematic | met | sim-split |
+- CI-7cc2e1f: `.ci/run` on a clean clone of commit 7cc2e1f with an empty HOME, which ran `signoff run` whole on both configurations (receiver SIGNOFF OPEN with only the model rows failing, core SIGNOFF PASS).
+- sch-d87da97: `signoff sim signoff/tacrx.toml rx supply lna div op --schematic -j 7` on commit d87da97, every block schematic, the core without wire-load estimates. Its circuit equals that of 7cc2e1f. Its supply deck still took 4 ps steps, which read supply rejection up to 0.11 dB lower than the 2 ps steps of 7cc2e1f.
 
-Commits 55d64cb to 559f94f, made after this run, strengthened the quad drive, doubled the quad devices and enlarged the baseband load resistors for the offset rows. On 559f94f `signoff sim signoff/tacrx.toml rx --corner tt --samples 10 --at flo=11.65e9` gave 0.54 mV (offset_i) and 0.97 mV (offset_q), both met, and the rows that the change can move stayed inside their limits. The tacrx_core note, section 5, gives those runs, and the table above stays that of run CI-f83e088 until the next clean-clone run.
+Each row is held at tt, ss_cold (2.3 V, -40 C, slow devices and passives) and ff_hot (2.7 V, 85 C, fast devices and passives), at both ends of the LO range where the bench has an LO, unless it says otherwise. Mismatch rows run 10 fixed-seed samples at tt. Rows marked "own" are the project's additions: most run at the weaker reading of the LO level (0.3 V open-circuit per side), one holds a crossing of the ranges and two the divider start from a 1 mV split.
 
-The rx bench also prints the gain of each path, the LNA collector current and the least Vce of the mixer and core devices over its window. Run CI-f83e088 printed the values below at 11.45 GHz (11.65 GHz differs by less than 0.2 dB and 2 mV).
+| Row | Limit | tt, extracted core | Worst, schematic | Worst, extracted core | Status |
+|---|---|---|---|---|---|
+| function_tt, conversion gain at tt | >= 18 dB | 24.57 dB | 24.91 dB, tt, 11.65 GHz | 24.57 dB, tt, 11.65 GHz | met |
+| conv_gain | >= 18 dB | 24.57 dB | 23.69 dB, ff_hot, 11.65 GHz | 23.32 dB, ff_hot, 11.65 GHz | met |
+| s11 | <= -9 dB | -33.18 dB | -16.89 dB, ff_hot | -16.89 dB, ff_hot (no core in the bench) | met |
+| lna_nf | <= 4.5 dB | 1.932 dB | 2.063 dB, ff_hot | 2.063 dB, ff_hot (no core in the bench) | met |
+| lna_stability, mu from 1 to 30 GHz | >= 1 | 1.130 | 1.107, ss_cold | 1.107, ss_cold (no core in the bench) | met |
+| iq_gain | <= 0.4 dB | 0.0094 dB | 0.0143 dB, ss_cold, 11.45 GHz | 0.0169 dB, ss_cold, 11.45 GHz | met |
+| iq_phase | <= 3.7 deg | 0.0824 deg | 0.101 deg, ss_cold, 11.65 GHz | 0.116 deg, ss_cold, 11.45 GHz | met |
+| iq_gain_mismatch, 10 samples | <= 0.4 dB | 0.187 dB | 0.172 dB, tt, 11.65 GHz, sample 4 | 0.187 dB, tt, 11.65 GHz, sample 4 | met |
+| iq_phase_mismatch, 10 samples | <= 3.7 deg | 1.454 deg | 2.266 deg, tt, 11.65 GHz, sample 7 | 1.454 deg, tt, 11.65 GHz, sample 10 | met |
+| psrr | >= 40 dB | 81.67 dB | 75.33 dB, ss_cold | 73.47 dB, ss_cold | met |
+| psrr_mismatch, 10 samples | >= 40 dB | 54.44 dB | 52.03 dB, tt, sample 6 | 54.44 dB, tt, sample 10 | met |
+| power | <= 70 mW | 48.16 mW | 48.16 mW, tt, 11.45 GHz | 48.16 mW, tt, 11.45 GHz | met |
+| hbt_vce at 2.7 V | <= 1.5 V | 1.348 V | 1.414 V, ss_cold | 1.414 V, ss_cold | met |
+| divider_range, both LO ends and levels | 1.9999 to 2.0001 | 2.000 | 2.000, tt, 11.45 GHz | 2.000, tt, 11.45 GHz | met |
+| model_agreement | <= 0.5 dB |  |  |  | pending, model not built |
+| nf_cascade (stretch) | estimate |  |  |  | pending, model not built |
+| iip2 (stretch) | >= 30 dBm |  |  |  | pending, model not built |
+| offset_i (stretch), sigma of 10 samples | <= 1 mV | 1.103 mV | 0.391 mV, tt, 11.65 GHz | 1.103 mV, tt, 11.65 GHz | missed |
+| offset_q (stretch), sigma of 10 samples | <= 1 mV | 0.875 mV | 0.535 mV, tt, 11.65 GHz | 0.875 mV, tt, 11.65 GHz | met |
+| hbt_vce_fast_cold (own), fast devices at 2.7 V and -40 C | <= 1.5 V |  | 1.407 V, ff_hot at -40 C | 1.407 V, ff_hot at -40 C | met |
+| divider_start_split (own), LO periods from a 1 mV split | <= 3 | 0.777 | 0.527, ss_cold, 11.65 GHz | 0.777, tt, 11.65 GHz | met |
+| divider_range_split (own), from a 1 mV split | 1.9999 to 2.0001 | 2.000 | 2.000, tt, 11.45 GHz | 2.000, tt, 11.45 GHz | met |
+| conv_gain_lo_low (own) | >= 18 dB | 24.47 dB | 23.64 dB, ff_hot, 11.65 GHz | 23.16 dB, ff_hot, 11.65 GHz | met |
+| iq_gain_lo_low (own) | <= 0.4 dB | 0.0094 dB | 0.0127 dB, ss_cold, 11.45 GHz | 0.0168 dB, ss_cold, 11.45 GHz | met |
+| iq_phase_lo_low (own) | <= 3.7 deg | 0.105 deg | 0.0909 deg, ss_cold, 11.65 GHz | 0.155 deg, ss_cold, 11.45 GHz | met |
+| iq_gain_mismatch_lo_low (own), 10 samples | <= 0.4 dB | 0.201 dB | 0.176 dB, tt, 11.65 GHz, sample 4 | 0.201 dB, tt, 11.65 GHz, sample 4 | met |
+| iq_phase_mismatch_lo_low (own), 10 samples | <= 3.7 deg | 1.595 deg | 2.093 deg, tt, 11.65 GHz, sample 7 | 1.595 deg, tt, 11.65 GHz, sample 10 | met |
+| psrr_lo_low (own) | >= 40 dB | 84.69 dB | 77.27 dB, ss_cold | 73.96 dB, ss_cold | met |
+| psrr_mismatch_lo_low (own), 10 samples | >= 40 dB | 53.56 dB | 53.04 dB, tt, sample 6 | 53.56 dB, tt, sample 10 | met |
+
+The stretch row offset_i is missed on the extracted core and stays listed in `signoff/pending` after three recorded attempts (larger load resistors, a stronger quad drive and eight quad devices a side, which took it from 3.65 mV to 0.54 mV on the schematic). The extracted core draws other samples and drives the quads about 8 % less, and its figure is 1.10 mV. The tacrx_core note, section 5, holds the study.
+
+The rx bench also prints the gain of each path, the LNA collector current and the least Vce of the mixer and core devices over its window. Run CI-7cc2e1f printed the values below at 11.45 GHz (11.65 GHz differs by less than 0.2 dB and 2 mV).
 
 | Corner | Gain I | Gain Q | LNA current | Least Vce, mixer and core |
 |---|---|---|---|---|
-| tt | 24.73 dB | 24.74 dB | 5.07 mA | 0.505 V |
-| ss_cold | 25.78 dB | 25.78 dB | 4.69 mA | 0.542 V |
-| ff_hot | 23.18 dB | 23.18 dB | 6.03 mA | 0.429 V |
+| tt | 24.69 dB | 24.70 dB | 5.06 mA | 0.486 V |
+| ss_cold | 25.59 dB | 25.61 dB | 4.70 mA | 0.464 V |
+| ff_hot | 23.35 dB | 23.36 dB | 5.88 mA | 0.423 V |
 
-The least Vce stays above the floors of 0.45 V at -40 C and 0.35 V at 85 C. The rx run at 10 dB more drive (`make compression`, -40 dBm, tt, 11.45 GHz) was made on the working tree just before commit 55de341, whose circuit equals that of f83e088, and its raw file was read with `python3 -m tacrx.measure rx`. It gave 24.717 dB against 24.734 dB at -50 dBm, a change of 0.017 dB.
+The least Vce stays above the floors of 0.45 V at -40 C and 0.35 V at 85 C, by 13 mV at ss_cold (0.463 V at 11.65 GHz, the master hold-side clock pair). The device tables put fT at -40 C within 4 % of its 0.45 V value down to 0.35 V. The rx run at 10 dB more drive (`make compression`, -40 dBm, tt, 11.45 GHz, on the working tree of commit c270a91, whose circuit equals that of 7cc2e1f) gave 24.677 dB against 24.692 dB at -50 dBm, a change of 0.015 dB.
 
-The bias and mixgm decks are design benches with no row. `signoff run` lists them as not run, and `make bench BENCH=bias` runs them.
+Each block's shortest bench also ran once at five crossings of the ranges that the locked corners do not cover (`make crossings`, outside CI). Every row was met there; the crossings note gives the table and its run.
 
-The noise figure of the LNA comes from .noise on transistors. ngspice has no periodic noise analysis, so no noise figure of the clocked mixer is given yet; the cascaded figure will be a model estimate.
+Both planted faults of the configurations are caught in CI-7cc2e1f: lna_emitter_coil (the LNA emitter coil written ten times its value) fails s11, and core_lo_via (one via of the Q LO route drawn one line pitch off) fails LVS of the core.
+
+The noise figure of the LNA comes from .noise on transistors. ngspice has no periodic noise analysis, so no noise figure of the clocked mixer is given yet; the cascaded figure will be a model estimate. The bias and mixgm decks are design benches with no row; `signoff run` lists them as not run, and `make bench BENCH=bias` runs them.
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
+![Layout of tacrx_core](doc/plots/tacrx_core_layout.png)
+
 ## 2. Use
 
-The nominal receiver at the typical corner, at both ends of the LO range and both LO levels, with no mismatch samples (four rx runs side by side, about a minute of wall time):
+The nominal receiver at the typical corner, at both ends of the LO range and both LO levels, with no mismatch samples (four rx runs side by side on the extracted core, 74 s of wall time and 260 CPU seconds on the machine of section 3):
 
     make sim
 
@@ -81,27 +90,27 @@ The tests and every sign-off configuration, as CI runs them:
 
     make test
 
-`make bench BENCH=lna CORNER=ss_cold` runs one bench at one corner, `make tables` regenerates the device tables, `make compression` the compression run and `make crossings` the block benches at the crossings of the ranges (outside CI). `JOBS` sets the cores that a target may use (4 by default).
+`make layout` draws the core into build/gds/tacrx_core.gds (gdstk, and the kit's KLayout PCells through `$PYTHON_EXE` where it is set), and every simulation target runs it first, because the benches simulate the extracted core. `make layout-plot` redraws the layout plot. `make bench BENCH=lna CORNER=ss_cold` runs one bench at one corner, `make tables` regenerates the device tables, `make compression` the compression run and `make crossings` the block benches at the crossings of the ranges (outside CI). `JOBS` sets the cores that a target may use (4 by default).
 
-The project needs the sign-off command `signoff`, installed on the machine with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the model and the remaining planted faults land, the verdict of the receiver is SIGNOFF OPEN, with every failed item on the pending list.
+The project needs the sign-off command `signoff`, installed on the machine with ngspice, KLayout, Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the model and the remaining planted faults land, the verdict of the receiver is SIGNOFF OPEN, with every failed item on the pending list.
 
 ## 3. Run time
 
-The times below were taken on this machine (AMD EPYC, 8 cores, with other jobs running) with `time`. The rx and supply runs were `ngspice -b` in a run folder that `signoff sim` had written at tt, 11.45 GHz and 0.6 V LO, with signoff's own ngspice set-up (one thread), an rx and a supply run side by side. Each figure is the range of two such pairs (four for the supply run after the change). "Before" is the deck of commit ace0aaa (gear, 2 ps steps, 10 ns settling, rx saving every node), "after" the deck of commit e0ea04a (trapezoidal, 3 ps steps for rx and 4 ps for supply, 5 ns settling for rx and 10 ns for supply, rx saving 45 vectors).
+The times below were taken on this machine (AMD EPYC, 8 cores) with `time`, one ngspice thread a run. The single runs were `ngspice -b` in run folders that `signoff sim` or `signoff run` had written at tt (11.45 GHz and 0.6 V LO where the bench has an LO), with signoff's own ngspice set-up. "Before" is the deck of commit ace0aaa on the schematic (gear, 2 ps steps, 10 ns settling, rx saving every node, four quad devices a side). "After" is the deck of commit 7cc2e1f on the extracted core (trapezoidal, 3 ps steps for rx and 2 ps for supply, 5 ns settling for rx and 10 ns for supply, rx saving 45 vectors); those three runs ran side by side on an otherwise idle machine.
 
 | Run | CPU | Wall |
 |---|---|---|
 | rx, one run at tt, before (raw file 75.8 MB) | 62 to 63 s | 63 s |
-| rx, one run at tt, after (raw file 3.5 MB) | 41 s | 41 s |
+| rx, one run at tt, after, extracted core (raw file 3.5 MB) | 55 s | 55 s |
 | supply, one run at tt, before | 63 to 65 s | 63 to 65 s |
-| supply, one run at tt, after | 47 to 51 s | 47 to 51 s |
-| div, one run at tt | 35 s | 37 s |
-| op, one run at tt | 8 s | 8 s |
-| `make sim`, two rx runs side by side | 82 s | 41 s |
-| `make crossings`, 42 runs on 3 cores | 19.3 min | 6 min 37 s |
-| `make mismatch`, 46 runs on 3 cores, run mismatch-afa7822 | 31.1 min | 10 min 46 s |
-| whole `.ci/run`, run CI-f83e088, before | 90.6 min | 12 min 1 s |
-| whole `.ci/run` after these changes | not yet measured | not yet measured |
+| supply, one run at tt, after, extracted core | 72 s | 72 s |
+| div, one run at tt, extracted core | 37 s | 37 s |
+| `make crossings`, 42 runs on 8 cores, commit 01a0776 | 21.0 min | 2 min 59 s |
+| `make mismatch`, 46 runs on 3 cores, run mismatch-afa7822 (schematic, other jobs running) | 31.1 min | 10 min 46 s |
+| whole `.ci/run`, run CI-f83e088 (schematic, before) | 90.6 min | 12 min 1 s |
+| whole `.ci/run`, run CI-7cc2e1f (extracted core, this table) | 95.5 min | 13 min 0 s |
+
+The whole run of CI-7cc2e1f is 86 runs of the receiver's configuration (32 rx, 26 supply, 18 div, 4 op, 3 lna and the 3 lna reruns of the planted fault), the core's configuration (12 div runs on the extracted core, drawing, extraction and the LVS fault) and the tests. At 95.5 CPU-minutes it stays under the 150 CPU-minutes that leave the model bench room inside 180, and a 2-core machine of this speed would need about 48 minutes.
 
 The rx deck was checked against runs at 1 ps steps and 10 ns settling. At 3 ps steps and 5 ns settling it read the figures below (the 11.45 GHz run on the cells of commit ace0aaa, the others on those of commit e0ea04a, whose circuit equals that of 6eb22a7).
 
@@ -111,7 +120,7 @@ The rx deck was checked against runs at 1 ps steps and 10 ns settling. At 3 ps s
 | tt, 11.65 GHz, 0.3 V | 24.375 dB | 24.381 dB | 0.027 deg | 0.004 deg |
 | ff_hot, 11.65 GHz, 0.6 V | 23.141 dB | 23.137 dB | 0.037 deg | 0.006 deg |
 
-Gear at 4 ps read the gain at tt 0.051 dB low, so the step and the method were changed together. Trapezoidal steps of 4 ps held the gain but read the phase at ff_hot as 0.19 degrees, so rx keeps 3 ps, which cost about the same CPU time at tt. The supply deck keeps 10 ns of settling, because sample 7 of psrr_mismatch_lo_low on the cells of commit ace0aaa read 44.94 dB with 5 ns and 44.67 dB with 10 ns (44.65 dB with 15 ns). Against 1 ps steps (44.76 dB) it reads 0.08 dB low, as the old gear deck did (44.67 dB).
+Gear at 4 ps read the gain at tt 0.051 dB low, so the step and the method were changed together. Trapezoidal steps of 4 ps held the gain but read the phase at ff_hot as 0.19 degrees, so rx keeps 3 ps, which cost about the same CPU time at tt. The supply deck keeps 10 ns of settling, because sample 7 of psrr_mismatch_lo_low on the cells of commit ace0aaa read 44.94 dB with 5 ns and 44.67 dB with 10 ns (44.65 dB with 15 ns). On the ss_cold run folder of the first drawn core (run CI-abaaba1, where the rejection was 44.3 dB) the supply deck read 44.430 dB at 1 ps, 44.424 dB at 2 ps, 44.456 dB at 3 ps and 44.320 dB at 4 ps, so it now takes 2 ps. A reltol of 1e-5 in place of 1e-4 moved the same run by 0.2 dB, because the output ripple is some 3e-5 of the node voltages, so a rejection figure carries about 0.2 dB of solver tolerance.
 
 ## 4. Files
 
@@ -122,7 +131,7 @@ Gear at 4 ps read the gain at tt 0.051 dB low, so the step and the method were c
 | benches/ | ngspice decks: rx, supply, lna, div, op, and the block decks bias and mixgm |
 | tacrx/measure.py | bench post-processing (tone projection, I/Q sign, Vce list) |
 | tacrx/hbt.py | npn13G2 device tables against collector current (`make tables`) |
-| signoff/ | configuration, locked limits (copies), pending list |
+| signoff/ | configurations of the receiver and of the drawn core, locked limits (copies), pending list |
 | crossings/ | configuration of the runs at the crossings of the ranges (`make crossings`, outside CI) |
-| tests/ | pytest tests, with hand-written inputs in tests/cases/ |
-| doc/ | design review table, design notes, device tables and plots |
+| tests/ | pytest tests, with hand-written inputs in tests/cases/ and the planted-fault patches in tests/faults/ |
+| doc/ | design review table, design notes (one a block, supply rejection, crossings), device tables and plots |
