@@ -86,3 +86,30 @@ the two psrr_mismatch rows hold it.
 
 The worst sample at 0.3 V LO lies 2.6 dB under the worst at 0.6 V on the
 same deck (44.7 against 47.3 dB) and keeps 4.7 dB over the 40 dB limit.
+
+4. Drawn core
+=============
+
+The quads now have eight devices a side and a stronger LO drive (core note,
+section 5), and every row runs on the extracted core. The first drawn core
+lost most of the nominal rejection to its wiring (49.4 dB at tt and 44.3 dB
+at ss_cold, run CI-abaaba1), because each net of a differential pair saw
+other capacitances than its twin and the common-mode ripple of the latch
+outputs turned differential through them. The wiring was made symmetric
+(core note, section 7.7), and run CI-7cc2e1f (``.ci/run`` on commit
+7cc2e1f, supply deck at 2 ps steps) gave the figures below on the extracted
+core.
+
+=====================  ========  =======================  ===============
+Row                    LO level  Worst                    Schematic
+=====================  ========  =======================  ===============
+psrr                   0.6 V     73.5 dB, ss_cold         75.3 dB
+psrr_lo_low            0.3 V     74.0 dB, ss_cold         77.3 dB
+psrr_mismatch          0.6 V     54.4 dB, sample 10       52.0 dB
+psrr_mismatch_lo_low   0.3 V     53.6 dB, sample 10       53.0 dB
+=====================  ========  =======================  ===============
+
+The schematic column is run sch-d87da97 (``signoff sim signoff/tacrx.toml
+rx supply lna div op --schematic -j 7`` on commit d87da97, supply deck at
+4 ps steps). The extracted core takes other mismatch draws than the
+schematic, so the two mismatch columns are different samples.
