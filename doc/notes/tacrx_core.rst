@@ -455,10 +455,10 @@ Each coupler's bottom plate is left by a 0.5 um Metal5 route that runs 1.0 um
 down from the plate, jogs sideways and drops to its LO line between the quad
 rows, where one Via4 and one Via3 end it. The la jog is 4.34 um and the lb
 jog 1.0 um, because the lb line lies 3.34 um lower, so both routes measure
-19.5 um with two bends and two vias. Both LO lines run 57.2 um in Metal3 along
+19.5 um with two bends and two vias. Both LO lines run 110.8 um in Metal3 along
 the quad and end at 1.6 um from the axis beside the bias resistors. The
-extraction of the present layout (every extracted capacitor on the net, run
-sym4 of section 7.7) gives 27.0 fF on lip and lqp and 26.8 fF on lin and
+extraction of the present layout (every extracted capacitor on the net,
+commit 594e57f of section 7.7) gives 27.0 fF on lip and lqp and 26.8 fF on lin and
 lqn, of which 4.9 fF lies between the two lines of a quad.
 
 7.4 Supplies and current density
