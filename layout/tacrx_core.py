@@ -25,7 +25,7 @@ PCELLS = "build/gds/pcells"
 # Widths of the lines that carry DC, against the kit's rule of 2 mA per um
 # on Metal2 to Metal5 and 0.4 mA a via (process specification, maximum
 # current densities, 105 C). Currents are at ff_hot, where the core draws
-# 9.6 mA, so each half at most 4.8 mA.
+# 9.5 mA, so each half at most 4.8 mA.
 VDD_RAIL = 5.0          # Metal3, 4.8 mA each side of the port, 0.96 mA/um
 VDD_TRUNK = 4.0         # Metal4, followers of a half, under 4.8 mA, 1.2 mA/um
 VSS_RAIL = 3.0          # Metal3, 4.8 mA near the port, 1.6 mA/um
@@ -35,8 +35,7 @@ TAIL_LINE = 1.2         # Metal3 latch tail, 1.6 mA at tt, 1.3 mA/um
 SIGNAL = 0.4
 
 LAYER = {
-    "activ": (1, 0), "cont": (6, 0), "psd": (14, 0),
-    "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0),
+    "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0),
     "tm1": (126, 0),
     "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0),
 }
