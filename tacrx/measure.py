@@ -19,8 +19,12 @@ class MeasureError(RuntimeError):
 # ngspice raw files
 # ---------------------------------------------------------------------------
 
-def read_raw(path):
-    """Return {vector name: array} of the first plot of a real ngspice raw file."""
+def read_raw(path, complex_data=False):
+    """Return {vector name: array} of the first plot of an ngspice raw file.
+
+    A complex (AC or noise) file is read only when complex_data is set, and
+    its vectors are then complex.
+    """
     if not os.path.exists(path):
         raise MeasureError(f"{path}: no such raw file")
     with open(path, "rb") as handle:
@@ -52,8 +56,10 @@ def read_raw(path):
             key, value = line.split(":", 1)
             header[key.strip().lower()] = value.strip()
 
-    if "complex" in header.get("flags", "").lower():
+    is_complex = "complex" in header.get("flags", "").lower()
+    if is_complex and not complex_data:
         raise MeasureError(f"{path}: complex data, a transient raw file was expected")
+    width = 2 if is_complex else 1
     try:
         variables = int(header["no. variables"])
         points = int(header["no. points"])
@@ -63,26 +69,28 @@ def read_raw(path):
         raise MeasureError(f"{path}: {len(names)} variables listed, {variables} declared")
 
     if mode == "Binary":
-        needed = 8 * variables * points
+        needed = 8 * width * variables * points
         body = data[position:position + needed]
         if len(body) < needed:
             raise MeasureError(f"{path}: {len(body)} bytes of data, {needed} expected")
-        table = np.frombuffer(body, dtype="<f8").reshape(points, variables)
+        table = np.frombuffer(body, dtype="<f8").reshape(points, width * variables)
     else:
         numbers = []
         for token in data[position:].decode("ascii", "replace").split():
-            if re.fullmatch(r"\d+", token) and len(numbers) % variables == 0:
+            if re.fullmatch(r"\d+", token) and len(numbers) % (width * variables) == 0:
                 continue
             try:
-                numbers.append(float(token))
+                numbers.extend(float(part) for part in token.split(",") if part)
             except ValueError:
                 raise MeasureError(f"{path}: unreadable value {token!r}")
-        if len(numbers) != variables * points:
-            raise MeasureError(f"{path}: {len(numbers)} values, {variables * points} expected")
-        table = np.array(numbers).reshape(points, variables)
+        if len(numbers) != width * variables * points:
+            raise MeasureError(f"{path}: {len(numbers)} values, {width * variables * points} expected")
+        table = np.array(numbers).reshape(points, width * variables)
 
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: data holds NaN or infinity")
+    if is_complex:
+        table = table[:, 0::2] + 1j * table[:, 1::2]
     return {name: table[:, index].copy() for index, name in enumerate(names)}
 
 

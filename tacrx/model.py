@@ -255,14 +255,52 @@ def baseband_im2(i_d, i_sum, p_0, leak):
     return p_0 * i_d + leak * i_sum
 
 
-def cm_leak(i_out_dc, i_d_dc, i_sum_dc, p_0):
-    """leak = (i_out_dc - p_0 i_d_dc) / i_sum_dc."""
-    i_out_dc = _values(i_out_dc, "i_out_dc", REAL)
-    i_d_dc = _values(i_d_dc, "i_d_dc", REAL)
-    i_sum_dc = _values(i_sum_dc, "i_sum_dc", REAL, nonzero=True)
-    p_0 = _values(p_0, "p_0", REAL)
-    _shared_shape(i_out_dc, i_d_dc, i_sum_dc, p_0)
-    return (i_out_dc - p_0 * i_d_dc) / i_sum_dc
+def pair_steering(s_op, s_step, i_a, i_b, di_a, di_b):
+    """Steering t_a, t_b of the two pairs of a quad held at its crossing.
+
+    Pair a (emitter p) sends (1 + t_a)/2 of I_a to the p output, pair b
+    (emitter n) sends (1 + t_b)/2 of I_b there, so i_bbp - i_bbn = I_a t_a +
+    I_b t_b. Two operating points, the second with di_a more in pair a and
+    di_b less in pair b, give both:
+        I_a t_a + I_b t_b = s_op,   di_a t_a - di_b t_b = s_step - s_op
+    """
+    values = [_values(x, name, REAL, ndim=0) for x, name in
+              ((s_op, "s_op"), (s_step, "s_step"), (i_a, "I_a"), (i_b, "I_b"), (di_a, "di_a"), (di_b, "di_b"))]
+    s_op, s_step, i_a, i_b, di_a, di_b = (float(x) for x in values)
+    determinant = -i_a * di_b - i_b * di_a
+    if determinant == 0:
+        raise MeasureError("the two operating points do not separate the pairs")
+    t_a = (-s_op * di_b - i_b * (s_step - s_op)) / determinant
+    t_b = (i_a * (s_step - s_op) - di_a * s_op) / determinant
+    if abs(t_a) >= 1 or abs(t_b) >= 1:
+        raise MeasureError(f"pair steering {t_a:.3g}, {t_b:.3g} is not that of a quad at its crossing")
+    return t_a, t_b
+
+
+def pair_offsets(t_a, t_b, v_op, v_t):
+    """Input offsets V_a, V_b of the two pairs from their steering at the crossing.
+
+    t_a = tanh((v + V_a) / 2V_T) and t_b = tanh((-v + V_b) / 2V_T), where v is
+    the LO voltage (p base less n base) at the operating point.
+    """
+    v_t = float(_values(v_t, "V_T", REAL, ndim=0, positive=True))
+    v_op = float(_values(v_op, "v_op", REAL, ndim=0))
+    return 2 * v_t * math.atanh(t_a) - v_op, 2 * v_t * math.atanh(t_b) + v_op
+
+
+def quasi_static_imbalance(v_lo, v_a, v_b, v_t):
+    """p_0 and leak of a switching quad from its LO waveform and pair offsets.
+
+    With t_a(t) = tanh((v_lo + V_a) / 2V_T) and t_b(t) = tanh((-v_lo + V_b) / 2V_T),
+    p(t) = (t_a - t_b)/2 turns differential emitter current into output and
+    leak(t) = (t_a + t_b)/2 common-mode emitter current. Returns their means
+    over the record, which must hold whole LO periods.
+    """
+    v_lo = _record(v_lo, "v_lo")
+    v_t = float(_values(v_t, "V_T", REAL, ndim=0, positive=True))
+    t_a = np.tanh((v_lo + float(v_a)) / (2 * v_t))
+    t_b = np.tanh((-v_lo + float(v_b)) / (2 * v_t))
+    return float(np.mean(t_a - t_b) / 2), float(np.mean(t_a + t_b) / 2)
 
 
 def compression_db(v_in, v_iip3):

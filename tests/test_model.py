@@ -307,13 +307,6 @@ def test_baseband_im2_adds_both_paths_with_their_signs():
     assert model.baseband_im2(1e-6j, 1e-6, 0.1, 0.0) == pytest.approx(1e-7j, rel=1e-12, abs=0)
 
 
-def test_cm_leak_recovers_the_share():
-    p_0, leak, i_d, i_sum = 0.05, -0.012, 3e-6, 4e-3
-    i_out = p_0 * i_d + leak * i_sum
-    assert model.cm_leak(i_out, i_d, i_sum, p_0) == pytest.approx(leak, rel=1e-12, abs=0)
-    assert model.cm_leak(i_out, -i_d, i_sum, p_0) == pytest.approx(leak + 2 * p_0 * i_d / i_sum, rel=1e-12, abs=0)
-
-
 def test_compression_of_a_cubic_stage():
     c1, v_iip3 = 4.0, 0.4
     c3 = -4 / 3 * c1 / v_iip3 ** 2
@@ -424,8 +417,12 @@ BAD_CALLS = {
     "iip2 nan":                   lambda: model.iip2_amplitude(NAN, 1.0, 1e-4),
     "baseband_im2 nan":           lambda: model.baseband_im2(NAN, 1e-3, 0.1, 0.01),
     "baseband_im2 shape":         lambda: model.baseband_im2([1.0, 2.0], [1.0, 2.0, 3.0], 0.1, 0.01),
-    "cm_leak zero sum":           lambda: model.cm_leak(1e-6, 1e-6, 0.0, 0.1),
-    "cm_leak nan":                lambda: model.cm_leak(NAN, 1e-6, 1e-3, 0.1),
+    "pair_steering no step":      lambda: model.pair_steering(1e-6, 1e-6, 1e-3, 1e-3, 0.0, 0.0),
+    "pair_steering nan":          lambda: model.pair_steering(NAN, 1e-6, 1e-3, 1e-3, 1e-5, 1e-5),
+    "pair_steering not crossing": lambda: model.pair_steering(3e-3, 3e-3, 1e-3, 1e-3, 1e-5, 1e-5),
+    "pair_offsets zero V_T":      lambda: model.pair_offsets(0.01, 0.01, 0.0, 0.0),
+    "imbalance short record":     lambda: model.quasi_static_imbalance([0.1], 0.0, 0.0, 0.025),
+    "imbalance nan":              lambda: model.quasi_static_imbalance([0.1, NAN, -0.1], 0.0, 0.0, 0.025),
     "compression zero iip3":      lambda: model.compression_db(0.01, 0.0),
     "compression nan":            lambda: model.compression_db(NAN, 0.4),
     "supply nan":                 lambda: model.supply_rejection_db(NAN, 0.0, 0.5, 0.0, 1000.0, 1e-3),
@@ -439,3 +436,59 @@ BAD_CALLS = {
 def test_bad_input_raises(call):
     with pytest.raises(MeasureError):
         call()
+
+
+# ---------------------------------------------------------------------------
+# Quad imbalance from its pair offsets
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("t_a, t_b", [(0.01, -0.02), (-0.02, 0.01), (0.0, 0.03)])
+def test_pair_steering_recovers_both_pairs(t_a, t_b):
+    i_a, i_b, di_a, di_b = 1.10e-3, 1.08e-3, 10e-6, 9.5e-6
+    s_op = i_a * t_a + i_b * t_b
+    s_step = (i_a + di_a) * t_a + (i_b - di_b) * t_b
+    assert model.pair_steering(s_op, s_step, i_a, i_b, di_a, di_b) == pytest.approx((t_a, t_b), abs=1e-12)
+
+
+def test_pair_offsets_of_a_known_offset():
+    v_t = 0.025
+    t_a, t_b = math.tanh(1e-3 / (2 * v_t)), math.tanh(-2e-3 / (2 * v_t))
+    v_a, v_b = model.pair_offsets(t_a, t_b, 0.0, v_t)
+    assert (v_a, v_b) == pytest.approx((1e-3, -2e-3), rel=1e-9)
+
+
+def test_pair_offsets_refer_to_the_lo_at_the_operating_point():
+    v_t, v_op = 0.025, 0.5e-3
+    t_a, t_b = math.tanh((v_op + 1e-3) / (2 * v_t)), math.tanh((-v_op + 1e-3) / (2 * v_t))
+    assert model.pair_offsets(t_a, t_b, v_op, v_t) == pytest.approx((1e-3, 1e-3), rel=1e-9)
+
+
+def sine_lo(amplitude=0.2, points=4096, periods=4):
+    return amplitude * np.sin(2 * math.pi * periods * np.arange(points) / points)
+
+
+def test_balanced_quad_has_no_even_order_leak():
+    p_0, leak = model.quasi_static_imbalance(sine_lo(), 0.0, 0.0, 0.025)
+    assert abs(p_0) < 1e-12 and abs(leak) < 1e-12
+
+
+def test_equal_pair_offsets_leak_common_mode_only():
+    # a 1 mV offset shifts each crossing by 1 mV / (0.2 V w), so the duty
+    # cycle moves by 1e-3 / (pi 0.2) and the mean by twice that
+    p_0, leak = model.quasi_static_imbalance(sine_lo(), 1e-3, 1e-3, 0.025)
+    assert abs(p_0) < 1e-12
+    assert leak == pytest.approx(2e-3 / (math.pi * 0.2), rel=0.05)
+
+
+def test_opposite_pair_offsets_leak_differential_only():
+    p_0, leak = model.quasi_static_imbalance(sine_lo(), 1e-3, -1e-3, 0.025)
+    assert p_0 == pytest.approx(2e-3 / (math.pi * 0.2), rel=0.05)
+    assert abs(leak) < 1e-12
+    flipped, _ = model.quasi_static_imbalance(sine_lo(), -1e-3, 1e-3, 0.025)
+    assert flipped == pytest.approx(-p_0, rel=1e-9)
+
+
+def test_lo_offset_acts_as_a_pair_offset():
+    shifted = model.quasi_static_imbalance(sine_lo() + 1e-3, 0.0, 0.0, 0.025)
+    direct = model.quasi_static_imbalance(sine_lo(), 1e-3, -1e-3, 0.025)
+    assert shifted == pytest.approx(direct, rel=1e-9)

@@ -1,0 +1,56 @@
+tacrx model tone: two tones through the LNA and both input stages
+* ---------------------------------------------------------------------------
+* model_tone.sp  LNA and input stages, third- and second-order products
+* ---------------------------------------------------------------------------
+* Run by tacrx/model_bench.py, which adds the corner and the cells and sets
+* the quad stand-in from the operating point of the rf block run. Both tones
+* and every product (5.70, 5.85 GHz and 50 MHz) hold whole periods in the
+* 20 ns window.
+
+.param f1      = 5.75e9
+.param f2      = 5.80e9
+.param emf     = 6.325m
+.param vqe     = 1.25
+.param rqe     = 24
+.param tsettle = 2n
+.csparam tstop = {tsettle + 20n}
+.csparam tsave = {tsettle - 50p}
+
+vsupply vdd    0      {vdd}
+iref    vdd    iref   100u
+xbias   iref   vblna  vcas   vbm    vbn    vq     vclk   vdd    0      tacrx_bias
+
+vrf1    src1   0      dc 0 sin(0 {emf} {f1})
+vrf2    src    src1   dc 0 sin(0 {emf} {f2})
+rsrc    src    rfin   50
+xlna    rfin   rfi    rfq    vblna  vcas   vdd    0      tacrx_lna
+
+xmixi   rfi    ipm    inm    vbm    vbn    0      tacrx_mixgm
+xmixq   rfq    qpm    qnm    vbm    vbn    0      tacrx_mixgm
+
+* quad emitters: the crossing impedance of the quad to its emitter voltage
+vqe     qe     0      {vqe}
+vsip    ip     ipm    0
+vsin    in     inm    0
+vsqp    qp     qpm    0
+vsqn    qn     qnm    0
+rqip    qe     ip     {rqe}
+rqin    qe     in     {rqe}
+rqqp    qe     qp     {rqe}
+rqqn    qe     qn     {rqe}
+
+* wire estimates of the top cell
+cw_rfi  rfi    0      20f
+cw_rfq  rfq    0      20f
+cw_ip   ip     0      15f
+cw_in   in     0      15f
+cw_qp   qp     0      15f
+cw_qn   qn     0      15f
+
+.options method=trap reltol=1e-4
+.control
+save v(rfin) v(rfi) v(rfq) i(vsip) i(vsin) i(vsqp) i(vsqn)
+tran 5p $&tstop $&tsave 3p
+write tone.raw
+.endc
+.end
