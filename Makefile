@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= 4
 
-.PHONY: sim mismatch test pytest signoff tables bench compression crossings layout layout-plot clean
+.PHONY: sim mismatch test pytest signoff tables bench compression crossings datasheet layout layout-plot clean
 
 # nominal receiver at one corner: both ends of the LO range, both LO levels, no samples
 sim: layout
@@ -59,6 +59,13 @@ compression: layout
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: layout
 	signoff sim crossings/tacrx_crossings.toml lna div op bias mixgm rx -j $(JOBS) --out build/signoff/crossings
+
+# model at the three corners with its tt samples, then the datasheet plots.
+# No --corner: a corner list runs the mismatch samples at every corner
+# listed, while the rows hold them at tt alone.
+datasheet: layout
+	signoff sim signoff/tacrx.toml model -j $(JOBS) --out build/signoff/datasheet
+	$(PYTHON) -m tacrx.datasheet build/signoff/datasheet doc/plots
 
 clean:
 	rm -rf build
