@@ -101,9 +101,11 @@ def read_run(path):
     if not isinstance(record, dict):
         raise DatasheetError(f"{path}: not a JSON object")
     corner = record.get("corner")
-    seed = record.get("seed", "missing")
     if not isinstance(corner, str):
         raise DatasheetError(f"{path}: no corner name")
+    if "seed" not in record:
+        raise DatasheetError(f"{path}: no seed entry (null for a nominal run)")
+    seed = record["seed"]
     if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int)):
         raise DatasheetError(f"{path}: seed must be null or an integer, not {seed!r}")
 
@@ -321,11 +323,13 @@ def plot_s11(nominal, path):
         band = nominal[corner].arrays["band"]
         axes.plot(band["f_hz"] / 1e9, band["s11_db"], color=COLOURS[corner], label=corner)
     axes.axhline(S11_MAX_DB, color="0.3", linestyle="--", label=f"limit {S11_MAX_DB:g} dB")
+    highest = max([S11_MAX_DB] + [nominal[corner].arrays["band"]["s11_db"].max() for corner in CORNERS])
+    axes.set_ylim(top=highest + 3.0)
     axes.set_title("Input reflection S11, model", fontsize=10)
     axes.set_xlabel("RF frequency (GHz)")
     axes.set_ylabel("S11 (dB)")
     axes.grid(True, color="0.85")
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     return finish(figure, path)
 
 
@@ -337,7 +341,9 @@ def plot_iq(samples, path):
         iq = run.arrays["iq"]
         for flo, gain, phase in zip(iq["flo_hz"], iq["gain_db"], iq["phase_deg"]):
             groups.setdefault((run.corner, flo), []).append((gain, phase))
-    for index, ((corner, flo), points) in enumerate(sorted(groups.items(), key=lambda item: (CORNERS.index(item[0][0]), item[0][1]))):
+    keys = sorted(groups, key=lambda key: (CORNERS.index(key[0]), key[1]))
+    for index, (corner, flo) in enumerate(keys):
+        points = groups[(corner, flo)]
         gains, phases = zip(*points)
         axes.plot(gains, phases, linestyle="none", marker=markers[index % len(markers)],
                   markersize=5, color=COLOURS[corner], markerfacecolor="none",
@@ -346,8 +352,12 @@ def plot_iq(samples, path):
     box_phase = [-IQ_PHASE_MAX_DEG, -IQ_PHASE_MAX_DEG, IQ_PHASE_MAX_DEG, IQ_PHASE_MAX_DEG, -IQ_PHASE_MAX_DEG]
     axes.plot(box_gain, box_phase, color="0.3", linestyle="--",
               label=f"limits {IQ_GAIN_MAX_DB:g} dB, {IQ_PHASE_MAX_DEG:g} deg")
-    axes.set_xlim(-1.25 * IQ_GAIN_MAX_DB, 1.25 * IQ_GAIN_MAX_DB)
-    axes.set_ylim(-1.25 * IQ_PHASE_MAX_DEG, 1.25 * IQ_PHASE_MAX_DEG)
+
+    # axes open past the limits so that a failing sample stays in view
+    gain_reach = max([1.25 * IQ_GAIN_MAX_DB] + [1.1 * abs(gain) for points in groups.values() for gain, _ in points])
+    phase_reach = max([1.25 * IQ_PHASE_MAX_DEG] + [1.1 * abs(phase) for points in groups.values() for _, phase in points])
+    axes.set_xlim(-gain_reach, gain_reach)
+    axes.set_ylim(-phase_reach, phase_reach)
     axes.set_title("I/Q gain and phase error under mismatch, model", fontsize=10)
     axes.set_xlabel("I/Q gain error (dB)")
     axes.set_ylabel("I/Q phase error (deg)")

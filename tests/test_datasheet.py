@@ -202,3 +202,24 @@ def test_compression_point_in_any_input_order():
 
 def test_compression_point_not_reached():
     assert datasheet.compression_point(np.array([-50.0, -40.0]), np.array([24.7, 24.6])) is None
+
+
+def test_iq_axes_keep_a_failing_sample_in_view(runs, tmp_path, monkeypatch):
+    edit(runs, "tt_sample_1", lambda record: record["iq"].__setitem__("phase_deg", [9.0, -1.4]))
+    limits = []
+    close = datasheet.plt.close
+
+    def keep_limits(figure):
+        for axes in figure.axes:
+            limits.append((axes.get_title(), axes.get_ylim()))
+        close(figure)
+
+    monkeypatch.setattr(datasheet.plt, "close", keep_limits)
+    assert datasheet.main([str(runs), str(tmp_path / "plots")]) == 0
+    low, high = next(ylim for title, ylim in limits if title.startswith("I/Q"))
+    assert high >= 9.0 and low <= -9.0
+
+
+def test_missing_seed_fails(runs, tmp_path, capsys):
+    edit(runs, "tt", lambda record: record.pop("seed"))
+    fails(runs, tmp_path, capsys, "tt/model.json: no seed entry")
