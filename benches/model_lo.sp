@@ -81,10 +81,12 @@ cbqn    bbqn   0      1p
 rbbi    bbip   bbin   10k
 rbbq    bbqp   bbqn   10k
 
-* The divider starts from a 1 mV split about its rest level, not the 200 mV
-* of rx. The quad couplers then start balanced: a charge difference left on
-* them decays in 1.2 ns and skews the quad duty cycle, which p_0 would read.
-.ic v(xcore.mp)={vdd-0.1195} v(xcore.mn)={vdd-0.1205}
+* Both latches start 1 mV apart about their rest level, not 200 mV apart as
+* in rx. A latch left to settle in the operating point rests at full swing,
+* and the charge difference that this leaves on its quad couplers decays
+* with 1.2 ns and shifts the LO at the quad bases by millivolts.
+.ic v(xcore.mp)={vdd-0.1155} v(xcore.mn)={vdd-0.1165}
+.ic v(xcore.sp)={vdd-0.1155} v(xcore.sn)={vdd-0.1165}
 
 * .options interp lost the record after 4 ns here, so the raw points are kept
 .options method=trap reltol=1e-4
