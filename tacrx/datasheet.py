@@ -37,7 +37,7 @@ SAMPLE_ARRAYS = {
     "iq": ("flo_hz", ("gain_db", "phase_deg")),
 }
 OPTIONAL_ARRAYS = {
-    "chain":  ("flo_hz", ("gain_i_db", "gain_q_db")),
+    "chain":  ("flo_hz", ("f_rf_hz", "gain_i_db", "gain_q_db")),
     "supply": ("f_hz", ("psrr_i_db", "psrr_q_db")),
 }
 
@@ -291,12 +291,12 @@ def plot_gain_nf(nominal, path):
         gain_axes.plot(frequency, band["gain_q_db"], color=colour, linestyle="--")
         noise_axes.plot(frequency, band["nf_db"], color=colour, label=corner)
 
-        # rx chain points sit at LO/2, the centre of their channel
+        # rx chain points sit at their RF tone, 20 MHz inside the band
         if "chain" in run.arrays:
             chain = run.arrays["chain"]
-            gain_axes.plot(chain["flo_hz"] / 2e9, chain["gain_i_db"], color=colour, marker="o",
+            gain_axes.plot(chain["f_rf_hz"] / 1e9, chain["gain_i_db"], color=colour, marker="o",
                            linestyle="none", markersize=4)
-            gain_axes.plot(chain["flo_hz"] / 2e9, chain["gain_q_db"], color=colour, marker="x",
+            gain_axes.plot(chain["f_rf_hz"] / 1e9, chain["gain_q_db"], color=colour, marker="x",
                            linestyle="none", markersize=5)
     if any("chain" in run.arrays for run in nominal.values()):
         handles += [
@@ -307,7 +307,7 @@ def plot_gain_nf(nominal, path):
     gain_axes.set_title("Conversion gain, model and rx chain", fontsize=10)
     gain_axes.set_xlabel("RF frequency (GHz)")
     gain_axes.set_ylabel("Gain (dB)")
-    gain_axes.legend(handles=handles, fontsize=7, ncol=2)
+    gain_axes.legend(handles=handles, fontsize=7, ncol=2, loc="lower left", bbox_to_anchor=(0.0, 0.1))
     noise_axes.set_title("Cascaded NF, model estimate", fontsize=10)
     noise_axes.set_xlabel("RF frequency (GHz)")
     noise_axes.set_ylabel("Noise figure (dB)")

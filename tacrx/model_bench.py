@@ -389,7 +389,10 @@ def evaluate(rf, tone, quads, flos, v_t):
 
 
 def chain_gains(folder):
-    figures = measure.rx_figures(raw(folder, "rx.raw"))
+    """rx figures of the chain, with the RF tone that its deck applied."""
+    vectors = raw(folder, "rx.raw")
+    figures = measure.rx_figures(vectors)
+    figures["rf_frequency_hz"] = measure.marker(vectors, "mark_frf")
     return figures
 
 
@@ -421,11 +424,12 @@ def main():
         figures, curves, gains = evaluate(rf, tone, quads, flos, v_t)
 
         if nominal:
-            chain = {"flo_hz": [], "gain_i_db": [], "gain_q_db": []}
+            chain = {"flo_hz": [], "f_rf_hz": [], "gain_i_db": [], "gain_q_db": []}
             errors = []
             for flo in flos:
                 rx = chain_gains(runner.run(f"rx_{flo / 1e9:.2f}", "benches/rx.sp", {"flo": flo}, ("rx.raw",)))
                 chain["flo_hz"].append(flo)
+                chain["f_rf_hz"].append(rx["rf_frequency_hz"])
                 chain["gain_i_db"].append(rx["gain_i_db"])
                 chain["gain_q_db"].append(rx["gain_q_db"])
                 for path in ("i", "q"):
