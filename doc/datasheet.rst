@@ -99,14 +99,15 @@ specification's 300 mV peak per side from 50 ohm.
 4. Electrical characteristics
 =============================
 
-The characteristics below come from run CI-7cc2e1f, which ran ``.ci/run``
-on a clean clone of commit 7cc2e1f and ``signoff run`` whole on both
-configurations. Typ is the tt figure, and Min or Max is the worst over the
-three corners on the side of the specification's limit. The corner of the
-worst figure is given with the conditions. Rows under mismatch give the
-worst of 10 fixed-seed samples at tt (the offset rows their standard
-deviation), so they have no Typ. The LO runs at its typical level and at
-both ends of its range unless the conditions say otherwise.
+The transistor rows below come from run CI-7cc2e1f, which ran ``.ci/run`` on
+a clean clone of commit 7cc2e1f and ``signoff run`` whole on both
+configurations, and the model rows from run ds-859aeed (section 6). Typ is
+the tt figure, and Min or Max is the worst over the three corners on the
+side of the specification's limit. The corner of the worst figure is given
+with the conditions. Rows under mismatch give the worst of 10 fixed-seed
+samples at tt (the offset rows their standard deviation), so they have no
+Typ. The LO runs at its typical level and at both ends of its range unless
+the conditions say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +137,38 @@ both ends of its range unless the conditions say otherwise.
      - dB
      - extracted core
      - CI-7cc2e1f
+   * - Model conversion gain against the rx chain
+     - magnitude of the difference, both paths and LO ends, max at ss_cold
+     -
+     - 0.144
+     - 0.208
+     - dB
+     - model and extracted core
+     - ds-859aeed
+   * - Cascaded noise figure
+     - estimate, worst in band, max at ff_hot
+     -
+     - 3.30
+     - 3.48
+     - dB
+     - model
+     - ds-859aeed
+   * - Input IIP3
+     - two tones at 5.75 and 5.80 GHz, cascade, min at ff_hot
+     - -14.56
+     - -14.27
+     -
+     - dBm
+     - model
+     - ds-859aeed
+   * - Input IIP2
+     - worst of 10 samples (sample 10), tt, 11.65 GHz
+     - 60.9
+     -
+     -
+     - dBm
+     - model
+     - ds-859aeed
    * - Input reflection S11
      - worst in band, max at ff_hot
      -
@@ -224,6 +257,22 @@ both ends of its range unless the conditions say otherwise.
      - deg
      - extracted core
      - CI-7cc2e1f
+   * - I/Q gain imbalance under mismatch
+     - model, LO 11.65 GHz, worst sample (sample 10)
+     -
+     -
+     - 0.165
+     - dB
+     - model
+     - ds-859aeed
+   * - I/Q phase error under mismatch
+     - model, LO 11.65 GHz, worst sample (sample 6)
+     -
+     -
+     - 1.01
+     - deg
+     - model
+     - ds-859aeed
    * - Supply rejection
      - 10 mV, 20 MHz ripple on vdd, LO at 11.55 GHz, worse of I and Q, min
        at ss_cold
@@ -257,6 +306,14 @@ both ends of its range unless the conditions say otherwise.
      - dB
      - extracted core
      - CI-7cc2e1f
+   * - Supply rejection under mismatch
+     - model, 20 MHz, worst sample (sample 10)
+     - 59.1
+     -
+     -
+     - dB
+     - model
+     - ds-859aeed
    * - Supply power
      - tt only, 2.5 V, 27 C, LO running, iref included
      -
@@ -321,13 +378,29 @@ both ends of its range unless the conditions say otherwise.
      - mV
      - extracted core
      - CI-7cc2e1f
+   * - Baseband DC offset, I
+     - model, LO 11.65 GHz, standard deviation, no LO self-mixing
+     -
+     -
+     - 1.75
+     - mV
+     - model
+     - ds-859aeed
+   * - Baseband DC offset, Q
+     - model, LO 11.65 GHz, standard deviation, no LO self-mixing
+     -
+     -
+     - 1.01
+     - mV
+     - model
+     - ds-859aeed
 
 5. Typical curves
 =================
 
-The curves below are drawn by ``make datasheet``, which runs the model
-bench at the three corners with its 10 samples at tt and then
-``python3 -m tacrx.datasheet``. The plot script prints one line a corner
+The curves below were drawn by ``make datasheet`` in run ds-859aeed, which
+runs the model bench at the three corners with its 10 samples at tt and
+then ``python3 -m tacrx.datasheet``. The plot script prints one line a corner
 and figure, with the run folder of each corner.
 
 .. figure:: plots/datasheet_gain_nf.png
@@ -381,6 +454,14 @@ sim`` with every block schematic on commit d87da97, whose circuit equals
 that of 7cc2e1f). The extracted core draws other samples and drives the
 quads about 8 % less (tacrx_core note, section 5).
 
-The rows of the model (its conversion gain against the rx chain, the
-cascaded noise figure and IIP2) have not run in a sign-off run yet, so
-they are not in section 4 and stand open in the pending list.
+The rows with the source "model" come from run ds-859aeed (``make
+datasheet`` on commit 859aeed: the model bench at the three corners and its
+10 samples at tt). The model takes its parameters from block runs at the
+same corner with the extracted core, and in its nominal runs compares its
+conversion gain with the rx chain on the extracted core, which is the row
+of the model's agreement. Each block run draws its own mismatch, so a
+model sample is not the circuit of the chain's sample of the same seed. The
+model's offsets leave out LO self-mixing through the LNA, and its supply
+rejection the path through the LO waveform, so they are estimates beside
+the transistor rows. The tacrx_model note gives the equations and the
+comparison.

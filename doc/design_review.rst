@@ -61,8 +61,10 @@ The findings and their coverage are listed below.
      - serious
      - The model chain uses the rx stimulus and window in its nominal
        runs; mismatch samples run the block runs alone.
-     - Open: the model bench is not built yet and stands in
-       ``signoff/pending``.
+     - Row ``model_agreement``: in each nominal corner run the model
+       bench runs ``benches/rx.sp`` unchanged at both LO ends on the
+       extracted core and compares the gain of each path (0.21 dB worst,
+       run ds-859aeed); fault ``q_mixer_input``.
    * - 5
      - At flo = 11.65 GHz the tone lies below LO/2, so a fixed "Q lags
        I" expectation reads 180 degrees. Swapped lop and lon cannot be

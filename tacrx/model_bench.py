@@ -206,34 +206,23 @@ def lo_block(folder, flo):
         output = (f"i(vsb{path}p)", f"i(vsb{path}n)")
         out_total = measure.vector(vectors, output[0]) - measure.vector(vectors, output[1])
         d_total = measure.vector(vectors, emitter[0]) - measure.vector(vectors, emitter[1])
-        sum_total = measure.vector(vectors, emitter[0]) + measure.vector(vectors, emitter[1])
         v_total = measure.vector(vectors, f"v(bb{path}p)") - measure.vector(vectors, f"v(bb{path}n)")
 
-        # waveforms on a uniform grid, means on the simulator's own points
-        out, mean_out, mean_d = {}, {}, {}
+        # waveforms on a uniform grid, emitter currents averaged on the simulator's own points
+        out, mean_d, masks = {}, {}, {}
         for label, grid in (("a", grid_a), ("b", grid_b), ("c", grid_c)):
             out[label] = np.interp(grid, time, out_total)
-            mask = (time >= grid[0] - 1e-15) & (time <= grid[0] + LO_PERIODS * period + 1e-15)
-            mean_out[label] = measure.mean(out_total[mask], time[mask])
-            mean_d[label] = measure.mean(d_total[mask], time[mask])
+            masks[label] = (time >= grid[0] - 1e-15) & (time <= grid[0] + LO_PERIODS * period + 1e-15)
+            mean_d[label] = measure.mean(d_total[masks[label]], time[masks[label]])
         step = mean_d["b"] - (mean_d["a"] + mean_d["c"]) / 2
         p = model.switching_function(out["b"], (out["a"] + out["c"]) / 2, step)
-        p_0 = (mean_out["b"] - (mean_out["a"] + mean_out["c"]) / 2) / step
-
-        mask_a = (time >= grid_a[0] - 1e-15) & (time <= grid_a[0] + LO_PERIODS * period + 1e-15)
         v_lo = sample(f"v(xcore.l{path}p)", grid_a) - sample(f"v(xcore.l{path}n)", grid_a)
-        v_out_dc = measure.mean(v_total[mask_a], time[mask_a])
         quads[path] = {
-            "p": p - model.switching_dc(p) + p_0,
+            "p": p,
             "a_1": model.harmonic(p, 1, LO_PERIODS),
             "k_sw": model.switching_factor(p, LO_PERIODS),
-            "p_0_transient": p_0,
-            "p2": model.switching_power(p),
             "v_lo": v_lo,
-            "i_d_dc": mean_d["a"],
-            "i_sum_dc": measure.mean(sum_total[mask_a], time[mask_a]),
-            "offset_mv": 1e3 * v_out_dc,
-            "v_out_dc": v_out_dc,
+            "offset_mv": 1e3 * measure.mean(v_total[masks["a"]], time[masks["a"]]),
             "lo_mv": 1e3 * abs(model.harmonic(v_lo, 1, LO_PERIODS)),
         }
     return quads
@@ -316,7 +305,6 @@ def evaluate(rf, tone, quads, flos, v_t):
     band = [k for k, f in enumerate(rf["f"]) if 5.725e9 - 1 <= f <= 5.825e9 + 1]
     curves["band"] = {"f_hz": [float(rf["f"][k]) for k in band],
                       "gain_i_db": [], "gain_q_db": [], "nf_db": [], "nf_lna_db": [], "s11_db": []}
-    noise = []
     for k in band:
         f_rf = rf["f"][k]
         flo = min(flos, key=lambda value: abs(value / 2 - f_rf))
@@ -329,7 +317,6 @@ def evaluate(rf, tone, quads, flos, v_t):
         v2_mix = model.mixer_input_noise(s_i_gm, rf["s_cross"], rf["s_load"], quad["i"]["p"],
                                          abs(rf["g_m"]["i"][k]), abs(quad["i"]["k_sw"]), abs(rf["z_l_bb"]["i"]))
         factor = model.cascade_noise_figure(rf["f_lna"][k], v2_mix, rf["h_source"][k])
-        noise.append(factor)
         curves["band"]["nf_db"].append(float(model.db10(factor)))
         curves["band"]["nf_lna_db"].append(float(model.db10(rf["f_lna"][k])))
         curves["band"]["s11_db"].append(float(20 * np.log10(abs(rf["s11"][k]))))
@@ -337,7 +324,7 @@ def evaluate(rf, tone, quads, flos, v_t):
     figures["nf_lna_db"] = max(curves["band"]["nf_lna_db"])
     figures["s11_db"] = max(curves["band"]["s11_db"])
 
-    # IIP3 of the LNA at the I base and of each input stage, cascaded
+    # IIP3 of the LNA at each mixer base and of each input stage, cascaded
     f1 = at({"frequency": rf["f"]}, F1)
     iip3, iip2 = [], []
     for path in ("i", "q"):

@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from tacrx import measure, model_bench
+from tacrx import measure, model, model_bench
 from tacrx.measure import MeasureError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -110,7 +110,7 @@ def test_square_steering_gives_two_over_pi(tmp_path):
     lo_record(str(tmp_path), 11.65e9)
     quads = model_bench.lo_block(str(tmp_path), 11.65e9)
     assert abs(quads["i"]["k_sw"]) == pytest.approx(2 / math.pi, rel=2e-3)
-    assert quads["i"]["p2"] == pytest.approx(1.0, rel=2e-2)
+    assert model.switching_power(quads["i"]["p"]) == pytest.approx(1.0, rel=2e-2)
     assert quads["i"]["lo_mv"] == pytest.approx(200.0, rel=1e-3)
     assert quads["i"]["offset_mv"] == pytest.approx(1.0, rel=1e-6)
 

@@ -15,10 +15,11 @@ A cascode LNA with inductive emitter degeneration drives two Gilbert-cell mixers
 
 ## 1. Results
 
-The switching core (divider, followers and both quads) is drawn by a gdstk script and signed off in its own configuration: zero errors in the kit's KLayout deck, an LVS match, capacitance-only extraction, and the divider row met on the extracted core at every corner. Every row of the receiver's configuration then simulates the extracted core, with the other blocks as schematics with estimated pad and wire loads. The figures below come from two runs:
+The switching core (divider, followers and both quads) is drawn by a gdstk script and signed off in its own configuration: zero errors in the kit's KLayout deck, an LVS match, capacitance-only extraction, and the divider row met on the extracted core at every corner. Every row of the receiver's configuration then simulates the extracted core, with the other blocks as schematics with estimated pad and wire loads. The figures below come from three runs:
 
 - CI-7cc2e1f: `.ci/run` on a clean clone of commit 7cc2e1f with an empty HOME, which ran `signoff run` whole on both configurations (receiver SIGNOFF OPEN with only the model rows failing, core SIGNOFF PASS).
 - sch-d87da97: `signoff sim signoff/tacrx.toml rx supply lna div op --schematic -j 7` on commit d87da97, every block schematic, the core without wire-load estimates. Its circuit equals that of 7cc2e1f. Its supply deck still took 4 ps steps, which read supply rejection up to 0.11 dB lower than the 2 ps steps of 7cc2e1f.
+- ds-859aeed: `make datasheet JOBS=6` on commit 859aeed, the model bench at the three corners and its 10 samples at tt. The model rows come from it; its circuit equals that of 7cc2e1f.
 
 Each row is held at tt, ss_cold (2.3 V, -40 C, slow devices and passives) and ff_hot (2.7 V, 85 C, fast devices and passives), at both ends of the LO range where the bench has an LO, unless it says otherwise. Mismatch rows run 10 fixed-seed samples at tt. Rows marked "own" are the project's additions: most run at the weaker reading of the LO level (0.3 V open-circuit per side), one holds a crossing of the ranges and two the divider start from a 1 mV split.
 
@@ -38,9 +39,9 @@ Each row is held at tt, ss_cold (2.3 V, -40 C, slow devices and passives) and ff
 | power | <= 70 mW | 48.16 mW | 48.16 mW, tt, 11.45 GHz | 48.16 mW, tt, 11.45 GHz | met |
 | hbt_vce at 2.7 V | <= 1.5 V | 1.348 V | 1.414 V, ss_cold | 1.414 V, ss_cold | met |
 | divider_range, both LO ends and levels | 1.9999 to 2.0001 | 2.000 | 2.000, tt, 11.45 GHz | 2.000, tt, 11.45 GHz | met |
-| model_agreement | <= 0.5 dB |  |  |  | pending, model not built |
-| nf_cascade (stretch) | estimate |  |  |  | pending, model not built |
-| iip2 (stretch) | >= 30 dBm |  |  |  | pending, model not built |
+| model_agreement, model against the rx chain | <= 0.5 dB | 0.144 dB | not run | 0.208 dB, ss_cold (run ds-859aeed) | met |
+| nf_cascade (stretch), model estimate | no limit | 3.30 dB | not run | 3.48 dB, ff_hot (run ds-859aeed) | printed |
+| iip2 (stretch), model, 10 samples | >= 30 dBm | | not run | 60.9 dBm, tt, sample 10 (run ds-859aeed) | met |
 | offset_i (stretch), sigma of 10 samples | <= 1 mV | 1.103 mV | 0.391 mV, tt, 11.65 GHz | 1.103 mV, tt, 11.65 GHz | missed |
 | offset_q (stretch), sigma of 10 samples | <= 1 mV | 0.875 mV | 0.535 mV, tt, 11.65 GHz | 0.875 mV, tt, 11.65 GHz | met |
 | hbt_vce_fast_cold (own), fast devices at 2.7 V and -40 C | <= 1.5 V |  | 1.407 V, ff_hot at -40 C | 1.407 V, ff_hot at -40 C | met |
@@ -68,9 +69,11 @@ The least Vce stays above the floors of 0.45 V at -40 C and 0.35 V at 85 C, by 1
 
 Each block's shortest bench also ran once at five crossings of the ranges that the locked corners do not cover (`make crossings`, outside CI). Every row was met there; the crossings note gives the table and its run.
 
-Both planted faults of the configurations are caught in CI-7cc2e1f: lna_emitter_coil (the LNA emitter coil written ten times its value) fails s11, and core_lo_via (one via of the Q LO route drawn one line pitch off) fails LVS of the core.
+The planted faults of the configurations are lna_emitter_coil (the LNA emitter coil written ten times its value), which fails s11, core_lo_via (one via of the Q LO route drawn one line pitch off), which fails LVS of the core, both caught in CI-7cc2e1f, and q_mixer_input (the Q input stage wired to rfin in the top cell), which must fail model_agreement. On a patched copy the chain's Q gain fell to -38.96 dB at tt while every block run of the model stayed as it was, a gain error of 63.4 dB.
 
-The noise figure of the LNA comes from .noise on transistors. ngspice has no periodic noise analysis, so no noise figure of the clocked mixer is given yet; the cascaded figure will be a model estimate. The bias and mixgm decks are design benches with no row; `signoff run` lists them as not run, and `make bench BENCH=bias` runs them.
+The noise figure of the LNA comes from .noise on transistors. ngspice has no periodic noise analysis, so the cascaded noise figure is a model estimate, from .noise on the mixer in its switching states.
+
+The model (`tacrx/model.py`, run by the command bench model through `tacrx/model_bench.py`) takes every parameter from three block decks at the corner or sample it judges, and in each nominal corner run also runs the rx chain on the extracted core. Its conversion gain reads 0.11 to 0.21 dB under the chain's at every corner. The datasheet, `doc/datasheet.rst`, gives the electrical characteristics at the three corners with the source and run of each figure, and its curves; the tacrx_model note gives the equations and the comparison. The bias and mixgm decks are design benches with no row; `signoff run` lists them as not run, and `make bench BENCH=bias` runs them.
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
@@ -90,9 +93,9 @@ The tests and every sign-off configuration, as CI runs them:
 
     make test
 
-`make layout` draws the core into build/gds/tacrx_core.gds (gdstk, and the kit's KLayout PCells through `$PYTHON_EXE` where it is set), and every simulation target runs it first, because the benches simulate the extracted core. `make layout-plot` redraws the layout plot. `make bench BENCH=lna CORNER=ss_cold` runs one bench at one corner, `make tables` regenerates the device tables, `make compression` the compression run and `make crossings` the block benches at the crossings of the ranges (outside CI). `JOBS` sets the cores that a target may use (4 by default).
+`make datasheet` runs the model bench at the three corners with its 10 samples at tt and redraws the datasheet's curves into doc/plots (about 6 minutes of wall time on 6 cores). `make layout` draws the core into build/gds/tacrx_core.gds (gdstk, and the kit's KLayout PCells through `$PYTHON_EXE` where it is set), and every simulation target runs it first, because the benches simulate the extracted core. `make layout-plot` redraws the layout plot. `make bench BENCH=lna CORNER=ss_cold` runs one bench at one corner, `make tables` regenerates the device tables, `make compression` the compression run and `make crossings` the block benches at the crossings of the ranges (outside CI). `JOBS` sets the cores that a target may use (4 by default).
 
-The project needs the sign-off command `signoff`, installed on the machine with ngspice, KLayout, Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the model and the remaining planted faults land, the verdict of the receiver is SIGNOFF OPEN, with every failed item on the pending list.
+The project needs the sign-off command `signoff`, installed on the machine with ngspice, KLayout, Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. A stretch row gates nothing, so the missed offset_i is printed and listed in `signoff/pending` without holding the verdict.
 
 ## 3. Run time
 
@@ -105,6 +108,9 @@ The times below were taken on this machine (AMD EPYC, 8 cores) with `time`, one 
 | supply, one run at tt, before | 63 to 65 s | 63 to 65 s |
 | supply, one run at tt, after, extracted core | 72 s | 72 s |
 | div, one run at tt, extracted core | 37 s | 37 s |
+| model block decks of one nominal run at tt (rf, tone, lo at both LO ends), run ds-859aeed folders | 22 s | 22 s |
+| model block decks of one mismatch sample (rf, tone, lo at 11.65 GHz) | 13 s | 13 s |
+| rx chain inside the model bench, one LO end at tt | 65 s | 65 s |
 | `make crossings`, 42 runs on 8 cores, commit 01a0776 | 21.0 min | 2 min 59 s |
 | `make mismatch`, 46 runs on 3 cores, run mismatch-afa7822 (schematic, other jobs running) | 31.1 min | 10 min 46 s |
 | whole `.ci/run`, run CI-f83e088 (schematic, before) | 90.6 min | 12 min 1 s |
@@ -128,10 +134,13 @@ Gear at 4 ps read the gain at tt 0.051 dB low, so the step and the method were c
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top cell `tacrx.spice` |
 | layout/ | gdstk script of the drawn core, its PCell step and its plot (`make layout`, `make layout-plot`) |
-| benches/ | ngspice decks: rx, supply, lna, div, op, and the block decks bias and mixgm |
+| benches/ | ngspice decks: rx, supply, lna, div, op, the model's block decks model_rf, model_tone and model_lo, and the block decks bias and mixgm |
 | tacrx/measure.py | bench post-processing (tone projection, I/Q sign, Vce list) |
+| tacrx/model.py | the receiver model's equations |
+| tacrx/model_bench.py | command bench model: block decks, the model, the rx chain |
+| tacrx/datasheet.py | datasheet curves from the model bench's runs (`make datasheet`) |
 | tacrx/hbt.py | npn13G2 device tables against collector current (`make tables`) |
 | signoff/ | configurations of the receiver and of the drawn core, locked limits (copies), pending list |
 | crossings/ | configuration of the runs at the crossings of the ranges (`make crossings`, outside CI) |
 | tests/ | pytest tests, with hand-written inputs in tests/cases/ and the planted-fault patches in tests/faults/ |
-| doc/ | design review table, design notes (one a block, supply rejection, crossings), device tables and plots |
+| doc/ | datasheet, design review table, design notes (one a block, the model, supply rejection, crossings), device tables and plots |
