@@ -55,7 +55,10 @@ vmark_vdd mark_vdd 0 {vdd}
 * Only the vectors that tacrx/measure.py reads are kept: the ports, the
 * supply current, the LNA current and the terminals of every mixer and core
 * HBT for vce_min_v, named by net so that an extracted core keeps them.
-.options method=trap reltol=1e-4 interp
+* 1 Tohm from every node to ground gives a net that a wiring slip leaves
+* floating (only capacitors) an operating point, so the slip reads as a
+* figure rather than a failed run.
+.options method=trap reltol=1e-4 interp rshunt=1e12
 .control
 save v(rfin) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vsupply) v(vdd)
 save v(mark_flo) v(mark_frf) v(mark_vdd) @q.xrx.xlna.xq1.qnpn13g2[ic]

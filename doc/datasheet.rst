@@ -425,7 +425,8 @@ and figure, with the run folder of each corner.
 
 .. figure:: plots/datasheet_compression.png
 
-   Gain change against RF input level at the three corners, model.
+   Gain change against RF input level at the three corners, model, the
+   third-order estimate from the cascaded IIP3.
 
 .. figure:: plots/tacrx_core_layout.png
 

@@ -119,7 +119,9 @@ finite time to steer. The other nominal figures of the model were
 cascaded noise figure (estimate) 3.30, 3.04 and 3.48 dB, LNA noise figure
 1.93, 1.73 and 2.06 dB, and IIP3 -14.3, -13.6 and -14.6 dBm at tt, ss_cold
 and ff_hot. IIP3 is set by the input stages, whose bases see the LNA's
-17 dB of gain.
+17 dB of gain. At -40 dBm the third-order estimate loses 0.023 dB of gain at
+tt, where the rx chain lost 0.015 dB in ``make compression`` (README,
+section 1).
 
 In the nominal runs the model's I/Q errors (at most 0.006 dB and 0.12
 degrees) and offsets (at most 0.012 mV) agree with the chain's small
@@ -234,3 +236,15 @@ The bench first voided any run whose log held "singular matrix". The rx
 chain at ff_hot prints that warning during the gmin stepping of its held
 divider start and then runs normally, as it does under signoff, so the
 warning no longer voids a run.
+
+6.7 Planted fault without an operating point
+--------------------------------------------
+
+The fault q_mixer_input leaves the Q coupler's output rfq with capacitors
+only. In run CI-b9d130b (``.ci/run`` on commit b9d130b) the faulted rx chain
+found an operating point at tt and ss_cold through gmin stepping, but not at
+ff_hot, so the model bench voided its run and the fault check read an error
+instead of a failed row. The rx deck now sets ``rshunt=1e12``, 1 Tohm from
+every node to ground. The faulted chain then runs at ff_hot and reads a Q
+gain of -13.97 dB, a gain error of 37.2 dB, and the unfaulted rx run at tt
+and 11.45 GHz printed the same gain, I/Q errors and power as CI-b9d130b.
