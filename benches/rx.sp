@@ -55,10 +55,11 @@ vmark_vdd mark_vdd 0 {vdd}
 * Only the vectors that tacrx/measure.py reads are kept: the ports, the
 * supply current, the LNA current and the terminals of every mixer and core
 * HBT for vce_min_v, named by net so that an extracted core keeps them.
-* 1 Tohm from every node to ground gives a net that a wiring slip leaves
+* 1 Gohm from every node to ground gives a net that a wiring slip leaves
 * floating (only capacitors) an operating point, so the slip reads as a
-* figure rather than a failed run.
-.options method=trap reltol=1e-4 interp rshunt=1e12
+* figure rather than a failed run. With 1 Tohm the chain with the Q input
+* stage on rfin still stopped at its last step at ss_cold and 11.65 GHz.
+.options method=trap reltol=1e-4 interp rshunt=1e9
 .control
 save v(rfin) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vsupply) v(vdd)
 save v(mark_flo) v(mark_frf) v(mark_vdd) @q.xrx.xlna.xq1.qnpn13g2[ic]

@@ -241,10 +241,15 @@ warning no longer voids a run.
 --------------------------------------------
 
 The fault q_mixer_input leaves the Q coupler's output rfq with capacitors
-only. In run CI-b9d130b (``.ci/run`` on commit b9d130b) the faulted rx chain
-found an operating point at tt and ss_cold through gmin stepping, but not at
-ff_hot, so the model bench voided its run and the fault check read an error
-instead of a failed row. The rx deck now sets ``rshunt=1e12``, 1 Tohm from
-every node to ground. The faulted chain then runs at ff_hot and reads a Q
-gain of -13.97 dB, a gain error of 37.2 dB, and the unfaulted rx run at tt
-and 11.45 GHz printed the same gain, I/Q errors and power as CI-b9d130b.
+only, and pulls the Q input stage's base to the 50 ohm source, which turns
+the stage off. In run CI-b9d130b (``.ci/run`` on commit b9d130b) the faulted
+rx chain found an operating point at tt and ss_cold through gmin stepping,
+but not at ff_hot, so the model bench voided its run and the fault check
+read an error instead of a failed row. With 1 Tohm from every node to
+ground (run CI-46bf735) the ff_hot run went through, but the ss_cold run at
+11.65 GHz stopped at its very last step (55 ns, a step of 3.75e-24 s left
+in the Q stage's dead bias). The rx deck now sets ``rshunt=1e9``. Run by
+hand on the six faulted chains of CI-46bf735, every one finished, with Q
+gains of -2.6 to -13.9 dB. On the unfaulted chain at tt and 11.45 GHz the
+shunts moved the gain by 0.001 dB, the supply power from 48.164 to 48.181 mW
+and the LNA current from 5.061 to 5.067 mA.
