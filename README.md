@@ -117,7 +117,7 @@ The times below were taken on this machine (AMD EPYC, 8 cores) with `time`, one 
 | whole `.ci/run`, run CI-7cc2e1f (extracted core, this table) | 95.5 min | 13 min 0 s |
 | whole `.ci/run`, run CI-b9d130b (extracted core and the model bench) | 127.4 min | 19 min 28 s |
 
-The whole run of CI-7cc2e1f is 86 runs of the receiver's configuration (32 rx, 26 supply, 18 div, 4 op, 3 lna and the 3 lna reruns of the planted fault), the core's configuration (12 div runs on the extracted core, drawing, extraction and the LVS fault) and the tests. At 95.5 CPU-minutes it stays under the 150 CPU-minutes that leave the model bench room inside 180, and a 2-core machine of this speed would need about 48 minutes. Run CI-b9d130b (`.ci/run` on a clean clone of commit b9d130b with an empty HOME) added the model bench: three nominal runs with two rx runs each, 10 samples of block decks alone and the three reruns of its planted fault. It took 127.4 CPU-minutes, within the 150 CPU-minutes set for the whole run, and its 25 spec items passed with the model figures of run ds-859aeed to the printed digits. Its fault check failed, because the faulted rx chain found no operating point at ff_hot; the rx deck of commit b14b5f5 shunts every node with 1 Tohm, which left the rx figures unchanged (tacrx_model note, section 6.7).
+The whole run of CI-7cc2e1f is 86 runs of the receiver's configuration (32 rx, 26 supply, 18 div, 4 op, 3 lna and the 3 lna reruns of the planted fault), the core's configuration (12 div runs on the extracted core, drawing, extraction and the LVS fault) and the tests. At 95.5 CPU-minutes it stays under the 150 CPU-minutes that leave the model bench room inside 180, and a 2-core machine of this speed would need about 48 minutes. Run CI-b9d130b (`.ci/run` on a clean clone of commit b9d130b with an empty HOME) added the model bench: three nominal runs with two rx runs each, 10 samples of block decks alone and the three reruns of its planted fault. It took 127.4 CPU-minutes, within the 150 CPU-minutes set for the whole run, and its 25 spec items passed with the model figures of run ds-859aeed to the printed digits. Its fault check failed, because the faulted rx chain found no operating point at ff_hot. The rx deck now shunts every node with 1 Gohm to ground, so that the faulted chain runs at every corner; on the unfaulted chain at tt this moved the gain by 0.001 dB and the power by 0.017 mW (tacrx_model note, section 6.7).
 
 The rx deck was checked against runs at 1 ps steps and 10 ns settling. At 3 ps steps and 5 ns settling it read the figures below (the 11.45 GHz run on the cells of commit ace0aaa, the others on those of commit e0ea04a, whose circuit equals that of 6eb22a7).
 
