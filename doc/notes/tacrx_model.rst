@@ -113,7 +113,9 @@ ff_hot   23.21 dB    23.32 dB    0.122 dB           0.593        212 mV
 =======  ==========  ==========  =================  ===========  ============
 
 The model reads 0.11 to 0.21 dB low at every corner, which is within the
-0.5 dB of row model_agreement. The switching factor sits 0.6 dB under 2/pi
+0.5 dB of row model_agreement. The final sign-off run CI-53edb02 (``.ci/run`` on
+commit 53edb02, with the rx deck's 1 Gohm node shunts) read 0.144, 0.209
+and 0.123 dB. The switching factor sits 0.6 dB under 2/pi
 because the quads, driven with about 210 mV of differential LO, take a
 finite time to steer. The other nominal figures of the model were
 cascaded noise figure (estimate) 3.30, 3.04 and 3.48 dB, LNA noise figure

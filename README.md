@@ -15,11 +15,12 @@ A cascode LNA with inductive emitter degeneration drives two Gilbert-cell mixers
 
 ## 1. Results
 
-The switching core (divider, followers and both quads) is drawn by a gdstk script and signed off in its own configuration: zero errors in the kit's KLayout deck, an LVS match, capacitance-only extraction, and the divider row met on the extracted core at every corner. Every row of the receiver's configuration then simulates the extracted core, with the other blocks as schematics with estimated pad and wire loads. The figures below come from three runs:
+The switching core (divider, followers and both quads) is drawn by a gdstk script and signed off in its own configuration: zero errors in the kit's KLayout deck, an LVS match, capacitance-only extraction, and the divider row met on the extracted core at every corner. Every row of the receiver's configuration then simulates the extracted core, with the other blocks as schematics with estimated pad and wire loads. The figures below come from three runs, and a fourth confirms them:
 
 - CI-7cc2e1f: `.ci/run` on a clean clone of commit 7cc2e1f with an empty HOME, which ran `signoff run` whole on both configurations (receiver SIGNOFF OPEN with only the model rows failing, core SIGNOFF PASS).
 - sch-d87da97: `signoff sim signoff/tacrx.toml rx supply lna div op --schematic -j 7` on commit d87da97, every block schematic, the core without wire-load estimates. Its circuit equals that of 7cc2e1f. Its supply deck still took 4 ps steps, which read supply rejection up to 0.11 dB lower than the 2 ps steps of 7cc2e1f.
 - ds-859aeed: `make datasheet JOBS=6` on commit 859aeed, the model bench at the three corners and its 10 samples at tt. The model rows come from it; its circuit equals that of 7cc2e1f.
+- CI-53edb02: `.ci/run` on a clean clone of commit 53edb02 with an empty HOME, the final run of the model bench, its planted fault and every row: SIGNOFF PASS on both configurations. Its figures equal those above to the printed digits except where the rx deck's 1 Gohm node shunts (section 3) moved them: power 48.18 mW, model_agreement 0.209 dB at ss_cold (0.144 dB at tt) and offset_i 1.103 mV, still missed.
 
 Each row is held at tt, ss_cold (2.3 V, -40 C, slow devices and passives) and ff_hot (2.7 V, 85 C, fast devices and passives), at both ends of the LO range where the bench has an LO, unless it says otherwise. Mismatch rows run 10 fixed-seed samples at tt. Rows marked "own" are the project's additions: most run at the weaker reading of the LO level (0.3 V open-circuit per side), one holds a crossing of the ranges and two the divider start from a 1 mV split.
 
@@ -69,7 +70,7 @@ The least Vce stays above the floors of 0.45 V at -40 C and 0.35 V at 85 C, by 1
 
 Each block's shortest bench also ran once at five crossings of the ranges that the locked corners do not cover (`make crossings`, outside CI). Every row was met there; the crossings note gives the table and its run.
 
-The planted faults of the configurations are lna_emitter_coil (the LNA emitter coil written ten times its value), which fails s11, core_lo_via (one via of the Q LO route drawn one line pitch off), which fails LVS of the core, both caught in CI-7cc2e1f, and q_mixer_input (the Q input stage wired to rfin in the top cell), which must fail model_agreement. On a patched copy the chain's Q gain fell to -38.96 dB at tt while every block run of the model stayed as it was, a gain error of 63.4 dB.
+The planted faults of the configurations are lna_emitter_coil (the LNA emitter coil written ten times its value), which fails s11, core_lo_via (one via of the Q LO route drawn one line pitch off), which fails LVS of the core, both caught in CI-7cc2e1f, and q_mixer_input (the Q input stage wired to rfin in the top cell), which fails model_agreement at every corner in CI-53edb02: the chain's Q gain falls to -2.8 to -13.9 dB (gain errors of 28.0 to 37.1 dB) while every block run of the model stays as it was.
 
 The noise figure of the LNA comes from .noise on transistors. ngspice has no periodic noise analysis, so the cascaded noise figure is a model estimate, from .noise on the mixer in its switching states.
 
@@ -116,8 +117,9 @@ The times below were taken on this machine (AMD EPYC, 8 cores) with `time`, one 
 | whole `.ci/run`, run CI-f83e088 (schematic, before) | 90.6 min | 12 min 1 s |
 | whole `.ci/run`, run CI-7cc2e1f (extracted core, this table) | 95.5 min | 13 min 0 s |
 | whole `.ci/run`, run CI-b9d130b (extracted core and the model bench) | 127.4 min | 19 min 28 s |
+| whole `.ci/run`, run CI-53edb02 (final, SIGNOFF PASS on both configurations) | 131.8 min | 19 min 48 s |
 
-The whole run of CI-7cc2e1f is 86 runs of the receiver's configuration (32 rx, 26 supply, 18 div, 4 op, 3 lna and the 3 lna reruns of the planted fault), the core's configuration (12 div runs on the extracted core, drawing, extraction and the LVS fault) and the tests. At 95.5 CPU-minutes it stays under the 150 CPU-minutes that leave the model bench room inside 180, and a 2-core machine of this speed would need about 48 minutes. Run CI-b9d130b (`.ci/run` on a clean clone of commit b9d130b with an empty HOME) added the model bench: three nominal runs with two rx runs each, 10 samples of block decks alone and the three reruns of its planted fault. It took 127.4 CPU-minutes, within the 150 CPU-minutes set for the whole run, and its 25 spec items passed with the model figures of run ds-859aeed to the printed digits. Its fault check failed, because the faulted rx chain found no operating point at ff_hot. The rx deck now shunts every node with 1 Gohm to ground, so that the faulted chain runs at every corner; on the unfaulted chain at tt this moved the gain by 0.001 dB and the power by 0.017 mW (tacrx_model note, section 6.7).
+The whole run of CI-7cc2e1f is 86 runs of the receiver's configuration (32 rx, 26 supply, 18 div, 4 op, 3 lna and the 3 lna reruns of the planted fault), the core's configuration (12 div runs on the extracted core, drawing, extraction and the LVS fault) and the tests. At 95.5 CPU-minutes it stays under the 150 CPU-minutes that leave the model bench room inside 180, and a 2-core machine of this speed would need about 48 minutes. Run CI-b9d130b (`.ci/run` on a clean clone of commit b9d130b with an empty HOME) added the model bench: three nominal runs with two rx runs each, 10 samples of block decks alone and the three reruns of its planted fault. It took 127.4 CPU-minutes, and the final run CI-53edb02 131.8, within the 150 CPU-minutes set for the whole run, and its 25 spec items passed with the model figures of run ds-859aeed to the printed digits. Its fault check failed, because the faulted rx chain found no operating point at ff_hot. The rx deck now shunts every node with 1 Gohm to ground, so that the faulted chain runs at every corner; on the unfaulted chain at tt this moved the gain by 0.001 dB and the power by 0.017 mW (tacrx_model note, section 6.7).
 
 The rx deck was checked against runs at 1 ps steps and 10 ns settling. At 3 ps steps and 5 ns settling it read the figures below (the 11.45 GHz run on the cells of commit ace0aaa, the others on those of commit e0ea04a, whose circuit equals that of 6eb22a7).
 
