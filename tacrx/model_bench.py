@@ -107,9 +107,8 @@ def raw(folder, name, complex_data=False):
     return measure.read_raw(os.path.join(folder, name), complex_data)
 
 
-def at(vectors, frequency):
-    """Row index of one frequency in an AC or noise record."""
-    grid = np.real(measure.vector(vectors, "frequency"))
+def at(grid, frequency):
+    """Index of one frequency on an AC or noise analysis grid."""
     index = int(np.argmin(np.abs(grid - frequency)))
     if abs(grid[index] - frequency) > 1e-6 * frequency:
         raise MeasureError(f"{frequency:.6g} Hz is not on the analysis grid")
@@ -290,7 +289,7 @@ def evaluate(rf, tone, quads, flos, v_t):
     gains, iq_gain, iq_phase = {}, [], []
     for flo in flos:
         f_rf = flo / 2 + (FBB if flo < 11.55e9 else -FBB)
-        index = at({"frequency": rf["f"]}, f_rf)
+        index = at(rf["f"], f_rf)
         h = {path: complex(path_gain(rf, quads[flo], path, index, f_rf, flo)) for path in ("i", "q")}
         gains[flo] = h
         imbalance, phase = model.iq_errors(h["i"], h["q"], measure.expected_q_phase(f_rf, flo))
@@ -325,7 +324,7 @@ def evaluate(rf, tone, quads, flos, v_t):
     figures["s11_db"] = max(curves["band"]["s11_db"])
 
     # IIP3 of the LNA at each mixer base and of each input stage, cascaded
-    f1 = at({"frequency": rf["f"]}, F1)
+    f1 = at(rf["f"], F1)
     iip3, iip2 = [], []
     for path in ("i", "q"):
         t = tone[path]
@@ -334,7 +333,7 @@ def evaluate(rf, tone, quads, flos, v_t):
                   for f in t["v_im3"])
         own = []
         for f in t["i_im3"]:
-            g_m = rf["g_m"][path][at({"frequency": rf["f"]}, f)]
+            g_m = rf["g_m"][path][at(rf["f"], f)]
             own.append(model.iip3_amplitude(abs(t["v_fund"]), abs(t["i_fund"]), abs(t["i_im3"][f] - g_m * t["v_im3"][f])))
         iip3.append(float(model.iip3_cascade(lna, min(own), a_lna)))
 
