@@ -6,11 +6,13 @@ tacrx rx: downconversion of a -50 dBm tone 20 MHz inside the band
 
 * stimulus
 * The tone sits 20 MHz inside the band: above LO/2 at the bottom of the LO
-* range and below it at the top, so both sides of LO/2 are exercised.
+* range and below it at the top, so both sides of LO/2 are exercised in each
+* band. flo_mid is the centre of the row's LO range (10.5e9 for the low band).
 .param flo     = 11.45e9
+.param flo_mid = 11.55e9
 .param lo_emf  = 0.6
 .param rf_emf  = 2m
-.param frf     = {flo/2 + (flo < 11.55e9 ? 20e6 : -20e6)}
+.param frf     = {flo/2 + (flo < flo_mid ? 20e6 : -20e6)}
 
 vsupply vdd  0 {vdd}
 iref    vdd  iref 100u

@@ -163,6 +163,20 @@ def wrap_degrees(angle):
 Q_LEAD_ABOVE_DEG = 90.0
 
 
+# The rx tone lies 20 MHz inside the band of its row: above LO/2 for an LO
+# below the centre of the row's LO range, below LO/2 above it.
+TONE_OFFSET_HZ = 20e6
+LO_CENTRE_HZ   = {"high": 11.55e9, "low": 10.50e9}
+
+
+def rx_tone(lo_frequency, lo_centre):
+    """RF frequency of the rx tone at this LO, for an LO range centred on lo_centre."""
+    if lo_frequency <= 0 or lo_centre <= 0:
+        raise MeasureError("LO frequencies must be positive")
+    offset = TONE_OFFSET_HZ if lo_frequency < lo_centre else -TONE_OFFSET_HZ
+    return lo_frequency / 2 + offset
+
+
 def baseband_frequency(rf_frequency, lo_frequency):
     return abs(rf_frequency - lo_frequency / 2)
 

@@ -18,7 +18,6 @@ from tacrx.measure import MeasureError
 
 FLO_NOMINAL = (11.45e9, 11.65e9)
 FLO_SAMPLE  = (11.65e9,)
-FBB         = 20e6
 TONE_DBM    = -40.0
 F1, F2      = 5.75e9, 5.80e9
 LO_PERIODS  = 4
@@ -288,7 +287,7 @@ def evaluate(rf, tone, quads, flos, v_t):
     # gain and I/Q at the rx tones
     gains, iq_gain, iq_phase = {}, [], []
     for flo in flos:
-        f_rf = flo / 2 + (FBB if flo < 11.55e9 else -FBB)
+        f_rf = measure.rx_tone(flo, measure.LO_CENTRE_HZ["high"])
         index = at(rf["f"], f_rf)
         h = {path: complex(path_gain(rf, quads[flo], path, index, f_rf, flo)) for path in ("i", "q")}
         gains[flo] = h

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import math
 import os
+import re
 
 import numpy as np
 import pytest
@@ -137,6 +138,37 @@ def test_inverted_q_pair_reads_180():
 def test_small_phase_error_keeps_its_size():
     figures = measure.rx_figures(rx_record(11.45e9, 5.745e9, 93.0))
     assert figures["iq_phase_deg"] == pytest.approx(3.0, abs=0.05)
+
+
+def deck_tone(lo, centre):
+    """The rx deck's own frf expression, evaluated for one LO and range centre."""
+    with open(os.path.join(os.path.dirname(__file__), "..", "benches", "rx.sp")) as handle:
+        deck = handle.read()
+    expression = re.search(r"^\.param\s+frf\s*=\s*\{(.+)\}\s*$", deck, re.MULTILINE).group(1)
+    ternary = re.fullmatch(r"flo/2 \+ \(flo < flo_mid \? (\S+) : (\S+)\)", expression.strip())
+    assert ternary, f"frf is no longer of the tested form: {expression}"
+    above, below = (float(x) for x in ternary.groups())
+    return lo / 2 + (above if lo < centre else below)
+
+
+@pytest.mark.parametrize("lo, band, rf", [
+    (11.45e9, "high", 5.745e9),
+    (11.65e9, "high", 5.805e9),
+    (10.30e9, "low",  5.170e9),
+    (10.70e9, "low",  5.330e9),
+])
+def test_rx_tone_lies_20_mhz_inside_the_band(lo, band, rf):
+    centre = measure.LO_CENTRE_HZ[band]
+    assert measure.rx_tone(lo, centre) == pytest.approx(rf, abs=1.0)
+    assert deck_tone(lo, centre) == pytest.approx(rf, abs=1.0)
+
+
+def test_rx_tone_sides_differ_at_the_range_ends():
+    centre = measure.LO_CENTRE_HZ["low"]
+    assert measure.rx_tone(10.30e9, centre) > 10.30e9 / 2
+    assert measure.rx_tone(10.70e9, centre) < 10.70e9 / 2
+    with pytest.raises(MeasureError):
+        measure.rx_tone(-1.0, centre)
 
 
 def test_tone_at_half_lo_is_refused():
