@@ -45,7 +45,7 @@ xmholdnd  mp      mn      mhold   vss  npn13G2 Nx=1
 
 * The tail is a resistor because the tail node falls to about 0.5 V at the
 * clock crossing, too little for a current source at -40 C.
-xmtail    mtail   vss     vss     rppd w=4u l=6.4u            ; 407 ohm, 1.6 mA at 0.67 V mean
+xmtail    mtail   vss     vss     rppd w=4u l=6.4u            ; 432 ohm, 1.58 mA at 0.68 V mean (tt)
 
 *-------------------------------------------------------------------------------
 * Slave latch, transparent while clkn is high

@@ -11,9 +11,14 @@ loads carry their full current, so their mismatch appears directly as offset.
 At the first cut's 72 um2 they alone gave 0.84 mV of offset sigma (tacrx_core
 note, section 5.1), and four times the area halves that to an estimated
 0.42 mV. A 0.3 pF cap_cmim across the outputs and 0.2 pF from each output to
-vdd form the filter. No capacitor returns to vss alone, so supply ripple
-reaches both outputs alike and capacitor mismatch cannot make it
-differential.
+vdd form the filter. The filter capacitors return to vdd or sit across the
+outputs, so their mismatch cannot make supply ripple differential. Some
+capacitance still returns to vss: the 10 fF wire estimate of each output, the
+collector-substrate capacitance of the quads and the 1 pF input of the next
+stage. Ripple on vdd divides between each 300 ohm load and that capacitance,
+so an imbalance dC between the two outputs turns the ripple differential by
+2 pi f R dC, which is 3.8e-4 (-68 dB) for 10 fF at 20 MHz. The supply rows
+measure the whole path, this one included.
 
 2. Results
 ==========

@@ -24,9 +24,9 @@ and vclk has a collector resistor, which keeps every shunt Vce under 1.3 V at
 2.7 V.
 
 The LNA replica (Nx=1, base fed through 50 kohm) is fed from vbm through
-1.18 kohm. Its current is the vbm offset over that resistor, in which the Vbe
+1.17 kohm. Its current is the vbm offset over that resistor, in which the Vbe
 terms cancel, so it depends on vdd only through the shunt current of the vbm
-regulator. vcas is vdd less 110 uA through 2.4 kohm of rppd and 1.9 kohm of
+regulator. vcas is vdd less 110 uA through 2.55 kohm of rppd and 1.82 kohm of
 rsil in series (section 4 gives the reason for the split). Its sink is a
 reference copy under a cascode whose base is vq, which keeps both Vce between
 0.54 V and 1.2 V.

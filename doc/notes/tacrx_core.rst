@@ -14,7 +14,7 @@ apart. The master takes the slave output inverted, which closes the divide-by-2
 loop.
 
 Each latch has 186 ohm rppd loads to vdd, a clock pair, a data pair and a hold
-pair, and a 407 ohm rppd tail. The tail is a resistor because the tail node
+pair, and a 432 ohm rppd tail. The tail is a resistor because the tail node
 falls to about 0.5 V at each clock crossing. The output swing of about 0.3 V
 keeps the data pair emitters near vdd - 0.15 V - Vbe, which leaves the clock
 pair room for 0.3 V peak per side at its bases, and the data pair 0.38 V at
