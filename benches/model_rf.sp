@@ -20,7 +20,8 @@ xbias   iref   vblna  vcas   vbm    vbn    vq     vclk   vdd    0      tacrx_bia
 * The source resistor is noiseless; the noise factor adds kT0 for it.
 vsrc    src    0      dc 0 ac 1
 rsrc    src    rfin   50 noisy=0
-xlna    rfin   rfi    rfq    vblna  vcas   vdd    0      tacrx_lna
+xlna    rfin   rfi    rfq    vblna  vcas   vdd    0      vsslna tacrx_lna
+xgret   vsslna 0      tacrx_gndret
 
 * ============================================================================
 * Input stages, core and loads

@@ -23,7 +23,8 @@ xbias   iref   vblna  vcas   vbm    vbn    vq     vclk   vdd    0      tacrx_bia
 vrf1    src1   0      dc 0 sin(0 {emf} {f1})
 vrf2    src    src1   dc 0 sin(0 {emf} {f2})
 rsrc    src    rfin   50
-xlna    rfin   rfi    rfq    vblna  vcas   vdd    0      tacrx_lna
+xlna    rfin   rfi    rfq    vblna  vcas   vdd    0      vsslna tacrx_lna
+xgret   vsslna 0      tacrx_gndret
 
 xmixi   rfi    ipm    inm    vbm    vbn    0      tacrx_mixgm
 xmixq   rfq    qpm    qnm    vbm    vbn    0      tacrx_mixgm

@@ -16,7 +16,8 @@ vlon  lonsrc 0 dc 0 sin(0 {-lo_emf} {flo})
 rlop  lopsrc lop 50
 rlon  lonsrc lon 50
 
-xrx rfin lop lon iref bbip bbin bbqp bbqn vdd 0 tacrx
+xrx rfin lop lon iref bbip bbin bbqp bbqn vdd 0 vsslna tacrx
+xgret vsslna 0 tacrx_gndret
 
 * The master latch starts from a set state held only in the operating
 * point, because an exactly symmetric divider rests at its metastable point.

@@ -1,13 +1,13 @@
 * ---------------------------------------------------------------------------
 * tacrx.spice  top cell of the 5.8 GHz receiver front end
 * ---------------------------------------------------------------------------
-.subckt tacrx rfin lop lon iref bbip bbin bbqp bbqn vdd vss
+.subckt tacrx rfin lop lon iref bbip bbin bbqp bbqn vdd vss vsslna
 
 * bias
 xbias   iref vblna vcas vbm vbn vq vclk vdd vss              tacrx_bias
 
-* LNA, one coupler to each mixer input
-xlna    rfin rfi rfq vblna vcas vdd vss                      tacrx_lna
+* LNA, one coupler to each mixer input, its emitter coil on its own return
+xlna    rfin rfi rfq vblna vcas vdd vss vsslna               tacrx_lna
 
 * mixer input pairs: single-ended in, differential current out
 xmixi   rfi ip in vbm vbn vss                                tacrx_mixgm

@@ -2,20 +2,27 @@
 * tacrx_lna.spice   cascode LNA with emitter degeneration and couplers
 * ----------------------------------------------------------------------------
 
-.subckt tacrx_lna rfin outi outq vblna vcas vdd vss
+.subckt tacrx_lna rfin outi outq vblna vcas vdd vss vsslna
 
 * ============================================================================
 * Input match
 * ============================================================================
+* The pad returns to vss, not to vsslna: on the shared return it closed a
+* loop from the input to the emitter that oscillated near 19 GHz.
 cpad     rfin    vss     100f                              ; pad, estimate
-xcb      rfin    nb      cap_cmim w=26u l=26u              ; 1.0 pF DC block, part of the match
-xlb      nb      base    tacrx_coil l=2.92n                ; resonates the input at 5.775 GHz
+xcb      rfin    nb      cap_cmim w=40u l=40u              ; 2.4 pF DC block, small share of the reactance
+xlb      nb      base    tacrx_coil l=2.08n                ; resonates the input at 5.5 GHz
 
 * Widen the input capacitance with a MIM across base and emitter. The bare
 * device (70 fF) would need about 10 nH of base coil, whose Q = 12 loss
-* (about 33 ohm) would dominate the noise figure.
-xcx      base    emit    cap_cmim w=12.5u l=12.5u          ; 236 fF, cuts Lb to 2.9 nH
-xle      emit    vss     tacrx_coil l=122p                 ; real part of the input to 50 ohm
+* (about 33 ohm) would dominate the noise figure. The wide input capacitance
+* also flattens the reactance over 5.15 to 5.85 GHz and the corners, and
+* lowers the input resistance per pH of emitter inductance.
+xcx      base    emit    cap_cmim w=16.5u l=16.5u          ; 411 fF, cuts Lb to 2.1 nH
+
+* Le returns alone through vsslna, whose return inductance adds to it one
+* for one. Le plus the return estimate of the benches is 188 pH.
+xle      emit    vsslna  tacrx_coil l=77p                  ; real part of the input to 48 ohm
 
 * ============================================================================
 * Base bias
@@ -29,7 +36,9 @@ xrb      vblna   base    vss  rppd w=1u l=19.2u b=0        ; R_B = 50 kohm / 10 
 * ============================================================================
 xq1      col1    base    emit    vss  npn13G2 Nx=10        ; 5.0 mA, fT 235 GHz, rb 6.7 ohm, NFmin 0.5 dB (device table, tt)
 xq2      tank    vcas    col1    vss  npn13G2 Nx=4         ; higher Vbe keeps xq1 under 1.5 V at 2.7 V
-xcdec    vcas    vss     cap_cmim w=40u l=40u              ; 2.4 pF, cascode base decoupler
+* The decoupler returns to vdd, the rail of the tank. On the shared return
+* it made the cascode a common-base stage with an inductive base (mu < 0).
+xcdec    vcas    vdd     cap_cmim w=40u l=40u              ; 2.4 pF, cascode base decoupler
 
 * ============================================================================
 * Load tank
@@ -38,7 +47,7 @@ xcdec    vcas    vss     cap_cmim w=40u l=40u              ; 2.4 pF, cascode bas
 * rather than by the coil Q and stays flat across the corners.
 xlt      vdd     tank    tacrx_coil l=1.2n                 ; resonates the tank with xct and the mixer load
 xct      tank    vdd     cap_cmim w=14u l=14u              ; 296 fF, with Lt near 5.8 GHz
-xrt      tank    vdd     vss  rppd w=6u l=1u b=0           ; 55 ohm, 16.5 dB to the mixer bases
+xrt      tank    vdd     vss  rppd w=6u l=1.7u b=0         ; 85 ohm, 16.4 dB to the mixer bases
 
 * ============================================================================
 * Couplers to the mixer inputs
