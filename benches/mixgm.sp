@@ -3,8 +3,6 @@ tacrx_mixgm testbench
 * mixgm.sp     input-stage transconductance, balance and tail current
 *===============================================================================
 
-.param fin=5.775e9 vqe=1.15 rqe=24
-
 *-------------------------------------------------------------------------------
 * Supply and bias
 *-------------------------------------------------------------------------------
@@ -22,20 +20,51 @@ Xcc     srcr  rf    cap_cmim w=26u l=26u                 ; 1 pF coupler, as in t
 Xmix    rf cp cn vbm vbn 0 tacrx_mixgm
 
 *-------------------------------------------------------------------------------
-* Quad emitter stand-in
+* Core at rest and baseband loads
 *-------------------------------------------------------------------------------
-* Each collector returns to 1.15 V through 24 ohm, the emitter impedance of a
-* quad pair at its crossing (two devices of 0.55 mA in parallel).
-Vqe     qe    0     dc {vqe}
-Rqp     cp    cpm   {rqe}
-Vmp     cpm   qe    dc 0
-Rqn     cn    cnm   {rqe}
-Vmn     cnm   qe    dc 0
+* Each collector feeds its quad in the core through an ammeter. The LO pins
+* are terminated in 50 ohm, so the quads rest at their crossing. The Q stage
+* sees its own coupler into 50 ohm with no drive.
+Vmp     cp    ip    dc 0
+Vmn     cn    in    dc 0
+
+Rsrcq   srcq  0     50
+Xccq    srcq  rfq   cap_cmim w=26u l=26u
+Xmixq   rfq qp qn vbm vbn 0 tacrx_mixgm
+
+Rlop    lop   0     50
+Rlon    lon   0     50
+Xloin   lop lon clkp clkn vclk 0 tacrx_loin
+Xcore   clkp clkn ip in qp qn bbip bbin bbqp bbqn vq vdd 0 tacrx_core
+Xloadi  bbip bbin vdd 0 tacrx_bbload
+Xloadq  bbqp bbqn vdd 0 tacrx_bbload
+
+* wire estimates of the top cell, rx bench loads
+Cwrf    rf    0     20f
+Cwrfq   rfq   0     20f
+Cwip    ip    0     15f
+Cwin    in    0     15f
+Cwqp    qp    0     15f
+Cwqn    qn    0     15f
+Cwclkp  clkp  0     15f
+Cwclkn  clkn  0     15f
+Cwbbip  bbip  0     30f
+Cwbbin  bbin  0     30f
+Cwbbqp  bbqp  0     30f
+Cwbbqn  bbqn  0     30f
+Cbip    bbip  0     1p
+Cbin    bbin  0     1p
+Cbqp    bbqp  0     1p
+Cbqn    bbqn  0     1p
+Rbbi    bbip  bbin  10k
+Rbbq    bbqp  bbqn  10k
 
 .control
 op
 let tail_ma = -1000 * (i(vmp) + i(vmn))
+let quad_emitter_v = (v(ip) + v(in)) / 2
 echo "tail_ma = $&tail_ma"
+echo "quad_emitter_v = $&quad_emitter_v"
 
 ac lin 1 5.775e9 5.775e9
 let idiff = i(vmn) - i(vmp)
