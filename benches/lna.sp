@@ -169,8 +169,12 @@ let mu = (1 - mag(t11)^2)/(mag(t22 - tdet*conj(t11)) + mag(t12*t21))
 let mu_band = mu[0,290]
 let mu_min = vecmin(mu_band)
 let mu_min_40 = vecmin(mu)
+let mu_30g = mu[290]
+let mu_40g = mu[390]
 echo "mu_min = $&mu_min"
 echo "mu_min_40 = $&mu_min_40"
+echo "mu_30g = $&mu_30g"
+echo "mu_40g = $&mu_40g"
 
 * gain from the pad to the mixer base, centre and the span
 ac lin 1 5.775g 5.775g
