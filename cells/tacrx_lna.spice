@@ -7,8 +7,8 @@
 * ============================================================================
 * Input match
 * ============================================================================
-* The pad returns to vss, not to vsslna: on the shared return it closed a
-* loop from the input to the emitter that oscillated near 19 GHz.
+* The pad returns to vss, not to vsslna. On a return shared with Le it
+* closed a loop from the input to the emitter, with mu of -1.2 near 19 GHz.
 cpad     rfin    vss     100f                              ; pad, estimate
 xcb      rfin    nb      cap_cmim w=40u l=40u              ; 2.4 pF DC block, small share of the reactance
 xlb      nb      base    tacrx_coil l=2.08n                ; resonates the input at 5.5 GHz
