@@ -231,6 +231,16 @@ signoff, which reported that the rx deck never uses {flo_mid}, so the
 low-band runs used the default flo_mid, which places the tone at 5.17 GHz
 at an LO of 10.30 GHz as the row intends.
 
+The other decks that hold the LNA were run at tt on commit c84f0f4 with the
+return in place. The supply deck (``signoff sim signoff/tacrx.toml supply
+--corner tt --samples 0 -j 1``) read psrr_db of 80.32 dB (81.67 dB on the
+signed-off circuit) and 82.14 dB at 0.3 V LO. The model bench
+(``signoff sim signoff/tacrx.toml model --corner tt --samples 0 -j 1``) read
+gain_error_db 0.149 dB, a chain gain of 23.75 dB and a cascaded noise figure
+of 3.73 dB (3.30 dB on the signed-off circuit, from the lower LNA gain and
+higher LNA noise figure). The op deck at tt and ss_cold read the same
+greatest Vce as before, 1.348 V and 1.414 V at 2.7 V.
+
 5. Band option
 ==============
 
@@ -363,4 +373,5 @@ transconductance is lower, and the damping resistor is 85 ohm for 16 dB.
 The planted fault lna_emitter_coil writes Le ten times its value (770 pH for
 77 pH). Run fault-le-1712ad2 (the patch applied to commit 1712ad2,
 ``signoff sim signoff/tacrx.toml lna --corner tt -j 1``) read
-s11_db = -5.04 and s11_span_db = -4.99 at tt, so row s11 fails.
+s11_db = -5.04 and s11_span_db = -4.99 at tt, so row s11 fails. The same
+patch read s11_db = -5.44 at ss_cold and -4.43 at ff_hot.
