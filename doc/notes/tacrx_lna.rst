@@ -188,7 +188,10 @@ The worst S11 over the span is -14.06 dB (ff_hot with the ESD diodes at
 5.15 GHz), 5 dB inside the limit. The ESD diodes lower the reactance, which
 helps the slow corner and costs the fast one. A return 50 % larger raises the
 input resistance by about 11 ohm and lowers the gain by 1.7 dB, and leaves
-mu unchanged.
+mu unchanged. With the ESD diodes and the larger return together, which no
+row asks for, the same deck on commit 3188d9e read -17.00, -16.96 and
+-12.73 dB over the span and an NF of 2.31, 2.27 and 2.28 dB at tt, ss_cold
+and ff_hot (``--at esd=1 --at gret=1.5``).
 
 The stability factor falls steadily towards high frequency. Its least value
 from 1 to 30 GHz is at 30 GHz and from 1 to 40 GHz at 40 GHz in every corner
