@@ -74,9 +74,11 @@ cbqn    bbqn   0      1p
 rbbi    bbip   bbin   10k
 rbbq    bbqp   bbqn   10k
 
-* I input-stage differential current as a voltage, for .noise
+* input-stage differential currents as voltages, for .noise
 hix     hix    0      vsip   1
 hid     hid    hix    vsin   -1
+hqx     hqx    0      vsqp   1
+hqd     hqd    hqx    vsqn   -1
 
 * ============================================================================
 * Baseband load alone, for its own noise and supply path
@@ -85,6 +87,11 @@ xloadz  zp     zn     vdd    0      tacrx_bbload
 czp     zp     0      1p
 czn     zn     0      1p
 rzz     zp     zn     10k
+
+* Both latches start from their rest level, so that the operating point is
+* found at the crossing of every quad pair and not at a latched state.
+.nodeset v(xcore.mp)={vdd-0.116} v(xcore.mn)={vdd-0.116}
+.nodeset v(xcore.sp)={vdd-0.116} v(xcore.sn)={vdd-0.116}
 
 .control
 set filetype=binary
@@ -99,21 +106,31 @@ write rf_op_step.raw i(vsip) i(vsin) i(vsqp) i(vsqn) i(vsbip) i(vsbin) i(vsbqp) 
 alter iinji dc = 0
 alter iinjq dc = 0
 
-ac lin 31 5.70g 5.85g
+* the whole span, 5 MHz steps
+ac lin 141 5.15g 5.85g
 write rf_ac.raw v(src) v(rfin) v(rfi) v(rfq) i(vsip) i(vsin) i(vsqp) i(vsqn)
 
-* LNA noise at the I mixer base, then the I input stage's output current
-noise v(rfi) vsrc lin 31 5.70g 5.85g
+* LNA noise at each mixer base, then each input stage's output current
+noise v(rfi) vsrc lin 141 5.15g 5.85g
 setplot previous
-write rf_noise_lna.raw inoise_spectrum onoise_spectrum
-noise v(hid) vsrc lin 31 5.70g 5.85g
+write rf_noise_lna_i.raw inoise_spectrum onoise_spectrum
+noise v(rfq) vsrc lin 141 5.15g 5.85g
 setplot previous
-write rf_noise_gm.raw onoise_spectrum
+write rf_noise_lna_q.raw inoise_spectrum onoise_spectrum
+noise v(hid) vsrc lin 141 5.15g 5.85g
+setplot previous
+write rf_noise_gm_i.raw onoise_spectrum
+noise v(hqd) vsrc lin 141 5.15g 5.85g
+setplot previous
+write rf_noise_gm_q.raw onoise_spectrum
 
 * baseband noise with the quads at their crossing, then of the load alone
 noise v(bbip,bbin) vsrc lin 2 20e6 21e6
 setplot previous
-write rf_noise_cross.raw onoise_spectrum
+write rf_noise_cross_i.raw onoise_spectrum
+noise v(bbqp,bbqn) vsrc lin 2 20e6 21e6
+setplot previous
+write rf_noise_cross_q.raw onoise_spectrum
 noise v(zp,zn) vsrc lin 2 20e6 21e6
 setplot previous
 write rf_noise_load.raw onoise_spectrum

@@ -3,9 +3,10 @@ tacrx model tone: two tones through the LNA and both input stages
 * model_tone.sp  LNA and input stages, third- and second-order products
 * ---------------------------------------------------------------------------
 * Run by tacrx/model_bench.py, which adds the corner and the cells and sets
-* the quad stand-in from the operating point of the rf block run. Both tones
-* and every product (5.70, 5.85 GHz and 50 MHz) hold whole periods in the
-* 20 ns window.
+* the quad stand-in from the operating point of the rf block run, and the
+* tones of each band. Both tones and every product (2 f1 - f2, 2 f2 - f1 and
+* f2 - f1) must hold whole periods in the 20 ns window, so the tones lie on
+* a 50 MHz grid.
 
 .param f1      = 5.75e9
 .param f2      = 5.80e9

@@ -13,6 +13,11 @@ BOLTZMANN = 1.380649e-23
 T0        = 290.0
 R_SOURCE  = 50.0
 
+# Largest pair steering tanh(v / 2V_T) taken as a quad at its crossing. A
+# latched pair reads above 0.99, while 0.25 is an offset near 13 mV at 27 C,
+# several times the spread of a mismatch sample.
+CROSSING_STEERING = 0.25
+
 REAL    = "iuf"
 COMPLEX = "iufc"
 
@@ -216,14 +221,22 @@ def db10(x):
 # Linearity
 # ---------------------------------------------------------------------------
 
-def dbm(v):
-    """Available power of a matched 50 ohm source of pad amplitude v (peak volts)."""
-    amplitude = _values(v, "amplitude", REAL, positive=True)
-    return 10 * np.log10(amplitude ** 2 / (2 * R_SOURCE) / 1e-3)
+def source_dbm(v_pad, h_pad):
+    """Available power of the 50 ohm source that gives pad amplitude v_pad.
+
+    h_pad is the pad voltage over the source EMF at the tone, (1 + S11)/2,
+    so an input intercept read at the pad is referred to the source as
+    |v_pad / h_pad|^2 / (8 R_S). A matched input has h_pad = 1/2.
+    """
+    amplitude = _values(v_pad, "amplitude", REAL, positive=True)
+    pad = np.abs(_values(h_pad, "h_pad", nonzero=True))
+    _shared_shape(amplitude, pad)
+    return 10 * np.log10((amplitude / pad) ** 2 / (8 * R_SOURCE) / 1e-3)
 
 
-def amplitude_from_dbm(p):
-    return np.sqrt(2 * R_SOURCE * 1e-3 * 10 ** (_values(p, "power", REAL) / 10))
+def emf_from_dbm(p):
+    """Source EMF amplitude of a 50 ohm source of available power p dBm."""
+    return np.sqrt(8 * R_SOURCE * 1e-3 * 10 ** (_values(p, "power", REAL) / 10))
 
 
 def iip3_amplitude(v_in, fund, im3):
@@ -272,7 +285,7 @@ def pair_steering(s_op, s_step, i_a, i_b, di_a, di_b):
         raise MeasureError("the two operating points do not separate the pairs")
     t_a = (-s_op * di_b - i_b * (s_step - s_op)) / determinant
     t_b = (i_a * (s_step - s_op) - di_a * s_op) / determinant
-    if abs(t_a) >= 1 or abs(t_b) >= 1:
+    if abs(t_a) > CROSSING_STEERING or abs(t_b) > CROSSING_STEERING:
         raise MeasureError(f"pair steering {t_a:.3g}, {t_b:.3g} is not that of a quad at its crossing")
     return t_a, t_b
 

@@ -16,10 +16,20 @@ from tacrx import measure
 from tacrx import model
 from tacrx.measure import MeasureError
 
-FLO_NOMINAL = (11.45e9, 11.65e9)
-FLO_SAMPLE  = (11.65e9,)
+# LO ranges and RF bands, with the RF span that one circuit covers
+LO_RANGE = {"high": (11.45e9, 11.65e9), "low": (10.30e9, 10.70e9)}
+RF_BAND  = {"high": (5.725e9, 5.825e9), "low": (5.15e9, 5.35e9)}
+RF_SPAN  = (5.15e9, 5.85e9)
+SUFFIX   = {"high": "", "low": "_low"}
+
+# lo runs of a nominal corner and of a mismatch sample, and the chain runs
+LO_NOMINAL = (10.30e9, 10.70e9, 11.45e9, 11.65e9)
+LO_SAMPLE  = (10.70e9, 11.65e9)
+CHAIN      = ((11.45e9, "high"), (11.65e9, "high"), (10.30e9, "low"))
+
+# two-tone runs: the high band in every run, the low band in nominal runs
+TONE_PAIR   = {"high": (5.75e9, 5.80e9), "low": (5.20e9, 5.25e9)}
 TONE_DBM    = -40.0
-F1, F2      = 5.75e9, 5.80e9
 LO_PERIODS  = 4
 LO_POINTS   = 512
 
@@ -123,9 +133,12 @@ def phasor(time, signal, frequency):
 # Block runs
 # ---------------------------------------------------------------------------
 
-RF_OUTPUTS = ("rf_op.raw", "rf_op_step.raw", "rf_ac.raw", "rf_noise_lna.raw", "rf_noise_gm.raw", "rf_noise_cross.raw",
+RF_OUTPUTS = ("rf_op.raw", "rf_op_step.raw", "rf_ac.raw", "rf_noise_lna_i.raw", "rf_noise_lna_q.raw",
+              "rf_noise_gm_i.raw", "rf_noise_gm_q.raw", "rf_noise_cross_i.raw", "rf_noise_cross_q.raw",
               "rf_noise_load.raw", "rf_zl_i.raw", "rf_zl_i20.raw", "rf_zl_q.raw", "rf_zl_q20.raw",
               "rf_vdd.raw", "rf_vdd20.raw")
+PATHS = ("i", "q")
+EMITTERS = {"i": ("i(vsip)", "i(vsin)"), "q": ("i(vsqp)", "i(vsqn)")}
 
 
 def rf_block(folder, v_t):
@@ -142,16 +155,16 @@ def rf_block(folder, v_t):
         "a_lna": {"i": v("v(rfi)") / pad, "q": v("v(rfq)") / pad},
         "g_m": {"i": (v("i(vsip)") - v("i(vsin)")) / v("v(rfi)"),
                 "q": (v("i(vsqp)") - v("i(vsqn)")) / v("v(rfq)")},
-        "h_source": v("v(rfi)") / source,
+        "h_pad": pad / source,
         "s11": (pad / (source - pad) - 1) / (pad / (source - pad) + 1),
         "v_emitter": float(measure.vector(op, "v(ip)")[0]),
         "i_emitter": float(measure.vector(op, "i(vsip)")[0]),
     }
 
     # pair offsets of each quad at its crossing
-    for path in ("i", "q"):
-        first = lambda vectors, name: float(measure.vector(vectors, name)[0])
-        plus, minus = ("i(vsip)", "i(vsin)") if path == "i" else ("i(vsqp)", "i(vsqn)")
+    first = lambda vectors, name: float(measure.vector(vectors, name)[0])
+    for path in PATHS:
+        plus, minus = EMITTERS[path]
         out_p, out_n = f"i(vsb{path}p)", f"i(vsb{path}n)"
         t_a, t_b = model.pair_steering(first(op, out_p) - first(op, out_n), first(step, out_p) - first(step, out_n),
                                        first(op, plus), first(op, minus),
@@ -159,12 +172,14 @@ def rf_block(folder, v_t):
         v_op = first(op, f"v(xcore.l{path}p)") - first(op, f"v(xcore.l{path}n)")
         block.setdefault("pairs", {})[path] = model.pair_offsets(t_a, t_b, v_op, v_t)
 
-    lna = raw(folder, "rf_noise_lna.raw", True)
-    block["f_lna"] = model.noise_factor(np.real(measure.vector(lna, "inoise_spectrum")) ** 2)
-    block["s_rfi"] = np.real(measure.vector(lna, "onoise_spectrum")) ** 2
-    block["s_hid"] = np.real(measure.vector(raw(folder, "rf_noise_gm.raw", True), "onoise_spectrum")) ** 2
-    block["s_cross"] = float(np.real(measure.vector(raw(folder, "rf_noise_cross.raw", True), "onoise_spectrum"))[0] ** 2)
-    block["s_load"] = float(np.real(measure.vector(raw(folder, "rf_noise_load.raw", True), "onoise_spectrum"))[0] ** 2)
+    # noise of each path: LNA at its mixer base, input stage, crossing
+    spectrum = lambda name, vector: np.real(measure.vector(raw(folder, name, True), vector))
+    for path in PATHS:
+        block.setdefault("f_lna", {})[path] = model.noise_factor(spectrum(f"rf_noise_lna_{path}.raw", "inoise_spectrum") ** 2)
+        block.setdefault("s_rf", {})[path] = spectrum(f"rf_noise_lna_{path}.raw", "onoise_spectrum") ** 2
+        block.setdefault("s_gm", {})[path] = spectrum(f"rf_noise_gm_{path}.raw", "onoise_spectrum") ** 2
+        block.setdefault("s_cross", {})[path] = float(spectrum(f"rf_noise_cross_{path}.raw", "onoise_spectrum")[0] ** 2)
+    block["s_load"] = float(spectrum("rf_noise_load.raw", "onoise_spectrum")[0] ** 2)
 
     # A 1 A test current into the p output is i_bbp - i_bbn = -2 A of quad current.
     for path, (plus, minus) in (("i", ("v(bbip)", "v(bbin)")), ("q", ("v(bbqp)", "v(bbqn)"))):
@@ -226,24 +241,24 @@ def lo_block(folder, flo):
     return quads
 
 
-def tone_block(folder):
+def tone_block(folder, f1, f2):
     """Fundamental and product phasors of the two-tone run."""
     vectors = raw(folder, "tone.raw")
     time = measure.vector(vectors, "time")
     mask = measure.window(time, 20e-9)
     span = time[mask]
     signal = lambda name: measure.vector(vectors, name)[mask]
-    im3_low, im3_high, im2 = 2 * F1 - F2, 2 * F2 - F1, F2 - F1
-    block = {"v_pad": abs(phasor(span, signal("v(rfin)"), F1))}
-    for path, (base, plus, minus) in (("i", ("v(rfi)", "i(vsip)", "i(vsin)")),
-                                      ("q", ("v(rfq)", "i(vsqp)", "i(vsqn)"))):
+    im3_low, im3_high, im2 = 2 * f1 - f2, 2 * f2 - f1, f2 - f1
+    block = {"f1": f1, "f2": f2, "v_pad": abs(phasor(span, signal("v(rfin)"), f1))}
+    for path, base in (("i", "v(rfi)"), ("q", "v(rfq)")):
+        plus, minus = EMITTERS[path]
         v_base = signal(base)
         i_d = signal(plus) - signal(minus)
         i_sum = signal(plus) + signal(minus)
         block[path] = {
-            "v_fund": phasor(span, v_base, F1),
+            "v_fund": phasor(span, v_base, f1),
             "v_im3": {f: phasor(span, v_base, f) for f in (im3_low, im3_high)},
-            "i_fund": phasor(span, i_d, F1),
+            "i_fund": phasor(span, i_d, f1),
             "i_im3": {f: phasor(span, i_d, f) for f in (im3_low, im3_high)},
             "i_d_im2": phasor(span, i_d, im2),
             "i_sum_im2": phasor(span, i_sum, im2),
@@ -255,8 +270,18 @@ def tone_block(folder):
 # Model
 # ---------------------------------------------------------------------------
 
+def band_of(flo):
+    """Band whose LO range holds flo."""
+    for band, (low, high) in LO_RANGE.items():
+        if low - 1 <= flo <= high + 1:
+            return band
+    raise MeasureError(f"LO {flo:.6g} Hz lies in neither LO range")
+
+
 def lo_phase_sense(f_rf, flo):
     """+1 when the tone lies above LO/2 (baseband takes the LO phase negated)."""
+    if f_rf == flo / 2:
+        raise MeasureError("tone sits at LO/2, so the baseband phase is undefined")
     return 1 if f_rf > flo / 2 else -1
 
 
@@ -271,105 +296,205 @@ def path_gain(rf, quad, path, index, f_rf, flo):
     return model.conversion_gain(a_lna, g_m, k_sw, rf["z_l_bb"][path])
 
 
-def evaluate(rf, tone, quads, flos, v_t):
-    """Every model figure from the block parameters."""
+def path_noise_factor(rf, quad, path, index):
+    """Cascaded noise factor of one path at one RF point, an estimate."""
+    g_m = rf["g_m"][path][index]
+    s_i_gm = rf["s_gm"][path][index] - abs(g_m) ** 2 * rf["s_rf"][path][index]
+    if s_i_gm <= 0:
+        raise MeasureError(f"{path} input-stage noise at {rf['f'][index]:.4g} Hz is not above the LNA's share")
+    v2_mix = model.mixer_input_noise(s_i_gm, rf["s_cross"][path], rf["s_load"], quad[path]["p"],
+                                     abs(g_m), abs(quad[path]["k_sw"]), abs(rf["z_l_bb"][path]))
+    h_source = rf["a_lna"][path][index] * rf["h_pad"][index]
+    return model.cascade_noise_figure(rf["f_lna"][path][index], v2_mix, h_source)
+
+
+def noise_factor(rf, quad, index):
+    """Worse of the I and Q paths, each with its own coupler, input stage and quad."""
+    return max(path_noise_factor(rf, quad, path, index) for path in PATHS)
+
+
+def point_figures(rf, quad, index, flo):
+    """Gain of each path, I/Q errors and noise figure at one RF point with one LO."""
+    f_rf = rf["f"][index]
+    h = {path: complex(path_gain(rf, quad, path, index, f_rf, flo)) for path in PATHS}
+    imbalance, phase = model.iq_errors(h["i"], h["q"], measure.expected_q_phase(f_rf, flo))
+    return {"gain_i_db": float(model.gain_db(h["i"])), "gain_q_db": float(model.gain_db(h["q"])),
+            "iq_gain_db": float(imbalance), "iq_phase_deg": float(phase),
+            "nf_db": float(model.db10(noise_factor(rf, quad, index)))}
+
+
+def linearity(rf, tone, quad):
+    """IIP3 and IIP2 of each path in dBm of available source power, with the block intercepts."""
+    f1 = at(rf["f"], tone["f1"])
+    result = {"iip3_dbm": {}, "iip2_dbm": {}, "lna_v": {}, "stage_v": {}}
+    for path in PATHS:
+        t = tone[path]
+        lna = min(model.iip3_amplitude(tone["v_pad"], abs(t["v_fund"]), abs(t["v_im3"][f])) for f in t["v_im3"])
+
+        # the stage's own third-order current, less the LNA's product passed on by G_m
+        own = []
+        for f in t["i_im3"]:
+            g_m = rf["g_m"][path][at(rf["f"], f)]
+            own.append(model.iip3_amplitude(abs(t["v_fund"]), abs(t["i_fund"]), abs(t["i_im3"][f] - g_m * t["v_im3"][f])))
+        v_iip3 = model.iip3_cascade(lna, min(own), abs(rf["a_lna"][path][f1]))
+        result["lna_v"][path], result["stage_v"][path] = float(lna), float(min(own))
+        result["iip3_dbm"][path] = float(model.source_dbm(v_iip3, rf["h_pad"][f1]))
+
+        # IIP2 from the imbalance of the input stage and the quad
+        im2 = model.baseband_im2(t["i_d_im2"], t["i_sum_im2"], quad[path]["p_0"], quad[path]["leak"])
+        fund = abs(quad[path]["k_sw"]) * abs(t["i_fund"])
+        result["iip2_dbm"][path] = float(model.source_dbm(model.iip2_amplitude(tone["v_pad"], fund, im2), rf["h_pad"][f1]))
+    return result
+
+
+def supply(rf, quad):
+    """Supply rejection of each path at the rx tone and across frequency."""
+    result = {}
+    for path in PATHS:
+        for label, z_l in (("vdd_bb", rf["z_l_bb"][path]),
+                           ("vdd", np.interp(rf["vdd"]["f"], rf["z_l_f"], rf["z_l"][path]))):
+            entry = rf[label]
+            rejection = model.supply_rejection_db(entry["i_d"][path], entry["i_sum"][path], quad[path]["p_0"],
+                                                  quad[path]["leak"], z_l, entry["h_load"])
+            result.setdefault(label, {})[path] = np.atleast_1d(rejection)
+    return result
+
+
+def span_curves(rf, quads, linear):
+    """Figures from 5.15 to 5.85 GHz, with the points that no run of their own LO gave marked.
+
+    A point is exact where an lo run has its tone 20 MHz from LO/2 there.
+    Elsewhere the LO is taken 40 MHz below twice the tone, and the figures
+    are interpolated between the lo runs on either side of that LO (or held
+    at the nearest run beyond the ends). IIP3 takes A_LNA and the match at
+    each point, with the block intercepts of the two-tone run of each band,
+    interpolated in dB between the two and exact at their lower tones.
+    """
+    runs = sorted(quads)
+    tones = sorted(linear.values(), key=lambda entry: entry["f1"])
+    curve = {name: [] for name in ("f_hz", "flo_hz", "interpolated", "gain_i_db", "gain_q_db", "iq_gain_db",
+                                   "iq_phase_deg", "nf_db", "nf_lna_db", "s11_db", "iip3_dbm", "iip3_interpolated")}
+    for index, f_rf in enumerate(rf["f"]):
+        if not RF_SPAN[0] - 1 <= f_rf <= RF_SPAN[1] + 1:
+            continue
+        exact = [flo for flo in runs if abs(abs(f_rf - flo / 2) - measure.TONE_OFFSET_HZ) < 1]
+        if exact:
+            flo = exact[0]
+            values = point_figures(rf, quads[flo], index, flo)
+        else:
+            flo = 2 * (f_rf - measure.TONE_OFFSET_HZ)
+            below = [run for run in runs if run <= flo] or runs[:1]
+            above = [run for run in runs if run >= flo] or runs[-1:]
+            low, high = max(below), min(above)
+            weight = 0.0 if high == low else (flo - low) / (high - low)
+            first, second = point_figures(rf, quads[low], index, flo), point_figures(rf, quads[high], index, flo)
+            values = {name: (1 - weight) * first[name] + weight * second[name] for name in first}
+        curve["f_hz"].append(float(f_rf))
+        curve["flo_hz"].append(float(flo))
+        curve["interpolated"].append(0 if exact else 1)
+        for name, value in values.items():
+            curve[name].append(value)
+        curve["nf_lna_db"].append(float(max(model.db10(rf["f_lna"][path][index]) for path in PATHS)))
+        curve["s11_db"].append(float(20 * np.log10(abs(rf["s11"][index]))))
+
+        # IIP3 with each band's block intercepts, then interpolated between the bands
+        readings = []
+        for entry in tones:
+            worst = min(model.iip3_cascade(entry["lna_v"][path], entry["stage_v"][path], abs(rf["a_lna"][path][index]))
+                        for path in PATHS)
+            readings.append(float(model.source_dbm(worst, rf["h_pad"][index])))
+        points = [entry["f1"] for entry in tones]
+        curve["iip3_dbm"].append(float(np.interp(f_rf, points, readings)))
+        curve["iip3_interpolated"].append(0 if any(abs(f_rf - f) < 1 for f in points) else 1)
+    return curve
+
+
+def evaluate(rf, tones, quads, v_t):
+    """Every model figure from the block parameters.
+
+    tones holds the two-tone block of each band run, quads the lo block of
+    each LO run. Figures of the low band carry the suffix _low.
+    """
     figures = {}
-    curves = {}
+    curves = {"iq": {"flo_hz": [], "f_rf_hz": [], "gain_db": [], "phase_deg": []}}
+    gains = {}
 
     # Even-order leakage of each quad: its pair offsets at the crossing (DC,
     # exact) switched by its LO waveform. The transient's own mean of p(t)
     # carries about 1e-3 of solver error, as large as a mismatch sample's.
     for quad in quads.values():
-        for path in ("i", "q"):
+        for path in PATHS:
             quad[path]["p_0"], quad[path]["leak"] = model.quasi_static_imbalance(quad[path]["v_lo"], *rf["pairs"][path], v_t)
-    top = quads[max(flos)]
 
-    # gain and I/Q at the rx tones
-    gains, iq_gain, iq_phase = {}, [], []
-    for flo in flos:
-        f_rf = measure.rx_tone(flo, measure.LO_CENTRE_HZ["high"])
-        index = at(rf["f"], f_rf)
-        h = {path: complex(path_gain(rf, quads[flo], path, index, f_rf, flo)) for path in ("i", "q")}
-        gains[flo] = h
-        imbalance, phase = model.iq_errors(h["i"], h["q"], measure.expected_q_phase(f_rf, flo))
-        iq_gain.append(float(imbalance))
-        iq_phase.append(float(phase))
-    figures["gain_db"] = min(float(model.gain_db(h[path])) for h in gains.values() for path in h)
-    figures["iq_gain_db"] = model.worst_magnitude(iq_gain)
-    figures["iq_phase_deg"] = model.worst_magnitude(iq_phase)
-    curves["iq"] = {"flo_hz": list(flos), "gain_db": iq_gain, "phase_deg": iq_phase}
+    bands = [band for band in LO_RANGE if any(band_of(flo) == band for flo in quads)]
+    if "high" not in bands:
+        raise MeasureError("no lo run in the high band")
+    linear = {}
+    for band in bands:
+        suffix = SUFFIX[band]
+        flos = sorted(flo for flo in quads if band_of(flo) == band)
+        top = quads[max(flos)]
 
-    # band curves with the LO end nearest to each tone
-    band = [k for k, f in enumerate(rf["f"]) if 5.725e9 - 1 <= f <= 5.825e9 + 1]
-    curves["band"] = {"f_hz": [float(rf["f"][k]) for k in band],
-                      "gain_i_db": [], "gain_q_db": [], "nf_db": [], "nf_lna_db": [], "s11_db": []}
-    for k in band:
-        f_rf = rf["f"][k]
-        flo = min(flos, key=lambda value: abs(value / 2 - f_rf))
-        quad = quads[flo]
-        for path in ("i", "q"):
-            curves["band"][f"gain_{path}_db"].append(float(model.gain_db(path_gain(rf, quad, path, k, f_rf, flo))))
-        s_i_gm = rf["s_hid"][k] - abs(rf["g_m"]["i"][k]) ** 2 * rf["s_rfi"][k]
-        if s_i_gm <= 0:
-            raise MeasureError(f"input-stage noise at {f_rf:.4g} Hz is not above the LNA's share")
-        v2_mix = model.mixer_input_noise(s_i_gm, rf["s_cross"], rf["s_load"], quad["i"]["p"],
-                                         abs(rf["g_m"]["i"][k]), abs(quad["i"]["k_sw"]), abs(rf["z_l_bb"]["i"]))
-        factor = model.cascade_noise_figure(rf["f_lna"][k], v2_mix, rf["h_source"][k])
-        curves["band"]["nf_db"].append(float(model.db10(factor)))
-        curves["band"]["nf_lna_db"].append(float(model.db10(rf["f_lna"][k])))
-        curves["band"]["s11_db"].append(float(20 * np.log10(abs(rf["s11"][k]))))
-    figures["nf_db"] = max(curves["band"]["nf_db"])
-    figures["nf_lna_db"] = max(curves["band"]["nf_lna_db"])
-    figures["s11_db"] = max(curves["band"]["s11_db"])
+        # gain and I/Q at the rx tones
+        iq_gain, iq_phase = [], []
+        for flo in flos:
+            f_rf = measure.rx_tone(flo, measure.LO_CENTRE_HZ[band])
+            index = at(rf["f"], f_rf)
+            h = {path: complex(path_gain(rf, quads[flo], path, index, f_rf, flo)) for path in PATHS}
+            gains[flo] = h
+            imbalance, phase = model.iq_errors(h["i"], h["q"], measure.expected_q_phase(f_rf, flo))
+            iq_gain.append(float(imbalance))
+            iq_phase.append(float(phase))
+            curves["iq"]["flo_hz"].append(flo)
+            curves["iq"]["f_rf_hz"].append(float(f_rf))
+        curves["iq"]["gain_db"] += iq_gain
+        curves["iq"]["phase_deg"] += iq_phase
+        figures[f"gain{suffix}_db"] = min(float(model.gain_db(gains[flo][path])) for flo in flos for path in PATHS)
+        figures[f"iq_gain{suffix}_db"] = model.worst_magnitude(iq_gain)
+        figures[f"iq_phase{suffix}_deg"] = model.worst_magnitude(iq_phase)
 
-    # IIP3 of the LNA at each mixer base and of each input stage, cascaded
-    f1 = at(rf["f"], F1)
-    iip3, iip2 = [], []
-    for path in ("i", "q"):
-        t = tone[path]
-        a_lna = abs(rf["a_lna"][path][f1])
-        lna = min(model.iip3_amplitude(tone["v_pad"], abs(t["v_fund"]), abs(t["v_im3"][f]))
-                  for f in t["v_im3"])
-        own = []
-        for f in t["i_im3"]:
-            g_m = rf["g_m"][path][at(rf["f"], f)]
-            own.append(model.iip3_amplitude(abs(t["v_fund"]), abs(t["i_fund"]), abs(t["i_im3"][f] - g_m * t["v_im3"][f])))
-        iip3.append(float(model.iip3_cascade(lna, min(own), a_lna)))
+        # noise and match over the band, each point with the LO run nearest to it
+        points = [k for k, f in enumerate(rf["f"]) if RF_BAND[band][0] - 1 <= f <= RF_BAND[band][1] + 1]
+        if not points:
+            raise MeasureError(f"the rf analyses hold no point of the {band} band")
+        nf = [model.db10(noise_factor(rf, quads[min(flos, key=lambda flo: abs(flo / 2 - rf["f"][k]))], k))
+              for k in points]
+        figures[f"nf{suffix}_db"] = float(max(nf))
+        figures[f"nf_lna{suffix}_db"] = float(max(model.db10(rf["f_lna"][path][k]) for k in points for path in PATHS))
+        figures[f"s11{suffix}_db"] = float(max(20 * np.log10(abs(rf["s11"][k])) for k in points))
 
-        # IIP2 from the imbalance of the input stage and the quad
-        quad = top[path]
-        leak = quad["leak"]
-        im2 = model.baseband_im2(t["i_d_im2"], t["i_sum_im2"], quad["p_0"], leak)
-        fund = abs(quad["k_sw"]) * abs(t["i_fund"])
-        iip2.append(float(model.iip2_amplitude(tone["v_pad"], fund, im2)))
+        # supply rejection with the quads of the band's top LO
+        rejection = supply(rf, top)
+        figures[f"psrr{suffix}_db"] = float(min(rejection["vdd_bb"][path][0] for path in PATHS))
+        section = curves.setdefault("supply", {"f_hz": [float(f) for f in rf["vdd"]["f"]]})
+        for path in PATHS:
+            section[f"psrr{suffix}_{path}_db"] = [float(x) for x in rejection["vdd"][path]]
 
-        # supply coupling at the rx tone and across frequency
-        for label, key in (("vdd_bb", "psrr"), ("vdd", "psrr_curve")):
-            supply = rf[label]
-            z_l = rf["z_l_bb"][path] if label == "vdd_bb" else np.interp(supply["f"], rf["z_l_f"], rf["z_l"][path])
-            rejection = model.supply_rejection_db(supply["i_d"][path], supply["i_sum"][path], quad["p_0"],
-                                                  leak, z_l, supply["h_load"])
-            curves.setdefault(key, {})[path] = np.atleast_1d(rejection)
-    figures["iip3_dbm"] = float(model.dbm(min(iip3)))
-    figures["iip2_dbm"] = float(model.dbm(min(iip2)))
-    figures["psrr_db"] = float(min(curves["psrr"]["i"][0], curves["psrr"]["q"][0]))
-    curves["supply"] = {"f_hz": [float(f) for f in rf["vdd"]["f"]],
-                        "psrr_i_db": [float(x) for x in curves["psrr_curve"]["i"]],
-                        "psrr_q_db": [float(x) for x in curves["psrr_curve"]["q"]]}
-    del curves["psrr"], curves["psrr_curve"]
+        # linearity from the band's two-tone run, quads of the band's top LO
+        if band in tones:
+            linear[band] = dict(linearity(rf, tones[band], top), f1=tones[band]["f1"])
+            figures[f"iip3{suffix}_dbm"] = min(linear[band]["iip3_dbm"].values())
+            figures[f"iip2{suffix}_dbm"] = min(linear[band]["iip2_dbm"].values())
 
-    # offsets at the top of the band, as rx reads them
+        figures[f"ksw{suffix}"] = min(abs(quads[flo][path]["k_sw"]) for flo in flos for path in PATHS)
+        figures[f"lo_quad{suffix}_mv"] = min(quads[flo][path]["lo_mv"] for flo in flos for path in PATHS)
+    if "high" not in linear:
+        raise MeasureError("no two-tone run in the high band")
+
+    # offsets at the top of the high band, as rx reads them
+    top = quads[max(flo for flo in quads if band_of(flo) == "high")]
     figures["offset_i_mv"] = top["i"]["offset_mv"]
     figures["offset_q_mv"] = top["q"]["offset_mv"]
 
-    # compression of the cascade, third-order estimate
-    v_iip3 = min(iip3)
-    levels = np.arange(-50.0, float(model.dbm(v_iip3)) - 9.0, 1.0)
+    # compression of the cascade in the high band, third-order estimate
+    intercept = figures["iip3_dbm"]
+    levels = np.arange(-50.0, intercept - 9.0, 1.0)
+    emf = float(model.emf_from_dbm(intercept))
     curves["compression"] = {"pin_dbm": [float(x) for x in levels],
-                             "gain_db": [float(model.compression_db(model.amplitude_from_dbm(x), v_iip3)) for x in levels]}
+                             "gain_db": [float(model.compression_db(model.emf_from_dbm(x), emf)) for x in levels]}
 
-    figures["ksw"] = min(abs(quads[flo][path]["k_sw"]) for flo in flos for path in ("i", "q"))
-    figures["lo_quad_mv"] = min(quads[flo][path]["lo_mv"] for flo in flos for path in ("i", "q"))
+    if len(linear) == len(LO_RANGE):
+        curves["span"] = span_curves(rf, quads, linear)
     return figures, curves, gains
 
 
@@ -379,6 +504,52 @@ def chain_gains(folder):
     figures = measure.rx_figures(vectors)
     figures["rf_frequency_hz"] = measure.marker(vectors, "mark_frf")
     return figures
+
+
+def compare_chain(gains, runs):
+    """Model gain against the chain at each chain run, worst of each band.
+
+    runs lists (LO, band, rx figures). The chain's tone must be the model's,
+    since a gain compared at another frequency would agree by chance only.
+    """
+    figures = {}
+    curve = {name: [] for name in ("flo_hz", "f_rf_hz", "model_f_rf_hz", "gain_i_db", "gain_q_db",
+                                   "model_gain_i_db", "model_gain_q_db")}
+    errors = {}
+    for flo, band, rx in runs:
+        f_model = measure.rx_tone(flo, measure.LO_CENTRE_HZ[band])
+        if abs(rx["rf_frequency_hz"] - f_model) > 1.0:
+            raise MeasureError(f"the chain at LO {flo:.6g} Hz ran its tone at {rx['rf_frequency_hz']:.6g} Hz, "
+                               f"the model's is at {f_model:.6g} Hz")
+        if flo not in gains:
+            raise MeasureError(f"no model gain at LO {flo:.6g} Hz")
+        curve["flo_hz"].append(flo)
+        curve["f_rf_hz"].append(float(rx["rf_frequency_hz"]))
+        curve["model_f_rf_hz"].append(float(f_model))
+        for path in PATHS:
+            modelled = float(model.gain_db(gains[flo][path]))
+            curve[f"gain_{path}_db"].append(float(rx[f"gain_{path}_db"]))
+            curve[f"model_gain_{path}_db"].append(modelled)
+            errors.setdefault(band, []).append(modelled - rx[f"gain_{path}_db"])
+    for band, values in errors.items():
+        suffix = SUFFIX[band]
+        chain = [curve[f"gain_{path}_db"][k] for k, flo in enumerate(curve["flo_hz"]) if band_of(flo) == band
+                 for path in PATHS]
+        figures[f"chain_gain{suffix}_db"] = min(chain)
+        figures[f"gain_error{suffix}_db"] = model.worst_magnitude(values)
+    return figures, curve
+
+
+def source_commit(root):
+    """Commit of the project tree and whether it was clean, or None for both outside git."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True)
+        status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True)
+    except OSError:
+        return {"hash": None, "clean": None}
+    if head.returncode != 0 or status.returncode != 0:
+        return {"hash": None, "clean": None}
+    return {"hash": head.stdout.strip(), "clean": status.stdout.strip() == ""}
 
 
 # ---------------------------------------------------------------------------
@@ -393,39 +564,38 @@ def main():
         return 2
     seed = os.environ.get("SIGNOFF_SEED", "")
     nominal = seed == ""
-    flos = FLO_NOMINAL if nominal else FLO_SAMPLE
+    flos = LO_NOMINAL if nominal else LO_SAMPLE
+    bands = tuple(TONE_PAIR) if nominal else ("high",)
 
     try:
+        commit = source_commit(root)
         runner = Runner(root, folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
         temp = float(os.environ["SIGNOFF_TEMP"])
         v_t = BOLTZMANN_OVER_Q * (temp + 273.15)
         rf = rf_block(runner.run("rf", "benches/model_rf.sp", {}, RF_OUTPUTS), v_t)
         r_emitter = v_t / rf["i_emitter"]
         stand_in = {"vqe": rf["v_emitter"] + rf["i_emitter"] * r_emitter, "rqe": r_emitter,
-                    "emf": 2 * float(model.amplitude_from_dbm(TONE_DBM))}
-        tone = tone_block(runner.run("tone", "benches/model_tone.sp", stand_in, ("tone.raw",)))
+                    "emf": float(model.emf_from_dbm(TONE_DBM))}
+        tones = {}
+        for band in bands:
+            f1, f2 = TONE_PAIR[band]
+            folder_tone = runner.run(f"tone_{band}", "benches/model_tone.sp", dict(stand_in, f1=f1, f2=f2), ("tone.raw",))
+            tones[band] = tone_block(folder_tone, f1, f2)
         quads = {flo: lo_block(runner.run(f"lo_{flo / 1e9:.2f}", "benches/model_lo.sp", {"flo": flo}, ("lo.raw",)), flo)
                  for flo in flos}
-        figures, curves, gains = evaluate(rf, tone, quads, flos, v_t)
+        figures, curves, gains = evaluate(rf, tones, quads, v_t)
 
         if nominal:
-            chain = {"flo_hz": [], "f_rf_hz": [], "gain_i_db": [], "gain_q_db": []}
-            errors = []
-            for flo in flos:
-                rx = chain_gains(runner.run(f"rx_{flo / 1e9:.2f}", "benches/rx.sp", {"flo": flo}, ("rx.raw",)))
-                chain["flo_hz"].append(flo)
-                chain["f_rf_hz"].append(rx["rf_frequency_hz"])
-                chain["gain_i_db"].append(rx["gain_i_db"])
-                chain["gain_q_db"].append(rx["gain_q_db"])
-                for path in ("i", "q"):
-                    errors.append(float(model.gain_db(gains[flo][path])) - rx[f"gain_{path}_db"])
-            figures["chain_gain_db"] = min(chain["gain_i_db"] + chain["gain_q_db"])
-            figures["gain_error_db"] = model.worst_magnitude(errors)
-            curves["chain"] = chain
+            runs = []
+            for flo, band in CHAIN:
+                params = {"flo": flo, "flo_mid": measure.LO_CENTRE_HZ[band]}
+                runs.append((flo, band, chain_gains(runner.run(f"rx_{flo / 1e9:.2f}", "benches/rx.sp", params, ("rx.raw",)))))
+            chain_figures, curves["chain"] = compare_chain(gains, runs)
+            figures.update(chain_figures)
 
         record = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": int(seed) if seed else None,
-                  "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": temp,
-                  "figures": figures, **curves}
+                  "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": temp, "commit": commit,
+                  "lo_runs_hz": sorted(quads), "figures": figures, **curves}
         with open(os.path.join(folder, "model.json"), "w") as handle:
             json.dump(record, handle, indent=1)
         measure.emit(figures)

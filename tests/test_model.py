@@ -236,13 +236,28 @@ def test_db10_of_two():
 # Linearity
 # ---------------------------------------------------------------------------
 
-def test_dbm_of_pad_amplitudes():
-    assert model.dbm(math.sqrt(0.1)) == pytest.approx(0.0, abs=1e-12)
-    assert model.dbm(0.2236) == pytest.approx(10 * math.log10(0.2236 ** 2 / 0.1), abs=1e-12)
-    assert model.dbm(0.2236) == pytest.approx(-3.0106, abs=1e-4)
-    assert model.dbm(0.2) - model.dbm(0.1) == pytest.approx(6.0206, abs=1e-4)
-    assert model.amplitude_from_dbm(-3.0) == pytest.approx(math.sqrt(0.1 * 10 ** -0.3), rel=1e-12, abs=0)
-    assert model.amplitude_from_dbm(model.dbm(0.0123)) == pytest.approx(0.0123, rel=1e-12, abs=0)
+def test_source_dbm_of_a_matched_source():
+    # matched: the pad sees half the EMF, and v^2 / (2 R_S) is the available power
+    assert model.source_dbm(math.sqrt(0.1), 0.5) == pytest.approx(0.0, abs=1e-12)
+    assert model.source_dbm(0.2236, 0.5) == pytest.approx(-3.0106, abs=1e-4)
+    assert model.source_dbm(0.2, 0.5) - model.source_dbm(0.1, 0.5) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_source_dbm_refers_the_pad_to_the_available_power():
+    # S11 of -17 dB at zero phase lifts the pad voltage by 1.148 dB over a
+    # matched input, so the same pad intercept is that much less source power
+    gamma = 10 ** (-17 / 20)
+    h_pad = (1 + gamma) / 2
+    shift = model.source_dbm(0.1, 0.5) - model.source_dbm(0.1, h_pad)
+    assert shift == pytest.approx(20 * math.log10(1 + gamma), abs=1e-12)
+    assert shift == pytest.approx(1.148, abs=1e-3)
+    assert model.source_dbm(0.1, 1j * h_pad) == pytest.approx(model.source_dbm(0.1, h_pad), abs=1e-12)
+
+
+def test_emf_from_dbm():
+    assert model.emf_from_dbm(-3.0) == pytest.approx(math.sqrt(0.4 * 10 ** -0.3), rel=1e-12, abs=0)
+    assert model.emf_from_dbm(-40.0) == pytest.approx(6.325e-3, rel=1e-3)
+    assert model.source_dbm(model.emf_from_dbm(-12.3) / 2, 0.5) == pytest.approx(-12.3, abs=1e-12)
 
 
 def test_two_tone_products_of_a_cubic():
@@ -297,7 +312,8 @@ def test_twice_the_imbalance_moves_iip2_by_6_db():
     fund, v = 0.5, 0.01
     one = model.baseband_im2(2e-6, 0.0, 0.1, 0.0)
     two = model.baseband_im2(4e-6, 0.0, 0.1, 0.0)
-    change = model.dbm(model.iip2_amplitude(v, fund, one)) - model.dbm(model.iip2_amplitude(v, fund, two))
+    change = (model.source_dbm(model.iip2_amplitude(v, fund, one), 0.5)
+              - model.source_dbm(model.iip2_amplitude(v, fund, two), 0.5))
     assert change == pytest.approx(6.0206, abs=1e-4)
 
 
@@ -320,7 +336,7 @@ def test_compression_of_a_cubic_stage():
 def test_1_db_compression_sits_9_6_db_below_iip3():
     v_1db = 0.4 * math.sqrt(1 - 10 ** (-1 / 20))
     assert model.compression_db(v_1db, 0.4) == pytest.approx(-1.0, abs=1e-12)
-    assert model.dbm(0.4) - model.dbm(v_1db) == pytest.approx(9.64, abs=0.01)
+    assert model.source_dbm(0.4, 0.5) - model.source_dbm(v_1db, 0.5) == pytest.approx(9.64, abs=0.01)
 
 
 def test_compression_refuses_the_input_beyond_the_cubic_peak():
@@ -405,9 +421,11 @@ BAD_CALLS = {
     "cascade factor below 1":     lambda: model.cascade_noise_figure(0.9, 1e-18, 4.0),
     "cascade negative density":   lambda: model.cascade_noise_figure(1.5, -1e-18, 4.0),
     "db10 zero":                  lambda: model.db10(0.0),
-    "dbm zero":                   lambda: model.dbm(0.0),
-    "dbm nan":                    lambda: model.dbm(NAN),
-    "amplitude_from_dbm nan":     lambda: model.amplitude_from_dbm(NAN),
+    "source_dbm zero":            lambda: model.source_dbm(0.0, 0.5),
+    "source_dbm nan":             lambda: model.source_dbm(NAN, 0.5),
+    "source_dbm zero pad":        lambda: model.source_dbm(0.1, 0.0),
+    "source_dbm shape":           lambda: model.source_dbm([0.1, 0.2], [0.5, 0.5, 0.5]),
+    "emf_from_dbm nan":           lambda: model.emf_from_dbm(NAN),
     "iip3 zero im3":              lambda: model.iip3_amplitude(0.01, 1.0, 0.0),
     "iip3 zero input":            lambda: model.iip3_amplitude(0.0, 1.0, 1e-3),
     "iip3 nan":                   lambda: model.iip3_amplitude(0.01, NAN, 1e-3),
@@ -420,6 +438,9 @@ BAD_CALLS = {
     "pair_steering no step":      lambda: model.pair_steering(1e-6, 1e-6, 1e-3, 1e-3, 0.0, 0.0),
     "pair_steering nan":          lambda: model.pair_steering(NAN, 1e-6, 1e-3, 1e-3, 1e-5, 1e-5),
     "pair_steering not crossing": lambda: model.pair_steering(3e-3, 3e-3, 1e-3, 1e-3, 1e-5, 1e-5),
+    "pair_steering latched":      lambda: latched_pair(math.tanh(4.0), 0.0),
+    "pair_steering latched b":    lambda: latched_pair(0.0, -math.tanh(4.0)),
+    "pair_steering half switched": lambda: latched_pair(0.3, 0.0),
     "pair_offsets zero V_T":      lambda: model.pair_offsets(0.01, 0.01, 0.0, 0.0),
     "imbalance short record":     lambda: model.quasi_static_imbalance([0.1], 0.0, 0.0, 0.025),
     "imbalance nan":              lambda: model.quasi_static_imbalance([0.1, NAN, -0.1], 0.0, 0.0, 0.025),
@@ -432,6 +453,12 @@ BAD_CALLS = {
 }
 
 
+def latched_pair(t_a, t_b):
+    i_a, i_b, di_a, di_b = 1.10e-3, 1.08e-3, 10e-6, 10e-6
+    s_op = i_a * t_a + i_b * t_b
+    return model.pair_steering(s_op, s_op + di_a * t_a - di_b * t_b, i_a, i_b, di_a, di_b)
+
+
 @pytest.mark.parametrize("call", BAD_CALLS.values(), ids=BAD_CALLS.keys())
 def test_bad_input_raises(call):
     with pytest.raises(MeasureError):
@@ -442,7 +469,7 @@ def test_bad_input_raises(call):
 # Quad imbalance from its pair offsets
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("t_a, t_b", [(0.01, -0.02), (-0.02, 0.01), (0.0, 0.03)])
+@pytest.mark.parametrize("t_a, t_b", [(0.01, -0.02), (-0.02, 0.01), (0.0, 0.03), (0.24, -0.24)])
 def test_pair_steering_recovers_both_pairs(t_a, t_b):
     i_a, i_b, di_a, di_b = 1.10e-3, 1.08e-3, 10e-6, 9.5e-6
     s_op = i_a * t_a + i_b * t_b

@@ -86,14 +86,14 @@ def test_ascii_complex_case():
 
 def test_missing_block_output_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such raw file"):
-        model_bench.tone_block(str(tmp_path))
+        model_bench.tone_block(str(tmp_path), 5.75e9, 5.80e9)
 
 
 def test_garbled_block_output_fails(tmp_path):
     with open(tmp_path / "tone.raw", "w") as handle:
         handle.write("Title: cut short\nNo. Variables: 2\n")
     with pytest.raises(MeasureError):
-        model_bench.tone_block(str(tmp_path))
+        model_bench.tone_block(str(tmp_path), 5.75e9, 5.80e9)
 
 
 def test_block_output_without_a_vector_fails(tmp_path):
@@ -135,7 +135,7 @@ def test_q_quad_lags_i_by_a_quarter_period(tmp_path):
 
 
 def test_two_tone_products(tmp_path):
-    f1, f2 = model_bench.F1, model_bench.F2
+    f1, f2 = model_bench.TONE_PAIR["high"]
     time = np.arange(0, 22e-9, 1e-12)
     tone = lambda amplitude, frequency: amplitude * np.cos(2 * math.pi * frequency * time)
     pad = tone(3e-3, f1) + tone(3e-3, f2)
@@ -145,7 +145,7 @@ def test_two_tone_products(tmp_path):
                "i(vsip)": 1.1e-3 + current / 2, "i(vsin)": 1.1e-3 - current / 2,
                "i(vsqp)": 1.1e-3 + current / 2, "i(vsqn)": 1.1e-3 - current / 2}
     write_raw(str(tmp_path / "tone.raw"), vectors)
-    block = model_bench.tone_block(str(tmp_path))
+    block = model_bench.tone_block(str(tmp_path), f1, f2)
     assert block["v_pad"] == pytest.approx(3e-3, rel=1e-4)
     assert abs(block["i"]["v_fund"]) == pytest.approx(21e-3, rel=1e-4)
     assert abs(block["i"]["v_im3"][2 * f1 - f2]) == pytest.approx(2e-6, rel=1e-3)
