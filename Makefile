@@ -60,12 +60,11 @@ compression: layout
 crossings: layout
 	signoff sim crossings/tacrx_crossings.toml lna div op bias mixgm rx -j $(JOBS) --out build/signoff/crossings
 
-# model at the three corners with its tt samples, then the datasheet plots.
-# No --corner: a corner list runs the mismatch samples at every corner
-# listed, while the rows hold them at tt alone.
-datasheet: layout
-	signoff sim signoff/tacrx.toml model -j $(JOBS) --out build/signoff/datasheet
-	$(PYTHON) -m tacrx.datasheet build/signoff/datasheet doc/plots
+# datasheet tables and curves from one whole sign-off run and its model runs:
+# make datasheet RUN=build/signoff/tacrx (generated, committed)
+RUN ?= build/signoff/tacrx
+datasheet:
+	$(PYTHON) -m tacrx.datasheet $(RUN) doc/plots doc/datasheet_tables.rst --config signoff/tacrx.toml
 
 clean:
 	rm -rf build

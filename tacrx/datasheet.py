@@ -1,11 +1,16 @@
 # ---------------------------------------------------------------------------
-# datasheet.py  datasheet curves from the model bench runs
+# datasheet.py  datasheet tables and curves from one sign-off run
 # ---------------------------------------------------------------------------
-"""python3 -m tacrx.datasheet RUN_FOLDER PLOT_FOLDER"""
+"""python3 -m tacrx.datasheet RUN_FOLDER PLOT_FOLDER TABLES_RST [--config CONFIG]"""
 
+import argparse
+import csv
 import json
+import math
 import os
+import re
 import sys
+import tomllib
 
 import matplotlib
 
@@ -17,6 +22,16 @@ from PIL import Image
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f4e8c", "ss_cold": "#2a9d8f", "ff_hot": "#c0392b"}
+CONFIG  = "signoff/tacrx.toml"
+
+# bands and their LO ranges
+BANDS = {
+    "high": {"title": "Specified band, 5.725 to 5.825 GHz", "rf": (5.725e9, 5.825e9), "lo": (11.45e9, 11.65e9)},
+    "low":  {"title": "Band option, 5.15 to 5.35 GHz", "rf": (5.15e9, 5.35e9), "lo": (10.30e9, 10.70e9)},
+    "span": {"title": "Whole span, 5.15 to 5.85 GHz", "rf": (5.15e9, 5.85e9), "lo": (10.30e9, 11.70e9)},
+}
+LOW_CENTRE_HZ = 10.5e9
+TONE_TOLERANCE_HZ = 1.0
 
 # limits of the specification's rows s11, iq_gain, iq_phase and psrr
 S11_MAX_DB = -9.0
@@ -29,17 +44,37 @@ DPI = 100
 
 # section, abscissa, ordinates
 NOMINAL_ARRAYS = {
-    "band":        ("f_hz", ("gain_i_db", "gain_q_db", "nf_db", "s11_db")),
-    "supply":      ("f_hz", ("psrr_i_db", "psrr_q_db")),
+    "span":        ("f_hz", ("flo_hz", "interpolated", "gain_i_db", "gain_q_db", "iq_gain_db", "iq_phase_deg",
+                             "nf_db", "nf_lna_db", "s11_db", "iip3_dbm", "iip3_interpolated")),
+    "supply":      ("f_hz", ("psrr_i_db", "psrr_q_db", "psrr_low_i_db", "psrr_low_q_db")),
     "compression": ("pin_dbm", ("gain_db",)),
+    "iq":          ("flo_hz", ("f_rf_hz", "gain_db", "phase_deg")),
+    "chain":       ("flo_hz", ("f_rf_hz", "model_f_rf_hz", "gain_i_db", "gain_q_db",
+                               "model_gain_i_db", "model_gain_q_db")),
 }
 SAMPLE_ARRAYS = {
-    "iq": ("flo_hz", ("gain_db", "phase_deg")),
+    "iq":     ("flo_hz", ("f_rf_hz", "gain_db", "phase_deg")),
+    "supply": ("f_hz", ("psrr_i_db", "psrr_q_db", "psrr_low_i_db", "psrr_low_q_db")),
 }
-OPTIONAL_ARRAYS = {
-    "chain":  ("flo_hz", ("f_rf_hz", "gain_i_db", "gain_q_db")),
-    "supply": ("f_hz", ("psrr_i_db", "psrr_q_db")),
-}
+
+# model figures of the tables: name, label, unit, worst (min or max), in samples too
+MODEL_FIGURES = (
+    ("gain{}_db",       "Conversion gain, model, worse of I and Q",        "dB",  min, True),
+    ("chain_gain{}_db", "Conversion gain, rx chain at the model's tone",   "dB",  min, False),
+    ("gain_error{}_db", "Model against the rx chain, magnitude",           "dB",  max, False),
+    ("nf{}_db",         "Cascaded noise figure, estimate, worst in band",  "dB",  max, True),
+    ("nf_lna{}_db",     "LNA noise figure, worst in band",                 "dB",  max, True),
+    ("s11{}_db",        "Input reflection S11, worst in band",             "dB",  max, True),
+    ("iip3{}_dbm",      "IIP3, available source power",                    "dBm", min, False),
+    ("iip2{}_dbm",      "IIP2, available source power",                    "dBm", min, False),
+    ("iq_gain{}_db",    "I/Q gain imbalance, magnitude",                   "dB",  max, True),
+    ("iq_phase{}_deg",  "I/Q phase error, magnitude",                      "deg", max, True),
+    ("psrr{}_db",       "Supply rejection at 20 MHz, worse of I and Q",    "dB",  min, True),
+)
+SUFFIX = {"high": "", "low": "_low"}
+
+# IIP2 comes from the high band's two-tone run, which samples make too
+SAMPLE_ONLY_HIGH = {"iip2_dbm"}
 
 
 class DatasheetError(RuntimeError):
@@ -47,7 +82,7 @@ class DatasheetError(RuntimeError):
 
 
 # ---------------------------------------------------------------------------
-# Run records
+# Model records
 # ---------------------------------------------------------------------------
 
 class Run:
@@ -57,6 +92,8 @@ class Run:
         self.seed = record["seed"]
         self.vdd = record.get("vdd")
         self.temp = record.get("temp")
+        self.commit = record.get("commit")
+        self.figures = record.get("figures", {})
         self.arrays = {}
 
     def label(self):
@@ -92,6 +129,16 @@ def read_arrays(path, record, section, abscissa, ordinates):
     return arrays
 
 
+def required_figures(seed):
+    names = []
+    for band, suffix in SUFFIX.items():
+        for pattern, _, _, _, in_samples in MODEL_FIGURES:
+            name = pattern.format(suffix)
+            if seed is None or in_samples or (band == "high" and name in SAMPLE_ONLY_HIGH):
+                names.append(name)
+    return names
+
+
 def read_run(path):
     try:
         with open(path) as handle:
@@ -109,27 +156,50 @@ def read_run(path):
     if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int)):
         raise DatasheetError(f"{path}: seed must be null or an integer, not {seed!r}")
 
+    # a run with no commit cannot feed the datasheet
+    commit = record.get("commit")
+    if not isinstance(commit, dict) or not isinstance(commit.get("hash"), str) \
+            or not re.fullmatch(r"[0-9a-f]{40}", commit["hash"]):
+        raise DatasheetError(f"{path}: no commit recorded, so the run cannot feed the datasheet")
+    if commit.get("clean") is not True:
+        raise DatasheetError(f"{path}: the tree of commit {commit['hash'][:7]} held uncommitted changes")
+
+    figures = record.get("figures")
+    if not isinstance(figures, dict):
+        raise DatasheetError(f"{path}: no figures")
+    for name in required_figures(seed):
+        value = figures.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DatasheetError(f"{path}: figure {name} is missing or not a number")
+
     run = Run(path, record)
     required = NOMINAL_ARRAYS if seed is None else SAMPLE_ARRAYS
     for section, (abscissa, ordinates) in required.items():
         run.arrays[section] = read_arrays(path, record, section, abscissa, ordinates)
-    for section, (abscissa, ordinates) in OPTIONAL_ARRAYS.items():
-        if section in record and section not in run.arrays:
-            run.arrays[section] = read_arrays(path, record, section, abscissa, ordinates)
+
+    if seed is None:
+        chain = run.arrays["chain"]
+        for flo, chain_tone, model_tone in zip(chain["flo_hz"], chain["f_rf_hz"], chain["model_f_rf_hz"]):
+            if abs(chain_tone - model_tone) > TONE_TOLERANCE_HZ:
+                raise DatasheetError(f"{path}: the rx chain at LO {ghz(flo)} ran its tone at {ghz(chain_tone)}, "
+                                     f"the model's is at {ghz(model_tone)}")
     return run
 
 
 def find_runs(folder):
-    """Return ({corner: nominal run}, [sample runs]) of every model.json below folder."""
-    if not os.path.isdir(folder):
-        raise DatasheetError(f"{folder}: no such run folder")
+    """Return ({corner: nominal run}, [sample runs], commit) of the model runs of one sign-off run."""
+    model_folder = os.path.join(folder, "spec", "model")
+    if not os.path.isdir(model_folder):
+        raise DatasheetError(f"{folder}: no model runs (spec/model)")
     paths = []
-    for root, folders, files in os.walk(folder):
-        folders.sort()
-        if "model.json" in files:
-            paths.append(os.path.join(root, "model.json"))
+    for name in sorted(os.listdir(model_folder)):
+        path = os.path.join(model_folder, name, "model.json")
+        if os.path.isdir(os.path.join(model_folder, name)):
+            if not os.path.exists(path):
+                raise DatasheetError(f"{os.path.join(model_folder, name)}: holds no model.json")
+            paths.append(path)
     if not paths:
-        raise DatasheetError(f"{folder}: holds no model.json")
+        raise DatasheetError(f"{model_folder}: holds no model.json")
 
     nominal = {}
     samples = []
@@ -149,36 +219,261 @@ def find_runs(folder):
         raise DatasheetError(f"{folder}: no nominal run of {', '.join(missing)}")
     if not samples:
         raise DatasheetError(f"{folder}: no mismatch sample")
+    commits = {run.commit["hash"] for run in list(nominal.values()) + samples}
+    if len(commits) != 1:
+        raise DatasheetError(f"{folder}: the model runs come from commits {', '.join(sorted(c[:7] for c in commits))}")
     samples.sort(key=lambda run: (CORNERS.index(run.corner), run.seed))
-    return nominal, samples
+    return nominal, samples, commits.pop()
+
+
+# ---------------------------------------------------------------------------
+# Sign-off report, values and rows
+# ---------------------------------------------------------------------------
+
+def read_report(folder):
+    """Verdict, row items and row figures of report.json."""
+    path = os.path.join(folder, "report.json")
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise DatasheetError(f"{path}: unreadable ({error})")
+    if not isinstance(report, dict) or not isinstance(report.get("verdict"), str):
+        raise DatasheetError(f"{path}: no verdict")
+    spec = report.get("checks", {}).get("spec") if isinstance(report.get("checks"), dict) else None
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise DatasheetError(f"{path}: no spec check")
+    items = {}
+    for item in spec["items"]:
+        if not isinstance(item, dict) or not isinstance(item.get("name"), str) or not isinstance(item.get("status"), str):
+            raise DatasheetError(f"{path}: a spec item without its name or status")
+        items[item["name"]] = item
+    figures = report.get("figures")
+    if not isinstance(figures, dict):
+        raise DatasheetError(f"{path}: no figures")
+    return {"path": path, "name": report.get("name"), "verdict": report["verdict"], "items": items, "figures": figures}
+
+
+def read_values(folder):
+    """{row: [(where, value, unit, netlist)]} of spec/values.csv."""
+    path = os.path.join(folder, "spec", "values.csv")
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise DatasheetError(f"{path}: unreadable ({error})")
+    values = {}
+    for number, row in enumerate(rows, start=2):
+        try:
+            value = float(row["value"])
+            entry = (row["where"].strip(), value, row["unit"], row["netlist"])
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"{path}: line {number} is not row, where, value, unit, netlist")
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: line {number} holds {row['value']}")
+        values.setdefault(row["row"], []).append(entry)
+    if not values:
+        raise DatasheetError(f"{path}: holds no value")
+    return values
+
+
+def read_rows(config):
+    """Every [[spec]] row of a configuration and the files it includes, in order."""
+    rows = []
+
+    def load(path, seen):
+        if path in seen:
+            raise DatasheetError(f"{path}: included twice")
+        seen.add(path)
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{path}: unreadable ({error})")
+        include = data.get("include", [])
+        for name in [include] if isinstance(include, str) else include:
+            load(name if os.path.isabs(name) else os.path.join(root, name), seen)
+        rows.extend(data.get("spec", []))
+
+    # include paths are relative to the project's root, where the command runs
+    root = os.getcwd()
+    load(os.path.abspath(config), set())
+    for row in rows:
+        if not isinstance(row.get("name"), str) or not isinstance(row.get("figure"), str):
+            raise DatasheetError(f"{config}: a [[spec]] row without its name or figure")
+    return rows
+
+
+def band_of_row(row):
+    """high, low or span, from the row's LO conditions, its name or its model figure."""
+    at = row.get("at", {})
+    flos = at.get("flo", [])
+    flos = [float(flo) for flo in (flos if isinstance(flos, list) else [flos])]
+    if row["name"].endswith("_lowband") or row["figure"].startswith("model.") and "_low_" in row["figure"]:
+        return "low"
+    if "span" in row["name"]:
+        return "span"
+    if float(at.get("flo_mid", 0.0)) == LOW_CENTRE_HZ:
+        return "low"
+    if not flos:
+        return "high"
+    inside = [band for band in ("high", "low")
+              if all(BANDS[band]["lo"][0] - 1 <= flo <= BANDS[band]["lo"][1] + 1 for flo in flos)]
+    return inside[0] if inside else "span"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"min {row['min']:g}")
+    if "max" in row:
+        parts.append(f"max {row['max']:g}")
+    text = ", ".join(parts) or "none"
+    return f"{text} (stretch)" if row.get("stretch") else text
+
+
+def worst(row, values):
+    """Worst value on the side of the row's limit; the largest when it has none."""
+    if "min" in row and "max" in row:
+        middle = (row["min"] + row["max"]) / 2
+        return max(values, key=lambda value: abs(value - middle))
+    if "min" in row:
+        return min(values)
+    return max(values)
+
+
+def number(value, digits=4):
+    if value == 0 or 1e-3 <= abs(value) < 1e5:
+        return f"{value:.{digits}g}"
+    return f"{value:.{digits - 1}e}"
+
+
+def row_entry(row, report, values):
+    """Cells of one electrical-characteristics line."""
+    name = row["name"]
+    if name not in report["items"]:
+        raise DatasheetError(f"{report['path']}: row {name} is not in the report")
+    if name not in values:
+        raise DatasheetError(f"spec/values.csv: row {name} has no value")
+    readings = values[name]
+    unit = row.get("unit", readings[0][2]) or ""
+    source = "model" if row["figure"].startswith("model.") else readings[0][3]
+    corners = []
+    if row.get("samples"):
+        samples = [value for where, value, _, _ in readings if "sample" in where]
+        if not samples:
+            raise DatasheetError(f"spec/values.csv: row {name} has no sample value")
+        statistic = row.get("statistic", "worst")
+        figure = report["figures"].get(f"spec.{name}")
+        if isinstance(figure, bool) or not isinstance(figure, (int, float)):
+            raise DatasheetError(f"{report['path']}: no figure spec.{name}")
+        corners = ["", "", ""]
+        sampled = f"{number(figure)} ({statistic} of {len(samples)})"
+    else:
+        for corner in CORNERS:
+            at_corner = [value for where, value, _, _ in readings if where.split()[0] == corner and "sample" not in where]
+            # a window row, such as the divide ratio, needs the digits inside its limits
+            digits = 6 if "min" in row and "max" in row else 4
+            corners.append(number(worst(row, at_corner), digits) if at_corner else "")
+        if not any(corners):
+            raise DatasheetError(f"spec/values.csv: row {name} has no nominal value")
+        sampled = ""
+    return [row.get("about", name), limit_text(row)] + corners + [sampled, unit, source,
+                                                                 report["items"][name]["status"]]
+
+
+def list_table(header, lines, widths):
+    text = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(w) for w in widths)}", ""]
+    for cells in [header] + lines:
+        for index, cell in enumerate(cells):
+            text.append(f"   {'*' if index == 0 else ' '} - {cell}".rstrip())
+    return text + [""]
+
+
+def model_lines(nominal, samples, band):
+    lines = []
+    suffix = SUFFIX[band]
+    for pattern, label, unit, pick, in_samples in MODEL_FIGURES:
+        name = pattern.format(suffix)
+        cells = [label] + [number(nominal[corner].figures[name]) for corner in CORNERS]
+        sampled = [run.figures[name] for run in samples if name in run.figures]
+        if sampled:
+            value = pick(sampled, key=abs) if unit in ("dB", "deg") and pick is max else pick(sampled)
+            cells.append(f"{number(value)} (worst of {len(sampled)})")
+        else:
+            cells.append("")
+        lines.append(cells + [unit])
+    return lines
+
+
+def tables(run_folder, config, report, values, rows, nominal, samples, commit):
+    """Text of the generated .rst."""
+    run_name = os.path.normpath(run_folder)
+    text = [
+        ".. ---------------------------------------------------------------------------",
+        ".. datasheet_tables.rst  generated tables of the datasheet",
+        ".. ---------------------------------------------------------------------------",
+        "",
+        f"These tables are generated by ``make datasheet`` (``tacrx/datasheet.py``) from the report of",
+        f"``signoff run {config}`` in ``{run_name}`` (verdict {report['verdict']}) and the model",
+        f"runs of that run, on commit {commit[:7]} ({commit}). They are not edited by hand.",
+        "",
+    ]
+    header = ["Parameter", "Limit", "tt", "ss_cold", "ff_hot", "Samples", "Unit", "Source", "Status"]
+    widths = [30, 12, 8, 8, 8, 12, 6, 9, 7]
+    grouped = {band: [] for band in BANDS}
+    for row in rows:
+        grouped[band_of_row(row)].append(row_entry(row, report, values))
+    number_of = 0
+    for band, lines in grouped.items():
+        if not lines:
+            continue
+        number_of += 1
+        title = f"4.{number_of} {BANDS[band]['title']}"
+        text += [title, "-" * len(title), "",
+                 "The rows of the specification and of this configuration are listed below, with the",
+                 "worst value at each corner on the side of the limit and the judged figure of the",
+                 "mismatch samples.", ""]
+        text += list_table(header, lines, widths)
+
+    for band in ("high", "low"):
+        number_of += 1
+        title = f"4.{number_of} Model, {BANDS[band]['title'][0].lower()}{BANDS[band]['title'][1:]}"
+        text += [title, "-" * len(title), "",
+                 "The model's own figures at each corner and the worst of its mismatch samples are",
+                 "listed below. The noise figure is an estimate.", ""]
+        text += list_table(["Figure", "tt", "ss_cold", "ff_hot", "Samples", "Unit"],
+                           model_lines(nominal, samples, band), [36, 9, 9, 9, 16, 6])
+    return "\n".join(text)
 
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
-def worst_psrr_sample(samples):
+def worst_psrr_sample(samples, band="high"):
     """Sample with the least supply rejection over I, Q and frequency, or None."""
-    worst = None
+    suffix = SUFFIX[band]
+    worst_run = None
     for run in samples:
         if "supply" not in run.arrays:
             continue
         supply = run.arrays["supply"]
-        least = min(supply["psrr_i_db"].min(), supply["psrr_q_db"].min())
-        if worst is None or least < worst[0]:
-            worst = (least, run)
-    return None if worst is None else worst[1]
+        least = min(supply[f"psrr{suffix}_i_db"].min(), supply[f"psrr{suffix}_q_db"].min())
+        if worst_run is None or least < worst_run[0]:
+            worst_run = (least, run)
+    return None if worst_run is None else worst_run[1]
 
 
 def worst_iq(samples, name):
     """(value, run, LO frequency) of the largest I/Q error magnitude."""
-    worst = None
+    found = None
     for run in samples:
         iq = run.arrays["iq"]
         for flo, value in zip(iq["flo_hz"], iq[name]):
-            if worst is None or abs(value) > abs(worst[0]):
-                worst = (value, run, flo)
-    return worst
+            if found is None or abs(value) > abs(found[0]):
+                found = (value, run, flo)
+    return found
 
 
 def gain_change(pin_dbm, gain_db):
@@ -204,50 +499,42 @@ def ghz(hertz):
     return f"{hertz / 1e9:.4g} GHz"
 
 
-def span(values, unit, digits=2):
-    return f"{values.min():.{digits}f} to {values.max():.{digits}f} {unit}"
-
-
-def summary(folder, nominal, samples):
-    lines = [f"runs under {folder}: nominal {', '.join(CORNERS)}, {len(samples)} mismatch samples"]
+def summary(folder, nominal, samples, commit):
+    lines = [f"runs under {folder} on commit {commit[:7]}: nominal {', '.join(CORNERS)}, "
+             f"{len(samples)} mismatch samples"]
 
     def line(corner, figure, text):
         lines.append(f"{corner:<8} {figure:<26} {text}")
 
     for corner in CORNERS:
         run = nominal[corner]
-        band = run.arrays["band"]
-        supply = run.arrays["supply"]
+        span = run.arrays["span"]
         compression = run.arrays["compression"]
-        frequencies = f"over {ghz(band['f_hz'].min())} to {ghz(band['f_hz'].max())}"
+        exact = int(np.sum(span["interpolated"] == 0))
         line(corner, "conditions", f"{run.vdd} V, {run.temp} C, {os.path.relpath(run.path, folder)}")
-        line(corner, "gain I, model", f"{span(band['gain_i_db'], 'dB')} {frequencies}")
-        line(corner, "gain Q, model", f"{span(band['gain_q_db'], 'dB')} {frequencies}")
-        line(corner, "cascaded NF, estimate", f"{span(band['nf_db'], 'dB')} {frequencies}")
-        line(corner, "S11, model", f"worst {band['s11_db'].max():.2f} dB {frequencies}")
-        line(corner, "PSRR, model",
-             f"least {min(supply['psrr_i_db'].min(), supply['psrr_q_db'].min()):.2f} dB "
-             f"over {supply['f_hz'].min() / 1e6:g} to {supply['f_hz'].max() / 1e6:g} MHz")
+        line(corner, "span, model",
+             f"gain {min(span['gain_i_db'].min(), span['gain_q_db'].min()):.2f} dB least, "
+             f"NF {span['nf_db'].max():.2f} dB worst, S11 {span['s11_db'].max():.2f} dB worst, "
+             f"{exact} of {span['f_hz'].size} points at their own LO run")
         levels, change = gain_change(compression["pin_dbm"], compression["gain_db"])
         point = compression_point(compression["pin_dbm"], compression["gain_db"])
         reached = "not reached" if point is None else f"{point:.1f} dBm"
-        line(corner, "compression, model",
-             f"{change[-1]:+.3f} dB at {levels[-1]:.1f} dBm, 1 dB point {reached}")
-        if "chain" in run.arrays:
-            chain = run.arrays["chain"]
-            worst = np.minimum(chain["gain_i_db"], chain["gain_q_db"])
-            points = ", ".join(f"{gain:.2f} dB at LO {ghz(flo)}" for flo, gain in zip(chain["flo_hz"], worst))
-            line(corner, "gain, rx chain", f"worse of I and Q {points}")
+        line(corner, "compression, model", f"{change[-1]:+.3f} dB at {levels[-1]:.1f} dBm, 1 dB point {reached}")
+        chain = run.arrays["chain"]
+        points = ", ".join(f"{min(i, q):.2f} dB at LO {ghz(flo)}"
+                           for flo, i, q in zip(chain["flo_hz"], chain["gain_i_db"], chain["gain_q_db"]))
+        line(corner, "gain, rx chain", f"worse of I and Q {points}")
 
     for name, unit in (("gain_db", "dB"), ("phase_deg", "deg")):
         value, run, flo = worst_iq(samples, name)
         line("samples", f"I/Q {name.split('_')[0]} error, model",
              f"worst {value:+.3f} {unit} ({run.label()}, LO {ghz(flo)})")
-    worst = worst_psrr_sample(samples)
-    if worst is not None:
-        supply = worst.arrays["supply"]
-        least = min(supply["psrr_i_db"].min(), supply["psrr_q_db"].min())
-        line("samples", "PSRR, model", f"least {least:.2f} dB ({worst.label()})")
+    for band in ("high", "low"):
+        worst_run = worst_psrr_sample(samples, band)
+        supply = worst_run.arrays["supply"]
+        suffix = SUFFIX[band]
+        least = min(supply[f"psrr{suffix}_i_db"].min(), supply[f"psrr{suffix}_q_db"].min())
+        line("samples", f"PSRR {band} band, model", f"least {least:.2f} dB ({worst_run.label()})")
     return lines
 
 
@@ -276,60 +563,83 @@ def corner_handles():
     return [Line2D([], [], color=COLOURS[corner], label=corner) for corner in CORNERS]
 
 
+def shade_bands(axes):
+    for band in ("low", "high"):
+        low, high = BANDS[band]["rf"]
+        axes.axvspan(low / 1e9, high / 1e9, color="0.93", zorder=0)
+
+
+def span_curve(axes, span, name, colour, linestyle="-", flag="interpolated"):
+    """Curve across the span, with markers at the points of their own run."""
+    frequency = span["f_hz"] / 1e9
+    axes.plot(frequency, span[name], color=colour, linestyle=linestyle, linewidth=1.0)
+    exact = span[flag] == 0
+    axes.plot(frequency[exact], span[name][exact], color=colour, marker="s", markersize=3, linestyle="none")
+
+
 def plot_gain_nf(nominal, path):
     figure, (gain_axes, noise_axes) = new_figure(2)
     handles = corner_handles() + [
         Line2D([], [], color="0.4", label="I, model"),
         Line2D([], [], color="0.4", linestyle="--", label="Q, model"),
+        Line2D([], [], color="0.4", marker="s", markersize=3, linestyle="none", label="own LO run"),
+        Line2D([], [], color="0.4", marker="o", linestyle="none", markersize=4, label="rx chain, I"),
+        Line2D([], [], color="0.4", marker="x", linestyle="none", markersize=5, label="rx chain, Q"),
     ]
     for corner in CORNERS:
         run = nominal[corner]
-        band = run.arrays["band"]
+        span = run.arrays["span"]
         colour = COLOURS[corner]
-        frequency = band["f_hz"] / 1e9
-        gain_axes.plot(frequency, band["gain_i_db"], color=colour)
-        gain_axes.plot(frequency, band["gain_q_db"], color=colour, linestyle="--")
-        noise_axes.plot(frequency, band["nf_db"], color=colour, label=corner)
-
-        # rx chain points sit at their RF tone, 20 MHz inside the band
-        if "chain" in run.arrays:
-            chain = run.arrays["chain"]
-            gain_axes.plot(chain["f_rf_hz"] / 1e9, chain["gain_i_db"], color=colour, marker="o",
-                           linestyle="none", markersize=4)
-            gain_axes.plot(chain["f_rf_hz"] / 1e9, chain["gain_q_db"], color=colour, marker="x",
-                           linestyle="none", markersize=5)
-    if any("chain" in run.arrays for run in nominal.values()):
-        handles += [
-            Line2D([], [], color="0.4", marker="o", linestyle="none", markersize=4, label="I, rx chain"),
-            Line2D([], [], color="0.4", marker="x", linestyle="none", markersize=5, label="Q, rx chain"),
-        ]
-
-    gain_axes.set_title("Conversion gain, model and rx chain", fontsize=10)
-    gain_axes.set_xlabel("RF frequency (GHz)")
-    gain_axes.set_ylabel("Gain (dB)")
-    gain_axes.legend(handles=handles, fontsize=7, ncol=2, loc="lower left", bbox_to_anchor=(0.0, 0.1))
-    noise_axes.set_title("Cascaded NF, model estimate", fontsize=10)
-    noise_axes.set_xlabel("RF frequency (GHz)")
-    noise_axes.set_ylabel("Noise figure (dB)")
-    noise_axes.legend(fontsize=7)
+        span_curve(gain_axes, span, "gain_i_db", colour)
+        span_curve(gain_axes, span, "gain_q_db", colour, "--")
+        span_curve(noise_axes, span, "nf_db", colour)
+        chain = run.arrays["chain"]
+        gain_axes.plot(chain["f_rf_hz"] / 1e9, chain["gain_i_db"], color=colour, marker="o",
+                       linestyle="none", markersize=4)
+        gain_axes.plot(chain["f_rf_hz"] / 1e9, chain["gain_q_db"], color=colour, marker="x",
+                       linestyle="none", markersize=5)
     for axes in (gain_axes, noise_axes):
+        shade_bands(axes)
+        axes.set_xlabel("RF frequency (GHz)")
         axes.grid(True, color="0.85")
+    gain_axes.set_title("Conversion gain, model and rx chain", fontsize=9)
+    gain_axes.set_ylabel("Gain (dB)")
+    gain_axes.legend(handles=handles, fontsize=6, ncol=2, loc="lower left")
+    noise_axes.set_title("Cascaded NF, model estimate", fontsize=9)
+    noise_axes.set_ylabel("Noise figure (dB)")
+    noise_axes.legend(handles=corner_handles(), fontsize=7)
     return finish(figure, path)
 
 
 def plot_s11(nominal, path):
     figure, axes = new_figure()
     for corner in CORNERS:
-        band = nominal[corner].arrays["band"]
-        axes.plot(band["f_hz"] / 1e9, band["s11_db"], color=COLOURS[corner], label=corner)
+        span = nominal[corner].arrays["span"]
+        axes.plot(span["f_hz"] / 1e9, span["s11_db"], color=COLOURS[corner], label=corner)
     axes.axhline(S11_MAX_DB, color="0.3", linestyle="--", label=f"limit {S11_MAX_DB:g} dB")
-    highest = max([S11_MAX_DB] + [nominal[corner].arrays["band"]["s11_db"].max() for corner in CORNERS])
+    highest = max([S11_MAX_DB] + [nominal[corner].arrays["span"]["s11_db"].max() for corner in CORNERS])
     axes.set_ylim(top=highest + 3.0)
-    axes.set_title("Input reflection S11, model", fontsize=10)
+    shade_bands(axes)
+    axes.set_title("Input reflection S11, rf block run", fontsize=10)
     axes.set_xlabel("RF frequency (GHz)")
     axes.set_ylabel("S11 (dB)")
     axes.grid(True, color="0.85")
     axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    return finish(figure, path)
+
+
+def plot_iip3(nominal, path):
+    figure, axes = new_figure()
+    for corner in CORNERS:
+        span_curve(axes, nominal[corner].arrays["span"], "iip3_dbm", COLOURS[corner], flag="iip3_interpolated")
+    shade_bands(axes)
+    handles = corner_handles() + [Line2D([], [], color="0.4", marker="s", markersize=3, linestyle="none",
+                                         label="own two-tone run")]
+    axes.set_title("Input IIP3, model, available source power", fontsize=10)
+    axes.set_xlabel("RF frequency (GHz)")
+    axes.set_ylabel("IIP3 (dBm)")
+    axes.grid(True, color="0.85")
+    axes.legend(handles=handles, fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     return finish(figure, path)
 
 
@@ -369,22 +679,24 @@ def plot_iq(samples, path):
 def plot_psrr(nominal, samples, path):
     figure, axes = new_figure()
     handles = corner_handles() + [
-        Line2D([], [], color="0.4", label="I"),
-        Line2D([], [], color="0.4", linestyle="--", label="Q"),
+        Line2D([], [], color="0.4", label="LO 11.65 GHz"),
+        Line2D([], [], color="0.4", linestyle="--", label="LO 10.70 GHz"),
     ]
     for corner in CORNERS:
         supply = nominal[corner].arrays["supply"]
         colour = COLOURS[corner]
-        axes.semilogx(supply["f_hz"], supply["psrr_i_db"], color=colour)
-        axes.semilogx(supply["f_hz"], supply["psrr_q_db"], color=colour, linestyle="--")
-    worst = worst_psrr_sample(samples)
-    if worst is not None:
-        supply = worst.arrays["supply"]
-        least = np.minimum(supply["psrr_i_db"], supply["psrr_q_db"])
-        handles += axes.semilogx(supply["f_hz"], least, color="black", linestyle=":",
-                                 label=f"worst sample, {worst.label()},\nworse of I and Q")
+        axes.semilogx(supply["f_hz"], np.minimum(supply["psrr_i_db"], supply["psrr_q_db"]), color=colour)
+        axes.semilogx(supply["f_hz"], np.minimum(supply["psrr_low_i_db"], supply["psrr_low_q_db"]),
+                      color=colour, linestyle="--")
+    for band, style in (("high", ":"), ("low", "-.")):
+        worst_run = worst_psrr_sample(samples, band)
+        supply = worst_run.arrays["supply"]
+        suffix = SUFFIX[band]
+        least = np.minimum(supply[f"psrr{suffix}_i_db"], supply[f"psrr{suffix}_q_db"])
+        handles += axes.semilogx(supply["f_hz"], least, color="black", linestyle=style,
+                                 label=f"worst sample, {band} band,\n{worst_run.label()}")
     handles.append(axes.axhline(PSRR_MIN_DB, color="0.3", linestyle=(0, (6, 3)), label=f"limit {PSRR_MIN_DB:g} dB"))
-    axes.set_title("Supply rejection, model", fontsize=10)
+    axes.set_title("Supply rejection, model, worse of I and Q", fontsize=10)
     axes.set_xlabel("Ripple frequency (Hz)")
     axes.set_ylabel("Rejection (dB)")
     axes.grid(True, which="both", color="0.9")
@@ -399,8 +711,8 @@ def plot_compression(nominal, path):
         levels, change = gain_change(compression["pin_dbm"], compression["gain_db"])
         axes.plot(levels, change, color=COLOURS[corner], marker=".", label=corner)
     axes.axhline(-1.0, color="0.5", linestyle=":", label="1 dB compression")
-    axes.set_title("Gain compression, model", fontsize=10)
-    axes.set_xlabel("RF input level (dBm)")
+    axes.set_title("Gain compression, model, specified band", fontsize=10)
+    axes.set_xlabel("Available source power (dBm)")
     axes.set_ylabel("Gain change (dB)")
     axes.grid(True, color="0.85")
     axes.legend(fontsize=8)
@@ -412,6 +724,7 @@ def draw(nominal, samples, folder):
     return [
         plot_gain_nf(nominal, os.path.join(folder, "datasheet_gain_nf.png")),
         plot_s11(nominal, os.path.join(folder, "datasheet_s11.png")),
+        plot_iip3(nominal, os.path.join(folder, "datasheet_iip3.png")),
         plot_iq(samples, os.path.join(folder, "datasheet_iq.png")),
         plot_psrr(nominal, samples, os.path.join(folder, "datasheet_psrr.png")),
         plot_compression(nominal, os.path.join(folder, "datasheet_compression.png")),
@@ -423,18 +736,29 @@ def draw(nominal, samples, folder):
 # ---------------------------------------------------------------------------
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        sys.stderr.write("usage: python3 -m tacrx.datasheet RUN_FOLDER PLOT_FOLDER\n")
-        return 2
-    run_folder, plot_folder = argv
+    parser = argparse.ArgumentParser(prog="python3 -m tacrx.datasheet")
+    parser.add_argument("run_folder")
+    parser.add_argument("plot_folder")
+    parser.add_argument("tables")
+    parser.add_argument("--config", default=CONFIG)
     try:
-        nominal, samples = find_runs(run_folder)
-        lines = summary(run_folder, nominal, samples)
-        paths = draw(nominal, samples, plot_folder)
+        arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    except SystemExit as error:
+        return 2 if error.code else 0
+    try:
+        report = read_report(arguments.run_folder)
+        values = read_values(arguments.run_folder)
+        rows = read_rows(arguments.config)
+        nominal, samples, commit = find_runs(arguments.run_folder)
+        text = tables(arguments.run_folder, arguments.config, report, values, rows, nominal, samples, commit)
+        lines = summary(arguments.run_folder, nominal, samples, commit)
+        paths = draw(nominal, samples, arguments.plot_folder)
     except DatasheetError as error:
         sys.stderr.write(f"datasheet: {error}\n")
         return 1
+    with open(arguments.tables, "w") as handle:
+        handle.write(text)
+    lines.append(f"wrote {arguments.tables}")
     for path in paths:
         lines.append(f"wrote {path} ({os.path.getsize(path)} bytes)")
     print("\n".join(lines))
