@@ -579,7 +579,7 @@ def span_curve(axes, span, name, colour, linestyle="-", flag="interpolated"):
 
 def plot_gain_nf(nominal, path):
     figure, (gain_axes, noise_axes) = new_figure(2)
-    handles = corner_handles() + [
+    handles = [
         Line2D([], [], color="0.4", label="I, model"),
         Line2D([], [], color="0.4", linestyle="--", label="Q, model"),
         Line2D([], [], color="0.4", marker="s", markersize=3, linestyle="none", label="own LO run"),
@@ -604,7 +604,11 @@ def plot_gain_nf(nominal, path):
         axes.grid(True, color="0.85")
     gain_axes.set_title("Conversion gain, model and rx chain", fontsize=9)
     gain_axes.set_ylabel("Gain (dB)")
-    gain_axes.legend(handles=handles, fontsize=6, ncol=2, loc="lower left")
+
+    # room under the curves for the legend
+    low, high = gain_axes.get_ylim()
+    gain_axes.set_ylim(low - 0.5 * (high - low), high)
+    gain_axes.legend(handles=handles, fontsize=6, ncol=2, loc="lower center")
     noise_axes.set_title("Cascaded NF, model estimate", fontsize=9)
     noise_axes.set_ylabel("Noise figure (dB)")
     noise_axes.legend(handles=corner_handles(), fontsize=7)
