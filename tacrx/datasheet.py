@@ -398,7 +398,7 @@ def model_lines(nominal, samples, band):
         cells = [label] + [number(nominal[corner].figures[name]) for corner in CORNERS]
         sampled = [run.figures[name] for run in samples if name in run.figures]
         if sampled:
-            value = pick(sampled, key=abs) if unit in ("dB", "deg") and pick is max else pick(sampled)
+            value = pick(sampled)
             cells.append(f"{number(value)} (worst of {len(sampled)})")
         else:
             cells.append("")

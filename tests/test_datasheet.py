@@ -131,6 +131,10 @@ def test_tables_and_plots_from_the_case_run(runs, tmp_path):
     low_model = text.index("Model, band option")
     phase = text.index("I/Q phase error, magnitude", low_model)
     assert "1.1 (worst of 2)" in text[phase:phase + 200]
+    s11 = text.index("Input reflection S11, worst in band", high_model)
+    assert "-20 (worst of 2)" in text[s11:s11 + 200]
+    s11 = text.index("Input reflection S11, worst in band", low_model)
+    assert "-10.5 (worst of 2)" in text[s11:s11 + 200]
     gain = text.index("Model against the rx chain, magnitude", high_model)
     assert text[gain:gain + 120].splitlines()[1:4] == ["     - 0.15", "     - 0.15", "     - 0.15"]
 
