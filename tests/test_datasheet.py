@@ -12,7 +12,6 @@ import numpy as np
 import pytest
 
 from tacrx import datasheet
-from tacrx.datasheet import DatasheetError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

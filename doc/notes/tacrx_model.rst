@@ -210,10 +210,19 @@ left of the latch start in the LO at the quad bases, so in nominal runs
 they are floors of the deck rather than figures of the circuit. The
 planted fault q_mixer_input, which wires the Q input stage to rfin, leaves
 every block parameter as it was and moves only the chain. On a patched
-copy of commit 4c734d5 at tt (``signoff sim signoff/tacrx.toml model
---corner tt --samples 0 -j 1``) the chain's worst gain fell to -6.07 dB in
-the specified band and -7.84 dB in the band option, gain errors of 30.5 and
-32.2 dB, so rows model_agreement and model_agreement_lowband both fail.
+copy of commit 4c734d5 (``signoff sim signoff/tacrx.toml model --corner
+CORNER --samples 0 -j 1`` at each corner) every chain run finished, and both
+agreement rows fail at every corner.
+
+=======  ==========================  ==========================
+Corner   Specified band              Band option
+=======  ==========================  ==========================
+tt       -6.07 dB, error 30.5 dB     -7.84 dB, error 32.2 dB
+ss_cold  -2.78 dB, error 28.0 dB     -2.43 dB, error 28.5 dB
+ff_hot   -13.87 dB, error 37.1 dB    -12.29 dB, error 34.7 dB
+=======  ==========================  ==========================
+
+The table gives the chain's worst gain and the gain error with the fault.
 
 5. Mismatch samples
 ===================
