@@ -153,9 +153,10 @@ and the point is marked as interpolated in model.json and on the
 datasheet's curves. IIP3 takes A_LNA and the match at each point with the
 block intercepts of both two-tone runs, interpolated in dB between 5.20 and
 5.75 GHz and exact there. Between the bands the LO runs lie 750 MHz apart,
-so the figures there are interpolated. The tt run gave a gain curve smooth
-to 0.1 dB across the gap (24.73 dB at 5.40 GHz, 24.77 dB at 5.50 GHz, 24.63 dB
-at 5.70 GHz).
+so the figures there are interpolated. Only the parts that depend on the
+LO are, because A_LNA, G_m, the match and the noise densities come from the
+rf run at each point, and the switching factors of the lo runs either side
+of the gap differ by 0.5 % (0.593 and 0.596 at tt).
 
 4. Agreement with the chain
 ===========================
@@ -212,7 +213,8 @@ planted fault q_mixer_input, which wires the Q input stage to rfin, leaves
 every block parameter as it was and moves only the chain. On a patched
 copy of commit 4c734d5 (``signoff sim signoff/tacrx.toml model --corner
 CORNER --samples 0 -j 1`` at each corner) every chain run finished, and both
-agreement rows fail at every corner.
+agreement rows fail at every corner. The table gives the chain's worst gain
+and the gain error with the fault.
 
 =======  ==========================  ==========================
 Corner   Specified band              Band option
@@ -221,8 +223,6 @@ tt       -6.07 dB, error 30.5 dB     -7.84 dB, error 32.2 dB
 ss_cold  -2.78 dB, error 28.0 dB     -2.43 dB, error 28.5 dB
 ff_hot   -13.87 dB, error 37.1 dB    -12.29 dB, error 34.7 dB
 =======  ==========================  ==========================
-
-The table gives the chain's worst gain and the gain error with the fault.
 
 5. Mismatch samples
 ===================
@@ -252,8 +252,8 @@ psrr_mismatch_lowband are met with 0.24 dB, 2.8 degrees and 19.8 dB to
 spare, and IIP2 meets its stretch row of 30 dBm by 31 dB. In the
 specified band the model's supply rejection under mismatch reads 4.7 dB
 above the chain's, because it leaves out the supply path through the LO
-waveform, so the band option's supply row keeps that much less margin
-than it shows. The model also misses what the chain adds to the offset by
+waveform, so the band option's supply row may hold up to that much less
+margin than it shows. The model also misses what the chain adds to the offset by
 LO self-mixing through the LNA, so its offsets are an estimate of the same
 order, not a replacement for the rx rows.
 
