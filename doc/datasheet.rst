@@ -85,6 +85,7 @@ Supply voltage                 2.3     2.5     2.7     V
 Temperature                    -40     27      85      C
 RF band, specified             5.725           5.825   GHz
 RF band, option                5.15            5.35    GHz
+RF span of the model           5.15            5.85    GHz, between the bands from the model alone
 LO frequency, specified band   11.45           11.65   GHz, differential
 LO frequency, band option      10.30           10.70   GHz, differential
 LO level                       0.3     0.6             V open-circuit per side from 50 ohm
