@@ -64,7 +64,7 @@ crossings: layout
 # make datasheet RUN=build/signoff/tacrx (generated, committed)
 RUN ?= build/signoff/tacrx
 datasheet:
-	$(PYTHON) -m tacrx.datasheet $(RUN) doc/plots doc/datasheet_tables.rst --config signoff/tacrx.toml
+	$(PYTHON) -m tacrx.datasheet $(RUN) doc/plots doc/datasheet_tables.rst --config signoff/tacrx.toml --readme README.md
 
 clean:
 	rm -rf build

@@ -447,6 +447,46 @@ def tables(run_folder, config, report, values, rows, nominal, samples, commit):
     return "\n".join(text)
 
 
+README_BEGIN = "<!-- results: begin, written by make datasheet -->"
+README_END   = "<!-- results: end -->"
+
+
+def results_markdown(run_folder, config, report, values, rows, commit):
+    """Markdown tables of every row by band, for the README."""
+    run_name = os.path.normpath(run_folder)
+    text = [README_BEGIN,
+            f"Written by `make datasheet` from `signoff run {config}` in `{run_name}` "
+            f"(verdict {report['verdict']}) on commit {commit[:7]}.", ""]
+    grouped = {band: [] for band in BANDS}
+    for row in rows:
+        grouped[band_of_row(row)].append((row["name"], row_entry(row, report, values)))
+    for band, lines in grouped.items():
+        if not lines:
+            continue
+        text += [f"{BANDS[band]['title']}:", "",
+                 "| Row | Limit | tt | ss_cold | ff_hot | Samples | Unit | Source | Status |",
+                 "|---|---|---|---|---|---|---|---|---|"]
+        for name, cells in lines:
+            text.append("| " + " | ".join([name] + cells[1:]) + " |")
+        text.append("")
+    return "\n".join(text + [README_END])
+
+
+def replace_results(path, block):
+    """The README with its results block replaced; its markers must stand once each, in order."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise DatasheetError(f"{path}: unreadable ({error})")
+    if text.count(README_BEGIN) != 1 or text.count(README_END) != 1:
+        raise DatasheetError(f"{path}: needs one line {README_BEGIN!r} and one {README_END!r}")
+    start, stop = text.index(README_BEGIN), text.index(README_END) + len(README_END)
+    if stop < start:
+        raise DatasheetError(f"{path}: the results markers are out of order")
+    return text[:start] + block + text[stop:]
+
+
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
@@ -745,6 +785,7 @@ def main(argv=None):
     parser.add_argument("plot_folder")
     parser.add_argument("tables")
     parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--readme", help="file whose results block is rewritten")
     try:
         arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
     except SystemExit as error:
@@ -755,6 +796,10 @@ def main(argv=None):
         rows = read_rows(arguments.config)
         nominal, samples, commit = find_runs(arguments.run_folder)
         text = tables(arguments.run_folder, arguments.config, report, values, rows, nominal, samples, commit)
+        readme = None
+        if arguments.readme:
+            block = results_markdown(arguments.run_folder, arguments.config, report, values, rows, commit)
+            readme = replace_results(arguments.readme, block)
         lines = summary(arguments.run_folder, nominal, samples, commit)
         paths = draw(nominal, samples, arguments.plot_folder)
     except DatasheetError as error:
@@ -763,6 +808,10 @@ def main(argv=None):
     with open(arguments.tables, "w") as handle:
         handle.write(text)
     lines.append(f"wrote {arguments.tables}")
+    if readme is not None:
+        with open(arguments.readme, "w") as handle:
+            handle.write(readme)
+        lines.append(f"wrote the results block of {arguments.readme}")
     for path in paths:
         lines.append(f"wrote {path} ({os.path.getsize(path)} bytes)")
     print("\n".join(lines))

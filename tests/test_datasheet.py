@@ -367,3 +367,50 @@ def test_iq_axes_keep_a_failing_sample_in_view(runs, tmp_path, monkeypatch):
     assert datasheet.main(arguments(runs, tmp_path)) == 0
     low, high = next(ylim for title, ylim in limits if title.startswith("I/Q"))
     assert high >= 9.0 and low <= -9.0
+
+
+# ---------------------------------------------------------------------------
+# README results block
+# ---------------------------------------------------------------------------
+
+README = """# title
+
+text before
+<!-- results: begin, written by make datasheet -->
+old table
+<!-- results: end -->
+text after
+"""
+
+
+def test_readme_block_is_rewritten_between_its_markers(runs, tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    assert datasheet.main(arguments(runs, tmp_path) + ["--readme", str(readme)]) == 0
+    text = readme.read_text()
+    assert text.startswith("# title\n\ntext before\n")
+    assert text.endswith("<!-- results: end -->\ntext after\n")
+    assert "old table" not in text
+    assert "on commit 0123456" in text and "(verdict OPEN)" in text
+
+    # the same cells as the datasheet's table, worst on the side of the limit
+    line = next(row for row in text.splitlines() if row.startswith("| conv_gain |"))
+    assert line.split(" | ")[2:5] == ["24.57", "25.3", "23.32"]
+    offset = next(row for row in text.splitlines() if row.startswith("| offset_i |"))
+    assert "1.556 (sigma of 2)" in offset and offset.endswith("| fail |")
+    assert text.index("Band option, 5.15 to 5.35 GHz") < text.index("Whole span, 5.15 to 5.85 GHz")
+
+
+@pytest.mark.parametrize("content", [
+    "no markers at all\n",
+    README.replace("<!-- results: end -->\n", ""),
+    README + README,
+    "<!-- results: end -->\n<!-- results: begin, written by make datasheet -->\n",
+])
+def test_readme_without_one_pair_of_markers_fails(runs, tmp_path, capsys, content):
+    readme = tmp_path / "README.md"
+    readme.write_text(content)
+    assert datasheet.main(arguments(runs, tmp_path) + ["--readme", str(readme)]) == 1
+    assert "datasheet: " in capsys.readouterr().err
+    assert readme.read_text() == content
+    assert not (tmp_path / "tables.rst").exists()
