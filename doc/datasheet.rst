@@ -70,7 +70,17 @@ bbip, bbin  output     I baseband, differential                 common mode vdd 
 bbqp, bbqn  output     Q baseband, differential                 common mode vdd - 0.33 V
 vdd         supply     supply of every block                    section 3
 vss         ground     ground and substrate                     0 V
+vsslna      ground     return of the LNA emitter coil alone     0 V, own bond to the paddle
 ==========  =========  =======================================  ================================
+
+vsslna carries the LNA's emitter current back to the package ground by its
+own rail and down-bonds, apart from vss. Its return inductance adds to the
+emitter coil, so the match holds only with a return close to the estimate of
+the testbenches (111 pH and 60 mohm, four down-bonds and a TopMetal2 strap),
+and the rows are also held with that estimate 50 % larger. The pads and
+their ESD belong to the chip's pad ring. The rows take the specification's
+100 fF pad, and further rows add the kit's ESD diodes at rfin and at the LO
+pads.
 
 3. Operating conditions
 =======================
