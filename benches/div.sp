@@ -59,8 +59,8 @@ xcore    clkp clkn ip in qp qn bbip bbin bbqp bbqn vq vddc 0  tacrx_core
 * is a full latch swing; split = 1m shows that a small one also starts.
 .ic v(xcore.mp)={vdd-0.12+split/2} v(xcore.mn)={vdd-0.12-split/2}
 
-xmixi    rfi ip in vbm vbn 0                                  tacrx_mixgm
-xmixq    rfq qp qn vbm vbn 0                                  tacrx_mixgm
+xmixi    rfi ip in vbm vbn vdd 0                              tacrx_mixgm
+xmixq    rfq qp qn vbm vbn vdd 0                              tacrx_mixgm
 
 xloadi   bbip bbin vdd 0                                      tacrx_bbload
 xloadq   bbqp bbqn vdd 0                                      tacrx_bbload

@@ -24,8 +24,8 @@ rsrc     src     rfin    50 noisy=0
 xlna     rfin    outi    outq    vblna   vcas    vdd     0       tacrx_lna
 
 * both mixer input stages as the load
-xmixi    outi    cpi     cni     vbm     vbn     0       tacrx_mixgm
-xmixq    outq    cpq     cnq     vbm     vbn     0       tacrx_mixgm
+xmixi    outi    cpi     cni     vbm     vbn     vdd     0       tacrx_mixgm
+xmixq    outq    cpq     cnq     vbm     vbn     vdd     0       tacrx_mixgm
 
 * Each mixer collector returns to 1.15 V through 24 ohm, the emitter
 * impedance of a quad pair at its crossing.
@@ -49,8 +49,8 @@ xbiassp  irefsp  vblnasp vcassp  vbmsp   vbnsp   vqsp    vclksp  vddsp   0      
 vport1   rfinsp  0       dc 0 ac 1 portnum 1 z0 50
 xlnasp   rfinsp  outisp  outqsp  vblnasp vcassp  vddsp   0       tacrx_lna
 
-xmixisp  outisp  cpisp   cnisp   vbmsp   vbnsp   0       tacrx_mixgm
-xmixqsp  outqsp  cpqsp   cnqsp   vbmsp   vbnsp   0       tacrx_mixgm
+xmixisp  outisp  cpisp   cnisp   vbmsp   vbnsp   vddsp   0       tacrx_mixgm
+xmixqsp  outqsp  cpqsp   cnqsp   vbmsp   vbnsp   vddsp   0       tacrx_mixgm
 rcpisp   cpisp   qe      {rqe}
 rcnisp   cnisp   qe      {rqe}
 rcpqsp   cpqsp   qe      {rqe}

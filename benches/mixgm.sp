@@ -19,7 +19,7 @@ Vrf     src   0     dc 0 ac 1
 Rsrc    src   srcr  50
 Xcc     srcr  rf    cap_cmim w=26u l=26u                 ; 1 pF coupler, as in the LNA
 
-Xmix    rf cp cn vbm vbn 0 tacrx_mixgm
+Xmix    rf cp cn vbm vbn vdd 0 tacrx_mixgm
 
 *-------------------------------------------------------------------------------
 * Quad emitter stand-in

@@ -36,8 +36,8 @@ xloin   lop    lon    clkp   clkn   vclk   0      tacrx_loin
 * ============================================================================
 xcci    rfi    vdd    cap_cmim w=26u l=26u
 xccq    rfq    vdd    cap_cmim w=26u l=26u
-xmixi   rfi    ipm    inm    vbm    vbn    0      tacrx_mixgm
-xmixq   rfq    qpm    qnm    vbm    vbn    0      tacrx_mixgm
+xmixi   rfi    ipm    inm    vbm    vbn    vdd    0      tacrx_mixgm
+xmixq   rfq    qpm    qnm    vbm    vbn    vdd    0      tacrx_mixgm
 
 * differential pulse of 2 x iinj at the quad emitters
 iinji   ipm    inm    pwl(0 0 {ton} 0 {ton+20p} {iinj} {toff} {iinj} {toff+20p} 0)

@@ -29,8 +29,8 @@ rlop    lop    0      50
 rlon    lon    0      50
 xloin   lop    lon    clkp   clkn   vclk   0      tacrx_loin
 
-xmixi   rfi    ipm    inm    vbm    vbn    0      tacrx_mixgm
-xmixq   rfq    qpm    qnm    vbm    vbn    0      tacrx_mixgm
+xmixi   rfi    ipm    inm    vbm    vbn    vdd    0      tacrx_mixgm
+xmixq   rfq    qpm    qnm    vbm    vbn    vdd    0      tacrx_mixgm
 vsip    ip     ipm    0
 vsin    in     inm    0
 vsqp    qp     qpm    0

@@ -25,8 +25,8 @@ vrf2    src    src1   dc 0 sin(0 {emf} {f2})
 rsrc    src    rfin   50
 xlna    rfin   rfi    rfq    vblna  vcas   vdd    0      tacrx_lna
 
-xmixi   rfi    ipm    inm    vbm    vbn    0      tacrx_mixgm
-xmixq   rfq    qpm    qnm    vbm    vbn    0      tacrx_mixgm
+xmixi   rfi    ipm    inm    vbm    vbn    vdd    0      tacrx_mixgm
+xmixq   rfq    qpm    qnm    vbm    vbn    vdd    0      tacrx_mixgm
 
 * quad emitters: the crossing impedance of the quad to its emitter voltage
 vqe     qe     0      {vqe}

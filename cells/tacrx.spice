@@ -10,12 +10,15 @@ xbias   iref vblna vcas vbm vbn vq vclk vdd vss              tacrx_bias
 xlna    rfin rfi rfq vblna vcas vdd vss                      tacrx_lna
 
 * mixer input pairs: single-ended in, differential current out
-xmixi   rfi ip in vbm vbn vss                                tacrx_mixgm
-xmixq   rfq qp qn vbm vbn vss                                tacrx_mixgm
+xmixi   rfi ip in vbm vbn vdd vss                            tacrx_mixgm
+xmixq   rfq qp qn vbm vbn vdd vss                            tacrx_mixgm
 
 * LO input and switching core
 xloin   lop lon clkp clkn vclk vss                           tacrx_loin
 xcore   clkp clkn ip in qp qn bbip bbin bbqp bbqn vq vdd vss tacrx_core
+
+* supply decoupling
+xdecap  vdd vss                                              tacrx_decap
 
 * baseband loads
 xloadi  bbip bbin vdd vss                                    tacrx_bbload

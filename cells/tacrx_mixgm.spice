@@ -2,7 +2,7 @@
 * tacrx_mixgm.spice    degenerated input pair, single-ended to differential
 *===============================================================================
 
-.subckt tacrx_mixgm rf cp cn vbm vbn vss
+.subckt tacrx_mixgm rf cp cn vbm vbn vdd vss
 
 *-------------------------------------------------------------------------------
 * Input bias
@@ -12,7 +12,7 @@
 * so both bases drop alike.
 XRbp    vbm   rf    vss   rppd w=1u l=2.45u              ; 700 ohm
 XRbn    vbm   bref  vss   rppd w=1u l=2.45u              ; 700 ohm
-XCbref  bref  vss   cap_cmim w=40u l=40u                 ; 2.4 pF, AC ground at 5.8 GHz
+XCbref  bref  vdd   cap_cmim w=40u l=40u                 ; 2.4 pF, AC ground at 5.8 GHz, on the LNA tank's rail
 
 *-------------------------------------------------------------------------------
 * Input pair, four instances a side
