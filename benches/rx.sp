@@ -43,11 +43,15 @@ rbbq bbqp bbqn 10k
 vmark_flo mark_flo 0 {flo}
 vmark_frf mark_frf 0 {frf}
 vmark_vdd mark_vdd 0 {vdd}
+vmark_flo_mid mark_flo_mid 0 {flo_mid}
 
-* Time step and settling, checked against a run at 1 ps and 10 ns. The
-* trapezoidal rule holds the gain within 0.02 dB of that run at a 3 ps step,
-* where gear needs 2 ps. At 4 ps the I/Q phase at ff_hot read 0.19 degrees
-* against 0.006.
+* Time step, settling and solver, checked against a run at 1 ps and 10 ns.
+* The trapezoidal rule holds the gain within 0.02 dB of that run at a 3 ps
+* step, where gear needs 2 ps. At 4 ps the I/Q phase at ff_hot read 0.19
+* degrees against 0.006. KLU with reltol 1e-3 reads the gain at ff_hot
+* within 0.01 dB and the phase within 0.03 degrees of the 1 ps run, at 32 %
+* less CPU than the sparse solver at 1e-4. KLU breaks .noise, which this
+* deck does not run.
 .param tmax    = 3p
 .param tsettle = 5n
 .csparam tmax  = {tmax}
@@ -61,7 +65,7 @@ vmark_vdd mark_vdd 0 {vdd}
 * floating (only capacitors) an operating point, so the slip reads as a
 * figure rather than a failed run. With 1 Tohm the chain with the Q input
 * stage on rfin still stopped at its last step at ss_cold and 11.65 GHz.
-.options method=trap reltol=1e-4 interp rshunt=1e9
+.options method=trap reltol=1e-3 klu interp rshunt=1e9
 .control
 save v(rfin) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vsupply) v(vdd)
 save v(mark_flo) v(mark_frf) v(mark_vdd) @q.xrx.xlna.xq1.qnpn13g2[ic]

@@ -37,18 +37,20 @@ rbbq bbqp bbqn 10k
 
 vmark_fripple mark_fripple 0 {fripple}
 
-* Time step and settling, checked against a run at 1 ps and 10 ns. The
-* ripple starts with the run, and the bias lines need the whole 10 ns. At
-* 2 ps the rejection reads within 0.01 dB of the 1 ps run, at 4 ps 0.11 dB
-* low. reltol moves it more (0.2 dB from 1e-4 to 1e-5), because the output
-* ripple is some 3e-5 of the node voltages.
+* Time step, settling and solver, checked against a run at 1 ps and 10 ns.
+* The ripple starts with the run, and the bias lines need the whole 10 ns.
+* At 2 ps the rejection reads within 0.08 dB of the 1 ps run at ss_cold. KLU
+* reads it to the digit at 2 ps, but KLU at 2.5 or 3 ps moved it by 0.19 and
+* 0.16 dB there, and reltol moves it more (0.2 dB from 1e-4 to 1e-5),
+* because the output ripple is some 3e-5 of the node voltages. KLU breaks
+* .noise, which this deck does not run.
 .param tmax    = 2p
 .param tsettle = 10n
 .csparam tmax  = {tmax}
 .csparam tstop = {tsettle + 50n}
 .csparam tsave = {tsettle - 50p}
 
-.options method=trap reltol=1e-4 interp
+.options method=trap reltol=1e-4 klu interp
 .control
 save v(vdd) v(bbip) v(bbin) v(bbqp) v(bbqn) v(mark_fripple)
 tran 5p $&tstop $&tsave $&tmax
