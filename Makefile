@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= 4
 
-.PHONY: sim mismatch test pytest signoff tables bench compression crossings datasheet layout layout-plot clean
+.PHONY: sim mismatch test pytest signoff tables bench compression crossings lock-range datasheet layout layout-plot clean
 
 # nominal receiver at one corner: both ends of the LO range, both LO levels, no samples
 sim: layout
@@ -59,6 +59,14 @@ compression: layout
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: layout
 	signoff sim crossings/tacrx_crossings.toml lna div op bias mixgm rx -j $(JOBS) --out build/signoff/crossings
+
+# divider lock range at 0.3 V LO, 9.5 to 12.5 GHz in 0.25 GHz steps, outside CI
+LOCK_LO := 9.5e9,9.75e9,10e9,10.25e9,10.5e9,10.75e9,11e9,11.25e9,11.5e9,11.75e9,12e9,12.25e9,12.5e9
+lock-range: layout
+	for corner in ss_cold ff_hot; do \
+		signoff sim signoff/tacrx.toml div --corner $$corner --samples 0 --at flo=$(LOCK_LO) \
+			--at lo_emf=0.3 --at split=0.2 --at esd=0 -j $(JOBS) --out build/signoff/lock-range-$$corner || exit 1; \
+	done
 
 # model at the three corners with its tt samples, then the datasheet plots.
 # No --corner: a corner list runs the mismatch samples at every corner
