@@ -45,15 +45,16 @@ vmark_frf mark_frf 0 {frf}
 vmark_vdd mark_vdd 0 {vdd}
 vmark_flo_mid mark_flo_mid 0 {flo_mid}
 
-* Time step, settling and solver, checked against a run at 1 ps and 10 ns.
-* The trapezoidal rule holds the gain within 0.02 dB of that run at a 3 ps
-* step, where gear needs 2 ps. At 4 ps the I/Q phase at ff_hot read 0.19
-* degrees against 0.006. KLU with reltol 1e-3 reads the gain at ff_hot
-* within 0.01 dB and the phase within 0.03 degrees of the 1 ps run, at 32 %
-* less CPU than the sparse solver at 1e-4. KLU breaks .noise, which this
-* deck does not run.
+* Time step, settling and solver, checked against a run at 1 ps and 10 ns
+* with the sparse solver at reltol 1e-4. The trapezoidal rule holds the gain
+* within 0.02 dB of that run at a 3 ps step, where gear needs 2 ps. At 4 ps
+* the I/Q phase at ff_hot read 0.19 degrees against 0.006. With 5 ns of
+* settling the gain at ss_cold, 11.45 GHz and 0.3 V LO read 0.021 dB low,
+* with 7 ns 0.011 dB. KLU with reltol 1e-3 reads the gain within 0.001 dB
+* and the phase within 0.003 degrees of the sparse solver at 1e-4, at about
+* 30 % less CPU. KLU breaks .noise, which this deck does not run.
 .param tmax    = 3p
-.param tsettle = 5n
+.param tsettle = 7n
 .csparam tmax  = {tmax}
 .csparam tstop = {tsettle + 50n}
 .csparam tsave = {tsettle - 50p}
