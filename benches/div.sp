@@ -102,15 +102,17 @@ save v(xcore.mp) v(xcore.mn) i(vcore)
 let tend = tskip + twin
 tran $&tstep $&tend 0 $&tstep
 
-* Count the rising zero crossings of the master output inside the window.
-* The first and last of them span whole output periods.
+* Count the rising zero crossings of the master output from tfirst to
+* tlast, which span whole output periods. Counting from tskip instead took a
+* crossing in the step that straddles tskip, which meas places before it, and
+* read one period too many.
 let out = v(xcore.mp) - v(xcore.mn)
 meas tran tfirst when out=0 rise=1    from=$&tskip
 meas tran tlast  when out=0 rise=last to=$&tend
 let npts      = length(out)
 let above     = out gt 0
 let rising    = (above[1,npts-1] - above[0,npts-2]) gt 0.5
-let inside    = (time[1,npts-1] gt tskip) and (time[0,npts-2] lt tend)
+let inside    = (time[1,npts-1] ge tfirst) and (time[0,npts-2] le tlast)
 let crossings = mean(rising and inside) * (npts - 1)
 let periods   = crossings - 1
 let ratio     = flo * (tlast - tfirst) / periods
