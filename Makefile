@@ -60,13 +60,17 @@ compression: layout
 crossings: layout
 	signoff sim crossings/tacrx_crossings.toml lna div op bias mixgm rx -j $(JOBS) --out build/signoff/crossings
 
-# divider lock range at 0.3 V LO, 9.5 to 12.5 GHz in 0.25 GHz steps, outside CI
+# divider lock range at 0.3 V LO, 9.5 to 12.5 GHz, outside CI. Points
+# beyond the span are meant to find the edge, so a missed row there is the
+# record and does not stop the sweep; the ratio of every point is listed.
 LOCK_LO := 9.5e9,9.75e9,10e9,10.25e9,10.5e9,10.75e9,11e9,11.25e9,11.5e9,11.75e9,12e9,12.25e9,12.5e9
 lock-range: layout
 	for corner in ss_cold ff_hot; do \
 		signoff sim signoff/tacrx.toml div --corner $$corner --samples 0 --at flo=$(LOCK_LO) \
-			--at lo_emf=0.3 --at split=0.2 --at esd=0 -j $(JOBS) --out build/signoff/lock-range-$$corner || exit 1; \
+			--at lo_emf=0.3 --at split=0.2 --at esd=0 -j $(JOBS) --out build/signoff/lock-range-$$corner; \
+		test -s build/signoff/lock-range-$$corner/spec/values.csv || exit 1; \
 	done
+	grep -h '^divider_range,' build/signoff/lock-range-*/spec/values.csv | cut -d, -f2,3
 
 # model at the three corners with its tt samples, then the datasheet plots.
 # No --corner: a corner list runs the mismatch samples at every corner

@@ -19,7 +19,7 @@ tacrx divider testbench
 .param twin   = 30n
 .param split  = 0.2
 .param esd    = 0
-.param tstep  = {1/(20*flo)}
+.param tstep  = {1/(30*flo)}
 .csparam flo   = {flo}
 .csparam tskip = {tskip}
 .csparam twin  = {twin}
@@ -92,9 +92,11 @@ cwqn     qn      0       15f
 *-------------------------------------------------------------------------------
 * Run and measure
 *-------------------------------------------------------------------------------
-* Twenty steps an LO period with KLU read the ratio, swing and core current
-* of the 40-step sparse run to the printed digit at ss_cold and 11.65 GHz,
-* and the start within 0.001 period, at 56 % less CPU.
+* Thirty steps an LO period with KLU read the ratio of the 40-step sparse
+* run to the printed digit, and the start at ss_cold within 0.0002 period,
+* at about 40 % less CPU. Twenty steps read 2.00005 at ff_hot, 11.75 GHz and
+* 0.3 V LO, where the finer runs read 2, because the crossing times are
+* interpolated between steps.
 .options klu
 
 .control
