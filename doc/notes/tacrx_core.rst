@@ -90,6 +90,48 @@ ratio of 2 at tt over a 10 ns window at 6 and 15 GHz with lo_emf = 0.3, and at
 8, 11.45 and 11.65 GHz with lo_emf = 0.15. Neither run was repeated on the
 present circuit.
 
+3.1 Span, ESD and lock range
+----------------------------
+
+The divider must also divide at the ends of the whole span, LO 10.30 and
+11.70 GHz, at both LO levels and every corner (row divider_span), and with
+the kit's ESD diodes beside each LO pad at 0.3 V LO at ss_cold and ff_hot
+(row divider_span_esd). ``esd = 1`` puts diodevdd_2kv and diodevss_2kv on
+lop and lon in the divider testbench, about 50 fF a pad at its bias beside
+the 100 fF pad. The rows keep the 3 ns start and the 30 ns count of the
+locked rows. The figures below come from ``signoff sim signoff/tacrx.toml
+div --corner CORNER --samples 0 -j 1`` on commit 958ce03 (runs
+div-CORNER-958ce03), the extracted core. Every ratio reads 2.
+
+=======  =========  ======  ====  ========  ========
+Corner   flo (GHz)  lo_emf  ESD   swing_mv  core_ma
+=======  =========  ======  ====  ========  ========
+tt       10.30      0.3     no    247.6     7.67
+tt       11.70      0.3     no    236.9     7.67
+ss_cold  10.30      0.3     no    253.2     6.42
+ss_cold  10.30      0.6     no    300.9     6.76
+ss_cold  11.70      0.3     no    239.3     6.42
+ss_cold  11.70      0.6     no    282.5     6.75
+ss_cold  10.30      0.3     yes   252.0     6.41
+ss_cold  11.70      0.3     yes   237.8     6.41
+ff_hot   10.30      0.3     no    239.3     9.16
+ff_hot   10.30      0.6     no    287.6     9.51
+ff_hot   11.70      0.3     no    231.5     9.15
+ff_hot   11.70      0.6     no    277.2     9.50
+ff_hot   10.30      0.3     yes   237.5     9.15
+ff_hot   11.70      0.3     yes   229.9     9.14
+=======  =========  ======  ====  ========  ========
+
+The diodes take 1.2 to 1.8 mV of swing. ``make lock-range`` sweeps the LO
+from 9.5 to 12.5 GHz in 0.25 GHz steps at ss_cold and ff_hot with 0.3 V LO
+(run lock-range on commit 958ce03, 26 runs). Every point read a ratio of 2,
+so the divider holds at least 0.80 GHz beyond each end of the span at the
+weaker LO level. The swing falls from 261 to 234 mV over the sweep at
+ss_cold and from 242 to 226 mV at ff_hot. A first sweep at 20 steps an LO
+period (commit 98c1ca0) read 2.014 at ss_cold and 9.5 GHz, where 30 steps with KLU and 40
+steps with the sparse solver both read 2, so that reading was the time
+step's and not a slip (section 8).
+
 4. Headroom
 ===========
 
@@ -693,6 +735,18 @@ divider_range_split). The start is this fast because the slave latch, which
 the operating point leaves half tracking, already turns the 1 mV into a
 73 mV split at tt before the transient begins (initial transient solution
 in the run log).
+
+The divider deck's count of output periods once read a ratio of 1.9883
+with the divider locked (ss_cold, 11.45 GHz, 0.3 V LO, 1 mV split, at 20 time
+steps an LO period, commit 1c7513d). It counted every rising crossing in a
+step that ended after tskip, while ``meas`` put the first crossing after
+tskip, so a crossing in the step across tskip was counted without its
+period. At 40 steps an LO period the same run read 2 by chance of where the
+steps fell. The deck now counts the crossings from tfirst to tlast, and the
+run reads 2 at either step. The 20-step deck was dropped all the same,
+because its lock-range sweep (commit 98c1ca0) read 2.00005 at ff_hot and
+11.75 GHz and 2.014 at ss_cold and 9.5 GHz, both at 0.3 V LO, where 30 and
+40 steps read 2. The deck now takes 30 steps an LO period.
 
 The layout met the failures below, each with its cause and fix.
 

@@ -10,6 +10,9 @@ The RF base takes the LNA output through the 1 pF coupler of the LNA and is
 biased from vbm through 700 ohm. The other base is biased from vbm through an
 equal resistor and held at AC ground by 2.4 pF, so the pair itself turns the
 single-ended input into a differential current and no balun is needed. The
+2.4 pF returns to vdd, the rail of the LNA tank that drives the other base,
+so noise between vdd and vss near the band reaches both bases alike (the
+supply note, section 6, gives the rejection with each return). The
 700 ohm with the 1 pF coupler places the high-pass corner at 230 MHz at tt and
 209 MHz with the ss_cold rppd, above the 200 MHz needed to reject supply
 ripple on the LNA output.
@@ -31,6 +34,7 @@ cp      collector of the RF side, 1.1 mA into a quad emitter near 1.15 V
 cn      collector of the reference side, 1.1 mA
 vbm     1.49 V at tt, base current of the pair through two 700 ohm
 vbn     0.93 V at tt, base current of four tail units
+vdd     AC return of the reference base, no DC current
 ======  ===================================================================
 
 3. Results

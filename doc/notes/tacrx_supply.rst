@@ -113,3 +113,94 @@ The schematic column is run sch-d87da97 (``signoff sim signoff/tacrx.toml
 rx supply lna div op --schematic -j 7`` on commit d87da97, supply deck at
 4 ps steps). The extracted core takes other mismatch draws than the
 schematic, so the two mismatch columns are different samples.
+
+5. Band option
+==============
+
+The band option's supply row (psrr_band_option) runs the supply testbench
+with the LO at 10.50 GHz, the centre of its LO range. Both LO levels were run
+at tt, and 0.6 V open-circuit read lower, so the row holds that level at
+every corner. The figures below come from ``signoff sim signoff/tacrx.toml
+supply --corner CORNER --samples 0 --at flo=10.5e9 --at lo_emf=LEVEL`` on
+commit 1c7513d (runs band-supply-CORNER-1c7513d), the extracted core.
+
+=======  ========  ========  =========  =========
+Corner   LO level  psrr      psrr I     psrr Q
+=======  ========  ========  =========  =========
+tt       0.3 V     80.74 dB  102.32 dB  80.74 dB
+tt       0.6 V     79.92 dB  83.95 dB   79.92 dB
+ss_cold  0.6 V     74.53 dB  83.94 dB   74.53 dB
+ff_hot   0.6 V     82.53 dB  86.94 dB   82.53 dB
+=======  ========  ========  =========  =========
+
+The rejection under mismatch in the band option comes from the model's block
+decks, which belong to the model.
+
+6. Reference base return
+========================
+
+The reference base of each mixer input pair is held at AC ground by 2.4 pF
+(XCbref), and the RF base is driven from the LNA tank, which returns to vdd.
+XCbref now returns to vdd as well, so noise between the rails near the band
+reaches both bases of the pair alike. With an ideal supply at the pins both
+rails are AC ground, so the change moves no row but supply rejection. At
+20 MHz the ripple reaches the two bases through unequal high-pass networks
+(1 pF coupler against 2.4 pF, each with 700 ohm), and the difference is
+turned to the LO frequency by the quads, so it reaches baseband only through
+quad imbalance. The supply testbench at ss_cold, 11.55 GHz and 0.3 V LO
+read the figures below: the return to vdd in ``signoff sim
+signoff/tacrx.toml supply --corner ss_cold --samples 0 --at flo=11.55e9
+--at lo_emf=0.3`` on commit 98c1ca0 (run cbref-supply-ss_cold-98c1ca0), the
+other two in scratch copies of its run folder with XCbref changed.
+
+===============================  =========  ========
+XCbref                           psrr I     psrr Q
+===============================  =========  ========
+2.4 pF to vss (before)           73.96 dB   83.46 dB
+2.4 pF to vdd                    73.63 dB   80.60 dB
+1.0 pF to vdd (equal networks)   75.13 dB   79.28 dB
+===============================  =========  ========
+
+The return to vdd reads 0.33 dB lower on I, the worse path, and 2.9 dB
+lower on Q. At some 2 uV of output ripple these steps are of the order of
+the solver tolerance (about 0.2 dB, README section 3.1), and the worse path
+keeps 33 dB over the limit, so the return to vdd stays with its 2.4 pF.
+Equal networks (1 pF) read 1.5 dB better on I and 1.3 dB worse on Q than
+2.4 pF, which shows no path that a change of size would close, and 1 pF
+would raise the reference base impedance at 5.8 GHz from 11 to 27 ohm.
+
+7. Rail decoupling
+==================
+
+The top cell carries its own vdd-to-vss decoupling (tacrx_decap, four
+cap_cmim of 40 x 40 um, 9.6 pF). The CML latches steer a nearly constant
+current, but each clock crossing draws a pulse, so the supply current of the
+receiver carries a line at twice the LO. The rx runs read it from
+i(vsupply) as 0.35 mA at tt with the LO at 10.30 GHz and 0.3 V, 0.66 mA at
+10.70 GHz and 0.6 V (runs band-rx-tt-1c7513d) and 0.74 mA at ff_hot, 11.65 GHz
+and 0.6 V (run base_rx_ff on commit a9efaf9), with 0.09 to 0.21 mA at four
+times the LO. To hold the ripple that this line makes on vdd under 1 mV, a
+tenth of the specified supply ripple, the rail needs at most 1.35 ohm at
+20.6 GHz, which is 5.7 pF. The 9.6 pF gives 0.80 ohm (0.59 mV at 0.74 mA)
+and with 1 nH of bond wire resonates near 1.6 GHz, clear of the 20 MHz
+baseband and the band.
+
+The supply rows keep the ripple source at the vdd pin, so the decoupling
+moves no row. Its effect was shown on a scratch copy of the rx run at tt,
+10.30 GHz and 0.3 V LO (run band-rx-tt-1c7513d), with the bench supply
+behind 1 nH and 0.5 ohm as an estimate of the bond wire and pad.
+
+===============================  ============  ============  ==========
+Supply                           Gain          vdd at 2 LO   vdd pk-pk
+===============================  ============  ============  ==========
+ideal, at the pin (the row)      24.502 dB     0             0
+1 nH and 0.5 ohm, 9.6 pF         24.346 dB     0.22 mV       1.47 mV
+1 nH and 0.5 ohm, no tacrx_decap 23.390 dB     1.18 mV       8.71 mV
+===============================  ============  ============  ==========
+
+The ripple at twice the LO stays small even without the cell, because the
+baseband loads and the LNA tank already hang capacitance on vdd. The larger
+effect is on the gain. The LNA tank and the mixer reference bases return to
+vdd, so their RF current closes through the rail, and without on-chip
+decoupling the bond wire (32 ohm at 5.17 GHz) sits in series with the tank.
+The 9.6 pF holds the loss to 0.16 dB.

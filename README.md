@@ -100,36 +100,73 @@ The project needs the sign-off command `signoff`, installed on the machine with 
 
 ## 3. Run time
 
-The times below were taken on this machine (AMD EPYC, 8 cores) with `time`, one ngspice thread a run. The single runs were `ngspice -b` in run folders that `signoff sim` or `signoff run` had written at tt (11.45 GHz and 0.6 V LO where the bench has an LO), with signoff's own ngspice set-up. "Before" is the deck of commit ace0aaa on the schematic (gear, 2 ps steps, 10 ns settling, rx saving every node, four quad devices a side). "After" is the deck of commit 7cc2e1f on the extracted core (trapezoidal, 3 ps steps for rx and 2 ps for supply, 5 ns settling for rx and 10 ns for supply, rx saving 45 vectors); those three runs ran side by side on an otherwise idle machine.
+CI stops at 120 minutes, and a machine may have only 2 cores, so the whole `.ci/run` must stay within 100 CPU-minutes on the AMD EPYC kind (about 230 on the Intel Xeon kind at 2.0 GHz, where one rx run takes 2.3 times as long). Every time below is the CPU time of one ngspice thread (`/usr/bin/time`, user seconds) on this machine, an 8-core AMD EPYC shared with other jobs. Under that load the decks of the signed-off build took 1.2 to 1.3 times the idle times of its own record (rx 65.6 s against 55 s at tt), which is close to the load of a whole CI run.
+
+### 3.1 Decks and their checks
+
+Each cut was checked against a tighter run at the corner where it is most at risk, with these bounds: gain within 0.02 dB, I/Q phase within 0.05 degrees, supply rejection within 0.1 dB and the divider ratio equal to its printed digits. The tighter run is 1 ps steps, 10 ns of settling and the sparse solver at reltol 1e-4 for rx, 1 ps for supply, and 40 steps an LO period with the sparse solver for div. The checks ran as scratch copies of `signoff sim` run folders, each named in the table by its bench, corner, LO and commit, with the same ngspice set-up.
+
+| Deck | Cut | Check | Tighter run | Deck before | Cut deck |
+|---|---|---|---|---|---|
+| rx | KLU, reltol 1e-3 (was the sparse solver at 1e-4) | ff_hot, 11.65 GHz, 0.6 V, commit a9efaf9 | 23.3163 dB, 0.0352 deg | 23.3231 dB, 0.0123 deg | 23.3235 dB, 0.0127 deg |
+| rx | same | ss_cold, 11.45 GHz, 0.3 V, cells of 77ab784 | 25.5765 dB, 0.113 deg | 25.5553 dB, 0.155 deg | 25.5550 dB, 0.153 deg |
+| rx | settling 7 ns (was 5 ns), with KLU at 1e-3 | same run | 25.5765 dB, 0.113 deg | 25.5550 dB (5 ns) | 25.5655 dB, 0.129 deg |
+| supply | KLU at 2 ps | ss_cold, 11.55 GHz, 0.3 V, commit a9efaf9 | 74.035 dB | 73.959 dB | 73.959 dB |
+| div | KLU, 30 steps an LO period (was 40) | ss_cold, 11.65 GHz, 0.3 V, 1 mV split, commit a9efaf9 | ratio 2, start 0.7329 | same | ratio 2, start 0.7331 |
+| div | same | ff_hot, 11.75 GHz, 0.3 V, commit 98c1ca0 | ratio 2 | same | ratio 2 |
+
+The rx deck at 5 ns of settling read the gain at ss_cold 0.021 dB under the tighter run, with either solver, so settling is now 7 ns, which costs about 4 %. KLU at 1e-3 moves the rx figures by less than 0.001 dB and 0.003 degrees against the sparse solver at 1e-4. The supply deck keeps its 2 ps step, because KLU at 3 ps read the rejection at ss_cold 0.16 dB over the tighter run and KLU at 2.5 ps 0.19 dB under it, while at tt 3 ps had moved it by only 0.05 dB. reltol 1e-3 moved it by 0.12 dB, and 1e-5 in place of 1e-4 by 0.2 dB, because the output ripple is some 3e-5 of the node voltages, so a rejection figure carries about 0.2 dB of solver tolerance. KLU breaks .noise and stays out of the lna and model_rf decks. The div window stays 3 ns of start and 30 ns of count at every LO, the ends of the span included. At 20 steps an LO period (56 % less CPU) the deck read 2.00005 at ff_hot, 11.75 GHz and 0.3 V, a point of the lock-range sweep, where 30 and 40 steps read 2, because the crossing times are interpolated between steps, so the deck takes 30. The first run at 20 steps also read 1.9883 at ss_cold, 11.45 GHz and a 1 mV split, because the deck counted a crossing in the step across the start of the window that its own `meas` placed before it. The count now runs from the first to the last measured crossing, and the same run reads 2 (tacrx_core note, section 8).
+
+Earlier checks still set the step and the settling. Trapezoidal steps of 4 ps read the rx phase at ff_hot 0.19 degrees against 0.006 at 1 ps, and gear needed 2 ps where the trapezoidal rule holds at 3 ps. The supply deck keeps 10 ns of settling, because sample 7 of psrr_mismatch_lo_low on the cells of commit ace0aaa read 44.94 dB with 5 ns and 44.67 dB with 10 ns (44.65 dB with 15 ns).
+
+Each deck ran at each corner before and after the cuts, one run at a time with one other job beside it, in copies of the run folders of the band-option rx and supply runs and the divider runs of commit 1c7513d. The saving is least at ss_cold.
+
+| Deck | tt, before | tt, after | ss_cold, before | ss_cold, after | ff_hot, before | ff_hot, after |
+|---|---|---|---|---|---|---|
+| rx (10.30 GHz, 0.3 V) | 65.6 s | 47.7 s | 67.3 s | 58.2 s | 58.0 s | 46.4 s |
+| supply (10.50 GHz, 0.6 V) | 92.8 s | 73.2 s | 98.6 s | 89.5 s | 88.4 s | 67.8 s |
+| div (11.65 GHz, 0.3 V) | 47.1 s | 20.4 s | 49.2 s | 27.4 s | 44.2 s | 22.2 s |
+
+The op deck (gear, 1 ps, every node saved, 30 s a run) and the lna deck (.noise) are unchanged. The model's block decks model_tone and model_lo are transients at reltol 1e-4 and could take KLU (about 20 %, near 1 CPU-minute over the whole run); model_rf runs .noise and cannot.
+
+### 3.2 Estimate of the whole run
+
+The estimate counts every run of `.ci/run` with the rows of every branch: the band option's rx, supply and divider rows, about a dozen more lna runs, one more rx chain run in each nominal model run and in each of its three fault reruns, and a low-band LO block run (taken as 7.5 s) in every model run and sample. Each run is charged at its corner's time from the table above. The part that no bench explains (drawing, DRC, LVS and extraction of the core, the LVS fault, the tests and the load of eight parallel runs) was taken from the signed-off build: the same count with the old decks gives 119.2 CPU-minutes, against the 131.8 of run CI-53edb02, so 12.6 CPU-minutes are added.
+
+| Bench | Runs (tt, ss_cold, ff_hot) | Of which | CPU-minutes, old decks | CPU-minutes, new decks |
+|---|---|---|---|---|
+| rx deck | 56 (32, 12, 12) | 18 nominal, 20 mismatch samples, 18 chain runs of the model | 60.0 | 46.4 |
+| supply | 29 (23, 3, 3) | 9 nominal, 20 mismatch samples | 44.9 | 35.9 |
+| div | 46 (14, 16, 16) | 34 in the receiver, 12 in the core's configuration | 35.9 | 18.0 |
+| model block decks | 16 model runs and 10 samples | | 8.0 | 8.0 |
+| op | 4 | | 2.5 | 2.5 |
+| lna | 18 | | 0.8 | 0.8 |
+| drawing, checks, tests, load | | | 12.6 | 12.6 |
+| whole run | | | 165 | 124 |
+
+The cuts save about 41 CPU-minutes, and the whole run comes to about 124 CPU-minutes on the AMD EPYC kind, 24 over the 100 allowed. On the Intel Xeon kind that is about 285 CPU-minutes, or 143 minutes on 2 of its cores, over the 120-minute limit. No row was dropped or thinned. The checked cuts left cannot close it alone:
+
+- supply at 3 ps would save about 9 CPU-minutes, but read 0.16 dB from the tighter run at ss_cold;
+- rx at 5 ns of settling would save about 2, but read the gain 0.021 dB low at ss_cold;
+- KLU in the model's transient block decks would save about 1.
+
+The largest costs left are the 40 mismatch samples of rx and supply at tt (about 40 CPU-minutes), which the locked rows fix, and the model's fault reruns (three model runs with three rx chain runs each, about 10 CPU-minutes with their block decks). Closing the remaining 24 CPU-minutes needs a cheaper way to plant and catch the model fault, or a supply deck that holds 0.1 dB at a coarser step, and neither was reached here.
+
+### 3.3 Recorded runs
+
+The table gives the whole runs and the targets recorded so far.
 
 | Run | CPU | Wall |
 |---|---|---|
-| rx, one run at tt, before (raw file 75.8 MB) | 62 to 63 s | 63 s |
-| rx, one run at tt, after, extracted core (raw file 3.5 MB) | 55 s | 55 s |
-| supply, one run at tt, before | 63 to 65 s | 63 to 65 s |
-| supply, one run at tt, after, extracted core | 72 s | 72 s |
-| div, one run at tt, extracted core | 37 s | 37 s |
-| model block decks of one nominal run at tt (rf, tone, lo at both LO ends), run ds-859aeed folders | 22 s | 22 s |
-| model block decks of one mismatch sample (rf, tone, lo at 11.65 GHz) | 13 s | 13 s |
-| rx chain inside the model bench, one LO end at tt | 65 s | 65 s |
-| `make crossings`, 42 runs on 8 cores, commit 01a0776 | 21.0 min | 2 min 59 s |
-| `make mismatch`, 46 runs on 3 cores, run mismatch-afa7822 (schematic, other jobs running) | 31.1 min | 10 min 46 s |
-| whole `.ci/run`, run CI-f83e088 (schematic, before) | 90.6 min | 12 min 1 s |
-| whole `.ci/run`, run CI-7cc2e1f (extracted core, this table) | 95.5 min | 13 min 0 s |
-| whole `.ci/run`, run CI-b9d130b (extracted core and the model bench) | 127.4 min | 19 min 28 s |
-| whole `.ci/run`, run CI-53edb02 (final, SIGNOFF PASS on both configurations) | 131.8 min | 19 min 48 s |
+| `make crossings`, 42 runs on 8 cores, commit 01a0776 (AMD EPYC) | 21.0 min | 2 min 59 s |
+| `make mismatch`, 46 runs on 3 cores, run mismatch-afa7822 (schematic, AMD EPYC, other jobs running) | 31.1 min | 10 min 46 s |
+| whole `.ci/run`, run CI-f83e088 (schematic, AMD EPYC) | 90.6 min | 12 min 1 s |
+| whole `.ci/run`, run CI-7cc2e1f (extracted core, AMD EPYC) | 95.5 min | 13 min 0 s |
+| whole `.ci/run`, run CI-b9d130b (extracted core and the model bench, AMD EPYC) | 127.4 min | 19 min 28 s |
+| whole `.ci/run`, run CI-53edb02 (signed-off build, AMD EPYC, 8 cores) | 131.8 min | 19 min 48 s |
+| whole `.ci/run`, run CI-a7d1173 (Intel Xeon at 2.0 GHz, 8 cores, other jobs beside it) | 266.8 min | 41 min 30 s |
 
-The whole run of CI-7cc2e1f is 86 runs of the receiver's configuration (32 rx, 26 supply, 18 div, 4 op, 3 lna and the 3 lna reruns of the planted fault), the core's configuration (12 div runs on the extracted core, drawing, extraction and the LVS fault) and the tests. At 95.5 CPU-minutes it stays under the 150 CPU-minutes that leave the model bench room inside 180, and a 2-core machine of this speed would need about 48 minutes. Run CI-b9d130b (`.ci/run` on a clean clone of commit b9d130b with an empty HOME) added the model bench: three nominal runs with two rx runs each, 10 samples of block decks alone and the three reruns of its planted fault. It took 127.4 CPU-minutes, and the final run CI-53edb02 131.8, within the 150 CPU-minutes set for the whole run, and its 25 spec items passed with the model figures of run ds-859aeed to the printed digits. Its fault check failed, because the faulted rx chain found no operating point at ff_hot. The rx deck now shunts every node with 1 Gohm to ground, so that the faulted chain runs at every corner; on the unfaulted chain at tt this moved the gain by 0.001 dB and the power by 0.017 mW (tacrx_model note, section 6.7).
-
-The rx deck was checked against runs at 1 ps steps and 10 ns settling. At 3 ps steps and 5 ns settling it read the figures below (the 11.45 GHz run on the cells of commit ace0aaa, the others on those of commit e0ea04a, whose circuit equals that of 6eb22a7).
-
-| Corner, LO | Gain, 3 ps | Gain, 1 ps | I/Q phase, 3 ps | I/Q phase, 1 ps |
-|---|---|---|---|---|
-| tt, 11.45 GHz, 0.6 V | 24.753 dB | 24.750 dB (gear) | 0.027 deg | 0.013 deg (gear) |
-| tt, 11.65 GHz, 0.3 V | 24.375 dB | 24.381 dB | 0.027 deg | 0.004 deg |
-| ff_hot, 11.65 GHz, 0.6 V | 23.141 dB | 23.137 dB | 0.037 deg | 0.006 deg |
-
-Gear at 4 ps read the gain at tt 0.051 dB low, so the step and the method were changed together. Trapezoidal steps of 4 ps held the gain but read the phase at ff_hot as 0.19 degrees, so rx keeps 3 ps, which cost about the same CPU time at tt. The supply deck keeps 10 ns of settling, because sample 7 of psrr_mismatch_lo_low on the cells of commit ace0aaa read 44.94 dB with 5 ns and 44.67 dB with 10 ns (44.65 dB with 15 ns). On the ss_cold run folder of the first drawn core (run CI-abaaba1, where the rejection was 44.3 dB) the supply deck read 44.430 dB at 1 ps, 44.424 dB at 2 ps, 44.456 dB at 3 ps and 44.320 dB at 4 ps, so it now takes 2 ps. A reltol of 1e-5 in place of 1e-4 moved the same run by 0.2 dB, because the output ripple is some 3e-5 of the node voltages, so a rejection figure carries about 0.2 dB of solver tolerance.
+The rx deck shunts every node with 1 Gohm to ground, so that the chain with the faulted Q input stage finds an operating point at every corner; on the unfaulted chain at tt this moved the gain by 0.001 dB and the power by 0.017 mW (tacrx_model note, section 6.7).
 
 ## 4. Files
 
