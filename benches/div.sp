@@ -94,9 +94,9 @@ cwqn     qn      0       15f
 *-------------------------------------------------------------------------------
 * Thirty steps an LO period with KLU read the ratio of the 40-step sparse
 * run to the printed digit, and the start at ss_cold within 0.0002 period,
-* at about 40 % less CPU. Twenty steps read 2.00005 at ff_hot, 11.75 GHz and
-* 0.3 V LO, where the finer runs read 2, because the crossing times are
-* interpolated between steps.
+* at about a third less CPU. Twenty steps read 2.00005 at ff_hot and
+* 11.75 GHz and 2.014 at ss_cold and 9.5 GHz (0.3 V LO), where the finer
+* runs read 2.
 .options klu
 
 .control

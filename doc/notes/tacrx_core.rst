@@ -106,8 +106,10 @@ div-CORNER-958ce03), the extracted core. Every ratio reads 2.
 =======  =========  ======  ====  ========  ========
 Corner   flo (GHz)  lo_emf  ESD   swing_mv  core_ma
 =======  =========  ======  ====  ========  ========
-tt       10.30      0.3     no    247.6     7.67
-tt       11.70      0.3     no    236.9     7.67
+tt       10.30      0.3     no    248.1     7.67
+tt       10.30      0.6     no    296.4     8.01
+tt       11.70      0.3     no    237.0     7.67
+tt       11.70      0.6     no    281.8     8.01
 ss_cold  10.30      0.3     no    253.2     6.42
 ss_cold  10.30      0.6     no    300.9     6.76
 ss_cold  11.70      0.3     no    239.3     6.42
@@ -128,9 +130,9 @@ from 9.5 to 12.5 GHz in 0.25 GHz steps at ss_cold and ff_hot with 0.3 V LO
 so the divider holds at least 0.80 GHz beyond each end of the span at the
 weaker LO level. The swing falls from 261 to 234 mV over the sweep at
 ss_cold and from 242 to 226 mV at ff_hot. A first sweep at 20 steps an LO
-period (commit 98c1ca0) read 2.014 at ss_cold and 9.5 GHz, where 30 steps with KLU and 40
-steps with the sparse solver both read 2, so that reading was the time
-step's and not a slip (section 8).
+period (commit 98c1ca0) read 2.014 at ss_cold and 9.5 GHz, where 30 steps
+with KLU and 40 steps with the sparse solver both read 2, so that reading
+was the time step's and not a slip (section 8).
 
 4. Headroom
 ===========

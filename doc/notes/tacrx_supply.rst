@@ -177,9 +177,10 @@ cap_cmim of 40 x 40 um, 9.6 pF). The CML latches steer a nearly constant
 current, but each clock crossing draws a pulse, so the supply current of the
 receiver carries a line at twice the LO. The rx runs read it from
 i(vsupply) as 0.35 mA at tt with the LO at 10.30 GHz and 0.3 V, 0.66 mA at
-10.70 GHz and 0.6 V (runs band-rx-tt-1c7513d) and 0.74 mA at ff_hot, 11.65 GHz
-and 0.6 V (run base_rx_ff on commit a9efaf9), with 0.09 to 0.21 mA at four
-times the LO. To hold the ripple that this line makes on vdd under 1 mV, a
+10.70 GHz and 0.6 V (runs band-rx-tt-1c7513d) and 0.74 mA at ff_hot,
+11.65 GHz and 0.6 V (``signoff sim signoff/tacrx.toml rx --corner ff_hot
+--samples 0 --at flo=11.65e9 --at lo_emf=0.6`` on commit a9efaf9), with 0.09
+to 0.21 mA at four times the LO. To hold the ripple that this line makes on vdd under 1 mV, a
 tenth of the specified supply ripple, the rail needs at most 1.35 ohm at
 20.6 GHz, which is 5.7 pF. The 9.6 pF gives 0.80 ohm (0.59 mV at 0.74 mA)
 and with 1 nH of bond wire resonates near 1.6 GHz, clear of the 20 MHz

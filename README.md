@@ -115,42 +115,42 @@ Each cut was checked against a tighter run at the corner where it is most at ris
 | div | KLU, 30 steps an LO period (was 40) | ss_cold, 11.65 GHz, 0.3 V, 1 mV split, commit a9efaf9 | ratio 2, start 0.7329 | same | ratio 2, start 0.7331 |
 | div | same | ff_hot, 11.75 GHz, 0.3 V, commit 98c1ca0 | ratio 2 | same | ratio 2 |
 
-The rx deck at 5 ns of settling read the gain at ss_cold 0.021 dB under the tighter run, with either solver, so settling is now 7 ns, which costs about 4 %. KLU at 1e-3 moves the rx figures by less than 0.001 dB and 0.003 degrees against the sparse solver at 1e-4. The supply deck keeps its 2 ps step, because KLU at 3 ps read the rejection at ss_cold 0.16 dB over the tighter run and KLU at 2.5 ps 0.19 dB under it, while at tt 3 ps had moved it by only 0.05 dB. reltol 1e-3 moved it by 0.12 dB, and 1e-5 in place of 1e-4 by 0.2 dB, because the output ripple is some 3e-5 of the node voltages, so a rejection figure carries about 0.2 dB of solver tolerance. KLU breaks .noise and stays out of the lna and model_rf decks. The div window stays 3 ns of start and 30 ns of count at every LO, the ends of the span included. At 20 steps an LO period (56 % less CPU) the deck read 2.00005 at ff_hot, 11.75 GHz and 0.3 V, a point of the lock-range sweep, where 30 and 40 steps read 2, because the crossing times are interpolated between steps, so the deck takes 30. The first run at 20 steps also read 1.9883 at ss_cold, 11.45 GHz and a 1 mV split, because the deck counted a crossing in the step across the start of the window that its own `meas` placed before it. The count now runs from the first to the last measured crossing, and the same run reads 2 (tacrx_core note, section 8).
+The rx deck at 5 ns of settling read the gain at ss_cold 0.021 dB under the tighter run, with either solver, so settling is now 7 ns, which costs about 4 %. KLU at 1e-3 moves the rx figures by less than 0.001 dB and 0.003 degrees against the sparse solver at 1e-4. The supply deck keeps its 2 ps step, because KLU at 3 ps read the rejection at ss_cold 0.16 dB over the tighter run and KLU at 2.5 ps 0.19 dB under it, while at tt 3 ps had moved it by only 0.05 dB. reltol 1e-3 moved it by 0.12 dB, and 1e-5 in place of 1e-4 by 0.2 dB, because the output ripple is some 3e-5 of the node voltages, so a rejection figure carries about 0.2 dB of solver tolerance. KLU breaks .noise and stays out of the lna and model_rf decks. The div window stays 3 ns of start and 30 ns of count at every LO, the ends of the span included. At 20 steps an LO period (about half the CPU) the lock-range sweep read 2.00005 at ff_hot and 11.75 GHz and 2.014 at ss_cold and 9.5 GHz, both at 0.3 V, where 30 and 40 steps read 2, so the deck takes 30. The first run at 20 steps also read 1.9883 at ss_cold, 11.45 GHz and a 1 mV split, because the deck counted a crossing in the step across the start of the window that its own `meas` placed before it. The count now runs from the first to the last measured crossing, and the same run reads 2 (tacrx_core note, section 8).
 
 Earlier checks still set the step and the settling. Trapezoidal steps of 4 ps read the rx phase at ff_hot 0.19 degrees against 0.006 at 1 ps, and gear needed 2 ps where the trapezoidal rule holds at 3 ps. The supply deck keeps 10 ns of settling, because sample 7 of psrr_mismatch_lo_low on the cells of commit ace0aaa read 44.94 dB with 5 ns and 44.67 dB with 10 ns (44.65 dB with 15 ns).
 
-Each deck ran at each corner before and after the cuts, one run at a time with one other job beside it, in copies of the run folders of the band-option rx and supply runs and the divider runs of commit 1c7513d. The saving is least at ss_cold.
+Each deck ran at each corner before and after the cuts, one run at a time with one other job beside it, in copies of the run folders of the band-option rx and supply runs of commit 1c7513d and the divider runs of commit 958ce03. The saving is least at ss_cold.
 
 | Deck | tt, before | tt, after | ss_cold, before | ss_cold, after | ff_hot, before | ff_hot, after |
 |---|---|---|---|---|---|---|
 | rx (10.30 GHz, 0.3 V) | 65.6 s | 47.7 s | 67.3 s | 58.2 s | 58.0 s | 46.4 s |
 | supply (10.50 GHz, 0.6 V) | 92.8 s | 73.2 s | 98.6 s | 89.5 s | 88.4 s | 67.8 s |
-| div (11.65 GHz, 0.3 V) | 47.1 s | 20.4 s | 49.2 s | 27.4 s | 44.2 s | 22.2 s |
+| div (11.65 GHz, 0.3 V) | 43.1 s | 27.4 s | 53.8 s | 37.2 s | 42.2 s | 28.9 s |
 
 The op deck (gear, 1 ps, every node saved, 30 s a run) and the lna deck (.noise) are unchanged. The model's block decks model_tone and model_lo are transients at reltol 1e-4 and could take KLU (about 20 %, near 1 CPU-minute over the whole run); model_rf runs .noise and cannot.
 
 ### 3.2 Estimate of the whole run
 
-The estimate counts every run of `.ci/run` with the rows of every branch: the band option's rx, supply and divider rows, about a dozen more lna runs, one more rx chain run in each nominal model run and in each of its three fault reruns, and a low-band LO block run (taken as 7.5 s) in every model run and sample. Each run is charged at its corner's time from the table above. The part that no bench explains (drawing, DRC, LVS and extraction of the core, the LVS fault, the tests and the load of eight parallel runs) was taken from the signed-off build: the same count with the old decks gives 119.2 CPU-minutes, against the 131.8 of run CI-53edb02, so 12.6 CPU-minutes are added.
+The estimate counts every run of `.ci/run` with the rows of every branch: the band option's rx, supply and divider rows, about a dozen more lna runs, one more rx chain run in each nominal model run and in each of its three fault reruns, and a low-band LO block run (taken as 7.5 s) in every model run and sample. Each run is charged at its corner's time from the table above. The part that no bench explains (drawing, DRC, LVS and extraction of the core, the LVS fault, the tests and the load of eight parallel runs) was taken from the signed-off build: the same count with the old decks gives 119.0 CPU-minutes, against the 131.8 of run CI-53edb02, so 12.8 CPU-minutes are added.
 
 | Bench | Runs (tt, ss_cold, ff_hot) | Of which | CPU-minutes, old decks | CPU-minutes, new decks |
 |---|---|---|---|---|
 | rx deck | 56 (32, 12, 12) | 18 nominal, 20 mismatch samples, 18 chain runs of the model | 60.0 | 46.4 |
 | supply | 29 (23, 3, 3) | 9 nominal, 20 mismatch samples | 44.9 | 35.9 |
-| div | 46 (14, 16, 16) | 34 in the receiver, 12 in the core's configuration | 35.9 | 18.0 |
+| div | 46 (14, 16, 16) | 34 in the receiver, 12 in the core's configuration | 35.7 | 24.0 |
 | model block decks | 16 model runs and 10 samples | | 8.0 | 8.0 |
 | op | 4 | | 2.5 | 2.5 |
 | lna | 18 | | 0.8 | 0.8 |
-| drawing, checks, tests, load | | | 12.6 | 12.6 |
-| whole run | | | 165 | 124 |
+| drawing, checks, tests, load | | | 12.8 | 12.8 |
+| whole run | | | 165 | 130 |
 
-The cuts save about 41 CPU-minutes, and the whole run comes to about 124 CPU-minutes on the AMD EPYC kind, 24 over the 100 allowed. On the Intel Xeon kind that is about 285 CPU-minutes, or 143 minutes on 2 of its cores, over the 120-minute limit. No row was dropped or thinned. The checked cuts left cannot close it alone:
+The cuts save about 35 CPU-minutes, and the whole run comes to about 130 CPU-minutes on the AMD EPYC kind, 30 over the 100 allowed. On the Intel Xeon kind that is about 300 CPU-minutes, or 150 minutes on 2 of its cores, over the 120-minute limit. No row was dropped or thinned. The checked cuts left cannot close it alone:
 
 - supply at 3 ps would save about 9 CPU-minutes, but read 0.16 dB from the tighter run at ss_cold;
 - rx at 5 ns of settling would save about 2, but read the gain 0.021 dB low at ss_cold;
 - KLU in the model's transient block decks would save about 1.
 
-The largest costs left are the 40 mismatch samples of rx and supply at tt (about 40 CPU-minutes), which the locked rows fix, and the model's fault reruns (three model runs with three rx chain runs each, about 10 CPU-minutes with their block decks). Closing the remaining 24 CPU-minutes needs a cheaper way to plant and catch the model fault, or a supply deck that holds 0.1 dB at a coarser step, and neither was reached here.
+The largest costs left are the 40 mismatch samples of rx and supply at tt (about 40 CPU-minutes), which the locked rows fix, and the model's fault reruns (three model runs with three rx chain runs each, about 10 CPU-minutes with their block decks). Closing the remaining 30 CPU-minutes needs a cheaper way to plant and catch the model fault, or a supply deck that holds 0.1 dB at a coarser step, and neither was reached here.
 
 ### 3.3 Recorded runs
 
