@@ -18,7 +18,8 @@ tacrx divider testbench
 .param tskip  = 3n
 .param twin   = 30n
 .param split  = 0.2
-.param tstep  = {1/(40*flo)}
+.param esd    = 0
+.param tstep  = {1/(30*flo)}
 .csparam flo   = {flo}
 .csparam tskip = {tskip}
 .csparam twin  = {twin}
@@ -47,6 +48,16 @@ vlon     lonsrc  0       dc 0 sin(0 {-lo_emf} {flo} 0 0 0)
 rlop     lopsrc  lop     50
 rlon     lonsrc  lon     50
 
+* esd = 1 puts the kit's pad-ring diodes beside each LO pad, about 50 fF a
+* pad at its bias on top of the 100 fF pad of the specification
+.if (esd == 1)
+xesdlopd vdd     lop     0       diodevdd_2kv
+xesdlops vdd     lop     0       diodevss_2kv
+xesdlond vdd     lon     0       diodevdd_2kv
+xesdlons vdd     lon     0       diodevss_2kv
+.endif
+vmark_esd mark_esd 0 {esd}
+
 *-------------------------------------------------------------------------------
 * Switching core and its neighbours
 *-------------------------------------------------------------------------------
@@ -59,8 +70,8 @@ xcore    clkp clkn ip in qp qn bbip bbin bbqp bbqn vq vddc 0  tacrx_core
 * is a full latch swing; split = 1m shows that a small one also starts.
 .ic v(xcore.mp)={vdd-0.12+split/2} v(xcore.mn)={vdd-0.12-split/2}
 
-xmixi    rfi ip in vbm vbn 0                                  tacrx_mixgm
-xmixq    rfq qp qn vbm vbn 0                                  tacrx_mixgm
+xmixi    rfi ip in vbm vbn vdd 0                              tacrx_mixgm
+xmixq    rfq qp qn vbm vbn vdd 0                              tacrx_mixgm
 
 xloadi   bbip bbin vdd 0                                      tacrx_bbload
 xloadq   bbqp bbqn vdd 0                                      tacrx_bbload
@@ -81,20 +92,29 @@ cwqn     qn      0       15f
 *-------------------------------------------------------------------------------
 * Run and measure
 *-------------------------------------------------------------------------------
+* Thirty steps an LO period with KLU read the ratio of the 40-step sparse
+* run to the printed digit, and the start at ss_cold within 0.0002 period,
+* at about a third less CPU. Twenty steps read 2.00005 at ff_hot and
+* 11.75 GHz and 2.014 at ss_cold and 9.5 GHz (0.3 V LO), where the finer
+* runs read 2.
+.options klu
+
 .control
 save v(xcore.mp) v(xcore.mn) i(vcore)
 let tend = tskip + twin
 tran $&tstep $&tend 0 $&tstep
 
-* Count the rising zero crossings of the master output inside the window.
-* The first and last of them span whole output periods.
+* Count the rising zero crossings of the master output from tfirst to
+* tlast, which span whole output periods. Counting from tskip instead took a
+* crossing in the step that straddles tskip, which meas places before it, and
+* read one period too many.
 let out = v(xcore.mp) - v(xcore.mn)
 meas tran tfirst when out=0 rise=1    from=$&tskip
 meas tran tlast  when out=0 rise=last to=$&tend
 let npts      = length(out)
 let above     = out gt 0
 let rising    = (above[1,npts-1] - above[0,npts-2]) gt 0.5
-let inside    = (time[1,npts-1] gt tskip) and (time[0,npts-2] lt tend)
+let inside    = (time[1,npts-1] ge tfirst) and (time[0,npts-2] le tlast)
 let crossings = mean(rising and inside) * (npts - 1)
 let periods   = crossings - 1
 let ratio     = flo * (tlast - tfirst) / periods

@@ -33,8 +33,8 @@ xesdvss  vdd     rfin    0       diodevss_2kv m={esd}
 .endif
 
 * both input stages into the core, LO at rest
-xmixi    outi    ip      in      vbm     vbn     0       tacrx_mixgm
-xmixq    outq    qp      qn      vbm     vbn     0       tacrx_mixgm
+xmixi    outi    ip      in      vbm     vbn     vdd     0       tacrx_mixgm
+xmixq    outq    qp      qn      vbm     vbn     vdd     0       tacrx_mixgm
 
 rlop     lop     0       50
 rlon     lon     0       50
@@ -81,8 +81,8 @@ xesdvddsp vddsp  rfinsp  0       diodevdd_2kv m={esd}
 xesdvsssp vddsp  rfinsp  0       diodevss_2kv m={esd}
 .endif
 
-xmixisp  outisp  ipsp    insp    vbmsp   vbnsp   0       tacrx_mixgm
-xmixqsp  outqsp  qpsp    qnsp    vbmsp   vbnsp   0       tacrx_mixgm
+xmixisp  outisp  ipsp    insp    vbmsp   vbnsp   vddsp   0       tacrx_mixgm
+xmixqsp  outqsp  qpsp    qnsp    vbmsp   vbnsp   vddsp   0       tacrx_mixgm
 
 rlopsp   lopsp   0       50
 rlonsp   lonsp   0       50

@@ -17,7 +17,7 @@ Vrf     src   0     dc 0 ac 1
 Rsrc    src   srcr  50
 Xcc     srcr  rf    cap_cmim w=26u l=26u                 ; 1 pF coupler, as in the LNA
 
-Xmix    rf cp cn vbm vbn 0 tacrx_mixgm
+Xmix    rf cp cn vbm vbn vdd 0 tacrx_mixgm
 
 *-------------------------------------------------------------------------------
 * Core at rest and baseband loads
@@ -30,7 +30,7 @@ Vmn     cn    in    dc 0
 
 Rsrcq   srcq  0     50
 Xccq    srcq  rfq   cap_cmim w=26u l=26u
-Xmixq   rfq qp qn vbm vbn 0 tacrx_mixgm
+Xmixq   rfq qp qn vbm vbn vdd 0 tacrx_mixgm
 
 Rlop    lop   0     50
 Rlon    lon   0     50

@@ -27,8 +27,8 @@ rsrc    src    rfin   50
 xlna    rfin   rfi    rfq    vblna  vcas   vdd    0      vsslna tacrx_lna
 xgret   vsslna 0      tacrx_gndret
 
-xmixi   rfi    ipm    inm    vbm    vbn    0      tacrx_mixgm
-xmixq   rfq    qpm    qnm    vbm    vbn    0      tacrx_mixgm
+xmixi   rfi    ipm    inm    vbm    vbn    vdd    0      tacrx_mixgm
+xmixq   rfq    qpm    qnm    vbm    vbn    vdd    0      tacrx_mixgm
 
 * quad emitters: the crossing impedance of the quad to its emitter voltage
 vqe     qe     0      {vqe}
