@@ -1,88 +1,45 @@
 # tacrx
 
-tacrx is a 5.725 to 5.825 GHz direct-conversion receiver front end on IHP SG13G2, for the Wi-Fi radio of a wireless microcontroller. It converts a 50 ohm RF input to differential I and Q baseband with at least 18 dB of conversion gain, from a 2.3 to 2.7 V supply shared with a CPU, over -40 to 85 C. Every block is hand-written SPICE on npn13G2, rsil, rppd and cap_cmim, with lumped coils of Q = 12.
+tacrx is a 5 GHz Wi-Fi direct-conversion receiver front end on IHP SG13G2, for the radio of a wireless microcontroller. One circuit covers the specified band, 5.725 to 5.825 GHz, and the specification's band option, 5.15 to 5.35 GHz, with no band pin: the band is chosen by the LO alone (11.45 to 11.65 GHz or 10.30 to 10.70 GHz). It converts a 50 ohm RF input to differential I and Q baseband with at least 18 dB of conversion gain, from a 2.3 to 2.7 V supply shared with a CPU, over -40 to 85 C. Every block is hand-written SPICE on npn13G2, rsil, rppd and cap_cmim, with lumped coils of Q = 12.
 
-A cascode LNA with inductive emitter degeneration drives two Gilbert-cell mixers. Each mixer input pair takes the single-ended LNA output on one base and holds the other at AC ground, so the pair itself is the balun. The LO arrives at twice the RF (11.45 to 11.65 GHz) and a master-slave CML divide-by-2 makes the four quadrature phases, so no polyphase filter is needed and no LO energy lies in the receive band.
+A cascode LNA with inductive emitter degeneration drives two Gilbert-cell mixers. Each mixer input pair takes the single-ended LNA output on one base and holds the other at AC ground, so the pair itself is the balun. The LO arrives at twice the RF and a master-slave CML divide-by-2 makes the four quadrature phases, so no polyphase filter is needed. The divided phases run at the RF inside the core, so LO leakage to the input still self-mixes to DC; what the 2x LO buys is an LO source that runs outside the receive band, where in-band signals cannot pull it.
 
 ```
-                       vdd 2.3-2.7 V
+                       vdd 2.3-2.7 V, tacrx_decap across vdd and vss
  rfin -pad-Cb-Lb-+ tacrx_lna +--> tacrx_mixgm I --+            +--> tacrx_bbload I --> bbip, bbin
                   Le cascode +--> tacrx_mixgm Q --+ tacrx_core +--> tacrx_bbload Q --> bbqp, bbqn
- lop, lon ---------- tacrx_loin ------------------+ div2, EF,
-                                                    I and Q quads
+                  |                                 div2, EF,
+          vsslna (own bond)                         I and Q quads
+ lop, lon ---------- tacrx_loin ------------------+
  iref -------------- tacrx_bias --> bias lines to every block
 ```
 
+The LNA's emitter coil returns through its own pin, vsslna, which the integrator bonds to the package ground apart from vss. Its return inductance adds to the emitter coil, so the benches carry an estimate of it (cells/tacrx_gndret.spice: a TopMetal2 strap and four down-bonds, 111 pH and 60 mohm), and the LNA rows also hold with that estimate 50 % larger. The cascode base decoupling returns to vdd and the pad to vss, so the return carries the emitter current alone and closes no loop through the cascode (tacrx_lna note, section 3). The pads and their ESD belong to the chip's pad ring: the locked rows take the specification's 100 fF pad, and own rows add the kit's diodevdd_2kv and diodevss_2kv at rfin and at the LO pads.
+
 ## 1. Results
 
-The switching core (divider, followers and both quads) is drawn by a gdstk script and signed off in its own configuration: zero errors in the kit's KLayout deck, an LVS match, capacitance-only extraction, and the divider row met on the extracted core at every corner. Every row of the receiver's configuration then simulates the extracted core, with the other blocks as schematics with estimated pad and wire loads. The figures below come from three runs, and a fourth confirms them:
+The switching core (divider, followers and both quads) is drawn by a gdstk script and signed off in its own configuration, signoff/tacrx_core.toml: zero errors in the kit's KLayout deck, an LVS match, capacitance-only extraction, and the divider row on the extracted core at every corner. Every row of the receiver's configuration, signoff/tacrx.toml, simulates the extracted core, with the other blocks as schematics with estimated pad and wire loads.
 
-- CI-7cc2e1f: `.ci/run` on a clean clone of commit 7cc2e1f with an empty HOME, which ran `signoff run` whole on both configurations (receiver SIGNOFF OPEN with only the model rows failing, core SIGNOFF PASS).
-- sch-d87da97: `signoff sim signoff/tacrx.toml rx supply lna div op --schematic -j 7` on commit d87da97, every block schematic, the core without wire-load estimates. Its circuit equals that of 7cc2e1f. Its supply deck still took 4 ps steps, which read supply rejection up to 0.11 dB lower than the 2 ps steps of 7cc2e1f.
-- ds-859aeed: `make datasheet JOBS=6` on commit 859aeed, the model bench at the three corners and its 10 samples at tt. The model rows come from it; its circuit equals that of 7cc2e1f.
-- CI-53edb02: `.ci/run` on a clean clone of commit 53edb02 with an empty HOME, the final run of the model bench, its planted fault and every row: SIGNOFF PASS on both configurations. Its figures equal those above to the printed digits except where the rx deck's 1 Gohm node shunts (section 3) moved them: power 48.18 mW, model_agreement 0.209 dB at ss_cold (0.144 dB at tt) and offset_i 1.103 mV, still missed.
+The tables below are written by `make datasheet` from the report of run CI-1ca7f8a (`.ci/run` on a clean clone of commit 1ca7f8a with an empty HOME, AMD EPYC, 8 cores), the same run that writes the datasheet's tables, so the two agree. Each cell is the worst value at that corner on the side of the row's limit, over both ends of the LO range and every other condition of the row; a row under mismatch gives the judged figure of its 10 fixed-seed samples at tt. Source names what was simulated: "extracted" for the receiver with the extracted core, "schematic" for benches that hold no core or a core at rest, "model" for the model. Rows without "lowband" or "span" in their name are at the specified band.
 
-Each row is held at tt, ss_cold (2.3 V, -40 C, slow devices and passives) and ff_hot (2.7 V, 85 C, fast devices and passives), at both ends of the LO range where the bench has an LO, unless it says otherwise. Mismatch rows run 10 fixed-seed samples at tt. Rows marked "own" are the project's additions: most run at the weaker reading of the LO level (0.3 V open-circuit per side), one holds a crossing of the ranges and two the divider start from a 1 mV split.
+<!-- results: begin, written by make datasheet -->
+<!-- results: end -->
 
-| Row | Limit | tt, extracted core | Worst, schematic | Worst, extracted core | Status |
-|---|---|---|---|---|---|
-| function_tt, conversion gain at tt | >= 18 dB | 24.57 dB | 24.91 dB, tt, 11.65 GHz | 24.57 dB, tt, 11.65 GHz | met |
-| conv_gain | >= 18 dB | 24.57 dB | 23.69 dB, ff_hot, 11.65 GHz | 23.32 dB, ff_hot, 11.65 GHz | met |
-| s11 | <= -9 dB | -33.18 dB | -16.89 dB, ff_hot | -16.89 dB, ff_hot (no core in the bench) | met |
-| lna_nf | <= 4.5 dB | 1.932 dB | 2.063 dB, ff_hot | 2.063 dB, ff_hot (no core in the bench) | met |
-| lna_stability, mu from 1 to 30 GHz | >= 1 | 1.130 | 1.107, ss_cold | 1.107, ss_cold (no core in the bench) | met |
-| iq_gain | <= 0.4 dB | 0.0094 dB | 0.0143 dB, ss_cold, 11.45 GHz | 0.0169 dB, ss_cold, 11.45 GHz | met |
-| iq_phase | <= 3.7 deg | 0.0824 deg | 0.101 deg, ss_cold, 11.65 GHz | 0.116 deg, ss_cold, 11.45 GHz | met |
-| iq_gain_mismatch, 10 samples | <= 0.4 dB | 0.187 dB | 0.172 dB, tt, 11.65 GHz, sample 4 | 0.187 dB, tt, 11.65 GHz, sample 4 | met |
-| iq_phase_mismatch, 10 samples | <= 3.7 deg | 1.454 deg | 2.266 deg, tt, 11.65 GHz, sample 7 | 1.454 deg, tt, 11.65 GHz, sample 10 | met |
-| psrr | >= 40 dB | 81.67 dB | 75.33 dB, ss_cold | 73.47 dB, ss_cold | met |
-| psrr_mismatch, 10 samples | >= 40 dB | 54.44 dB | 52.03 dB, tt, sample 6 | 54.44 dB, tt, sample 10 | met |
-| power | <= 70 mW | 48.16 mW | 48.16 mW, tt, 11.45 GHz | 48.16 mW, tt, 11.45 GHz | met |
-| hbt_vce at 2.7 V | <= 1.5 V | 1.348 V | 1.414 V, ss_cold | 1.414 V, ss_cold | met |
-| divider_range, both LO ends and levels | 1.9999 to 2.0001 | 2.000 | 2.000, tt, 11.45 GHz | 2.000, tt, 11.45 GHz | met |
-| model_agreement, model against the rx chain | <= 0.5 dB | 0.144 dB | not run | 0.208 dB, ss_cold (run ds-859aeed) | met |
-| nf_cascade (stretch), model estimate | no limit | 3.30 dB | not run | 3.48 dB, ff_hot (run ds-859aeed) | printed |
-| iip2 (stretch), model, 10 samples | >= 30 dBm | | not run | 60.9 dBm, tt, sample 10 (run ds-859aeed) | met |
-| offset_i (stretch), sigma of 10 samples | <= 1 mV | 1.103 mV | 0.391 mV, tt, 11.65 GHz | 1.103 mV, tt, 11.65 GHz | missed |
-| offset_q (stretch), sigma of 10 samples | <= 1 mV | 0.875 mV | 0.535 mV, tt, 11.65 GHz | 0.875 mV, tt, 11.65 GHz | met |
-| hbt_vce_fast_cold (own), fast devices at 2.7 V and -40 C | <= 1.5 V |  | 1.407 V, ff_hot at -40 C | 1.407 V, ff_hot at -40 C | met |
-| divider_start_split (own), LO periods from a 1 mV split | <= 3 | 0.777 | 0.527, ss_cold, 11.65 GHz | 0.777, tt, 11.65 GHz | met |
-| divider_range_split (own), from a 1 mV split | 1.9999 to 2.0001 | 2.000 | 2.000, tt, 11.45 GHz | 2.000, tt, 11.45 GHz | met |
-| conv_gain_lo_low (own) | >= 18 dB | 24.47 dB | 23.64 dB, ff_hot, 11.65 GHz | 23.16 dB, ff_hot, 11.65 GHz | met |
-| iq_gain_lo_low (own) | <= 0.4 dB | 0.0094 dB | 0.0127 dB, ss_cold, 11.45 GHz | 0.0168 dB, ss_cold, 11.45 GHz | met |
-| iq_phase_lo_low (own) | <= 3.7 deg | 0.105 deg | 0.0909 deg, ss_cold, 11.65 GHz | 0.155 deg, ss_cold, 11.45 GHz | met |
-| iq_gain_mismatch_lo_low (own), 10 samples | <= 0.4 dB | 0.201 dB | 0.176 dB, tt, 11.65 GHz, sample 4 | 0.201 dB, tt, 11.65 GHz, sample 4 | met |
-| iq_phase_mismatch_lo_low (own), 10 samples | <= 3.7 deg | 1.595 deg | 2.093 deg, tt, 11.65 GHz, sample 7 | 1.595 deg, tt, 11.65 GHz, sample 10 | met |
-| psrr_lo_low (own) | >= 40 dB | 84.69 dB | 77.27 dB, ss_cold | 73.96 dB, ss_cold | met |
-| psrr_mismatch_lo_low (own), 10 samples | >= 40 dB | 53.56 dB | 53.04 dB, tt, sample 6 | 53.56 dB, tt, sample 10 | met |
+The band option's rx rows run at 0.3 V LO, which read worse at tt than 0.6 V (24.50 and 24.76 dB against 24.58 and 24.85 dB at 10.30 and 10.70 GHz), and its supply row at 0.6 V, which read worse than 0.3 V (79.92 against 80.74 dB); both levels are in the top note. The I/Q and supply rows under mismatch of the band option come from the model's block runs of its samples, because the chain's records are too long for CI; the model's agreement with the chain in that band (row model_agreement_lowband, at every corner) is their warrant. The lock-range sweep (`make lock-range`, 9.5 to 12.5 GHz at ss_cold and ff_hot at 0.3 V, commit 958ce03) read a ratio of 2 at every point, at least 0.80 GHz beyond each end of the 10.30 to 11.70 GHz span (tacrx_core note, section 8).
 
-The stretch row offset_i is missed on the extracted core and stays listed in `signoff/pending` after three recorded attempts (larger load resistors, a stronger quad drive and eight quad devices a side, which took it from 3.65 mV to 0.54 mV on the schematic). The extracted core draws other samples and drives the quads about 8 % less, and its figure is 1.10 mV. The tacrx_core note, section 5, holds the study.
-
-The rx bench also prints the gain of each path, the LNA collector current and the least Vce of the mixer and core devices over its window. Run CI-7cc2e1f printed the values below at 11.45 GHz (11.65 GHz differs by less than 0.2 dB and 2 mV).
-
-| Corner | Gain I | Gain Q | LNA current | Least Vce, mixer and core |
-|---|---|---|---|---|
-| tt | 24.69 dB | 24.70 dB | 5.06 mA | 0.486 V |
-| ss_cold | 25.59 dB | 25.61 dB | 4.70 mA | 0.464 V |
-| ff_hot | 23.35 dB | 23.36 dB | 5.88 mA | 0.423 V |
-
-The least Vce stays above the floors of 0.45 V at -40 C and 0.35 V at 85 C, by 13 mV at ss_cold (0.463 V at 11.65 GHz, the master hold-side clock pair). The device tables put fT at -40 C within 4 % of its 0.45 V value down to 0.35 V. The rx run at 10 dB more drive (`make compression`, -40 dBm, tt, 11.45 GHz, on the working tree of commit c270a91, whose circuit equals that of 7cc2e1f) gave 24.677 dB against 24.692 dB at -50 dBm, a change of 0.015 dB.
-
-Each block's shortest bench also ran once at five crossings of the ranges that the locked corners do not cover (`make crossings`, outside CI). Every row was met there; the crossings note gives the table and its run.
-
-The planted faults of the configurations are lna_emitter_coil (the LNA emitter coil written ten times its value), which fails s11, core_lo_via (one via of the Q LO route drawn one line pitch off), which fails LVS of the core, both caught in CI-7cc2e1f, and q_mixer_input (the Q input stage wired to rfin in the top cell), which fails model_agreement at every corner in CI-53edb02: the chain's Q gain falls to -2.8 to -13.9 dB (gain errors of 28.0 to 37.1 dB) while every block run of the model stays as it was.
+The stretch row offset_i, missed at 1.10 mV in the signed-off build, reads 0.991 mV in run CI-1ca7f8a. The whole run's CPU time is over the 100 CPU-minutes allowed (section 3) and is listed there too. Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
 The noise figure of the LNA comes from .noise on transistors. ngspice has no periodic noise analysis, so the cascaded noise figure is a model estimate, from .noise on the mixer in its switching states.
 
-The model (`tacrx/model.py`, run by the command bench model through `tacrx/model_bench.py`) takes every parameter from three block decks at the corner or sample it judges, and in each nominal corner run also runs the rx chain on the extracted core. Its conversion gain reads 0.11 to 0.21 dB under the chain's at every corner. The datasheet, `doc/datasheet.rst`, gives the electrical characteristics at the three corners with the source and run of each figure, and its curves; the tacrx_model note gives the equations and the comparison. The bias and mixgm decks are design benches with no row; `signoff run` lists them as not run, and `make bench BENCH=bias` runs them.
+The planted faults are lna_emitter_coil (the LNA emitter coil written ten times its value), caught by s11; q_mixer_input (the Q input stage wired to rfin in the top cell), caught by model_agreement; and core_lo_via (one via of the Q LO route drawn one line pitch off), caught by LVS of the core.
 
-Every open item, with its reason, is in `signoff/pending`, which CI prints.
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, the electrical characteristics of both bands from the same run, and the model's curves over 5.15 to 5.85 GHz. doc/design_review.rst keeps the findings of each review with the rows that cover them.
 
 ![Layout of tacrx_core](doc/plots/tacrx_core_layout.png)
 
 ## 2. Use
 
-The nominal receiver at the typical corner, at both ends of the LO range and both LO levels, with no mismatch samples (four rx runs side by side on the extracted core, 74 s of wall time and 260 CPU seconds on the machine of section 3):
+The nominal receiver at the typical corner, at both ends of the LO range and both LO levels, with no mismatch samples:
 
     make sim
 
@@ -94,9 +51,9 @@ The tests and every sign-off configuration, as CI runs them:
 
     make test
 
-`make datasheet` runs the model bench at the three corners with its 10 samples at tt and redraws the datasheet's curves into doc/plots (about 6 minutes of wall time on 6 cores). `make layout` draws the core into build/gds/tacrx_core.gds (gdstk, and the kit's KLayout PCells through `$PYTHON_EXE` where it is set), and every simulation target runs it first, because the benches simulate the extracted core. `make layout-plot` redraws the layout plot. `make bench BENCH=lna CORNER=ss_cold` runs one bench at one corner, `make tables` regenerates the device tables, `make compression` the compression run and `make crossings` the block benches at the crossings of the ranges (outside CI). `JOBS` sets the cores that a target may use (4 by default).
+`make datasheet RUN=build/signoff/tacrx` writes the datasheet's tables (doc/datasheet_tables.rst), its curves (doc/plots) and the results block of this README from the report and the model runs of one whole `signoff run` of signoff/tacrx.toml; it refuses a run whose model runs record no commit, a changed tree or two commits. `make lock-range` sweeps the divider from 9.5 to 12.5 GHz at ss_cold and ff_hot (outside CI). `make layout` draws the core into build/gds/tacrx_core.gds (gdstk, and the kit's KLayout PCells through `$PYTHON_EXE` where it is set), and every simulation target runs it first, because the benches simulate the extracted core. `make layout-plot` redraws the layout plot. `make bench BENCH=lna CORNER=ss_cold` runs one bench at one corner, `make tables` regenerates the device tables, `make compression` the compression run and `make crossings` the block benches at the crossings of the ranges (outside CI). `JOBS` sets the cores that a target may use (4 by default).
 
-The project needs the sign-off command `signoff`, installed on the machine with ngspice, KLayout, Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. A stretch row gates nothing, so the missed offset_i is printed and listed in `signoff/pending` without holding the verdict.
+The project needs the sign-off command `signoff`, installed on the machine with ngspice, KLayout, Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. A stretch row gates nothing.
 
 ## 3. Run time
 
@@ -172,15 +129,15 @@ The rx deck shunts every node with 1 Gohm to ground, so that the chain with the 
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and the top cell `tacrx.spice` |
+| cells/ | one SPICE subcircuit a block (tacrx_decap is the rail decoupling, tacrx_gndret the estimate of the LNA's ground return that the benches place at vsslna), and the top cell `tacrx.spice` |
 | layout/ | gdstk script of the drawn core, its PCell step and its plot (`make layout`, `make layout-plot`) |
 | benches/ | ngspice decks: rx, supply, lna, div, op, the model's block decks model_rf, model_tone and model_lo, and the block decks bias and mixgm |
-| tacrx/measure.py | bench post-processing (tone projection, I/Q sign, Vce list) |
+| tacrx/measure.py | bench post-processing (tone projection, rx tone placement, I/Q sign, Vce list) |
 | tacrx/model.py | the receiver model's equations |
-| tacrx/model_bench.py | command bench model: block decks, the model, the rx chain |
-| tacrx/datasheet.py | datasheet curves from the model bench's runs (`make datasheet`) |
+| tacrx/model_bench.py | command bench model: block decks, the model, the rx chain in both bands |
+| tacrx/datasheet.py | datasheet tables and curves and the README results from one sign-off run (`make datasheet`) |
 | tacrx/hbt.py | npn13G2 device tables against collector current (`make tables`) |
 | signoff/ | configurations of the receiver and of the drawn core, locked limits (copies), pending list |
 | crossings/ | configuration of the runs at the crossings of the ranges (`make crossings`, outside CI) |
 | tests/ | pytest tests, with hand-written inputs in tests/cases/ and the planted-fault patches in tests/faults/ |
-| doc/ | datasheet, design review table, design notes (one a block, the model, supply rejection, crossings), device tables and plots |
+| doc/ | datasheet and its generated tables, design review table, design notes (one a block, the model, supply rejection, crossings), device tables and plots |
