@@ -351,7 +351,9 @@ def number(value, digits=4):
 def row_entry(row, report, values):
     """Cells of one electrical-characteristics line."""
     name = row["name"]
-    if name not in report["items"]:
+    # a stretch row or one with no limit is printed, not judged, and may have no item
+    judged = name in report["items"] or not (row.get("stretch") or not ("min" in row or "max" in row))
+    if name not in report["items"] and judged:
         raise DatasheetError(f"{report['path']}: row {name} is not in the report")
     if name not in values:
         raise DatasheetError(f"spec/values.csv: row {name} has no value")
@@ -379,7 +381,7 @@ def row_entry(row, report, values):
             raise DatasheetError(f"spec/values.csv: row {name} has no nominal value")
         sampled = ""
     return [row.get("about", name), limit_text(row)] + corners + [sampled, unit, source,
-                                                                 report["items"][name]["status"]]
+                                                                 report["items"][name]["status"] if judged else "printed"]
 
 
 def list_table(header, lines, widths):

@@ -23,6 +23,71 @@ The switching core (divider, followers and both quads) is drawn by a gdstk scrip
 The tables below are written by `make datasheet` from the report of run CI-1ca7f8a (`.ci/run` on a clean clone of commit 1ca7f8a with an empty HOME, AMD EPYC, 8 cores), the same run that writes the datasheet's tables, so the two agree. Each cell is the worst value at that corner on the side of the row's limit, over both ends of the LO range and every other condition of the row; a row under mismatch gives the judged figure of its 10 fixed-seed samples at tt. Source names what was simulated: "extracted" for the receiver with the extracted core, "schematic" for benches that hold no core or a core at rest, "model" for the model. Rows without "lowband" or "span" in their name are at the specified band.
 
 <!-- results: begin, written by make datasheet -->
+Written by `make datasheet` from `signoff run signoff/tacrx.toml` in `/tmp/ci/main/build/signoff/tacrx` (verdict PASS) on commit 1ca7f8a.
+
+Specified band, 5.725 to 5.825 GHz:
+
+| Row | Limit | tt | ss_cold | ff_hot | Samples | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | min 18 | 23.75 |  |  |  | dB | schematic | pass |
+| conv_gain | min 18 | 23.75 | 24.62 | 22.65 |  | dB | schematic | pass |
+| s11 | max -9 | -19.36 | -14.92 | -26 |  | dB | schematic | pass |
+| lna_nf | max 4.5 | 2.257 | 2.243 | 2.197 |  | dB | schematic | pass |
+| lna_stability | min 1 | 1.097 | 1.079 | 1.12 |  |  | schematic | pass |
+| iq_gain | max 0.4 | 0.005038 | 0.007247 | 0.003686 |  | dB | schematic | pass |
+| iq_phase | max 3.7 | 0.06017 | 0.1056 | 0.03318 |  | deg | schematic | pass |
+| iq_gain_mismatch | max 0.4 |  |  |  | 0.1888 (worst of 10) | dB | schematic | pass |
+| iq_phase_mismatch | max 3.7 |  |  |  | 1.481 (worst of 10) | deg | schematic | pass |
+| psrr | min 40 | 79.81 | 71.56 | 84.76 |  | dB | schematic | pass |
+| psrr_mismatch | min 40 |  |  |  | 53.08 (worst of 10) | dB | schematic | pass |
+| power | max 70 | 48.24 |  |  |  | mW | schematic | pass |
+| hbt_vce | max 1.5 | 1.348 | 1.414 | 1.413 |  | V | schematic | pass |
+| divider_range | min 1.9999, max 2.0001 | 2 | 2 | 2 |  |  | schematic | pass |
+| model_agreement | max 0.5 | 0.1483 | 0.2153 | 0.1229 |  | dB | model | pass |
+| nf_cascade | none (stretch) | 3.729 | 3.597 | 3.769 |  | dB | model | printed |
+| iip2 | min 30 (stretch) |  |  |  | 62.46 (worst of 10) | dBm | model | printed |
+| offset_i | max 1 (stretch) |  |  |  | 0.9913 (sigma of 1) | mV | schematic | printed |
+| offset_q | max 1 (stretch) |  |  |  | 0.9841 (sigma of 1) | mV | schematic | printed |
+| hbt_vce_fast_cold | max 1.5 |  |  | 1.406 |  | V | schematic | pass |
+| divider_start_split | max 3 | 0.7771 | 0.7331 | 0.1883 |  |  | schematic | pass |
+| divider_range_split | min 1.9999, max 2.0001 | 2 | 2 | 2 |  |  | schematic | pass |
+| conv_gain_lo_low | min 18 | 23.65 | 24.58 | 22.49 |  | dB | schematic | pass |
+| iq_gain_lo_low | max 0.4 | 0.004989 | 0.006819 | 0.003774 |  | dB | schematic | pass |
+| iq_phase_lo_low | max 3.7 | 0.09893 | 0.1465 | 0.06721 |  | deg | schematic | pass |
+| iq_phase_mismatch_lo_low | max 3.7 |  |  |  | 1.616 (worst of 10) | deg | schematic | pass |
+| iq_gain_mismatch_lo_low | max 0.4 |  |  |  | 0.1997 (worst of 10) | dB | schematic | pass |
+| psrr_lo_low | min 40 | 79.62 | 71.95 | 84.81 |  | dB | schematic | pass |
+| psrr_mismatch_lo_low | min 40 |  |  |  | 52.2 (worst of 10) | dB | schematic | pass |
+| lna_stability_return | min 1 | 1.097 | 1.079 | 1.12 |  |  | schematic | pass |
+| lna_stability_return_high | min 1 | 1.097 | 1.079 | 1.12 |  |  | schematic | pass |
+
+Band option, 5.15 to 5.35 GHz:
+
+| Row | Limit | tt | ss_cold | ff_hot | Samples | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| model_agreement_lowband | max 0.5 | 0.2029 | 0.2501 | 0.1912 |  | dB | model | pass |
+| iq_gain_mismatch_lowband | max 0.4 |  |  |  | 0.1622 (worst of 10) | dB | model | pass |
+| iq_phase_mismatch_lowband | max 3.7 |  |  |  | 0.8936 (worst of 10) | deg | model | pass |
+| psrr_mismatch_lowband | min 40 |  |  |  | 59.21 (worst of 10) | dB | model | pass |
+| conv_gain_band_option | min 18 | 24.22 | 25.39 | 22.66 |  | dB | schematic | pass |
+| iq_gain_band_option | max 0.4 | 0.00297 | 0.00663 | 0.00247 |  | dB | schematic | pass |
+| iq_phase_band_option | max 3.7 | 0.081 | 0.1197 | 0.05647 |  | deg | schematic | pass |
+| power_band_option | max 70 | 47.41 |  |  |  | mW | schematic | pass |
+| psrr_band_option | min 40 | 78.1 | 71.73 | 81.21 |  | dB | schematic | pass |
+
+Whole span, 5.15 to 5.85 GHz:
+
+| Row | Limit | tt | ss_cold | ff_hot | Samples | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| s11_span | max -9 | -18.86 | -14.64 | -16.1 |  | dB | schematic | pass |
+| lna_nf_span | max 4.5 | 2.271 | 2.261 | 2.207 |  | dB | schematic | pass |
+| s11_span_esd | max -9 | -18.21 | -16.88 | -14.06 |  | dB | schematic | pass |
+| lna_nf_span_esd | max 4.5 | 2.243 | 2.211 | 2.204 |  | dB | schematic | pass |
+| s11_span_return_high | max -9 | -17.53 | -15.5 | -14.15 |  | dB | schematic | pass |
+| lna_nf_span_return_high | max 4.5 | 2.34 | 2.323 | 2.28 |  | dB | schematic | pass |
+| divider_span | min 1.9999, max 2.0001 | 2 | 2 | 2 |  |  | schematic | pass |
+| divider_span_esd | min 1.9999, max 2.0001 |  | 2 | 2 |  |  | schematic | pass |
+
 <!-- results: end -->
 
 The band option's rx rows run at 0.3 V LO, which read worse at tt than 0.6 V (24.50 and 24.76 dB against 24.58 and 24.85 dB at 10.30 and 10.70 GHz), and its supply row at 0.6 V, which read worse than 0.3 V (79.92 against 80.74 dB); both levels are in the top note. The I/Q and supply rows under mismatch of the band option come from the model's block runs of its samples, because the chain's records are too long for CI; the model's agreement with the chain in that band (row model_agreement_lowband, at every corner) is their warrant. The lock-range sweep (`make lock-range`, 9.5 to 12.5 GHz at ss_cold and ff_hot at 0.3 V, commit 958ce03) read a ratio of 2 at every point, at least 0.80 GHz beyond each end of the 10.30 to 11.70 GHz span (tacrx_core note, section 8).
