@@ -370,7 +370,8 @@ def row_entry(row, report, values):
         if isinstance(figure, bool) or not isinstance(figure, (int, float)):
             raise DatasheetError(f"{report['path']}: no figure spec.{name}")
         corners = ["", "", ""]
-        sampled = f"{number(figure)} ({statistic} of {len(samples)})"
+        count = row["samples"] if statistic != "worst" else len(samples)
+        sampled = f"{number(figure)} ({statistic} of {count})"
     else:
         for corner in CORNERS:
             at_corner = [value for where, value, _, _ in readings if where.split()[0] == corner and "sample" not in where]

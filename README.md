@@ -20,7 +20,7 @@ The LNA's emitter coil returns through its own pin, vsslna, which the integrator
 
 The switching core (divider, followers and both quads) is drawn by a gdstk script and signed off in its own configuration, signoff/tacrx_core.toml: zero errors in the kit's KLayout deck, an LVS match, capacitance-only extraction, and the divider row on the extracted core at every corner. Every row of the receiver's configuration, signoff/tacrx.toml, simulates the extracted core, with the other blocks as schematics with estimated pad and wire loads.
 
-The tables below are written by `make datasheet` from the report of run CI-1ca7f8a (`.ci/run` on a clean clone of commit 1ca7f8a with an empty HOME, AMD EPYC, 8 cores), the same run that writes the datasheet's tables, so the two agree. Each cell is the worst value at that corner on the side of the row's limit, over both ends of the LO range and every other condition of the row; a row under mismatch gives the judged figure of its 10 fixed-seed samples at tt. Source names what was simulated: "extracted" for the receiver with the extracted core, "schematic" for benches that hold no core or a core at rest, "model" for the model. Rows without "lowband" or "span" in their name are at the specified band.
+The tables below are written by `make datasheet` from the report of run CI-1ca7f8a (`.ci/run` on a clean clone of commit 1ca7f8a with an empty HOME, AMD EPYC, 8 cores), the same run that writes the datasheet's tables, so the two agree. Each cell is the worst value at that corner on the side of the row's limit, over both ends of the LO range and every other condition of the row; a row under mismatch gives the judged figure of its 10 fixed-seed samples at tt. Source is signoff's own label: "schematic" for every transistor row, because the configuration holds schematic blocks beside the extracted core (every bench that holds the core simulates its extracted netlist), and "model" for the model. Rows without "lowband" or "span" in their name are at the specified band.
 
 <!-- results: begin, written by make datasheet -->
 Written by `make datasheet` from `signoff run signoff/tacrx.toml` in `/tmp/ci/main/build/signoff/tacrx` (verdict PASS) on commit 1ca7f8a.
@@ -46,8 +46,8 @@ Specified band, 5.725 to 5.825 GHz:
 | model_agreement | max 0.5 | 0.1483 | 0.2153 | 0.1229 |  | dB | model | pass |
 | nf_cascade | none (stretch) | 3.729 | 3.597 | 3.769 |  | dB | model | printed |
 | iip2 | min 30 (stretch) |  |  |  | 62.46 (worst of 10) | dBm | model | printed |
-| offset_i | max 1 (stretch) |  |  |  | 0.9913 (sigma of 1) | mV | schematic | printed |
-| offset_q | max 1 (stretch) |  |  |  | 0.9841 (sigma of 1) | mV | schematic | printed |
+| offset_i | max 1 (stretch) |  |  |  | 0.9913 (sigma of 10) | mV | schematic | printed |
+| offset_q | max 1 (stretch) |  |  |  | 0.9841 (sigma of 10) | mV | schematic | printed |
 | hbt_vce_fast_cold | max 1.5 |  |  | 1.406 |  | V | schematic | pass |
 | divider_start_split | max 3 | 0.7771 | 0.7331 | 0.1883 |  |  | schematic | pass |
 | divider_range_split | min 1.9999, max 2.0001 | 2 | 2 | 2 |  |  | schematic | pass |
@@ -176,6 +176,8 @@ The largest costs left are the 40 mismatch samples of rx and supply at tt (about
 
 ### 3.3 Recorded runs
 
+The measured whole run, CI-1ca7f8a (`.ci/run` on a clean clone of commit 1ca7f8a with an empty HOME, `/usr/bin/time` over the whole script), took 104.6 CPU-minutes on the AMD EPYC kind, less than the 130 of the estimate above, whose deck times were taken on a shared machine, and 4.6 over the 100 allowed. It is listed in `signoff/pending`.
+
 The table gives the whole runs and the targets recorded so far.
 
 | Run | CPU | Wall |
@@ -187,6 +189,7 @@ The table gives the whole runs and the targets recorded so far.
 | whole `.ci/run`, run CI-b9d130b (extracted core and the model bench, AMD EPYC) | 127.4 min | 19 min 28 s |
 | whole `.ci/run`, run CI-53edb02 (signed-off build, AMD EPYC, 8 cores) | 131.8 min | 19 min 48 s |
 | whole `.ci/run`, run CI-a7d1173 (Intel Xeon at 2.0 GHz, 8 cores, other jobs beside it) | 266.8 min | 41 min 30 s |
+| whole `.ci/run`, run CI-1ca7f8a (every row of both bands, SIGNOFF PASS on both configurations, AMD EPYC, 8 cores) | 104.6 min | 16 min 7 s |
 
 The rx deck shunts every node with 1 Gohm to ground, so that the chain with the faulted Q input stage finds an operating point at every corner; on the unfaulted chain at tt this moved the gain by 0.001 dB and the power by 0.017 mW (tacrx_model note, section 6.7).
 
