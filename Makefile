@@ -60,11 +60,13 @@ compression: layout
 crossings: layout
 	signoff sim crossings/tacrx_crossings.toml lna div op bias mixgm rx -j $(JOBS) --out build/signoff/crossings
 
-# datasheet tables and curves from one whole sign-off run and its model runs:
-# make datasheet RUN=build/signoff/tacrx (generated, committed)
-RUN ?= build/signoff/tacrx
+# datasheet tables and curves from one whole sign-off run and its model runs,
+# named by the run and its commit (generated, committed):
+# make datasheet RUN=build/signoff/tacrx NAME=CI-1ca7f8a
+RUN  ?= build/signoff/tacrx
+NAME ?=
 datasheet:
-	$(PYTHON) -m tacrx.datasheet $(RUN) doc/plots doc/datasheet_tables.rst --config signoff/tacrx.toml --readme README.md
+	$(PYTHON) -m tacrx.datasheet $(RUN) doc/plots doc/datasheet_tables.rst --config signoff/tacrx.toml --readme README.md --name "$(NAME)"
 
 # divider lock range at 0.3 V LO, 9.5 to 12.5 GHz, outside CI. Points
 # beyond the span are meant to find the edge, so a missed row there is the

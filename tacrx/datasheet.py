@@ -9,6 +9,7 @@ import json
 import math
 import os
 import re
+import statistics
 import sys
 import tomllib
 
@@ -31,6 +32,9 @@ BANDS = {
     "span": {"title": "Whole span, 5.15 to 5.85 GHz", "rf": (5.15e9, 5.85e9), "lo": (10.30e9, 11.70e9)},
 }
 LOW_CENTRE_HZ = 10.5e9
+
+# a run is named by a word and the short commit it ran on, never by its folder
+RUN_NAME = re.compile(r"[A-Za-z][\w.]*(-[\w.]+)*-[0-9a-f]{7}")
 TONE_TOLERANCE_HZ = 1.0
 
 # limits of the specification's rows s11, iq_gain, iq_phase and psrr
@@ -304,6 +308,87 @@ def read_rows(config):
     return rows
 
 
+def close(first, second):
+    """Equal to the digits that a figure is printed with (six significant)."""
+    return abs(first - second) <= 1e-5 * max(abs(first), abs(second)) + 1e-12
+
+
+def place(where):
+    """(corner, seed) of a values.csv location: "tt", "tt sample 3"."""
+    words = where.split()
+    if len(words) == 1:
+        return words[0], None
+    if len(words) == 3 and words[1] == "sample" and words[2].isdigit():
+        return words[0], int(words[2])
+    raise DatasheetError(f"spec/values.csv: cannot place {where!r} on a model run")
+
+
+def check_model_rows(rows, values, nominal, samples):
+    """Every value of a model row in values.csv is its model.json figure at that corner or sample."""
+    runs = {(corner, None): run for corner, run in nominal.items()}
+    runs.update({(run.corner, run.seed): run for run in samples})
+    for row in rows:
+        if not row["figure"].startswith("model."):
+            continue
+        name = row["figure"].split(".", 1)[1]
+        for where, value, _, _ in values.get(row["name"], []):
+            run = runs.get(place(where))
+            if run is None:
+                raise DatasheetError(f"spec/values.csv: row {row['name']} at {where} has no model run")
+            figure = run.figures.get(name)
+            if isinstance(figure, bool) or not isinstance(figure, (int, float)):
+                raise DatasheetError(f"{run.path}: no figure {name} for row {row['name']}")
+            if not close(value, figure):
+                raise DatasheetError(f"spec/values.csv: row {row['name']} at {where} reads {value:g}, "
+                                     f"its model run {run.path} {name} = {figure:g}")
+
+
+def judged_figure(row, readings):
+    """The figure that a row is judged on, from its values.csv readings.
+
+    A row under mismatch with a statistic has one reading, the statistic of
+    its samples ("tt, sigma of 10 samples"); one without has a reading a sample.
+    """
+    statistic = row.get("statistic", "worst")
+    if not row.get("samples"):
+        numbers = [value for where, value, _, _ in readings if "sample" not in where]
+    elif statistic == "worst":
+        numbers = [value for where, value, _, _ in readings if where.split()[-2:-1] == ["sample"]]
+    else:
+        numbers = [value for where, value, _, _ in readings if f", {statistic} of " in where]
+    if not numbers:
+        raise DatasheetError(f"spec/values.csv: row {row['name']} has no value to judge")
+    return worst(row, numbers)
+
+
+def within(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def check_report(rows, report, values):
+    """The report's figure and verdict of every row agree with values.csv."""
+    for row in rows:
+        name = row["name"]
+        item = report["items"].get(name)
+        if item is None or name not in values:
+            continue
+        # with no limit there is no worst, and the report keeps any one value
+        if "min" not in row and "max" not in row:
+            continue
+        figure = report["figures"].get(f"spec.{name}")
+        if isinstance(figure, bool) or not isinstance(figure, (int, float)):
+            raise DatasheetError(f"{report['path']}: no figure spec.{name}")
+        expected = judged_figure(row, values[name])
+        if not close(figure, expected):
+            raise DatasheetError(f"{report['path']}: spec.{name} = {figure:g}, "
+                                 f"while spec/values.csv gives {expected:g}")
+        if item["status"] not in ("pass", "fail"):
+            raise DatasheetError(f"{report['path']}: row {name} has status {item['status']!r}")
+        if (item["status"] == "pass") != within(row, expected):
+            raise DatasheetError(f"{report['path']}: row {name} is marked {item['status']} "
+                                 f"at {expected:g} against {limit_text(row)}")
+
+
 def band_of_row(row):
     """high, low or span, from the row's LO conditions, its name or its model figure."""
     at = row.get("at", {})
@@ -409,16 +494,15 @@ def model_lines(nominal, samples, band):
     return lines
 
 
-def tables(run_folder, config, report, values, rows, nominal, samples, commit):
+def tables(run_name, config, report, values, rows, nominal, samples, commit):
     """Text of the generated .rst."""
-    run_name = os.path.normpath(run_folder)
     text = [
         ".. ---------------------------------------------------------------------------",
         ".. datasheet_tables.rst  generated tables of the datasheet",
         ".. ---------------------------------------------------------------------------",
         "",
         f"These tables are generated by ``make datasheet`` (``tacrx/datasheet.py``) from the report of",
-        f"``signoff run {config}`` in ``{run_name}`` (verdict {report['verdict']}) and the model",
+        f"run {run_name} (``signoff run {config}``, verdict {report['verdict']}) and the model",
         f"runs of that run, on commit {commit[:7]} ({commit}). They are not edited by hand.",
         "",
     ]
@@ -454,12 +538,11 @@ README_BEGIN = "<!-- results: begin, written by make datasheet -->"
 README_END   = "<!-- results: end -->"
 
 
-def results_markdown(run_folder, config, report, values, rows, commit):
+def results_markdown(run_name, config, report, values, rows, commit):
     """Markdown tables of every row by band, for the README."""
-    run_name = os.path.normpath(run_folder)
     text = [README_BEGIN,
-            f"Written by `make datasheet` from `signoff run {config}` in `{run_name}` "
-            f"(verdict {report['verdict']}) on commit {commit[:7]}.", ""]
+            f"Written by `make datasheet` from run {run_name} (`signoff run {config}`, "
+            f"verdict {report['verdict']}) on commit {commit[:7]}.", ""]
     grouped = {band: [] for band in BANDS}
     for row in rows:
         grouped[band_of_row(row)].append((row["name"], row_entry(row, report, values)))
@@ -789,6 +872,7 @@ def main(argv=None):
     parser.add_argument("tables")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--readme", help="file whose results block is rewritten")
+    parser.add_argument("--name", required=True, help="name of the run, such as CI-1ca7f8a")
     try:
         arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
     except SystemExit as error:
@@ -798,10 +882,16 @@ def main(argv=None):
         values = read_values(arguments.run_folder)
         rows = read_rows(arguments.config)
         nominal, samples, commit = find_runs(arguments.run_folder)
-        text = tables(arguments.run_folder, arguments.config, report, values, rows, nominal, samples, commit)
+        if not RUN_NAME.fullmatch(arguments.name):
+            raise DatasheetError(f"run name {arguments.name!r} is not a name such as CI-1ca7f8a")
+        if not arguments.name.endswith(commit[:7]):
+            raise DatasheetError(f"run name {arguments.name} does not end in the commit of its model runs, {commit[:7]}")
+        check_model_rows(rows, values, nominal, samples)
+        check_report(rows, report, values)
+        text = tables(arguments.name, arguments.config, report, values, rows, nominal, samples, commit)
         readme = None
         if arguments.readme:
-            block = results_markdown(arguments.run_folder, arguments.config, report, values, rows, commit)
+            block = results_markdown(arguments.name, arguments.config, report, values, rows, commit)
             readme = replace_results(arguments.readme, block)
         lines = summary(arguments.run_folder, nominal, samples, commit)
         paths = draw(nominal, samples, arguments.plot_folder)
