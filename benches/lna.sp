@@ -140,9 +140,11 @@ rbbisp   bbipsp  bbinsp  10k
 rbbqsp   bbqpsp  bbqnsp  10k
 
 * Port 2 is 1 kohm behind a DC block, so it loads outi about as a probe
-* would. Stability is judged after renormalising port 2 to 50 ohm.
+* would. Stability is judged after renormalising port 2 to 50 ohm. It returns
+* to the die's vss like the mixer it stands for, because a return to the
+* board ground would add a path from the die to the board that no chip has.
 cport2   outisp  port2   20p
-vport2   port2   0       dc 0 ac 0 portnum 2 z0 1k
+vport2   port2   vsssp   dc 0 ac 0 portnum 2 z0 1k
 
 * ============================================================================
 * Measurements
