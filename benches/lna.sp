@@ -6,8 +6,9 @@ tacrx lna: input match, noise figure, stability and gain of the LNA
 * esd = 1 puts the kit's ESD diodes beside the rfin pad (esd = 0 leaves
 * them out, because the kit's diodes do not converge at m = 0). gret scales
 * the ground-return estimate between vsslna and the bench ground. rail
-* scales the bond estimate of vdd and vss (0 holds both rails ideal at the
-* pins, 1 is one bond a rail, 1.5 is 50 % more).
+* scales the bond estimate of vdd and vss, 1 nH and 0.5 ohm a rail at 1
+* (tacrx_supply note, section 7.2). rail = 0 holds both rails ideal at the
+* pins, as every row but the rail rows.
 .param esd  = 0
 .param gret = 1
 .param rail = 0
@@ -22,7 +23,9 @@ vsupply  vddpcb  0       {vdd}
 iref     vddpcb  iref    100u
 
 * Die rails. With rail > 0 each rail sits behind its bond and the source,
-* the LO terminations and the vsslna return stay at the board ground.
+* the LO terminations and the vsslna return stay at the board ground. The
+* 0 V sources of rail = 0 join die and board, so those rows keep their
+* circuit.
 .if (rail > 0)
 lbondvdd vddpcb  bondvdd {rail*1n}
 rbondvdd bondvdd vdd     {rail*0.5}

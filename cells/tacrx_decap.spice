@@ -18,10 +18,10 @@ XC4     vdd   vss   cap_cmim w=40u l=40u
 * Damping, eight units each in series with its own rppd
 *-------------------------------------------------------------------------------
 * The decoupling and the bonds of vdd and vss ring near 1 GHz, and the bonds
-* with the die's own load near 1.6 GHz. Both turned the LNA unstable. The
+* with the die's own load near 1.6 GHz. Both turn the LNA unstable. The
 * resistance sits well under sqrt(L/C) of the first ring (14 ohm), because
 * 9.6 pF through 21 ohm still left mu at -0.4 near 1.5 GHz at ff_hot with
-* the bonds 50 % larger (tacrx_supply note, section 7).
+* the bonds 50 % larger (tacrx_supply note, section 7.3).
 XD1     vdd   d1    cap_cmim w=40u l=40u                 ; 2.4 pF, 19.2 pF in all
 XR1     d1    vss   vss   rppd w=6u l=1u b=0             ; 55 ohm, 6.9 ohm in all
 XD2     vdd   d2    cap_cmim w=40u l=40u

@@ -43,8 +43,8 @@ xcdec    vcas    vdd     cap_cmim w=40u l=40u              ; 2.4 pF, cascode bas
 * ============================================================================
 * Load tank
 * ============================================================================
-* The shunt resistor holds the tank Q near 1, so the gain is set by its value
-* rather than by the coil Q and stays flat across the corners.
+* The shunt resistor holds the loaded tank Q near 1.2, so the gain is set by
+* its value rather than by the coil Q and stays flat across the corners.
 xlt      vdd     tank    tacrx_coil l=1.2n                 ; resonates the tank with xct and the mixer load
 xct      tank    vdd     cap_cmim w=14u l=14u              ; 296 fF, with Lt near 5.8 GHz
 xrt      tank    vdd     vss  rppd w=6u l=1.7u b=0         ; 85 ohm, 16 dB to the mixer bases

@@ -104,6 +104,12 @@ RF test tone                           -50             dBm, 20 MHz from LO/2, in
 Output load                                            1 pF from each output to vss, 10 kohm across each pair
 =============================  ======  ======  ======  =====================================================
 
+Each of vdd and vss must be bonded with at least one bond of at most 1 nH
+and 0.5 ohm, the case in which rows lna_stability_rail and s11_span_rail
+hold at every corner (``signoff sim signoff/tacrx.toml lna`` at each corner
+on commit 7d5bb43, runs rails-lna-tt-7d5bb43, rails-lna-ss_cold-7d5bb43 and
+rails-lna-ff_hot-7d5bb43).
+
 The figures are held at three corners unless section 4 says otherwise:
 tt (typical devices and passives, 2.5 V, 27 C), ss_cold (slow devices and
 passives, 2.3 V, -40 C) and ff_hot (fast devices and passives, 2.7 V,

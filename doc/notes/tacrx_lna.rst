@@ -26,7 +26,7 @@ input resistance (0.24 ohm before). These figures come from the design runs
 of section 7.4.
 
 The load is a tank of coil and cap_cmim returned to vdd and damped by a shunt
-rppd, which holds the tank Q near 2 and sets the gain. Two 1 pF couplers carry
+rppd, which holds the loaded tank Q near 1.2 (section 6) and sets the gain. Two 1 pF couplers carry
 the tank voltage to the two mixer input bases.
 
 The devices and their sizes are listed below.
@@ -83,7 +83,8 @@ bonded separately from vss.
 ------------
 
 The estimate runs from the vsslna pad to the package paddle, which is the
-ground that the source and the mixers see. It is the lumped cell
+ground of the source. The mixers and the other blocks return to vss, which
+reaches the paddle through bonds of its own (section 4.4). It is the lumped cell
 tacrx_gndret (pins p and n, parameter scale), and every deck that holds the
 LNA places it between vsslna and the bench ground: lna, rx, supply, op and
 the model's block decks model_rf and model_tone. Its parts are given in the
@@ -146,8 +147,10 @@ rest (lop and lon terminated in 50 ohm through ``tacrx_loin``), with the
 route estimates of the top cell and the 1 pF and 10 kohm loads of the rx
 bench. The ground-return estimate sits between vsslna and the bench ground
 in both copies of the deck. The deck parameter ``esd = 1`` places the kit's
-diodevdd_2kv and diodevss_2kv beside the rfin pad, and ``gret`` scales the
-return.
+diodevdd_2kv and diodevss_2kv beside the rfin pad, ``gret`` scales the
+return, and ``rail`` puts the die's vdd and vss behind the estimate of their
+bonds (section 4.4). With ``rail = 0`` both rails are ideal at the pins, as
+in every other row.
 
 In the operating point the master and slave latches and the quad drives
 rest at their symmetric point at every corner (splits under 1e-9 mV, and
@@ -195,7 +198,20 @@ and ff_hot (``--at esd=1 --at gret=1.5``).
 
 The stability factor falls steadily towards high frequency. Its least value
 from 1 to 30 GHz is at 30 GHz and from 1 to 40 GHz at 40 GHz in every corner
-(mu_30g and mu_40g equal the least values), with no dip in between.
+(mu_30g and mu_40g equal the least values), with no dip in between. The
+reverse gain of the cascode is small (abs(S12 S21) of 2.4e-7 to 2.6e-7 at
+30 GHz), so mu is close to 1/abs(S22) there, which the loss of the output
+port sets: 1/abs(S22) at 30 GHz reads 1.0966, 1.0787 and 1.1205 at tt,
+ss_cold and ff_hot against mu_30g of 1.0966, 1.0787 and 1.1205 (scratch
+copies s22-CORNER-7d5bb43 of the plain runs of commit 7d5bb43 with
+1/abs(S22) printed). The row lna_stability therefore reads the output port
+at the top of its range, and a loop that lowered mu inside the range would
+show only once it crossed that figure. The deck prints the least mu from 1
+to 29 GHz with its frequency (mu_min_29) for that reason. In runs
+rails-lna-CORNER-7d5bb43 (``signoff sim signoff/tacrx.toml lna --corner
+CORNER -j 2`` on commit 7d5bb43, plain) it is 1.1034, 1.0842 and 1.1289 at
+tt, ss_cold and ff_hot, each at 28.98 GHz, the top end of that range, so
+mu has no dip in the band at ideal rails.
 
 The noise figure is taken from .noise with a noiseless 50 ohm source resistor
 (``noisy=0``) and adds 4 k T0 R with T0 = 290 K, so it does not follow the
@@ -230,9 +246,10 @@ The signed-off circuit read at least 24.57 dB at tt and 23.32 dB at ff_hot
 and 11.65 GHz, so the new match costs about 0.7 dB of conversion gain in the
 specified band, and the worst gain in these runs is 22.65 dB (ff_hot). The
 command of the low-band rows with ``--at flo_mid=10.5e9`` was refused by
-signoff, which reported that the rx deck never uses {flo_mid}, so the
-low-band runs used the default flo_mid, which places the tone at 5.17 GHz
-at an LO of 10.30 GHz as the row intends.
+signoff, because the rx deck of commit c84f0f4 had no flo_mid, so those
+low-band runs placed the tone by the rule of that deck, at 5.17 GHz for an
+LO of 10.30 GHz as the row intends. The rx deck now reads flo_mid, and the
+band-option rows set it to 10.5 GHz.
 
 The other decks that hold the LNA were run at tt on commit c84f0f4 with the
 return in place. The supply deck (``signoff sim signoff/tacrx.toml supply
@@ -243,6 +260,84 @@ gain_error_db 0.149 dB, a chain gain of 23.75 dB and a cascaded noise figure
 of 3.73 dB (3.30 dB on the signed-off circuit, from the lower LNA gain and
 higher LNA noise figure). The op deck at tt and ss_cold read the same
 greatest Vce as before, 1.348 V and 1.414 V at 2.7 V.
+
+4.4 Rails behind their bonds
+----------------------------
+
+The rows of sections 4.2 and 4.3 hold vdd and vss ideal at the pins. With
+``rail = 1`` the deck puts the die's vdd and vss each behind one bond of
+1 nH and 0.5 ohm (basis in the tacrx_supply note, section 7.2) and
+tacrx_decap across the die's rails, while the source, the LO terminations
+and the vsslna return stay at the board ground. ``rail = 1.5`` makes the
+bonds 50 % larger. Port 2 returns to the die's vss, and the gain and the
+noise figure are read at outi against the die's vdd, the rail of the tank
+and of the mixer reference base. The deck also prints the least mu and the
+largest abs(S11) from 0.1 to 40 GHz with their frequencies (mu_wide_min,
+mu_wide_ghz, s11_wide_mag, s11_wide_ghz), from a log sweep of 200 points a
+decade, because the series resonance of the decoupling with the bonds lies
+near 1 GHz and is narrow. Rows lna_stability_rail and s11_span_rail take
+``rail = 1``, rows lna_stability_rail_high and s11_span_rail_high
+``rail = 1.5``.
+
+The figures below come from ``signoff sim signoff/tacrx.toml lna --corner
+CORNER -j 2``, before the damping on commit 747100c (runs
+rails-lna-CORNER-747100c, tacrx_decap of four cap_cmim, 9.6 pF) and after
+it on commit 7d5bb43 (runs rails-lna-CORNER-7d5bb43, the damped cell of the
+tacrx_supply note, section 7.3). With ``rail = 0`` both commits read the
+figures of section 4.2 to every printed digit.
+
+============================  =================  =================  =================
+Figure, rail                  tt                 ss_cold            ff_hot
+============================  =================  =================  =================
+Before the damping
+mu_min, 1                     -0.452             -0.029             -0.769
+mu_min, 1.5                   -0.920             -0.809             -1.012
+mu_wide_min, 1                -0.465, 1.11 GHz   -0.196, 1.06 GHz   -0.769, 1.19 GHz
+mu_wide_min, 1.5              -0.921, 0.98 GHz   -0.858, 0.92 GHz   -1.012, 1.11 GHz
+s11_wide_mag, 1               1.002, 1.14 GHz    0.999, 1.09 GHz    1.009, 1.21 GHz
+s11_wide_mag, 1.5             1.013, 0.97 GHz    1.010, 0.92 GHz    1.021, 1.04 GHz
+s11_span_db, 1                -10.55             -11.63             -9.18
+s11_span_db, 1.5              -9.04              -9.58              -8.34
+After the damping
+mu_min, 1                     1.0975             1.0796             1.1213
+mu_min, 1.5                   1.0975             1.0796             1.0988
+mu_wide_min, 1                1.056, 40 GHz      1.046, 40 GHz      1.070, 40 GHz
+mu_wide_min, 1.5              1.056, 40 GHz      1.046, 40 GHz      1.070, 40 GHz
+mu_min_29, 1                  1.104, 28.98 GHz   1.085, 28.98 GHz   1.130, 28.98 GHz
+mu_min_29, 1.5                1.104, 28.98 GHz   1.085, 28.98 GHz   1.099, 1.79 GHz
+s11_wide_mag, 1               0.978, 0.78 GHz    0.978, 0.10 GHz    0.981, 0.82 GHz
+s11_wide_mag, 1.5             0.986, 0.68 GHz    0.985, 0.64 GHz    0.992, 1.59 GHz
+s11_span_db, 1                -10.57             -11.65             -9.19
+s11_span_db, 1.5              -9.05              -9.59              -8.35
+gain_db, 1                    16.73              16.70              16.71
+nf_span_db, 1                 2.394              2.353              2.359
+ic_ma, 1                      5.48               5.05               6.42
+============================  =================  =================  =================
+
+The damping holds mu above 1 at every corner with the estimate and with it
+50 % larger, and its least value from 0.1 to 40 GHz is again at 40 GHz. At
+ff_hot with the larger bonds the least value from 1 to 29 GHz sits at
+1.79 GHz, on the second ring of the tacrx_supply note, section 7.3.
+
+The match does not hold with the larger bonds. Row s11_span_rail is met at
+every corner, at ff_hot by 0.19 dB, and row s11_span_rail_high is missed at
+ff_hot (-8.35 dB) and met at tt by 0.05 dB. The rfin pad (100 fF) returns to
+the die's vss, and above the resonance the decoupling ties vdd and vss
+together, so the whole die sits behind the two bonds in parallel and moves
+against the board ground with the LNA's own output current. The pad feeds
+that motion back to the input and lowers its real part at 5.15 GHz and
+ff_hot from 48.7 ohm with ideal rails to 23.7 ohm with the larger bonds
+(runs zin-ff-rail0-7d5bb43 and zin-ff-rail1.5-7d5bb43, scratch copies of
+run rails-lna-ff_hot-7d5bb43 with the input impedance printed). A copy with
+the pad returned to the board ground read -17.43 dB (run
+padboard-ff-7d5bb43), and the damping moves the figure by 0.01 dB only. The
+attempts are listed in section 7.10.
+
+The DC drop of the estimate on vss (about 10 mV) raises the LNA current,
+from 5.08 to 5.48 mA at tt, and the rail feedback raises the gain by about
+0.7 dB and the noise figure by about 0.12 dB. The integrator's requirement
+that follows from these runs, one bond of at most 1 nH and 0.5 ohm on each
+of vdd and vss, is given in the datasheet's operating conditions.
 
 5. Band option
 ==============
@@ -274,6 +369,14 @@ Lt      1.2 nH    3.64 ohm        12.00      11.78
 
 The series R also sets the DC drop of Lt, 18 mV at 5 mA, which overstates the
 drop of a real coil.
+
+The loaded Q of the tank was read with a 1 A AC current source from vdd into
+the tank node and the RF source off, in a scratch copy of the plain run of
+rails-lna-tt-7d5bb43 (run tankq-tt-7d5bb43). The tank presents 63.8 ohm at
+its peak, 7.21 GHz, and falls by 3 dB at 4.84 and 10.73 GHz, a loaded Q of
+1.2. With Rt, the mixer bases and Q2 in parallel, the tank is far from its
+coil Q of 12, so the gain is set by Rt and changes by 0.54 dB over the span
+at tt.
 
 The greatest Vce at 2.7 V is set by the split vcas drop, as given in
 tacrx_bias, section 4 (LNA cascode margin). The return moves the emitter by
@@ -353,9 +456,9 @@ the arrangement of section 3.2.
 
 The input transconductance falls with the input capacitance, and with Rt at
 55 ohm the 340 fF design read 14.9 dB at 5.5 GHz and tt (17.1 dB before).
-Rt was raised to 85 ohm (tank Q near 2), which gave 16.4 dB in the design
-runs and 16.03 dB at 5.775 GHz in the testbench, at the cost of mu, whose
-least value at ss_cold fell from 1.107 to 1.079.
+Rt was raised to 85 ohm (loaded tank Q near 1.2, section 6), which gave
+16.4 dB in the design runs and 16.03 dB at 5.775 GHz in the testbench, at
+the cost of mu, whose least value at ss_cold fell from 1.107 to 1.079.
 
 7.7 ESD diodes switched by a deck parameter
 -------------------------------------------
@@ -365,6 +468,61 @@ that the deck never uses {esd}. ngspice does not take braces inside
 ``.if``, and the kit's diodes at m = 0 made gmin stepping fail in a
 one-diode test. The deck now reads ``.if (esd > 0)`` and gives each diode m={esd}, so
 the diodes are left out at esd = 0 and single at esd = 1.
+
+7.8 Rails behind their bonds rang near 1 GHz
+---------------------------------------------
+
+With vdd and vss each behind 1 nH and 0.5 ohm and the undamped 9.6 pF
+tacrx_decap across the die's rails, the lna testbench on commit 747100c read
+mu of -0.03 to -0.77 from 1 to 30 GHz with the estimate and -0.81 to -1.01
+with it 50 % larger, and abs(S11) of 0.999 to 1.021 near 0.9 to 1.2 GHz
+(section 4.4). The decoupling and the two bonds form a series loop with a Q
+of 12 to 14, and near its resonance the die's rails move against the board
+ground with the LNA current. The fix is the damped share of tacrx_decap
+(tacrx_supply note, section 7.3), after which mu reads at least 1.0796.
+
+7.9 Port 2 at the board ground made a mode of its own
+-----------------------------------------------------
+
+The first deck with the bonds (commit a734e3b, runs rails-lna-CORNER-a734e3b)
+returned port 2 to the board ground. A probe from outi to the board is a
+path from the die to the board that no chip has, and the renormalised port
+then tests loads across the bonds. In scratch copies of run
+rails-lna-ff_hot-a734e3b with the bonds 50 % larger, a damped cell of
+9.6 pF and 28.8 pF through 7.1 ohm read a least mu of 0.392 at 1.79 GHz
+with port 2 at the board (run p2board-ff-a734e3b) and 1.070 at 40 GHz with
+port 2 at the die's vss (run p2die-ff-a734e3b). Port 2 now returns
+to the die's vss (commit 747100c). With ``rail = 0`` the two are the same
+node.
+
+7.10 Match with the bonds 50 % larger
+-------------------------------------
+
+Row s11_span_rail_high is not met at ff_hot. The attempts, all at ff_hot with
+``rail = 1.5``, read the following.
+
+===========================================  ==============  ==============================
+Attempt                                      s11_span_db     Run
+===========================================  ==============  ==============================
+1. tacrx_decap of 9.6 pF, undamped           -8.34           rails-lna-ff_hot-747100c
+2. damped tacrx_decap                        -8.35           rails-lna-ff_hot-7d5bb43
+3. damped tacrx_decap, Le 110 pH (77 pH)     -9.34           le110-ff-7d5bb43, scratch copy
+                                                             of run 2 with Le changed
+===========================================  ==============  ==============================
+
+The cause is the pad return of section 4.4, which no change of the
+decoupling reaches. The third attempt raises the real part of the input, so
+that the rail feedback leaves more of it. Scratch copies of runs
+rails-lna-CORNER-7d5bb43 with Le at 110 pH read s11_span_db of -19.10,
+-15.73 and -15.00 at tt, ss_cold and ff_hot with ideal rails, -11.73,
+-13.29 and -9.93 with the estimate, -10.27, -11.01 and -9.34 with it 50 %
+larger, and -13.30 at ff_hot with the ESD diodes. The LNA gain falls by
+about 1.1 dB (14.70 against 15.85 dB at ff_hot and 5.775 GHz) and the noise
+figure over the span rises by about 0.05 dB at ideal rails. That change
+moves the match of every LNA row, the conversion gain of every rx row, the
+model's agreement and the planted fault on Le, none of which were rerun, so
+it is not taken here, and the row is left missed with its best figure,
+-8.35 dB.
 
 8. Differences from the plan
 ============================

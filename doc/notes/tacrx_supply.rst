@@ -172,36 +172,124 @@ would raise the reference base impedance at 5.8 GHz from 11 to 27 ohm.
 7. Rail decoupling
 ==================
 
-The top cell carries its own vdd-to-vss decoupling (tacrx_decap, four
-cap_cmim of 40 x 40 um, 9.6 pF). The CML latches steer a nearly constant
-current, but each clock crossing draws a pulse, so the supply current of the
-receiver carries a line at twice the LO. The rx runs read it from
-i(vsupply) as 0.35 mA at tt with the LO at 10.30 GHz and 0.3 V, 0.66 mA at
-10.70 GHz and 0.6 V (runs band-rx-tt-1c7513d) and 0.74 mA at ff_hot,
-11.65 GHz and 0.6 V (``signoff sim signoff/tacrx.toml rx --corner ff_hot
---samples 0 --at flo=11.65e9 --at lo_emf=0.6`` on commit a9efaf9), with 0.09
-to 0.21 mA at four times the LO. To hold the ripple that this line makes on vdd under 1 mV, a
-tenth of the specified supply ripple, the rail needs at most 1.35 ohm at
-20.6 GHz, which is 5.7 pF. The 9.6 pF gives 0.80 ohm (0.59 mV at 0.74 mA)
-and with 1 nH of bond wire resonates near 1.6 GHz, clear of the 20 MHz
-baseband and the band.
+7.1 Decoupling at twice the LO
+------------------------------
+
+The top cell carries its own vdd-to-vss decoupling (tacrx_decap). The CML
+latches steer a nearly constant current, but each clock crossing draws a
+pulse, so the supply current of the receiver carries a line at twice the LO.
+The rx runs read it from i(vsupply) as 0.35 mA at tt with the LO at
+10.30 GHz and 0.3 V, 0.66 mA at 10.70 GHz and 0.6 V (runs
+band-rx-tt-1c7513d) and 0.74 mA at ff_hot, 11.65 GHz and 0.6 V (``signoff
+sim signoff/tacrx.toml rx --corner ff_hot --samples 0 --at flo=11.65e9 --at
+lo_emf=0.6`` on commit a9efaf9), with 0.09 to 0.21 mA at four times the LO.
+To hold the ripple that this line makes on vdd under 1 mV, a tenth of the
+specified supply ripple, the rail needs at most 1.35 ohm at 20.6 GHz, which
+is 5.7 pF. Four cap_cmim of 40 x 40 um (9.6 pF) give 0.80 ohm (0.59 mV at
+0.74 mA), and this share stays undamped.
+
+7.2 Bonds of the rails
+----------------------
+
+The benches that carry the bonds take one bond a rail, 1 nH and 0.5 ohm for
+each of vdd and vss. The basis is given in the following table.
+
+=============  ========  ========  =================================================
+Part           L         R         Basis
+=============  ========  ========  =================================================
+Bond wire      0.87 nH   0.29 ohm  25 um gold, 1 mm from the pad to a package lead,
+                                   0.2 l (ln(2l/r) - 0.75) nH with l in mm; at
+                                   5.5 GHz (1.06 um skin depth)
+Lead and pad   0.13 nH   0.21 ohm  package lead, pad and the TopMetal2 rail strap
+                                   to the cell, estimate
+Total          1.0 nH    0.5 ohm   one bond a rail
+=============  ========  ========  =================================================
+
+The resistance is that at 5.5 GHz. Near 1 GHz the wire has only about
+0.13 ohm and at DC 0.05 ohm, so the estimate overstates the damping of the
+bond at its resonance and the DC drop of the rails (about 10 mV a rail,
+which raises the LNA current by 8 % at tt, LNA note section 4.4). A check
+with 0.15 ohm a rail is given below. The lna testbench scales both L and R
+by its parameter ``rail`` (1 is the estimate, 1.5 the case 50 % larger).
+
+7.3 Damping
+-----------
+
+The 9.6 pF and the two bonds form a series loop. With 2 nH it rings at
+1.15 GHz with sqrt(L/C) = 14.4 ohm and a Q of 14 against the 1 ohm of the
+bonds, and with 3 nH at 0.94 GHz (17.7 ohm, Q of 12). Near 1 GHz the die's
+rails then move against the board ground with the LNA's own current, and
+the lna testbench on commit 747100c read mu of -0.20 to -1.01 near 0.9 to
+1.2 GHz at every corner (LNA note, section 4.4).
+
+The resonance is damped on chip by a second share of the decoupling in
+series with rppd. For a branch of n times the undamped capacitance, the
+textbook optimum of such R-C damping is R = sqrt(L/C) sqrt((2 + n)(4 + 3n)
+/ (2 n^2 (4 + n))), which leaves a peak rail impedance of sqrt(L/C) sqrt(2
+(2 + n)) / n: 21 to 26 ohm and 2.4 sqrt(L/C) for n = 1, 13 to 16 ohm and
+1.4 sqrt(L/C) for n = 2. The runs showed a second ring, between the bonds
+and the die's own load, near 1.5 to 1.8 GHz, which these values leave
+undamped at ff_hot with the bonds 50 % larger. The damped share was
+therefore sized by runs at that worst case. The first line of the table is
+run rails-lna-ff_hot-747100c (``signoff sim signoff/tacrx.toml lna --corner
+ff_hot`` on commit 747100c, rail = 1.5), the others are scratch copies of
+its run folder with the cell replaced, run in plain ngspice with the set-up
+of ``signoff sim`` (runs size-u4d4r85-747100c, size-u4d8r85-747100c,
+size-u4d6r56-747100c and size-u4d8r56-747100c, in the order of the table).
+
+====================================  ========================  ========================
+tacrx_decap                           Least mu, 0.1 to 40 GHz   Largest abs(S11)
+====================================  ========================  ========================
+9.6 pF (the cell before)              -1.012 at 1.11 GHz        1.021 at 1.04 GHz
+9.6 pF, and 9.6 pF through 21 ohm     -0.399 at 1.52 GHz        1.000 at 1.57 GHz
+9.6 pF, and 19.2 pF through 10.6 ohm  0.980 at 1.79 GHz         0.994 at 1.65 GHz
+9.6 pF, and 14.4 pF through 9.2 ohm   1.047 at 1.77 GHz         0.994 at 1.57 GHz
+9.6 pF, and 19.2 pF through 6.9 ohm   1.070 at 40 GHz           0.992 at 1.59 GHz
+====================================  ========================  ========================
+
+The last line is the cell: eight more cap_cmim of 40 x 40 um, each in series
+with its own rppd of 6 x 1 um (55 ohm at tt, 6.9 ohm for the eight). It
+grows from four to twelve MIM units. At 20.6 GHz the whole cell is 0.79 ohm,
+so the ripple at twice the LO is unchanged. In run rails-lna-ff_hot-7d5bb43
+(the cell committed, rail = 1.5) the least mu from 1 to 29 GHz is 1.099 at
+1.79 GHz, close to the 1.121 at 30 GHz, so the
+second ring leaves little margin at ff_hot with the bonds 50 % larger. With
+the bonds at twice the estimate the same copy read -1.09 at 1.65 GHz (run
+chk-ff-rail2-7d5bb43). With the resistance of the bonds at 0.15 ohm a rail
+(their value near 1 GHz) it read 1.121 at rail = 1 and 1.053 at 1.83 GHz at
+rail = 1.5 (runs chk-ff-lowr-rail1-7d5bb43 and chk-ff-lowr-rail1.5-7d5bb43,
+scratch copies of run rails-lna-ff_hot-7d5bb43), so the damping does not
+rest on the bonds' own loss.
+
+7.4 Effect on the receiver
+--------------------------
 
 The supply rows keep the ripple source at the vdd pin, so the decoupling
-moves no row. Its effect was shown on a scratch copy of the rx run at tt,
-10.30 GHz and 0.3 V LO (run band-rx-tt-1c7513d), with the bench supply
-behind 1 nH and 0.5 ohm as an estimate of the bond wire and pad.
+moves no row. Its effect on the gain was taken from ``signoff sim
+signoff/tacrx.toml rx --corner tt --samples 0 --at flo=10.30e9 --at
+flo_mid=10.5e9 --at lo_emf=0.3`` on commit 7d5bb43 (run rails-rx-tt-7d5bb43)
+and two scratch copies of its run folder with the bench supply behind 1 nH
+and 0.5 ohm (vss at the bench ground), one with the undamped 9.6 pF cell
+(rx-bond-undamped-7d5bb43) and one with the damped cell
+(rx-bond-damped-7d5bb43). vdd is read at the pin of the top cell.
 
-===============================  ============  ============  ==========
-Supply                           Gain          vdd at 2 LO   vdd pk-pk
-===============================  ============  ============  ==========
-ideal, at the pin (the row)      24.502 dB     0             0
-1 nH and 0.5 ohm, 9.6 pF         24.346 dB     0.22 mV       1.47 mV
-1 nH and 0.5 ohm, no tacrx_decap 23.390 dB     1.18 mV       8.71 mV
-===============================  ============  ============  ==========
+===============================  ============  ============  ============  ==========
+Supply                           Gain          vdd at 2 LO   vdd at 4 LO   vdd pk-pk
+===============================  ============  ============  ============  ==========
+ideal, at the pin (the row)      24.238 dB     0             0             0
+1 nH and 0.5 ohm, 9.6 pF         24.034 dB     0.248 mV      0.030 mV      1.33 mV
+1 nH and 0.5 ohm, damped cell    24.040 dB     0.244 mV      0.030 mV      1.19 mV
+===============================  ============  ============  ============  ==========
 
-The ripple at twice the LO stays small even without the cell, because the
-baseband loads and the LNA tank already hang capacitance on vdd. The larger
-effect is on the gain. The LNA tank and the mixer reference bases return to
-vdd, so their RF current closes through the rail, and without on-chip
-decoupling the bond wire (32 ohm at 5.17 GHz) sits in series with the tank.
-The 9.6 pF holds the loss to 0.16 dB.
+The damping leaves the gain and the ripple at twice the LO as they were.
+The LNA tank and the mixer reference bases return to vdd, so their RF
+current closes through the rail, and the decoupling holds the bond out of
+the tank. Without tacrx_decap the same test on commit 1c7513d read
+23.390 dB against 24.346 dB with it.
+
+The supply testbench with the damped cell (``signoff sim signoff/tacrx.toml
+supply --corner tt,ss_cold --samples 0 --at flo=11.55e9 --at lo_emf=0.6`` on
+commit 7d5bb43, run rails-supply-7d5bb43) read the figure of row psrr as
+79.811 dB at tt and 71.557 dB at ss_cold, the same as run CI-1ca7f8a with
+the cell before (79.81 and 71.56 dB). The ripple source sits at the pin, so
+the cell lies across an ideal source in that testbench.
