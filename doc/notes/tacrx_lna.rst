@@ -157,6 +157,26 @@ rest at their symmetric point at every corner (splits under 1e-9 mV, and
 under 1e-7 mV between the baseband outputs), so the quads sit at their
 crossing. The ideal 24 ohm stand-in of the earlier deck is gone.
 
+The log sweep from 0.1 GHz (section 4.4) raises the CPU time of one run of
+the deck, as the table below gives. Each figure is the user time of one
+ngspice run (``/usr/bin/time``, AMD EPYC, 8 cores shared with other jobs)
+in scratch copies of runs rails-lna-CORNER-7d5bb43, with the deck of commit
+5bfc2e8 (runs cpu-base-CORNER) and of commit 7d5bb43 (runs cpu-new-CORNER
+and cpu-new1-CORNER). The deck of 5bfc2e8 and that of 7d5bb43 at
+``rail = 0`` print the same figures.
+
+=======================  ========  ========  ========
+Deck                     tt        ss_cold   ff_hot
+=======================  ========  ========  ========
+commit 5bfc2e8           2.04 s    2.08 s    12.90 s
+commit 7d5bb43, rail 0   3.14 s    3.17 s    23.51 s
+commit 7d5bb43, rail 1   3.98 s    4.96 s    28.38 s
+=======================  ========  ========  ========
+
+At ff_hot every analysis repeats an operating point that needs gmin
+stepping (the HBT's temperature limiter reports NaN once), which sets most
+of the time there.
+
 4.2 Figures over the band and the span
 --------------------------------------
 
