@@ -11,18 +11,20 @@
 * closed a loop from the input to the emitter, with mu of -1.2 near 19 GHz.
 cpad     rfin    vss     100f                              ; pad, estimate
 xcb      rfin    nb      cap_cmim w=40u l=40u              ; 2.4 pF DC block, small share of the reactance
-xlb      nb      base    tacrx_coil l=2.08n                ; resonates the input at 5.5 GHz
+xlb      nb      base    tacrx_coil l=2.15n                ; resonates the input near 5.5 GHz
 
 * Widen the input capacitance with a MIM across base and emitter. The bare
 * device (70 fF) would need about 10 nH of base coil, whose Q = 12 loss
 * (about 33 ohm) would dominate the noise figure. The wide input capacitance
 * also flattens the reactance over 5.15 to 5.85 GHz and the corners, and
 * lowers the input resistance per pH of emitter inductance.
-xcx      base    emit    cap_cmim w=16.5u l=16.5u          ; 411 fF, cuts Lb to 2.1 nH
+xcx      base    emit    cap_cmim w=16.5u l=16.5u          ; 411 fF, cuts Lb to 2.15 nH
 
 * Le returns alone through vsslna, whose return inductance adds to it one
-* for one. Le plus the return estimate of the benches is 188 pH.
-xle      emit    vsslna  tacrx_coil l=77p                  ; real part of the input to 48 ohm
+* for one. Le plus the return estimate of the benches is 231 pH. The input
+* resistance sits above 50 ohm with ideal rails, because the die's rails
+* behind their bonds take part of it back at the fast corner.
+xle      emit    vsslna  tacrx_coil l=120p                 ; real part of the input, with the rail bonds
 
 * ============================================================================
 * Base bias

@@ -11,9 +11,10 @@ the base coil Lb. A cap_cmim Cx across base and emitter widens the input
 capacitance, because the bare Nx = 10 device shows only 70 fF and would need
 about 10 nH of base coil. The emitter coil Le returns through its own port
 vsslna, and the inductance from vsslna to the common ground (the ground
-return) adds to Le one for one. Le is sized so that Le plus the ground-return
-estimate of section 3 (111 pH) is 188 pH, which sets the real part of the
-input near 48 ohm.
+return) adds to Le one for one. Le plus the ground-return estimate of
+section 3 (111 pH) is 231 pH. That puts the real part of the input above
+50 ohm with ideal rails, because with the rails behind their bonds the die
+takes part of it back at the fast corner (section 7.10).
 
 One match covers the whole span of 5.15 to 5.85 GHz. It is centred at 5.5 GHz
 at tt, with the reactance about 2.5 ohm inductive there, because the fast
@@ -35,9 +36,9 @@ The devices and their sizes are listed below.
 Device     Size                             Reason
 =========  ===============================  =====================================
 Cb         cap_cmim 40 x 40 um, 2.4 pF      DC block, small share of the reactance
-Lb         2.08 nH, Q = 12                  input resonance at 5.5 GHz
+Lb         2.15 nH, Q = 12                  input resonance near 5.5 GHz
 Cx         cap_cmim 16.5 x 16.5 um, 411 fF  shortens Lb, flattens the match
-Le         77 pH, Q = 12                    48 ohm real input with the return
+Le         120 pH, Q = 12                   real input with the return and the rail bonds
 R_B        rppd 1 x 19.2 um, 5.0 kohm       base feed, 50 kohm over total Nx
 Q1         npn13G2 Nx = 10, one instance    5.0 mA at 0.5 mA per Nx
 Q2         npn13G2 Nx = 4                   higher Vbe keeps Q1 under 1.5 V
@@ -180,6 +181,9 @@ of the time there.
 4.2 Figures over the band and the span
 --------------------------------------
 
+The figures of this section and of section 4.3 belong to the match before
+its refit for the rail bonds (Lb 2.08 nH, Le 77 pH); section 7.10 gives the
+present match, and the datasheet's tables the figures of the sign-off run.
 The figures below were printed by runs lna-c84f0f4-tt, lna-c84f0f4-ss_cold
 and lna-c84f0f4-ff_hot (``signoff sim signoff/tacrx.toml lna --corner CORNER
 -j 1`` on commit c84f0f4, which runs the deck plain, with ``esd = 1`` and
@@ -377,13 +381,15 @@ margin that is not needed.
 Each coil is a series L and R with R = 2 pi f0 L / Q at f0 = 5.8 GHz and Q = 12,
 and a winding capacitance estimated as 4 fF + 6 fF per nH. The values below
 were checked with an AC run of tacrx_coil at 5.8 GHz in plain ngspice on
-commit c84f0f4 (Lb and Le) and earlier (Lt).
+commit c84f0f4 (Lb and Le, then 2.08 nH and 77 pH) and earlier (Lt). The Q
+columns of Lb and Le are those runs, and were not run again for the present
+values.
 
 ======  ========  ==============  =========  =====================
 Coil    L         2 pi f0 L / Q   Q, cw = 0  Q with default cw
 ======  ========  ==============  =========  =====================
-Lb      2.08 nH   6.32 ohm        12.00      11.45
-Le      77 pH     0.234 ohm       12.00      11.99
+Lb      2.15 nH   6.53 ohm        12.00      11.45
+Le      120 pH    0.364 ohm       12.00      11.99
 Lt      1.2 nH    3.64 ohm        12.00      11.78
 ======  ========  ==============  =========  =====================
 
@@ -518,31 +524,52 @@ node.
 7.10 Match with the bonds 50 % larger
 -------------------------------------
 
-Row s11_span_rail_high is not met at ff_hot. The attempts, all at ff_hot with
-``rail = 1.5``, read the following.
+With the damped decoupling, row s11_span_rail_high still read -8.35 dB at
+ff_hot. The rfin pad's 100 fF returns to the die's vss, and above the
+resonance of the rails the whole die sits behind the two bonds and moves
+with the LNA's own current, which halved the real part of the input at
+ff_hot and 5.15 GHz (48.7 to 23.7 ohm, scratch runs zin-ff-rail0-7d5bb43 and
+zin-ff-rail1.5-7d5bb43; with the pad at the board ground the row read
+-17.43 dB, run padboard-ff-7d5bb43). A larger Le raises the real part of the
+input so that the rails leave more of it. The attempts read the following at
+ff_hot with ``rail = 1.5``.
 
-===========================================  ==============  ==============================
-Attempt                                      s11_span_db     Run
-===========================================  ==============  ==============================
-1. tacrx_decap of 9.6 pF, undamped           -8.34           rails-lna-ff_hot-747100c
-2. damped tacrx_decap                        -8.35           rails-lna-ff_hot-7d5bb43
-3. damped tacrx_decap, Le 110 pH (77 pH)     -9.34           le110-ff-7d5bb43, scratch copy
-                                                             of run 2 with Le changed
-===========================================  ==============  ==============================
+==================================================  ==============  ==============================
+Attempt                                             s11_span_db     Run
+==================================================  ==============  ==============================
+1. tacrx_decap of 9.6 pF, undamped                  -8.34           rails-lna-ff_hot-747100c
+2. damped tacrx_decap                               -8.35           rails-lna-ff_hot-7d5bb43
+3. damped, Le 110 pH                                -9.34           le110-d4c8468
+4. damped, Le 100 pH                                -9.06           le100-d4c8468
+5. damped, Le 120 pH                                -9.61           le120lb2.08-d4c8468
+6. damped, Le 110 pH, Lb 2.15 nH                    -9.86           le110lb2.15-d4c8468
+7. damped, Le 120 pH, Lb 2.15 nH (taken)            -10.14          le120lb2.15-d4c8468
+==================================================  ==============  ==============================
 
-The cause is the pad return of section 4.4, which no change of the
-decoupling reaches. The third attempt raises the real part of the input, so
-that the rail feedback leaves more of it. Scratch copies of runs
-rails-lna-CORNER-7d5bb43 with Le at 110 pH read s11_span_db of -19.10,
--15.73 and -15.00 at tt, ss_cold and ff_hot with ideal rails, -11.73,
--13.29 and -9.93 with the estimate, -10.27, -11.01 and -9.34 with it 50 %
-larger, and -13.30 at ff_hot with the ESD diodes. The LNA gain falls by
-about 1.1 dB (14.70 against 15.85 dB at ff_hot and 5.775 GHz) and the noise
-figure over the span rises by about 0.05 dB at ideal rails. That change
-moves the match of every LNA row, the conversion gain of every rx row, the
-model's agreement and the planted fault on Le, none of which were rerun, so
-it is not taken here, and the row is left missed with its best figure,
--8.35 dB.
+Runs 3 to 7 are ``signoff sim signoff/tacrx.toml lna --corner
+tt,ss_cold,ff_hot -j 3`` on commit d4c8468 with Le and Lb changed in the
+cell. Every lna row holds in each of them. The last line is the present
+match, and its worst figures over the three corners read the following.
+
+=========================================  ===============  ==================
+Figure                                     Worst            Corner
+=========================================  ===============  ==================
+s11_db, band, ideal rails                  -14.73 dB        ss_cold
+s11_span_db, ideal rails                   -14.45 dB        ss_cold
+s11_span_db, ESD diodes                    -13.60 dB        ff_hot
+s11_span_db, return x 1.5                  -12.47 dB        ff_hot
+s11_span_db, rail estimate                 -10.71 dB        ff_hot
+s11_span_db, rail estimate x 1.5           -10.14 dB        ff_hot
+nf_span_db, return x 1.5                   2.462 dB         tt
+mu_min, every case                         1.079            ss_cold
+gain_db, 5.775 GHz, ideal rails            14.51 dB         tt
+=========================================  ===============  ==================
+
+The refit costs about 1.5 dB of LNA gain at tt against the match of
+section 4.2 (16.03 dB) and less than 0.15 dB of noise figure, and it moves
+the conversion gain of every rx row by about as much. A larger Lb moves the
+resonance down, which the slow corner and the rails both favour, and the
+rows of the slow corner with ideal rails set its limit.
 
 8. Differences from the plan
 ============================
@@ -551,8 +578,9 @@ The plan puts the transconductance from the pad near 0.3 S and the tank
 damping near 20 ohm for 16 dB. With the base-emitter capacitor the
 transconductance is lower, and the damping resistor is 85 ohm for 16 dB.
 
-The planted fault lna_emitter_coil writes Le ten times its value (770 pH for
-77 pH). Run fault-le-1712ad2 (the patch applied to commit 1712ad2,
+The planted fault lna_emitter_coil writes Le ten times its value (1200 pH
+for 120 pH since the refit of section 7.10, 770 pH for 77 pH before). On the
+earlier match, run fault-le-1712ad2 (the patch applied to commit 1712ad2,
 ``signoff sim signoff/tacrx.toml lna --corner tt -j 1``) read
 s11_db = -5.04 and s11_span_db = -4.99 at tt, so row s11 fails. The same
 patch read s11_db = -5.44 at ss_cold and -4.43 at ff_hot.
