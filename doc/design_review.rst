@@ -284,3 +284,223 @@ schematic, and the fix is kept as a row, a run or a test.
        73.4 dB at ss_cold.
      - Rows ``psrr`` and ``psrr_lo_low`` on the extracted core; core
        note, sections 7.7 and 8.
+
+5. Review of the second band
+============================
+
+The signed-off build of commit a7d1173 was reviewed for the band option,
+5.15 to 5.35 GHz, and the plan's sections on the second band, the pads and
+the ground (the design review of the plan, sections 13 to 17) were reviewed
+before that work began. Each case below was worked through by simulation or
+by the plan's own numbers, and its fix is kept as a row, a run or a test.
+The core layout findings at the end of the table stay open until the core
+is redrawn with the other blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The match centred at 5.775 GHz, swept over 5.15 to 5.85 GHz, read
+       S11 of -8.96 dB at ff_hot and 5.15 GHz (-11.6 dB at tt). The
+       series inductance of the input loop (3.04 nH) turned the 350 MHz
+       offset into 13 ohm of reactance, and the fast corner resonates
+       about 6 % high. The plan had counted 1.5 nH.
+     - serious
+     - Match re-centred at 5.5 GHz with a wider base-emitter MIM (411 fF)
+       and DC block (2.4 pF), which cut the loop inductance to 2.27 nH.
+       No band pin: one circuit holds S11 at -14 dB or better over the
+       span at every corner, with the ESD diodes and with the return
+       50 % larger.
+     - Rows ``s11_span``, ``lna_nf_span``, ``s11_span_esd``,
+       ``s11_span_return_high`` and their NF rows; LNA note, sections 5
+       and 7.4.
+   * - 23
+     - The rx deck put its tone 20 MHz above LO/2 below 11.55 GHz, so at
+       LO 10.70 GHz it lay at 5.37 GHz, outside the band option, and both
+       low-band runs sat on one side of LO/2.
+     - serious
+     - The tone's side follows the centre of the row's LO range, a
+       parameter of the row (``flo_mid``), so at 10.70 GHz the tone is
+       5.33 GHz. The model bench places its tones the same way.
+     - Rows ``conv_gain_band_option``, ``iq_gain_band_option`` and
+       ``iq_phase_band_option``; ``tests/test_measure.py`` (tone on
+       both sides, and the deck's expression).
+   * - 24
+     - The divider was shown at 10.30 GHz at tt only. ff_hot at 0.3 V and
+       ss_cold at the top of the span are its risky cases, and the span's
+       5.85 GHz end had no divider row.
+     - serious
+     - Rows at 10.30 and 11.70 GHz at both LO levels and every corner,
+       with the deck's 30 ns window, and a lock-range sweep from 9.5 to
+       12.5 GHz outside CI.
+     - Rows ``divider_span`` and ``divider_span_esd``; ``make
+       lock-range`` (core note, section 8).
+   * - 25
+     - The kit's ESD diodes add about 50 fF at rfin. On the old match they
+       moved S11 over the band option to -8.1 dB at ff_hot. The
+       specification fixes the pad at 100 fF, and placing the diodes in
+       the cells would change the conditions of every locked row.
+     - serious
+     - The pads and their ESD belong to the chip's pad ring. The locked
+       rows keep the 100 fF pad, and own rows add diodevdd_2kv and
+       diodevss_2kv beside the rfin and LO pads in the testbenches.
+     - Rows ``s11_span_esd``, ``lna_nf_span_esd`` and
+       ``divider_span_esd``.
+   * - 26
+     - With 50 pH between the LNA's vss and the bench ground the LNA gain
+       fell by 2.4 dB and mu fell to -1.56 at tt; with 100 pH mu stayed
+       under 1 from 11 to 14 GHz and from 22.5 to 30 GHz. A die has at
+       least that much between the LNA's ground and the ground of the
+       source and the mixers.
+     - serious
+     - Le returns alone through its own pin, vsslna, with an estimate of
+       the strap and down-bonds (111 pH, 60 mohm) in every deck that holds
+       the LNA and Le refit (77 pH then, 120 pH since finding 44). The cascode base decoupler returns
+       to vdd and the pad to vss, so the return closes no loop through the
+       common-base stage.
+     - Rows ``lna_stability_return``, ``lna_stability_return_high``,
+       ``s11_span_return_high`` and ``lna_nf_span_return_high``; LNA note,
+       sections 3 and 7.5.
+   * - 27
+     - The plan argued the band option from 1.5 nH of series inductance
+       and 6 ohm of reactance, where the netlist held 3.04 nH and 13 ohm,
+       so its margin was overstated and a return 50 % larger could use it
+       up near 75 pH.
+     - moderate
+     - The plan restated with the netlist values; the return estimate
+       states its basis, and the rows with it 50 % larger show the margin
+       left.
+     - Rows ``s11_span_return_high`` and ``lna_nf_span_return_high``.
+   * - 28
+     - Capacitance-only extraction cannot see the tens of pH of the LNA's
+       emitter and base straps (about 0.2 ohm of input resistance a pH on
+       the present match), so an extracted S11 would pass where silicon
+       misses.
+     - serious
+     - The drawn LNA's script states the inductance and resistance of its
+       straps from their drawn size, and the testbenches add them in
+       series with Le and Lb. Open: the LNA is not drawn yet.
+     - Comes with the drawing of the LNA.
+   * - 29
+     - The receiver had no vdd-to-vss decoupling of its own. A copy of the
+       rx run at tt and 10.30 GHz with the supply behind 1 nH and 0.5 ohm
+       read 23.39 dB against 24.50 dB with the supply at the pin, because
+       the tank and the mixer reference bases close their RF current
+       through the rail.
+     - moderate
+     - tacrx_decap (9.6 pF of cap_cmim) across the rails in the top cell,
+       sized against the core's current at twice the LO, and the mixer
+       reference-base decoupling returned to vdd, the rail of the tank.
+     - Supply note, sections 6 and 7.
+   * - 30
+     - The lna and mixgm testbenches loaded the input stages with an ideal
+       source through 24 ohm in place of the quads.
+     - moderate
+     - The input stages feed the extracted core and both baseband loads
+       with the LO at rest.
+     - LNA note, section 4.1; mixgm note.
+   * - 31
+     - The whole run took 131.8 CPU-minutes on the AMD EPYC kind (run
+       CI-53edb02), and the second band's rows would add about 38. On 2
+       cores of the Intel Xeon kind that is past the 120-minute limit of
+       CI.
+     - serious
+     - The sparse solver KLU in the rx, supply and div transients, reltol
+       1e-3 in rx, 30 steps an LO period in div, each checked against a
+       tighter run; the low band's rows under mismatch from the model's
+       block runs, with the chain agreement in that band as their warrant.
+       No row was dropped or thinned.
+     - README, section 3; ``ci_cpu_budget`` in the pending list until a
+       run under 100 CPU-minutes.
+   * - 32
+     - The model referred IIP3 and IIP2 to the pad voltage as if the
+       source were matched, up to 1.15 dB high where S11 is -17 dB.
+     - moderate
+     - Intercepts referred to the source's available power through the
+       pad's transfer from the rf run.
+     - ``tests/test_model.py``; model note, section 7.8.
+   * - 33
+     - The cascaded noise figure took the I path only, while the Q path
+       has its own coupler, input stage and quad.
+     - moderate
+     - Noise of both paths, the worse taken.
+     - ``tests/test_model_evaluate.py`` (either path the noisier); model
+       note, section 7.9.
+   * - 34
+     - The check that a quad pair sits at its crossing refused only a
+       steering of 1, which a fully switched pair passes, and the rf deck
+       held no latch at rest.
+     - moderate
+     - Both latches start at their rest level, and the bench fails above a
+       steering of 0.25.
+     - ``tests/test_model_bench.py``; model note, section 7.10.
+   * - 35
+     - The evaluation that joins the block parameters had no test, so a
+       swapped conjugate branch, a divisor of 1 for 2, a flipped
+       pair-offset sign or a + for - in the IM3 difference would pass.
+     - serious
+     - Synthetic rf and lo runs of known parameters on both sides of LO/2.
+     - ``tests/test_model_evaluate.py``; model note, section 7.11.
+   * - 36
+     - The datasheet script took the chain section of a nominal run and the
+       supply section of a sample as optional, and never compared the
+       chain's tone with the model's.
+     - moderate
+     - Both sections required; the bench and the script fail when the
+       tones differ by more than 1 Hz.
+     - ``tests/test_datasheet.py``; model note, section 7.12.
+   * - 37
+     - The datasheet's electrical tables were typed from earlier runs.
+     - moderate
+     - ``make datasheet`` writes the tables, the curves and the README's
+       results from the report and the model runs of one named run.
+     - ``tests/test_datasheet.py``.
+   * - 38
+     - The documents said that no LO energy lies in the receive band,
+       while the divided phases run at the RF inside the core; rppd
+       comments gave hand values (407 ohm for about 433, 2.4 kohm for
+       about 2.58); the bbload note said that no capacitor returns to vss
+       alone, which its wire capacitors contradict.
+     - minor
+     - The documents say what the 2x LO buys (an LO source outside the
+       band, where in-band signals cannot pull it); the comments restated
+       from the operating point; the bbload note names the capacitance to
+       vss.
+     - README, datasheet, cells and bbload note.
+   * - 39
+     - On extraction the mixer current inputs ip and in of the core differ
+       by 4.6 fF (43.0 against 47.6 fF).
+     - moderate
+     - Open until the core is redrawn.
+     - Core extraction; ``psrr_mismatch`` and the I/Q rows.
+   * - 40
+     - The latch load straps carry 0.48 mA average and 0.95 mA peak a cut
+       at ff_hot, against the 0.4 mA a cut of the layout script's own
+       rule.
+     - moderate
+     - Open until the core is redrawn.
+     - Layout script's current-density table.
+   * - 41
+     - The followers sit centred at 34.8 um while their couplers and
+       pull-downs mirror about 61.6 um.
+     - minor
+     - Open until the core is redrawn.
+     - Core note, section 7.1.
+   * - 42
+     - The master and slave jumpers on the axis couple 0.82 fF of
+       differential I to Q.
+     - minor
+     - Open until the core is redrawn.
+     - Core extraction; ``iq_phase`` rows.
+   * - 43
+     - The bottom quad row repeats the palindromic top row, so the units
+       of each switching pair have unequal second moments.
+     - minor
+     - Open until the core is redrawn.
+     - Core note, section 7.2; ``iq_phase_mismatch`` and offset rows.
