@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= 4
 
-.PHONY: sim mismatch test pytest signoff tables bench compression crossings lock-range datasheet layout layout-plot clean
+.PHONY: sim mismatch test pytest signoff tables bench compression crossings lock-range supply-model datasheet layout layout-plot clean
 
 # nominal receiver at one corner: both ends of the LO range, both LO levels, no samples
 sim: layout
@@ -59,6 +59,16 @@ compression: layout
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: layout
 	signoff sim crossings/tacrx_crossings.toml lna div op bias mixgm rx -j $(JOBS) --out build/signoff/crossings
+
+# model supply rejection against the supply deck on the same 10 seeds, one LO
+# of each band at 0.3 V, outside CI. The comparison fails on any run that
+# printed no figure, so a sim that reports a missed row does not stop it.
+SUPPLY_AT  := --at flo=10.5e9,11.55e9 --at lo_emf=0.3
+SUPPLY_OUT ?= build/signoff/supply-model-$(shell git rev-parse --short HEAD)
+supply-model: layout
+	-signoff sim signoff/tacrx.toml supply --corner tt --samples 10 $(SUPPLY_AT) -j $(JOBS) --out $(SUPPLY_OUT)-deck
+	-signoff sim signoff/tacrx.toml model_supply --corner tt --samples 10 $(SUPPLY_AT) -j $(JOBS) --out $(SUPPLY_OUT)-model
+	$(PYTHON) -m tacrx.supply_compare $(SUPPLY_OUT)-deck $(SUPPLY_OUT)-model
 
 # datasheet tables and curves from one whole sign-off run and its model runs:
 # make datasheet RUN=build/signoff/tacrx (generated, committed)

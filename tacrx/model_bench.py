@@ -553,14 +553,63 @@ def source_commit(root):
 
 
 # ---------------------------------------------------------------------------
+# Supply rejection at one LO
+# ---------------------------------------------------------------------------
+
+def supply_at_lo(rf, quad, v_t):
+    """Supply rejection at 20 MHz of each path with the quads of one lo run."""
+    for path in PATHS:
+        quad[path]["p_0"], quad[path]["leak"] = model.quasi_static_imbalance(quad[path]["v_lo"], *rf["pairs"][path], v_t)
+    rejection = supply(rf, quad)["vdd_bb"]
+    figures = {f"psrr_{path}_db": float(rejection[path][0]) for path in PATHS}
+    figures["psrr_db"] = min(figures.values())
+    return figures
+
+
+def supply_main(root, folder):
+    """Command bench model_supply: the rf run and one lo run at the LO and level of the supply deck."""
+    try:
+        flo = float(os.environ["SIGNOFF_FLO"])
+        lo_emf = float(os.environ["SIGNOFF_LO_EMF"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        seed = os.environ.get("SIGNOFF_SEED", "")
+        band_of(flo)
+        runner = Runner(root, folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
+        v_t = BOLTZMANN_OVER_Q * (temp + 273.15)
+        rf = rf_block(runner.run("rf", "benches/model_rf.sp", {}, RF_OUTPUTS), v_t)
+        quad = lo_block(runner.run(f"lo_{flo / 1e9:.2f}", "benches/model_lo.sp", {"flo": flo, "lo_emf": lo_emf},
+                                   ("lo.raw",)), flo)
+        figures = supply_at_lo(rf, quad, v_t)
+        record = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": int(seed) if seed else None, "temp": temp,
+                  "flo_hz": flo, "lo_emf_v": lo_emf, "commit": source_commit(root), "figures": figures,
+                  "terms": {path: {"p_0": quad[path]["p_0"], "leak": quad[path]["leak"],
+                                   "pairs_v": list(rf["pairs"][path]), "lo_mv": quad[path]["lo_mv"]} for path in PATHS}}
+        with open(os.path.join(folder, "model.json"), "w") as handle:
+            json.dump(record, handle, indent=1)
+        measure.emit(figures)
+    except KeyError as error:
+        sys.stderr.write(f"model supply: the environment lacks {error}\n")
+        return 1
+    except (ValueError, MeasureError) as error:
+        sys.stderr.write(f"model supply: {error}\n")
+        return 1
+    return 0
+
+
+# ---------------------------------------------------------------------------
 # Command
 # ---------------------------------------------------------------------------
 
-def main():
+def main(argv=()):
     root = os.getcwd()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.stderr.write("model: SIGNOFF_DIR is not set\n")
+        return 2
+    if list(argv) == ["supply"]:
+        return supply_main(root, folder)
+    if argv:
+        sys.stderr.write("usage: python3 -m tacrx.model_bench [supply]\n")
         return 2
     seed = os.environ.get("SIGNOFF_SEED", "")
     nominal = seed == ""
@@ -609,4 +658,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

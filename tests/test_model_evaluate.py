@@ -302,6 +302,43 @@ def test_supply_rejection_from_the_pair_offsets(blocks):
     assert set(curves["supply"]) >= {"f_hz", "psrr_i_db", "psrr_q_db", "psrr_low_i_db", "psrr_low_q_db"}
 
 
+def test_supply_at_one_lo_run(blocks):
+    rf, _, quads = copy.deepcopy(blocks)
+    figures = model_bench.supply_at_lo(rf, quads[10.70e9], V_T)
+    expected = {}
+    for path in ("i", "q"):
+        p_0, leak = pair_leak(path)
+        coupling = Z_L[path] * (p_0 * SUPPLY["i_d"] + leak * SUPPLY["i_sum"]) + SUPPLY["h_load"]
+        expected[path] = -20 * math.log10(abs(coupling))
+        assert figures[f"psrr_{path}_db"] == pytest.approx(expected[path], abs=0.3)
+
+    # the Q pairs have the smaller offsets, so I is the worse path here
+    assert expected["i"] < expected["q"] - 1
+    assert figures["psrr_db"] == figures["psrr_i_db"]
+
+
+def test_supply_mode_needs_the_lo_level(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FLO", "10.5e9")
+    monkeypatch.delenv("SIGNOFF_LO_EMF", raising=False)
+    assert model_bench.main(["supply"]) == 1
+    assert "SIGNOFF_LO_EMF" in capsys.readouterr().err
+
+
+def test_supply_mode_refuses_an_lo_outside_both_ranges(tmp_path, monkeypatch, capsys):
+    for name, value in (("DIR", str(tmp_path)), ("FLO", "11.0e9"), ("LO_EMF", "0.3"), ("TEMP", "27"),
+                        ("HEADER", str(tmp_path / "none.spice")), ("NETLIST", str(tmp_path / "none.spice"))):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    assert model_bench.main(["supply"]) == 1
+    assert "neither LO range" in capsys.readouterr().err
+
+
+def test_main_refuses_an_unknown_argument(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert model_bench.main(["span"]) == 2
+    assert "usage" in capsys.readouterr().err
+
+
 # ---------------------------------------------------------------------------
 # Span
 # ---------------------------------------------------------------------------
