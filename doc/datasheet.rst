@@ -134,8 +134,9 @@ figures in each band.
 
 The curves below are drawn by ``make datasheet`` from the model runs of the
 sign-off run named in section 4. Across the span, a square marks a point
-whose LO run (or two-tone run, for IIP3) was made at that point, and the
-curve between such points is interpolated between the runs on either side.
+whose LO run (or two-tone run, for IIP3) was made at that point. The curve
+between such points is interpolated between the runs on either side, and
+held at the outermost run beyond them.
 The grey bands are the specified band and the band option.
 
 .. figure:: plots/datasheet_gain_nf.png

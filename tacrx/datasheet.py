@@ -44,8 +44,8 @@ DPI = 100
 
 # section, abscissa, ordinates
 NOMINAL_ARRAYS = {
-    "span":        ("f_hz", ("flo_hz", "interpolated", "gain_i_db", "gain_q_db", "iq_gain_db", "iq_phase_deg",
-                             "nf_db", "nf_lna_db", "s11_db", "iip3_dbm", "iip3_interpolated")),
+    "span":        ("f_hz", ("flo_hz", "marker", "gain_i_db", "gain_q_db", "iq_gain_db", "iq_phase_deg",
+                             "nf_db", "nf_lna_db", "s11_db", "iip3_dbm", "iip3_marker")),
     "supply":      ("f_hz", ("psrr_i_db", "psrr_q_db", "psrr_low_i_db", "psrr_low_q_db")),
     "compression": ("pin_dbm", ("gain_db",)),
     "iq":          ("flo_hz", ("f_rf_hz", "gain_db", "phase_deg")),
@@ -553,7 +553,7 @@ def summary(folder, nominal, samples, commit):
         run = nominal[corner]
         span = run.arrays["span"]
         compression = run.arrays["compression"]
-        exact = int(np.sum(span["interpolated"] == 0))
+        exact = int(np.sum(span["marker"] == 0))
         line(corner, "conditions", f"{run.vdd} V, {run.temp} C, {os.path.relpath(run.path, folder)}")
         line(corner, "span, model",
              f"gain {min(span['gain_i_db'].min(), span['gain_q_db'].min()):.2f} dB least, "
@@ -612,7 +612,7 @@ def shade_bands(axes):
         axes.axvspan(low / 1e9, high / 1e9, color="0.93", zorder=0)
 
 
-def span_curve(axes, span, name, colour, linestyle="-", flag="interpolated"):
+def span_curve(axes, span, name, colour, linestyle="-", flag="marker"):
     """Curve across the span, with markers at the points of their own run."""
     frequency = span["f_hz"] / 1e9
     axes.plot(frequency, span[name], color=colour, linestyle=linestyle, linewidth=1.0)
@@ -678,7 +678,7 @@ def plot_s11(nominal, path):
 def plot_iip3(nominal, path):
     figure, axes = new_figure()
     for corner in CORNERS:
-        span_curve(axes, nominal[corner].arrays["span"], "iip3_dbm", COLOURS[corner], flag="iip3_interpolated")
+        span_curve(axes, nominal[corner].arrays["span"], "iip3_dbm", COLOURS[corner], flag="iip3_marker")
     shade_bands(axes)
     handles = corner_handles() + [Line2D([], [], color="0.4", marker="s", markersize=3, linestyle="none",
                                          label="own two-tone run")]

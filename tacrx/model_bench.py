@@ -33,6 +33,9 @@ TONE_DBM    = -40.0
 LO_PERIODS  = 4
 LO_POINTS   = 512
 
+# markers of a span point: its own run, between two runs, held at the nearest
+EXACT, INTERPOLATED, HELD = 0, 1, 2
+
 BOLTZMANN_OVER_Q = 8.617333262e-5
 
 # Log lines that void a run although ngspice exits with 0. A singular-matrix
@@ -360,38 +363,52 @@ def supply(rf, quad):
     return result
 
 
-def span_curves(rf, quads, linear):
-    """Figures from 5.15 to 5.85 GHz, with the points that no run of their own LO gave marked.
+def span_lo(f_rf, runs):
+    """LO of one span point and how its LO-dependent figures are found.
 
-    A point is exact where an lo run has its tone 20 MHz from LO/2 there.
-    Elsewhere the LO is taken 40 MHz below twice the tone, and the figures
-    are interpolated between the lo runs on either side of that LO (or held
-    at the nearest run beyond the ends). IIP3 takes A_LNA and the match at
-    each point, with the block intercepts of the two-tone run of each band,
-    interpolated in dB between the two and exact at their lower tones.
+    A point 20 MHz from half the LO of a run takes that run (EXACT).
+    Elsewhere the tone goes below LO/2 where that LO lies in the range of a
+    band that was run, above LO/2 where only that LO does, and below LO/2
+    where neither does. Between two runs the figures are INTERPOLATED, and
+    beyond the outermost runs HELD at the nearest.
+    """
+    exact = [flo for flo in runs if abs(abs(f_rf - flo / 2) - measure.TONE_OFFSET_HZ) < 1]
+    if exact:
+        return exact[0], EXACT
+    ranges = [LO_RANGE[band] for band in LO_RANGE if any(band_of(flo) == band for flo in runs)]
+    inside = lambda flo: any(low - 1 <= flo <= high + 1 for low, high in ranges)
+    below, above = 2 * (f_rf + measure.TONE_OFFSET_HZ), 2 * (f_rf - measure.TONE_OFFSET_HZ)
+    flo = above if inside(above) and not inside(below) else below
+    return flo, HELD if flo < min(runs) or flo > max(runs) else INTERPOLATED
+
+
+def span_curves(rf, quads, linear):
+    """Figures from 5.15 to 5.85 GHz, each point marked EXACT, INTERPOLATED or HELD.
+
+    The LO of each point and its marker come from span_lo. IIP3 takes A_LNA
+    and the match at each point, with the block intercepts of the two-tone
+    run of each band, interpolated in dB between the two, exact at their
+    lower tones and held beyond them.
     """
     runs = sorted(quads)
     tones = sorted(linear.values(), key=lambda entry: entry["f1"])
-    curve = {name: [] for name in ("f_hz", "flo_hz", "interpolated", "gain_i_db", "gain_q_db", "iq_gain_db",
-                                   "iq_phase_deg", "nf_db", "nf_lna_db", "s11_db", "iip3_dbm", "iip3_interpolated")}
+    curve = {name: [] for name in ("f_hz", "flo_hz", "marker", "gain_i_db", "gain_q_db", "iq_gain_db",
+                                   "iq_phase_deg", "nf_db", "nf_lna_db", "s11_db", "iip3_dbm", "iip3_marker")}
     for index, f_rf in enumerate(rf["f"]):
         if not RF_SPAN[0] - 1 <= f_rf <= RF_SPAN[1] + 1:
             continue
-        exact = [flo for flo in runs if abs(abs(f_rf - flo / 2) - measure.TONE_OFFSET_HZ) < 1]
-        if exact:
-            flo = exact[0]
+        flo, marker = span_lo(f_rf, runs)
+        if marker == EXACT:
             values = point_figures(rf, quads[flo], index, flo)
         else:
-            flo = 2 * (f_rf - measure.TONE_OFFSET_HZ)
-            below = [run for run in runs if run <= flo] or runs[:1]
-            above = [run for run in runs if run >= flo] or runs[-1:]
-            low, high = max(below), min(above)
+            low = max([run for run in runs if run <= flo], default=runs[0])
+            high = min([run for run in runs if run >= flo], default=runs[-1])
             weight = 0.0 if high == low else (flo - low) / (high - low)
             first, second = point_figures(rf, quads[low], index, flo), point_figures(rf, quads[high], index, flo)
             values = {name: (1 - weight) * first[name] + weight * second[name] for name in first}
         curve["f_hz"].append(float(f_rf))
         curve["flo_hz"].append(float(flo))
-        curve["interpolated"].append(0 if exact else 1)
+        curve["marker"].append(marker)
         for name, value in values.items():
             curve[name].append(value)
         curve["nf_lna_db"].append(float(max(model.db10(rf["f_lna"][path][index]) for path in PATHS)))
@@ -405,7 +422,10 @@ def span_curves(rf, quads, linear):
             readings.append(float(model.source_dbm(worst, rf["h_pad"][index])))
         points = [entry["f1"] for entry in tones]
         curve["iip3_dbm"].append(float(np.interp(f_rf, points, readings)))
-        curve["iip3_interpolated"].append(0 if any(abs(f_rf - f) < 1 for f in points) else 1)
+        if any(abs(f_rf - f) < 1 for f in points):
+            curve["iip3_marker"].append(EXACT)
+        else:
+            curve["iip3_marker"].append(HELD if f_rf < min(points) or f_rf > max(points) else INTERPOLATED)
     return curve
 
 

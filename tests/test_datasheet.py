@@ -139,6 +139,11 @@ def test_tables_and_plots_from_the_case_run(runs, tmp_path):
 
     lines = result.stdout.splitlines()
     assert "2 mismatch samples" in lines[0] and "0123456" in lines[0]
+
+    # a point held at the nearest LO run is not one of its own run
+    own = [line.split()[0] + " " + line.split(",")[-1].strip() for line in lines if "span, model" in line]
+    assert own == ["tt 1 of 3 points at their own LO run", "ss_cold 2 of 3 points at their own LO run",
+                   "ff_hot 2 of 3 points at their own LO run"]
     assert any("PSRR low band" in line and "least 58.00 dB (tt seed 1)" in line for line in lines)
     assert any("PSRR high band" in line and "least 47.00 dB (tt seed 2)" in line for line in lines)
     assert any("I/Q phase" in line and "-1.600 deg (tt seed 2, LO 11.65 GHz)" in line for line in lines)

@@ -343,15 +343,138 @@ def test_main_refuses_an_unknown_argument(tmp_path, monkeypatch, capsys):
 # Span
 # ---------------------------------------------------------------------------
 
-def test_span_marks_the_points_without_their_own_lo_run(blocks):
+# LO runs of unequal switching, so that each run's gain differs
+SCALE = {10.30e9: 0.7, 10.70e9: 0.8, 11.45e9: 1.0, 11.65e9: 0.6}
+EXACT, INTERPOLATED, HELD = model_bench.EXACT, model_bench.INTERPOLATED, model_bench.HELD
+
+
+@pytest.fixture
+def unequal(tmp_path):
+    write_rf(str(tmp_path))
+    rf = model_bench.rf_block(str(tmp_path), V_T)
+    quads = {}
+    for flo, scale in SCALE.items():
+        folder = tmp_path / f"lo_{flo:.0f}"
+        folder.mkdir()
+        lo_record(str(folder), flo, scale=scale)
+        quads[flo] = model_bench.lo_block(str(folder), flo)
+    tones = {band: tone(*pair) for band, pair in model_bench.TONE_PAIR.items()}
+    return rf, tones, quads
+
+
+def run_gain_db(quads, flo, path):
+    return 20 * math.log10(abs(A_LNA[path] * G_M[path] * Z_L[path]) * abs(quads[flo][path]["k_sw"]))
+
+
+def span_point(curves, f_rf):
+    span = curves["span"]
+    index = int(np.argmin(np.abs(np.array(span["f_hz"]) - f_rf)))
+    assert span["f_hz"][index] == pytest.approx(f_rf)
+    return {name: values[index] for name, values in span.items()}
+
+
+def test_span_marks_exact_interpolated_and_held_points(blocks):
     _, curves, _ = run(blocks)
     span = curves["span"]
     assert span["f_hz"][0] == pytest.approx(5.15e9) and span["f_hz"][-1] == pytest.approx(5.85e9)
-    exact = {round(f / 1e6) for f, marked in zip(span["f_hz"], span["interpolated"]) if not marked}
-    assert exact == {5170, 5330, 5370, 5705, 5745, 5805, 5845}
     assert all(len(values) == len(span["f_hz"]) for values in span.values())
-    iip3_exact = {round(f / 1e6) for f, marked in zip(span["f_hz"], span["iip3_interpolated"]) if not marked}
-    assert iip3_exact == {5200, 5750}
+    marked = lambda name, state: {round(f / 1e6) for f, m in zip(span["f_hz"], span[name]) if m == state}
+    assert marked("marker", EXACT) == {5170, 5330, 5370, 5705, 5745, 5805, 5845}
+    assert marked("marker", HELD) == {5850}
+    assert len(marked("marker", INTERPOLATED)) == len(span["f_hz"]) - 8
+    assert marked("iip3_marker", EXACT) == {5200, 5750}
+    assert marked("iip3_marker", HELD) == {round(f / 1e6) for f in span["f_hz"] if f < 5.2e9 or f > 5.75e9}
+
+
+def test_span_iip3_at_the_two_tone_runs_is_the_model_figure(blocks):
+    figures, curves, _ = run(blocks)
+    assert span_point(curves, 5.75e9)["iip3_dbm"] == pytest.approx(figures["iip3_dbm"], abs=1e-9)
+    assert span_point(curves, 5.20e9)["iip3_dbm"] == pytest.approx(figures["iip3_low_dbm"], abs=1e-9)
+
+
+@pytest.mark.parametrize("f_rf, flo, low, high", [
+    (5.765e9, 11.57e9, 11.45e9, 11.65e9),
+    (5.725e9, 11.49e9, 11.45e9, 11.65e9),
+    (5.815e9, 11.59e9, 11.45e9, 11.65e9),
+    (5.25e9, 10.54e9, 10.30e9, 10.70e9),
+    (5.50e9, 11.04e9, 10.70e9, 11.45e9),
+])
+def test_span_takes_the_weighted_mean_of_unequal_lo_runs(unequal, f_rf, flo, low, high):
+    _, curves, _ = run(unequal)
+    point = span_point(curves, f_rf)
+    assert point["flo_hz"] == pytest.approx(flo)
+    assert point["marker"] == INTERPOLATED
+    weight = (flo - low) / (high - low)
+    _, _, quads = unequal
+    for path in ("i", "q"):
+        expected = (1 - weight) * run_gain_db(quads, low, path) + weight * run_gain_db(quads, high, path)
+        assert point[f"gain_{path}_db"] == pytest.approx(expected, abs=1e-6)
+    assert abs(run_gain_db(quads, low, "i") - run_gain_db(quads, high, "i")) > 1.0
+
+
+def test_span_in_band_points_come_from_the_band_runs(unequal):
+    _, curves, _ = run(unequal)
+    _, _, quads = unequal
+    span = curves["span"]
+    gains = [run_gain_db(quads, flo, "i") for flo in (11.45e9, 11.65e9)]
+    for f_rf, flo, marker, gain in zip(span["f_hz"], span["flo_hz"], span["marker"], span["gain_i_db"]):
+        if 5.725e9 - 1 <= f_rf <= 5.825e9 + 1:
+            assert 11.45e9 - 1 <= flo <= 11.65e9 + 1, f_rf
+            assert marker in (EXACT, INTERPOLATED)
+            assert min(gains) - 1e-9 <= gain <= max(gains) + 1e-9
+
+
+def test_span_exact_and_held_points_take_one_run(unequal):
+    _, curves, _ = run(unequal)
+    _, _, quads = unequal
+    for f_rf, flo, run_lo, marker in ((5.745e9, 11.45e9, 11.45e9, EXACT), (5.33e9, 10.70e9, 10.70e9, EXACT),
+                                      (5.85e9, 11.74e9, 11.65e9, HELD)):
+        point = span_point(curves, f_rf)
+        assert (point["flo_hz"], point["marker"]) == (pytest.approx(flo), marker)
+        assert point["gain_q_db"] == pytest.approx(run_gain_db(quads, run_lo, "q"), abs=1e-6)
+
+
+def test_span_holds_below_the_lowest_run(unequal):
+    rf, tones, quads = copy.deepcopy(unequal)
+    quads = {flo: quads[flo] for flo in (10.70e9, 11.65e9)}
+    _, curves, _ = model_bench.evaluate(rf, tones, quads, V_T)
+    point = span_point(curves, 5.15e9)
+    assert (point["flo_hz"], point["marker"]) == (pytest.approx(10.34e9), HELD)
+    assert point["gain_i_db"] == pytest.approx(run_gain_db(quads, 10.70e9, "i"), abs=1e-6)
+
+    # 5.745 GHz has no run of its own here, and lies between 10.70 and 11.65 GHz
+    point = span_point(curves, 5.745e9)
+    weight = (11.53e9 - 10.70e9) / (11.65e9 - 10.70e9)
+    expected = (1 - weight) * run_gain_db(quads, 10.70e9, "i") + weight * run_gain_db(quads, 11.65e9, "i")
+    assert (point["flo_hz"], point["marker"]) == (pytest.approx(11.53e9), INTERPOLATED)
+    assert point["gain_i_db"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_span_lo_lies_in_a_range_wherever_one_can(blocks):
+    _, curves, _ = run(blocks)
+    span = curves["span"]
+    inside = lambda flo: any(low - 1 <= flo <= high + 1 for low, high in model_bench.LO_RANGE.values())
+    for f_rf, flo, marker in zip(span["f_hz"], span["flo_hz"], span["marker"]):
+        below, above = 2 * f_rf + 40e6, 2 * f_rf - 40e6
+        if marker == EXACT:
+            assert flo in (below, above)
+        elif inside(below):
+            assert flo == pytest.approx(below), f_rf
+        elif inside(above):
+            assert flo == pytest.approx(above), f_rf
+        else:
+            assert flo == pytest.approx(below), f_rf
+            assert not 5.15e9 <= f_rf <= 5.37e9 and not 5.705e9 <= f_rf <= 5.845e9
+
+
+@pytest.mark.parametrize("f_rf, sense", [(5.765e9, -1), (5.815e9, 1), (5.745e9, 1), (5.805e9, -1), (5.25e9, -1),
+                                         (5.34e9, 1), (5.50e9, -1), (5.85e9, -1)])
+def test_span_iq_sign_follows_the_side_of_lo_half(unequal, f_rf, sense):
+    _, curves, _ = run(unequal)
+    point = span_point(curves, f_rf)
+    assert (1 if f_rf > point["flo_hz"] / 2 else -1) == sense
+    rf_lag = math.degrees(cmath.phase(A_LNA["q"] * G_M["q"] / (A_LNA["i"] * G_M["i"])))
+    assert point["iq_phase_deg"] == pytest.approx(sense * rf_lag, abs=0.3)
 
 
 def test_span_gain_between_the_bands(blocks):

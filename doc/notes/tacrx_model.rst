@@ -144,19 +144,29 @@ for CI, and row model_agreement_lowband (the specification's 0.5 dB at
 every corner) is their warrant.
 
 Across the span (5.15 to 5.85 GHz, every 5 MHz of the rf run) each point's
-gain, I/Q error and noise figure are computed at its LO. A point whose tone
-lies 20 MHz from half an LO that was run (5.17, 5.33, 5.37, 5.705, 5.745,
-5.805 and 5.845 GHz) is exact. Elsewhere the LO is taken 40 MHz below twice
-the tone, the figures are computed with the lo runs on either side of that
-LO and interpolated between them (held at the nearest run beyond the ends),
-and the point is marked as interpolated in model.json and on the
-datasheet's curves. IIP3 takes A_LNA and the match at each point with the
+gain, I/Q error and noise figure are computed at an LO chosen for that
+point. A point whose tone lies 20 MHz from half an LO that was run (5.17,
+5.33, 5.37, 5.705, 5.745, 5.805 and 5.845 GHz) takes that run and is exact.
+Elsewhere the tone is placed 20 MHz below LO/2 where that LO lies in the LO
+range of a band that was run, 20 MHz above LO/2 where only that LO does
+(5.335 to 5.365 and 5.81 to 5.84 GHz), and below LO/2 where neither does
+(between the bands and at 5.85 GHz). The figures are computed with the lo
+runs on either side of that LO and interpolated linearly in LO, or held at
+the nearest run beyond the outermost runs (5.85 GHz, at LO 11.74 GHz).
+Every point of the specified band therefore takes the runs at 11.45 and
+11.65 GHz, and every point of the band option those at 10.30 and 10.70 GHz.
+The I/Q sign of each point follows the side of LO/2 that its tone takes.
+
+The marker of each point in model.json reads 0 where the point is exact, 1
+where it is interpolated and 2 where it is held, and the datasheet's curves
+mark the exact points. IIP3 takes A_LNA and the match at each point with the
 block intercepts of both two-tone runs, interpolated in dB between 5.20 and
-5.75 GHz and exact there. Between the bands the LO runs lie 750 MHz apart,
-so the figures there are interpolated. Only the parts that depend on the
-LO are, because A_LNA, G_m, the match and the noise densities come from the
-rf run at each point, and the switching factors of the lo runs either side
-of the gap differ by 0.5 % (0.593 and 0.596 at tt).
+5.75 GHz, exact there and held beyond, with a marker of its own in the same
+three states. Between the bands the LO runs lie 750 MHz apart, so the
+figures there are interpolated. Only the parts that depend on the LO are,
+because A_LNA, G_m, the match and the noise densities come from the rf run
+at each point, and the switching factors of the lo runs either side of the
+gap differ by 0.5 % (0.593 and 0.596 at tt).
 
 4. Agreement with the chain
 ===========================
@@ -410,3 +420,34 @@ compared at another frequency. The bench now fails when the two differ by
 more than 1 Hz, and the datasheet script fails on a nominal run without
 its chain section or with differing tones, and on a sample without its
 supply section.
+
+7.13 In-band points taken across the gap
+----------------------------------------
+
+The span placed every tone 20 MHz above LO/2, so the points from 5.725 to
+5.740 GHz took LOs of 11.41 to 11.44 GHz, below the specified band's range,
+and were interpolated between the runs at 10.70 and 11.45 GHz. Their figures
+carried a share of the band option's quads. The tone now goes below LO/2
+wherever that keeps the LO in a range that was run, and above it where only
+that LO does (section 3), so every point of the specified band takes the
+runs at 11.45 and 11.65 GHz.
+
+7.14 Held points marked as interpolated
+---------------------------------------
+
+Points beyond the outermost LO runs (5.85 GHz, and with the old rule
+5.15 GHz at LO 10.26 GHz) took the nearest run unchanged, yet were marked
+as interpolated like points between two runs. The marker now has three
+states (exact, interpolated, held), and the IIP3 marker the same.
+
+7.15 Span tests blind to the weight and the match
+-------------------------------------------------
+
+Every synthetic lo run of tests/test_model_evaluate.py switched alike and
+no test compared the span's IIP3 with the model's figure, so a reversed
+interpolation weight, (high - f_LO)/(high - low), and a span IIP3 with
+h_pad fixed at 1/2 both passed every test. The lo runs of the span tests
+now differ in switching factor (0.7, 0.8, 1.0 and 0.6 of a square wave), so
+each interpolated gain is checked against the weighted mean of two unequal
+runs, and the span's IIP3 at 5.75 and 5.20 GHz must equal the model's
+figures of the two-tone runs.
