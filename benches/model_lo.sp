@@ -1,6 +1,6 @@
 tacrx model lo: quad switching functions and baseband offset
 * ---------------------------------------------------------------------------
-* model_lo.sp  switching core with its input stages and loads, no RF
+* model_lo.sp  receiver with the RF port terminated, LO running
 * ---------------------------------------------------------------------------
 * Run by tacrx/model_bench.py, which adds the corner, the cells and the
 * parameters. The quads switch the input-stage DC currents. A differential
@@ -21,6 +21,10 @@ tacrx model lo: quad switching functions and baseband offset
 * ============================================================================
 * Supply, bias and LO
 * ============================================================================
+* The kit draws mismatch device by device in netlist order, so the blocks
+* stand in the top cell's order (bias, LNA, input stages, LO input, core,
+* decoupling, loads), as in model_rf. A sample then holds the same devices
+* as the rx and supply decks under the same seed.
 vsupply vdd    0      {vdd}
 iref    vdd    iref   100u
 xbias   iref   vblna  vcas   vbm    vbn    vq     vclk   vdd    0      tacrx_bias
@@ -29,15 +33,15 @@ vlop    lopsrc 0      dc 0 sin(0 {lo_emf} {flo})
 vlon    lonsrc 0      dc 0 sin(0 {-lo_emf} {flo})
 rlop    lopsrc lop    50
 rlon    lonsrc lon    50
-xloin   lop    lon    clkp   clkn   vclk   0      tacrx_loin
 
 * ============================================================================
-* Input stages, bases at AC ground through the LNA couplers
+* LNA with its RF port terminated, input stages
 * ============================================================================
-xcci    rfi    vdd    cap_cmim w=26u l=26u
-xccq    rfq    vdd    cap_cmim w=26u l=26u
+rrf     rfin   0      50
+xlna    rfin   rfi    rfq    vblna  vcas   vdd    0      vsslna tacrx_lna
 xmixi   rfi    ipm    inm    vbm    vbn    vdd    0      tacrx_mixgm
 xmixq   rfq    qpm    qnm    vbm    vbn    vdd    0      tacrx_mixgm
+xloin   lop    lon    clkp   clkn   vclk   0      tacrx_loin
 
 * differential pulse of 2 x iinj at the quad emitters
 iinji   ipm    inm    pwl(0 0 {ton} 0 {ton+20p} {iinj} {toff} {iinj} {toff+20p} 0)
@@ -56,8 +60,10 @@ vsbqp   bbqp   bbqpc  0
 vsbqn   bbqn   bbqnc  0
 
 xcore   clkp clkn ip in qp qn bbipc bbinc bbqpc bbqnc vq vdd 0 tacrx_core
+xdecap  vdd    0      tacrx_decap
 xloadi  bbip   bbin   vdd    0      tacrx_bbload
 xloadq  bbqp   bbqn   vdd    0      tacrx_bbload
+xgret   vsslna 0      tacrx_gndret
 
 * wire estimates of the top cell
 cw_rfi  rfi    0      20f

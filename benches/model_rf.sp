@@ -13,6 +13,10 @@ tacrx model rf: small-signal gains, noise and supply paths of the blocks
 * ============================================================================
 * Supply, bias and RF source
 * ============================================================================
+* The kit draws mismatch device by device in netlist order, so the blocks
+* stand in the top cell's order (bias, LNA, input stages, LO input, core,
+* decoupling, loads) and the deck's own kit devices come last. A sample then
+* holds the same devices as the rx and supply decks under the same seed.
 vsupply vdd    0      dc {vdd} ac 0
 iref    vdd    iref   100u
 xbias   iref   vblna  vcas   vbm    vbn    vq     vclk   vdd    0      tacrx_bias
@@ -21,17 +25,16 @@ xbias   iref   vblna  vcas   vbm    vbn    vq     vclk   vdd    0      tacrx_bia
 vsrc    src    0      dc 0 ac 1
 rsrc    src    rfin   50 noisy=0
 xlna    rfin   rfi    rfq    vblna  vcas   vdd    0      vsslna tacrx_lna
-xgret   vsslna 0      tacrx_gndret
 
 * ============================================================================
 * Input stages, core and loads
 * ============================================================================
 rlop    lop    0      50
 rlon    lon    0      50
-xloin   lop    lon    clkp   clkn   vclk   0      tacrx_loin
 
 xmixi   rfi    ipm    inm    vbm    vbn    vdd    0      tacrx_mixgm
 xmixq   rfq    qpm    qnm    vbm    vbn    vdd    0      tacrx_mixgm
+xloin   lop    lon    clkp   clkn   vclk   0      tacrx_loin
 vsip    ip     ipm    0
 vsin    in     inm    0
 vsqp    qp     qpm    0
@@ -46,8 +49,10 @@ iinji   ipm    inm    dc 0
 iinjq   qpm    qnm    dc 0
 
 xcore   clkp clkn ip in qp qn bbipc bbinc bbqpc bbqnc vq vdd 0 tacrx_core
+xdecap  vdd    0      tacrx_decap
 xloadi  bbip   bbin   vdd    0      tacrx_bbload
 xloadq  bbqp   bbqn   vdd    0      tacrx_bbload
+xgret   vsslna 0      tacrx_gndret
 
 * differential test currents into each load, for Z_L
 izli    bbin   bbip   dc 0 ac 0

@@ -602,8 +602,8 @@ def supply_main(root, folder):
         figures = supply_at_lo(rf, quad, v_t)
         record = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": int(seed) if seed else None, "temp": temp,
                   "flo_hz": flo, "lo_emf_v": lo_emf, "commit": source_commit(root), "figures": figures,
-                  "terms": {path: {"p_0": quad[path]["p_0"], "leak": quad[path]["leak"],
-                                   "pairs_v": list(rf["pairs"][path]), "lo_mv": quad[path]["lo_mv"]} for path in PATHS}}
+                  "terms": {path: {"p_0": quad[path]["p_0"], "leak": quad[path]["leak"], "pairs_v": list(rf["pairs"][path]),
+                                   "lo_mv": quad[path]["lo_mv"], "offset_mv": quad[path]["offset_mv"]} for path in PATHS}}
         with open(os.path.join(folder, "model.json"), "w") as handle:
             json.dump(record, handle, indent=1)
         measure.emit(figures)
