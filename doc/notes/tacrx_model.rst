@@ -32,10 +32,16 @@ benches/model_tone.sp  LNA and both input stages, quads as their crossing      I
                        impedance from the rf run; two tones of -40 dBm, 20 ns  order currents at the quad emitters
                        window, 5.75 and 5.80 GHz, and in nominal runs also
                        5.20 and 5.25 GHz
-benches/model_lo.sp    core with input stages and loads, LO running, no RF;    switching function p(t) and LO at the quad
-                       a 5-period differential current pulse at the quad       bases, baseband offset
-                       emitters; KLU
+benches/model_lo.sp    LNA with its RF port in 50 ohm, input stages, core      switching function p(t) and LO at the quad
+                       and loads, LO running; a 5-period differential          bases, baseband offset
+                       current pulse at the quad emitters; KLU
 =====================  ======================================================  ===============================================
+
+The kit draws the mismatch of each device in netlist order, so the rf and
+lo decks place the blocks in the top cell's order (bias, LNA, both input
+stages, LO input, core, tacrx_decap, both loads) ahead of their own kit
+devices. A mismatch sample of the model is then the same circuit as the
+sample of the rx and supply decks under the same seed (section 5.1).
 
 The runs that each kind of model run makes are listed below.
 
@@ -242,9 +248,9 @@ signoff/tacrx.toml model --corner tt --samples 10 -j 1 --out
 build/signoff/model_samples`` on commit 4c734d5, whose model files equal
 those of 7c481fe, block decks alone) gave the
 figures below. The chain's figures of the specified band are those of run
-CI-7cc2e1f under the same seeds. Each deck draws its own mismatch, so a
-sample of the model is not the same circuit as the chain's sample of the
-same seed, and only the spread compares.
+CI-7cc2e1f under the same seeds. In these runs each block deck still drew
+its own mismatch, so a sample of the model was not the same circuit as the
+chain's sample of the same seed, and only the spread compares.
 
 ===============================  =============================  =============================  ==========================
 Figure                           Model, LO 11.65 GHz            Model, LO 10.70 GHz            Chain, LO 11.65 GHz
@@ -259,13 +265,94 @@ Offset Q, standard deviation     1.01 mV                                        
 
 Rows iq_gain_mismatch_lowband, iq_phase_mismatch_lowband and
 psrr_mismatch_lowband are met with 0.24 dB, 2.8 degrees and 19.8 dB to
-spare, and IIP2 meets its stretch row of 30 dBm by 31 dB. In the
-specified band the model's supply rejection under mismatch reads 4.7 dB
-above the chain's, because it leaves out the supply path through the LO
-waveform, so the band option's supply row may hold up to that much less
-margin than it shows. The model also misses what the chain adds to the offset by
+spare, and IIP2 meets its stretch row of 30 dBm by 31 dB. The model's
+supply rejection under mismatch reads several dB above the supply deck's
+(section 5.2). The model also misses what the chain adds to the offset by
 LO self-mixing through the LNA, so its offsets are an estimate of the same
 order, not a replacement for the rx rows.
+
+5.1 Same devices as the chain
+-----------------------------
+
+Up to commit 86d381b the rf deck placed the LO input ahead of the input
+stages and the lo deck held the input-stage bases with two couplers in place
+of the LNA, so both drew other devices than rx and supply under the same
+seed. Run supply-model-86d381b-model (section 5.2) read the mean differential
+baseband output of a sample up to 6.4 mV away from the supply deck's sample
+of the same seed. With the blocks in the top cell's order (commit 76a645b)
+the same comparison reads every sample within 0.08 mV (at 10.50 GHz and
+sample 10, -1.427 mV against -1.425 mV on I and -0.281 mV against -0.250 mV
+on Q), so the model's samples are the supply deck's circuits, and those of
+rx, which places the top cell the same way. The change moved the
+nominal model at tt by little: ``signoff sim signoff/tacrx.toml model
+--corner tt --samples 0 -j 1 --out build/signoff/model-tt-76a645b`` on
+commit 76a645b read a gain error of 0.147 dB in the specified band and 0.202
+dB in the band option, against 0.148 dB and 0.203 dB in run CI-1ca7f8a.
+
+5.2 Supply rejection against the supply deck
+--------------------------------------------
+
+``make supply-model`` runs the supply deck (rows psrr_mismatch and
+psrr_mismatch_lo_low) and the model's command ``model_supply`` (the rf run
+and one lo run, at the LO and level that ``--at`` gives) on the 10 samples
+of seeds 1 to 10 at tt, with the LO at 10.50 and 11.55 GHz and 0.3 V, and
+prints both figures of every sample with their difference. It ran once as
+``/usr/bin/time make supply-model JOBS=2`` on commit 86d381b (runs
+supply-model-86d381b-deck and supply-model-86d381b-model), which took
+55.5 CPU-minutes and 28 min 22 s on AMD EPYC, 8 cores shared with other
+jobs. After the change of section 5.1 the model half ran again on commit
+76a645b (``signoff sim signoff/tacrx.toml model_supply --corner tt
+--samples 10 --at flo=10.5e9,11.55e9 --at lo_emf=0.3 -j 2 --out
+build/signoff/supply-model-76a645b-model``, 12.1 CPU-minutes and 6 min
+30 s on the same machine). Neither the supply deck nor a cell differs
+between the two commits. The table gives the worse of I and Q of the
+deck (run supply-model-86d381b-deck) and of the model (run
+supply-model-76a645b-model), and the model less the deck.
+
+======  ===========  ===========  ==========  ===========  ===========  ==========
+Sample  Deck, 10.50  Model, 10.50 Difference  Deck, 11.55  Model, 11.55 Difference
+======  ===========  ===========  ==========  ===========  ===========  ==========
+1       55.68 dB     58.30 dB     +2.62 dB    54.40 dB     57.24 dB     +2.85 dB
+2       56.08 dB     62.82 dB     +6.74 dB    55.30 dB     61.09 dB     +5.78 dB
+3       58.24 dB     59.58 dB     +1.34 dB    57.77 dB     58.92 dB     +1.15 dB
+4       58.34 dB     62.07 dB     +3.73 dB    57.26 dB     61.59 dB     +4.33 dB
+5       63.53 dB     67.11 dB     +3.59 dB    62.48 dB     64.93 dB     +2.45 dB
+6       56.49 dB     64.23 dB     +7.74 dB    54.75 dB     62.77 dB     +8.03 dB
+7       65.35 dB     64.67 dB     -0.68 dB    64.13 dB     64.55 dB     +0.42 dB
+8       62.68 dB     69.51 dB     +6.83 dB    61.98 dB     66.03 dB     +4.05 dB
+9       56.16 dB     61.23 dB     +5.07 dB    54.66 dB     59.70 dB     +5.04 dB
+10      53.85 dB     59.05 dB     +5.20 dB    52.20 dB     57.50 dB     +5.30 dB
+======  ===========  ===========  ==========  ===========  ===========  ==========
+
+The model reads higher than the deck at 19 of the 20 points, by up to 8.0
+dB, and its worst sample lies 4.4 dB (10.50 GHz) and 5.0 dB (11.55 GHz)
+above the deck's worst, so it misses part of the supply path under mismatch.
+Its largest term is Z_L p_0 i_d. The input stage takes 1.5 mA of
+differential current per volt of vdd at 20 MHz, because the ripple reaches
+the RF base and the reference base of each pair through unequal high-pass
+networks (tacrx supply ripple rejection, section 6), and the quads pass it
+to baseband with their p_0. Were the deck's whole ripple to come through
+that term, it would need 1.8 times the p_0 that the pair offsets give
+(median over the 40 paths), which points to an imbalance of the quads in
+switching that their DC offsets do not show. The quasi-static paths are
+small. Copies of the lo runs of samples 6 and 10 at 10.50 GHz (run
+supply-model-76a645b-model), run with ``ngspice -b`` and vdd 50 mV above and
+below, moved the mean differential output by 0.21 and 0.51 mV/V (74 and 66
+dB) at sample 6 and 0.28 mV/V on both paths (71 dB) at sample 10, far under
+the deck's ripple there (56.49 dB on I and 53.85 dB on Q). Taking p_0 as the
+measured mean of p(t) in place of the pair offsets put the worse path of
+each sample between 5.7 dB under and 6.8 dB over the deck's, no closer than
+before, because that mean carries the solver error of section 7.1. The
+supply path was therefore not repaired.
+
+Row psrr_mismatch_lowband still stands. Its figure is the model's at 10.70
+GHz and 0.6 V, and the row reads 59.21 dB at its worst sample in run
+CI-1ca7f8a, 19.2 dB over the 40 dB limit. The deck on the 10 circuits of
+seeds 1 to 10 at 10.50 GHz and 0.3 V reads 53.85 dB at its worst, 13.85 dB
+over the limit, and the model's largest excess over the deck at 10.50 and
+11.55 GHz, 8.0 dB, leaves the row's worst sample at least 11 dB over the
+limit. The row's warrant is this comparison, not the gain agreement, which
+says nothing of the supply path.
 
 6. Run time
 ===========
@@ -283,6 +370,19 @@ model_lo, 10.30 GHz, KLU               7.7 s
 model_lo, 11.45 GHz, KLU               7.7 s
 model_lo, 11.45 GHz, sparse            8.9 s
 =====================================  =========
+
+Placing the blocks in the top cell's order and the LNA in the lo deck
+(commit 76a645b) changes the devices of each sample, and the time of an rf
+run depends on the sample far more than on the deck: the 20 rf runs of run
+supply-model-86d381b-model took 1.7 to 51 s, those of run
+supply-model-76a645b-model 2.1 to 86 s (wall time from the run folders,
+each run beside one other). In all they took 395 s before and 478 s after,
+and the lo runs 224 s and 235 s. The two slowest rf runs after the change
+(sample 5, 83 and 86 s, against 35 and 38 s before) are among the three
+whose draw makes the kit's resistor model print its vmax warning at every
+analysis. Copies of the runs of sample 1 at 10.50 GHz, run twice each with
+``ngspice -b``, took 8.0 and 9.0 s before and 8.2 and 9.0 s after for the rf
+deck, and 9.5 and 12.2 s before and 8.4 and 13.0 s after for the lo deck.
 
 KLU read every figure of the lo deck to the printed digit (k_sw, the LO at
 the quads, the offsets and the pair leakage at tt and 11.45 GHz) and saved
@@ -451,3 +551,24 @@ now differ in switching factor (0.7, 0.8, 1.0 and 0.6 of a square wave), so
 each interpolated gain is checked against the weighted mean of two unequal
 runs, and the span's IIP3 at 5.75 and 5.20 GHz must equal the model's
 figures of the two-tone runs.
+
+7.16 Model samples of other circuits than the chain's
+-----------------------------------------------------
+
+The row psrr_mismatch_lowband and its siblings were read from model samples
+that drew other devices than the rx and supply decks under the same seed,
+because the kit draws mismatch in netlist order and the block decks placed
+the blocks in another order. A comparison sample by sample was therefore
+meaningless (offsets up to 6.4 mV apart in run supply-model-86d381b-model).
+The decks now follow the top cell's order, and the lo deck holds the LNA in
+place of two couplers (section 5.1).
+
+7.17 Supply rejection under mismatch read high
+----------------------------------------------
+
+On the same circuits the model's supply rejection reads up to 8.0 dB above
+the supply deck's, 4.4 and 5.0 dB at the worst sample (section 5.2). The
+pair offsets at DC give too small a p_0 for the input stage's differential
+supply current, and neither a quasi-static supply path nor the measured
+mean of p(t) closes the gap. It is not repaired, and the row stands on
+the deck's own 13.85 dB of margin (section 5.2).

@@ -90,7 +90,7 @@ Whole span, 5.15 to 5.85 GHz:
 
 <!-- results: end -->
 
-The band option's rx rows run at 0.3 V LO, which read worse at tt than 0.6 V (24.50 and 24.76 dB against 24.58 and 24.85 dB at 10.30 and 10.70 GHz), and its supply row at 0.6 V, which read worse than 0.3 V (79.92 against 80.74 dB); both levels are in the top note. The I/Q and supply rows under mismatch of the band option come from the model's block runs of its samples, because the chain's records are too long for CI; the model's agreement with the chain in that band (row model_agreement_lowband, at every corner) is their warrant. The lock-range sweep (`make lock-range`, 9.5 to 12.5 GHz at ss_cold and ff_hot at 0.3 V, commit 958ce03) read a ratio of 2 at every point, at least 0.80 GHz beyond each end of the 10.30 to 11.70 GHz span (tacrx_core note, section 8).
+The band option's rx rows run at 0.3 V LO, which read worse at tt than 0.6 V (24.50 and 24.76 dB against 24.58 and 24.85 dB at 10.30 and 10.70 GHz), and its supply row at 0.6 V, which read worse than 0.3 V (79.92 against 80.74 dB); both levels are in the top note. The I/Q and supply rows under mismatch of the band option come from the model's block runs of its samples, because the chain's records are too long for CI. The model's agreement with the chain in that band (row model_agreement_lowband, at every corner) is the warrant of the I/Q rows. The supply row rests on `make supply-model`, which runs the supply deck and the model on the same 10 circuits: the model reads up to 8.0 dB above the deck, and the deck itself reads 53.85 dB at its worst sample at 10.50 GHz and 0.3 V (tacrx_model note, section 5.2). The lock-range sweep (`make lock-range`, 9.5 to 12.5 GHz at ss_cold and ff_hot at 0.3 V, commit 958ce03) read a ratio of 2 at every point, at least 0.80 GHz beyond each end of the 10.30 to 11.70 GHz span (tacrx_core note, section 8).
 
 The stretch row offset_i, missed at 1.10 mV in the signed-off build, reads 0.991 mV in run CI-1ca7f8a. The whole run's CPU time is over the 100 CPU-minutes allowed (section 3) and is listed there too. Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
@@ -116,7 +116,7 @@ The tests and every sign-off configuration, as CI runs them:
 
     make test
 
-`make datasheet RUN=build/signoff/tacrx` writes the datasheet's tables (doc/datasheet_tables.rst), its curves (doc/plots) and the results block of this README from the report and the model runs of one whole `signoff run` of signoff/tacrx.toml; it refuses a run whose model runs record no commit, a changed tree or two commits. `make lock-range` sweeps the divider from 9.5 to 12.5 GHz at ss_cold and ff_hot (outside CI). `make layout` draws the core into build/gds/tacrx_core.gds (gdstk, and the kit's KLayout PCells through `$PYTHON_EXE` where it is set), and every simulation target runs it first, because the benches simulate the extracted core. `make layout-plot` redraws the layout plot. `make bench BENCH=lna CORNER=ss_cold` runs one bench at one corner, `make tables` regenerates the device tables, `make compression` the compression run and `make crossings` the block benches at the crossings of the ranges (outside CI). `JOBS` sets the cores that a target may use (4 by default).
+`make datasheet RUN=build/signoff/tacrx` writes the datasheet's tables (doc/datasheet_tables.rst), its curves (doc/plots) and the results block of this README from the report and the model runs of one whole `signoff run` of signoff/tacrx.toml; it refuses a run whose model runs record no commit, a changed tree or two commits. `make lock-range` sweeps the divider from 9.5 to 12.5 GHz at ss_cold and ff_hot (outside CI), and `make supply-model` compares the model's supply rejection with the supply deck on the 10 mismatch samples at 10.50 and 11.55 GHz and 0.3 V (outside CI). `make layout` draws the core into build/gds/tacrx_core.gds (gdstk, and the kit's KLayout PCells through `$PYTHON_EXE` where it is set), and every simulation target runs it first, because the benches simulate the extracted core. `make layout-plot` redraws the layout plot. `make bench BENCH=lna CORNER=ss_cold` runs one bench at one corner, `make tables` regenerates the device tables, `make compression` the compression run and `make crossings` the block benches at the crossings of the ranges (outside CI). `JOBS` sets the cores that a target may use (4 by default).
 
 The project needs the sign-off command `signoff`, installed on the machine with ngspice, KLayout, Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. A stretch row gates nothing.
 
@@ -204,6 +204,7 @@ The rx deck shunts every node with 1 Gohm to ground, so that the chain with the 
 | tacrx/model.py | the receiver model's equations |
 | tacrx/model_bench.py | command bench model: block decks, the model, the rx chain in both bands |
 | tacrx/datasheet.py | datasheet tables and curves and the README results from one sign-off run (`make datasheet`) |
+| tacrx/supply_compare.py | the model's supply rejection against the supply deck, sample by sample (`make supply-model`) |
 | tacrx/hbt.py | npn13G2 device tables against collector current (`make tables`) |
 | signoff/ | configurations of the receiver and of the drawn core, locked limits (copies), pending list |
 | crossings/ | configuration of the runs at the crossings of the ranges (`make crossings`, outside CI) |
