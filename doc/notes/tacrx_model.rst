@@ -309,20 +309,20 @@ between the two commits. The table gives the worse of I and Q of the
 deck (run supply-model-86d381b-deck) and of the model (run
 supply-model-76a645b-model), and the model less the deck.
 
-======  ===========  ===========  ==========  ===========  ===========  ==========
-Sample  Deck, 10.50  Model, 10.50 Difference  Deck, 11.55  Model, 11.55 Difference
-======  ===========  ===========  ==========  ===========  ===========  ==========
-1       55.68 dB     58.30 dB     +2.62 dB    54.40 dB     57.24 dB     +2.85 dB
-2       56.08 dB     62.82 dB     +6.74 dB    55.30 dB     61.09 dB     +5.78 dB
-3       58.24 dB     59.58 dB     +1.34 dB    57.77 dB     58.92 dB     +1.15 dB
-4       58.34 dB     62.07 dB     +3.73 dB    57.26 dB     61.59 dB     +4.33 dB
-5       63.53 dB     67.11 dB     +3.59 dB    62.48 dB     64.93 dB     +2.45 dB
-6       56.49 dB     64.23 dB     +7.74 dB    54.75 dB     62.77 dB     +8.03 dB
-7       65.35 dB     64.67 dB     -0.68 dB    64.13 dB     64.55 dB     +0.42 dB
-8       62.68 dB     69.51 dB     +6.83 dB    61.98 dB     66.03 dB     +4.05 dB
-9       56.16 dB     61.23 dB     +5.07 dB    54.66 dB     59.70 dB     +5.04 dB
-10      53.85 dB     59.05 dB     +5.20 dB    52.20 dB     57.50 dB     +5.30 dB
-======  ===========  ===========  ==========  ===========  ===========  ==========
+======  ============  ============  ==========  ============  ============  ==========
+Sample  Deck, 10.50   Model, 10.50  Difference  Deck, 11.55   Model, 11.55  Difference
+======  ============  ============  ==========  ============  ============  ==========
+1       55.68 dB      58.30 dB      +2.62 dB    54.40 dB      57.24 dB      +2.85 dB
+2       56.08 dB      62.82 dB      +6.74 dB    55.30 dB      61.09 dB      +5.78 dB
+3       58.24 dB      59.58 dB      +1.34 dB    57.77 dB      58.92 dB      +1.15 dB
+4       58.34 dB      62.07 dB      +3.73 dB    57.26 dB      61.59 dB      +4.33 dB
+5       63.53 dB      67.11 dB      +3.59 dB    62.48 dB      64.93 dB      +2.45 dB
+6       56.49 dB      64.23 dB      +7.74 dB    54.75 dB      62.77 dB      +8.03 dB
+7       65.35 dB      64.67 dB      -0.68 dB    64.13 dB      64.55 dB      +0.42 dB
+8       62.68 dB      69.51 dB      +6.83 dB    61.98 dB      66.03 dB      +4.05 dB
+9       56.16 dB      61.23 dB      +5.07 dB    54.66 dB      59.70 dB      +5.04 dB
+10      53.85 dB      59.05 dB      +5.20 dB    52.20 dB      57.50 dB      +5.30 dB
+======  ============  ============  ==========  ============  ============  ==========
 
 The model reads higher than the deck at 19 of the 20 points, by up to 8.0
 dB, and its worst sample lies 4.4 dB (10.50 GHz) and 5.0 dB (11.55 GHz)
