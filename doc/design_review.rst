@@ -504,3 +504,108 @@ is redrawn with the other blocks.
      - minor
      - Open until the core is redrawn.
      - Core note, section 7.2; ``iq_phase_mismatch`` and offset rows.
+
+6. Review of the band-option build
+==================================
+
+The build of commit 5bfc2e8 (SIGNOFF PASS on both configurations) was
+reviewed with the rails behind their bonds, the decks' stand-ins, the
+provenance of the documents and the span model. Each case below was worked
+through by simulation, by a copy of a run folder or by a mutation of the
+code, and its fix is kept as a row, a run or a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - A copy of the lna deck's S-parameter half with vdd and vss each
+       behind 1 nH and 0.5 ohm and tacrx_decap across the die's rails read
+       abs(S11) of 1.004 to 1.012 and mu of -0.65 to -0.93 near 1.1 to
+       1.2 GHz at every corner, and S11 over the span of -9.4 dB at
+       ff_hot. The 9.6 pF rings with the 2 nH of the bonds at 1.15 GHz,
+       under the 1 GHz start of the stability row.
+     - serious
+     - tacrx_decap keeps 9.6 pF undamped for the rail at twice the LO and
+       adds 19.2 pF through 6.9 ohm of rppd. The lna deck carries the
+       bonds (``rail``), prints the least mu and the largest abs(S11) from
+       0.1 to 40 GHz with their frequencies, and the datasheet states the
+       bonds as the integrator's requirement. With the bonds 50 % larger
+       S11 still read -8.35 dB at ff_hot, because the pad returns to the
+       die's vss, which moves with the LNA current; Le was raised to
+       120 pH and Lb to 2.15 nH, which costs about 1.5 dB of LNA gain.
+     - Rows ``lna_stability_rail``, ``s11_span_rail``,
+       ``lna_stability_rail_high`` and ``s11_span_rail_high``; supply
+       note, section 7; LNA note, sections 4.4 and 7.8 to 7.10.
+   * - 45
+     - The least mu from 1 to 30 GHz sits at 30 GHz at every corner and
+       reads the same with the ground return at 1, 1.5 and 2 times its
+       estimate, because for a stage with little reverse gain mu is close
+       to 1/abs(S22) at the band's end. A loop's dip inside the band would
+       not show until it crossed 1.
+     - moderate
+     - The deck also prints the least mu from 1 to 29 GHz and its
+       frequency. The row stays as it is.
+     - lna deck figures ``mu_min_29`` and ``mu_min_29_ghz``; LNA note,
+       section 4.4.
+   * - 47
+     - The README named the band option's rx figures as 24.50 and 24.76 dB
+       and its supply figure as 79.92 dB, while the generated table of the
+       same README gave 24.22 dB and 78.1 dB; the datasheet's pin levels
+       and clock-base swing named no run; the results block named the run
+       folder by its path on one machine.
+     - moderate
+     - Figures in the prose name their run or come from the generator; the
+       generator names the run and its commit.
+     - ``tests/test_documents.py`` (a figure with a unit and no run in its
+       paragraph fails); ``tests/test_datasheet.py`` (run names).
+   * - 48
+     - A copy of the datasheet's test run with nf_cascade set to 9.9 in
+       values.csv and the report's conv_gain set to 11 was printed, beside
+       a model table that read 3.3.
+     - serious
+     - The generator checks every model row of values.csv against its
+       model run at that corner or sample, and the report's figure and
+       verdict of every row against values.csv.
+     - ``tests/test_datasheet.py`` (each edit alone and together).
+   * - 49
+     - The span's interpolation weight reversed, or the match replaced by
+       0.5 in its IIP3, passed every test, because every synthetic LO run
+       was the same. Points of the specified band were interpolated across
+       the gap between 10.70 and 11.45 GHz, and held points were marked as
+       interpolated.
+     - moderate
+     - Synthetic LO runs of unequal gain; points of each band from that
+       band's own LO runs, the tone below LO/2 where the LO stays in range;
+       a marker with three states (exact, interpolated, held).
+     - ``tests/test_model_evaluate.py``; model note, sections 7.13 to
+       7.15.
+   * - 50
+     - The model's supply rejection under mismatch read 59.21 dB at its
+       worst sample, while the supply deck at 10.50 GHz and 0.3 V on the
+       same seeds read 53.85 dB. The model's block decks placed their
+       devices in another order than the top cell, so the kit drew other
+       mismatch for the same seed.
+     - moderate
+     - Block decks in the top cell's order. ``make supply-model`` compares
+       the two on the same 10 samples. The model still reads up to 8.0 dB
+       above the deck, from a quad imbalance while switching that its DC
+       pair offsets do not show. Open: the row stands because the deck
+       itself keeps 13.85 dB over the limit.
+     - ``make supply-model``; model note, sections 5.1, 5.2, 7.16 and
+       7.17.
+   * - 51
+     - The LNA's cell said that the shunt holds the tank Q near 1 and its
+       note near 2; the note called the paddle the ground that the mixers
+       see, while they return to vss; the README said that the LNA's
+       returns close no loop, which holds with ideal rails only; the note
+       said that signoff refused flo_mid, which the rx deck now reads.
+     - minor
+     - Tank Q of 1.2 from a run in cell and note; the other sentences
+       restated.
+     - LNA note; README.

@@ -224,21 +224,23 @@ In the nominal runs the model's I/Q errors (at most 0.006 dB and 0.12
 degrees in either band) and offsets (at most 0.012 mV) agree with the
 chain's small figures. Its supply rejection and IIP2 are set by what is
 left of the latch start in the LO at the quad bases, so in nominal runs
-they are floors of the deck rather than figures of the circuit. The
-planted fault q_mixer_input, which wires the Q input stage to rfin, leaves
-every block parameter as it was and moves only the chain. On a patched
-copy of commit 4c734d5 (``signoff sim signoff/tacrx.toml model --corner
-CORNER --samples 0 -j 1`` at each corner) every chain run finished, and both
-agreement rows fail at every corner. The table gives the chain's worst gain
-and the gain error with the fault.
+they are floors of the deck rather than figures of the circuit.
 
-=======  ==========================  ==========================
-Corner   Specified band              Band option
-=======  ==========================  ==========================
-tt       -6.07 dB, error 30.5 dB     -7.84 dB, error 32.2 dB
-ss_cold  -2.78 dB, error 28.0 dB     -2.43 dB, error 28.5 dB
-ff_hot   -13.87 dB, error 37.1 dB    -12.29 dB, error 34.7 dB
-=======  ==========================  ==========================
+The planted fault of the model is lna_q_coupler, which takes the LNA's Q
+coupler from the cascode node col1 instead of the tank. The model's block
+runs hold the LNA, so its Q path falls far below I. On a patched copy of
+commit 9ef10bf (``signoff sim signoff/tacrx.toml model --corner tt
+--samples 2 -j 3``, run fault-qcoupler-9ef10bf) the model read an I/Q gain
+error in the band option of 11.0 dB in the nominal run and 11.6 and
+12.2 dB in samples 1 and 2, so row iq_gain_mismatch_lowband fails. The
+chain carries the same fault, so model_agreement read 0.144 dB and holds.
+The fault replaced q_mixer_input, which wired the Q input stage to rfin in
+the top cell and was caught by model_agreement only. Its check reran the
+nominal model at three corners with three chain runs each (384 CPU-seconds
+at tt in run cost-model-tt-5bfc2e8, of which about 300 s were the chain),
+where the new one reruns the ten block-only samples of its row (52 s of wall
+time a sample in run fault-qcoupler-9ef10bf). Both runs were taken on an
+AMD EPYC with other jobs beside them.
 
 5. Mismatch samples
 ===================
@@ -458,7 +460,7 @@ warning no longer voids a run.
 7.7 Planted fault without an operating point
 --------------------------------------------
 
-The fault q_mixer_input leaves the Q coupler's output rfq with capacitors
+The former fault q_mixer_input left the Q coupler's output rfq with capacitors
 only, and pulls the Q input stage's base to the 50 ohm source, which turns
 the stage off. In run CI-b9d130b (``.ci/run`` on commit b9d130b) the faulted
 rx chain found an operating point at tt and ss_cold through gmin stepping,

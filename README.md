@@ -96,7 +96,7 @@ The stretch row offset_i, missed at 1.10 mV in the signed-off build, reads 0.991
 
 The noise figure of the LNA comes from .noise on transistors. ngspice has no periodic noise analysis, so the cascaded noise figure is a model estimate, from .noise on the mixer in its switching states.
 
-The planted faults are lna_emitter_coil (the LNA emitter coil written ten times its value), caught by s11; q_mixer_input (the Q input stage wired to rfin in the top cell), caught by model_agreement; and core_lo_via (one via of the Q LO route drawn one line pitch off), caught by LVS of the core.
+The planted faults are lna_emitter_coil (the LNA emitter coil written ten times its value), caught by s11; lna_q_coupler (the LNA's Q coupler taken from the cascode node instead of the tank), which moves the model's I/Q gain and is caught by iq_gain_mismatch_lowband from the model's block runs alone; and core_lo_via (one via of the Q LO route drawn one line pitch off), caught by LVS of the core.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, the electrical characteristics of both bands from the same run, and the model's curves over 5.15 to 5.85 GHz. doc/design_review.rst keeps the findings of each review with the rows that cover them.
 
