@@ -17,7 +17,7 @@ tacrx divider testbench
 .param lo_emf = 0.6
 .param tskip  = 3n
 .param twin   = 30n
-.param split  = 0.2
+.param split  = 1m
 .param esd    = 0
 .param tstep  = {1/(30*flo)}
 .csparam flo   = {flo}
@@ -67,7 +67,8 @@ xcore    clkp clkn ip in qp qn bbip bbin bbqp bbqn vq vddc 0  tacrx_core
 * The master latch outputs are held split about their mid level in the
 * operating point, because an exactly symmetric divider rests at its
 * metastable point. The transient releases them at once. The default split
-* is a full latch swing; split = 1m shows that a small one also starts.
+* of 1 mV stands for the noise that starts a real divider; split = 0.2 is a
+* full latch swing.
 .ic v(xcore.mp)={vdd-0.12+split/2} v(xcore.mn)={vdd-0.12-split/2}
 
 xmixi    rfi ip in vbm vbn vdd 0                              tacrx_mixgm

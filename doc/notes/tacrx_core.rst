@@ -725,8 +725,10 @@ metastable. Every bench that runs the core now holds the master latch outputs
 apart in the operating point with ``.ic``, which the transient releases at
 once (see the top-cell notes).
 
-In div.sp the split is the parameter ``split`` (200 mV by default, about a
-latch swing, centred on vdd - 0.12 V), and the deck prints ``start_periods``,
+In div.sp the split is the parameter ``split``, centred on vdd - 0.12 V. It
+was 200 mV by default, about a latch swing, and is 1 mV since the rows of
+the small split share their runs with divider_range (README, section 3),
+so every divider row now starts from 1 mV. The deck prints ``start_periods``,
 the time for the master output to reach 0.1 V in LO periods, from a measure
 that fails when it never does. Started from 1 mV at 0.3 V LO, the divider
 reached 0.1 V within 0.17 LO periods at tt, 0.62 at ss_cold and 0.21 at
