@@ -5,6 +5,9 @@ tacrx divider testbench
 
 * neighbours of the core; a configuration that lists a cell replaces its copy
 .include ../cells/tacrx_bias.spice
+.include ../cells/tacrx_coil.spice
+.include ../cells/tacrx_lna.spice
+.include ../cells/tacrx_gndret.spice
 .include ../cells/tacrx_loin.spice
 .include ../cells/tacrx_mixgm.spice
 .include ../cells/tacrx_bbload.spice
@@ -48,13 +51,15 @@ vlon     lonsrc  0       dc 0 sin(0 {-lo_emf} {flo} 0 0 0)
 rlop     lopsrc  lop     50
 rlon     lonsrc  lon     50
 
-* esd = 1 puts the kit's pad-ring diodes beside each LO pad, about 50 fF a
-* pad at its bias on top of the 100 fF pad of the specification
+* esd = 1 puts the kit's pad-ring diodes beside each LO pad and rfin, about
+* 50 fF a pad at its bias on top of the 100 fF pad of the specification
 .if (esd == 1)
 xesdlopd vdd     lop     0       diodevdd_2kv
 xesdlops vdd     lop     0       diodevss_2kv
 xesdlond vdd     lon     0       diodevdd_2kv
 xesdlons vdd     lon     0       diodevss_2kv
+xesdrfd  vdd     rfin    0       diodevdd_2kv
+xesdrfs  vdd     rfin    0       diodevss_2kv
 .endif
 vmark_esd mark_esd 0 {esd}
 
@@ -76,10 +81,10 @@ xmixq    rfq qp qn vbm vbn vdd 0                              tacrx_mixgm
 xloadi   bbip bbin vdd 0                                      tacrx_bbload
 xloadq   bbqp bbqn vdd 0                                      tacrx_bbload
 
-* LNA output stand-in, about 20 ohm of damped tank behind each 1 pF coupler
-rtank    lnaout  0       20
-xcouplei lnaout  rfi     cap_cmim w=26u l=26u
-xcoupleq lnaout  rfq     cap_cmim w=26u l=26u
+* LNA with its couplers and ground return, RF source at rest
+rsrc     rfin    0       50
+xlna     rfin    rfi     rfq     vblna   vcas    vdd     0       vsslna  tacrx_lna
+xgret    vsslna  0       tacrx_gndret
 
 * wire loads between blocks (estimates)
 cwrfi    rfi     0       20f
