@@ -50,9 +50,12 @@ vss          ground and substrate
 ==========
 
 The divider testbench (div.sp) holds tacrx_loin, tacrx_core, tacrx_bias fed
-with 100 uA, both tacrx_mixgm stages behind a 20 ohm stand-in for the LNA
-output, and both tacrx_bbload cells. The LO comes from two 50 ohm sources
-(lo_emf open-circuit per side). The figures below were printed by
+with 100 uA, both tacrx_mixgm stages driven by tacrx_lna with its ground
+return tacrx_gndret and its rfin behind a 50 ohm source at rest, and both
+tacrx_bbload cells. The LO comes from two 50 ohm sources (lo_emf
+open-circuit per side). Up to commit 5bfc2e8 the mixer inputs sat behind a
+20 ohm stand-in for the LNA tank instead, and every run in sections 3 and
+3.1 was made that way (section 3.2 compares the two). The figures below were printed by
 ``signoff sim signoff/tacrx.toml div --corner tt,ss_cold,ff_hot -j 3`` on
 commit 559f94f. Its twelve runs took 431 CPU seconds in all (AMD EPYC,
 8 cores), on the schematic with its
@@ -133,6 +136,55 @@ ss_cold and from 242 to 226 mV at ff_hot. A first sweep at 20 steps an LO
 period (commit 98c1ca0) read 2.014 at ss_cold and 9.5 GHz, where 30 steps
 with KLU and 40 steps with the sparse solver both read 2, so that reading
 was the time step's and not a slip (section 8).
+
+3.2 LNA as the mixer load
+-------------------------
+
+The LNA's tank (85 ohm, 1.2 nH and 296 fF to vdd) and its couplers replaced
+the 20 ohm stand-in on commit b0d5118. Every div run of the rows at ss_cold
+and ff_hot was made before and after, 12 runs a corner (``signoff sim
+signoff/tacrx.toml div --corner CORNER --samples 0 -j 2``, runs
+loads-div-CORNER-5bfc2e8 and loads-div-CORNER-b0d5118). The ratio read 2
+in all 48 runs. The runs most at risk are listed below, with the start of
+the master output in LO periods.
+
+=======  =========  ======  ===========  ===============  ===============
+Corner   flo (GHz)  lo_emf  Condition    start, stand-in  start, LNA
+=======  =========  ======  ===========  ===============  ===============
+ss_cold  10.30      0.3     ESD          0.3456           0.3456
+ss_cold  11.70      0.3     ESD          0.3915           0.3915
+ss_cold  11.45      0.3     1 mV split   0.72420          0.72427
+ss_cold  11.65      0.3     1 mV split   0.73308          0.73314
+ff_hot   10.30      0.3     none         0.3031           0.3031
+ff_hot   10.30      0.3     ESD          0.3084           0.3084
+ff_hot   11.70      0.3     none         0.3398           0.3398
+ff_hot   11.70      0.3     ESD          0.3463           0.3463
+=======  =========  ======  ===========  ===============  ===============
+
+The swing moved by at most 0.01 mV and the core current by at most
+0.1 uA in any run. The LNA's output reaches the divider only through the
+input stages' collectors and the quad emitters, so its load leaves the
+divider alone.
+
+The LNA adds 49 circuit equations to the 1881 of the deck, and both decks
+take 11542 time points and 38.7 thousand transient iterations (tt,
+11.65 GHz, 0.3 V LO, ngspice ``rusage``). Its CPU cost was taken from
+copies of the runs at 11.65 GHz and 0.3 V LO, run again with ``ngspice -b``
+in pairs, the old and the new deck started together, on an AMD EPYC
+(8 cores) shared with other jobs.
+
+=======  =============================  =============================
+Corner   stand-in, three pairs (s)      LNA, three pairs (s)
+=======  =============================  =============================
+tt       58.3, 41.2, 46.6               69.2, 41.0, 46.4
+ss_cold  53.6, 60.6, 59.8               52.1, 61.5, 63.5
+=======  =============================  =============================
+
+Over the six pairs the new deck took 4.2 % more CPU, and over eight runs
+of each deck made one at a time 0.5 % more, against a spread of some 15 % between
+repeats of the same deck. The cost is therefore a few percent a run, about
+1 CPU-minute over the 46 div runs of a CI run (24.0 CPU-minutes in the
+estimate of the README, section 3.2).
 
 4. Headroom
 ===========

@@ -149,7 +149,7 @@ Each deck ran at each corner before and after the cuts, one run at a time with o
 | supply (10.50 GHz, 0.6 V) | 92.8 s | 73.2 s | 98.6 s | 89.5 s | 88.4 s | 67.8 s |
 | div (11.65 GHz, 0.3 V) | 43.1 s | 27.4 s | 53.8 s | 37.2 s | 42.2 s | 28.9 s |
 
-The op deck (gear, 1 ps, every node saved, 30 s a run) and the lna deck (.noise) are unchanged. The model's block decks model_tone and model_lo are transients at reltol 1e-4 and could take KLU (about 20 %, near 1 CPU-minute over the whole run); model_rf runs .noise and cannot.
+The op deck (gear, 1 ps, every node saved, 30 s a run) and the lna deck (.noise) are unchanged. Since commit b0d5118 the div deck loads the mixer inputs with the LNA and its ground return in place of a 20 ohm stand-in, which adds 49 equations to its 1881 and a few percent of CPU a run, about 1 CPU-minute over its 46 runs (tacrx_core note, section 3.2). The model's block decks model_tone and model_lo are transients at reltol 1e-4 and could take KLU (about 20 %, near 1 CPU-minute over the whole run); model_rf runs .noise and cannot.
 
 ### 3.2 Estimate of the whole run
 
