@@ -30,6 +30,11 @@ xgret   vsslna 0      tacrx_gndret
 xmixi   rfi    ipm    inm    vbm    vbn    vdd    0      tacrx_mixgm
 xmixq   rfq    qpm    qnm    vbm    vbn    vdd    0      tacrx_mixgm
 
+* The core cannot take the stand-in's place. With its LO at rest its latches
+* run as a ring within 0.5 ns of a transient, and the AC-coupled LO port
+* cannot hold them. Held at rest, the core moved the model's IIP3 and IIP2 by
+* less than 0.2 dB at every corner (tacrx_model note, section 4.1).
+
 * quad emitters: the crossing impedance of the quad to its emitter voltage
 vqe     qe     0      {vqe}
 vsip    ip     ipm    0

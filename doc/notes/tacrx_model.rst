@@ -224,6 +224,43 @@ ss_cold  -2.78 dB, error 28.0 dB     -2.43 dB, error 28.5 dB
 ff_hot   -13.87 dB, error 37.1 dB    -12.29 dB, error 34.7 dB
 =======  ==========================  ==========================
 
+4.1 Load of the input stages in the tone deck
+---------------------------------------------
+
+The tone deck loads the quad emitters with a stand-in, a source at the
+emitter voltage of the rf run behind V_T/I_E each (about 1.27 V and 23 ohm
+at tt), in place of the core. The core at rest cannot be used there,
+because its latches run free in a transient (section 7.13). To bound the
+error, the model bench ran at each corner with a copy of the tone deck that
+holds the core at rest: the core, the LO terminations of the lna bench,
+both tacrx_bbload cells with the rx bench loads and the top cell's wire
+estimates in place of the stand-in, with 10 nF across each latch's outputs
+(``signoff sim signoff/tacrx.toml model --corner CORNER --samples 0 -j 1``
+on commit 57cbec6, runs loads-model-CORNER-57cbec6 with the stand-in and
+loads-model-CORNER-heldcore-57cbec6 with the copy in the tree and the
+stand-in's two parameters left out of the bench). The latch outputs
+stayed within 0.02 nV of each other over every record. The figures are in
+dBm of available source power.
+
+=======  ======================  ======================  ======================  ======================
+Corner   IIP3, stand-in / core   IIP2, stand-in / core   IIP3 low, stand-in /    IIP2 low, stand-in /
+                                                         core                    core
+=======  ======================  ======================  ======================  ======================
+tt       -13.351 / -13.433       79.580 / 79.706         -13.506 / -13.555       79.568 / 79.620
+ss_cold  -12.806 / -12.893       79.455 / 79.584         -12.955 / -12.983       78.059 / 78.228
+ff_hot   -14.130 / -14.187       82.888 / 82.993         -14.257 / -14.314       82.171 / 82.236
+=======  ======================  ======================  ======================  ======================
+
+With the core, IIP3 reads at most 0.09 dB lower and IIP2 at most 0.17 dB
+higher than with the stand-in, so the stand-in stays. Every other
+figure of the runs is unchanged, because the tone deck feeds only the
+intercepts. The tone deck of one band took 5.5 to 8.2 s of CPU with the
+stand-in and 26 to 35 s with the held core (tt, three runs of each with
+``ngspice -b`` in copies of the run folders, one at a time beside one
+other simulation, AMD EPYC, 8 cores, shared with other jobs). The 16
+model runs and 10 samples of a CI run hold 42 tone runs, so the core would
+cost about 15 CPU-minutes more.
+
 5. Mismatch samples
 ===================
 
@@ -410,3 +447,18 @@ compared at another frequency. The bench now fails when the two differ by
 more than 1 Hz, and the datasheet script fails on a nominal run without
 its chain section or with differing tones, and on a sample without its
 supply section.
+
+7.13 Core at rest running free in the tone deck
+-----------------------------------------------
+
+The tone deck was first given the core at rest in place of the stand-in,
+with the LO terminated as in the lna bench and both latches started at
+their rest level by ``.nodeset``, as in the rf deck. In its transient at tt
+the latches left their rest within 0.5 ns and ran as a ring at 6.9 GHz with
+137 mV of differential swing over the whole record, so the quads switched
+and the run read IIP3 0.17 dB lower and IIP2 1.7 dB higher than the
+stand-in in the specified band. The LO reaches the clock pairs through
+2 pF couplers onto their 50 ohm terminations, so no DC drive at the LO pins
+can hold a latch, and an element on the core's inner nodes has no place in a
+deck. The stand-in stays, with the held-core runs of section 4.1 as its
+bound.
