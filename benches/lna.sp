@@ -171,6 +171,12 @@ echo "quad_q_rest_mv = $&quad_q_rest_mv"
 echo "bb_i_rest_mv = $&bb_i_rest_mv"
 echo "bb_q_rest_mv = $&bb_q_rest_mv"
 
+* pin levels for the datasheet, at rest
+let iref_v = v(iref) - v(vss)
+let bb_cm_drop_v = v(vdd) - (v(bbip) + v(bbin) + v(bbqp) + v(bbqn))/4
+echo "iref_v = $&iref_v"
+echo "bb_cm_drop_v = $&bb_cm_drop_v"
+
 * match, the band and the whole span
 sp lin 21 5.725g 5.825g
 let s11_db = 20*log10(vecmax(mag(s_1_1)))
