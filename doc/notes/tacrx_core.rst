@@ -162,7 +162,10 @@ ff_hot   11.70      0.3     ESD          0.3463           0.3463
 =======  =========  ======  ===========  ===============  ===============
 
 The swing moved by at most 0.01 mV and the core current by at most
-0.1 uA in any run. The LNA's output reaches the divider only through the
+0.1 uA in any run. The core's own configuration, which lists tacrx_core
+alone, takes the LNA, its coils and its return from the deck's includes:
+``signoff sim signoff/tacrx_core.toml div --corner tt -j 2`` on commit
+3059327 (run loads-core-div-tt-3059327) met core_divides in its 4 runs. The LNA's output reaches the divider only through the
 input stages' collectors and the quad emitters, so its load leaves the
 divider alone.
 

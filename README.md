@@ -183,6 +183,7 @@ The table gives the whole runs and the targets recorded so far.
 | Run | CPU | Wall |
 |---|---|---|
 | `make crossings`, 42 runs on 8 cores, commit 01a0776 (AMD EPYC) | 21.0 min | 2 min 59 s |
+| `make crossings`, 92 runs on 3 cores, run loads-crossings-011b75e on commit 011b75e (AMD EPYC, other jobs running) | 89.5 min | 30 min 7 s |
 | `make mismatch`, 46 runs on 3 cores, run mismatch-afa7822 (schematic, AMD EPYC, other jobs running) | 31.1 min | 10 min 46 s |
 | whole `.ci/run`, run CI-f83e088 (schematic, AMD EPYC) | 90.6 min | 12 min 1 s |
 | whole `.ci/run`, run CI-7cc2e1f (extracted core, AMD EPYC) | 95.5 min | 13 min 0 s |
