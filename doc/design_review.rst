@@ -553,6 +553,21 @@ code, and its fix is kept as a row, a run or a test.
        frequency. The row stays as it is.
      - lna deck figures ``mu_min_29`` and ``mu_min_29_ghz``; LNA note,
        section 4.4.
+   * - 46
+     - The div deck loaded the mixer inputs with a 20 ohm stand-in for an
+       LNA tank that is now 85 ohm with 1.2 nH and 296 fF on vdd, and the
+       model's tone deck fed the quad emitters from an ideal source
+       through about 23 ohm in place of the core.
+     - moderate
+     - div.sp holds the LNA, its return and the 50 ohm source at rest; the
+       ratio read 2 in all 48 runs before and after, and the start moved
+       by under 0.0001 LO period. The core cannot replace the tone deck's
+       stand-in, because with its LO at rest its latches run free as a
+       6.9 GHz ring; held at rest by 10 nF across each latch in a copy of
+       the deck, it moved the model's IIP3 and IIP2 by at most 0.17 dB at
+       every corner, so the stand-in stays with those runs as its bound.
+     - Rows ``divider_range``, ``divider_span`` and their siblings; core
+       note, section 3.2; model note, sections 4.1 and 7.18.
    * - 47
      - The README named the band option's rx figures as 24.50 and 24.76 dB
        and its supply figure as 79.92 dB, while the generated table of the

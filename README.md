@@ -116,7 +116,7 @@ The tests and every sign-off configuration, as CI runs them:
 
     make test
 
-`make datasheet RUN=build/signoff/tacrx` writes the datasheet's tables (doc/datasheet_tables.rst), its curves (doc/plots) and the results block of this README from the report and the model runs of one whole `signoff run` of signoff/tacrx.toml; it refuses a run whose model runs record no commit, a changed tree or two commits. `make lock-range` sweeps the divider from 9.5 to 12.5 GHz at ss_cold and ff_hot (outside CI), and `make supply-model` compares the model's supply rejection with the supply deck on the 10 mismatch samples at 10.50 and 11.55 GHz and 0.3 V (outside CI). `make layout` draws the core into build/gds/tacrx_core.gds (gdstk, and the kit's KLayout PCells through `$PYTHON_EXE` where it is set), and every simulation target runs it first, because the benches simulate the extracted core. `make layout-plot` redraws the layout plot. `make bench BENCH=lna CORNER=ss_cold` runs one bench at one corner, `make tables` regenerates the device tables, `make compression` the compression run and `make crossings` the block benches at the crossings of the ranges (outside CI). `JOBS` sets the cores that a target may use (4 by default).
+`make datasheet RUN=build/signoff/tacrx NAME=CI-1ca7f8a` writes the datasheet's tables (doc/datasheet_tables.rst), its curves (doc/plots) and the results block of this README from the report and the model runs of one whole `signoff run` of signoff/tacrx.toml, named by the run's name and commit. It refuses a run whose model runs record no commit, a changed tree or two commits, a name that does not end in that commit, a model row of values.csv that differs from its model run, and a report whose figure or verdict of a row differs from values.csv. `make lock-range` sweeps the divider from 9.5 to 12.5 GHz at ss_cold and ff_hot (outside CI), and `make supply-model` compares the model's supply rejection with the supply deck on the 10 mismatch samples at 10.50 and 11.55 GHz and 0.3 V (outside CI). `make layout` draws the core into build/gds/tacrx_core.gds (gdstk, and the kit's KLayout PCells through `$PYTHON_EXE` where it is set), and every simulation target runs it first, because the benches simulate the extracted core. `make layout-plot` redraws the layout plot. `make bench BENCH=lna CORNER=ss_cold` runs one bench at one corner, `make tables` regenerates the device tables, `make compression` the compression run and `make crossings` the block benches at the crossings of the ranges (outside CI). `JOBS` sets the cores that a target may use (4 by default).
 
 The project needs the sign-off command `signoff`, installed on the machine with ngspice, KLayout, Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. A stretch row gates nothing.
 
@@ -198,7 +198,7 @@ The rx deck shunts every node with 1 Gohm to ground, so that the chain with the 
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block (tacrx_decap is the rail decoupling, tacrx_gndret the estimate of the LNA's ground return that the benches place at vsslna), and the top cell `tacrx.spice` |
+| cells/ | one SPICE subcircuit a block (tacrx_decap is the damped rail decoupling, tacrx_gndret the estimate of the LNA's ground return that the benches place at vsslna), and the top cell `tacrx.spice` |
 | layout/ | gdstk script of the drawn core, its PCell step and its plot (`make layout`, `make layout-plot`) |
 | benches/ | ngspice decks: rx, supply, lna, div, op, the model's block decks model_rf, model_tone and model_lo, and the block decks bias and mixgm |
 | tacrx/measure.py | bench post-processing (tone projection, rx tone placement, I/Q sign, Vce list) |
