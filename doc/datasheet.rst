@@ -58,7 +58,9 @@ reference current at iref.
 2. Pins
 =======
 
-The pins of the top cell tacrx are listed below.
+The pins of the top cell tacrx are listed below. The levels at rest are
+those that the lna bench read at tt in run CI-e6041da (iref_v and
+bb_cm_drop_v).
 
 ==========  =========  =======================================  ================================
 Pin         Direction  Description                              Level
@@ -105,16 +107,15 @@ Output load                                            1 pF from each output to 
 =============================  ======  ======  ======  =====================================================
 
 Each of vdd and vss must be bonded with at least one bond of at most 1 nH
-and 0.5 ohm, the case in which rows lna_stability_rail and s11_span_rail
-hold at every corner (``signoff sim signoff/tacrx.toml lna`` at each corner
-on commit 7d5bb43, runs rails-lna-tt-7d5bb43, rails-lna-ss_cold-7d5bb43 and
-rails-lna-ff_hot-7d5bb43).
+and 0.5 ohm. The rows lna_stability_rail and s11_span_rail hold at every
+corner in that case, and their rows with the bonds 50 % larger too (run
+CI-e6041da, section 4).
 
 The figures are held at three corners unless section 4 says otherwise:
 tt (typical devices and passives, 2.5 V, 27 C), ss_cold (slow devices and
 passives, 2.3 V, -40 C) and ff_hot (fast devices and passives, 2.7 V,
-85 C). The typical LO level reaches the clock bases at about 0.3 V peak per
-side. The rows at the lower LO level cover the weaker reading of the
+85 C). The LO terminations match the source, so the typical LO level
+reaches the clock bases at about half its open-circuit amplitude. The rows at the lower LO level cover the weaker reading of the
 specification's 300 mV peak per side from 50 ohm.
 
 4. Electrical characteristics
@@ -129,8 +130,12 @@ range and every other condition of the row), and for rows under mismatch
 the judged figure of the 10 fixed-seed samples at tt. The Source column
 names the circuit that a figure was simulated on (section 6). The rows of
 the band option for I/Q and supply rejection under mismatch come from the
-model's block runs of its samples, and the model's agreement with the rx
-chain in that band is their warrant. The model tables give the model's own
+model's block runs of its samples. The model's agreement with the rx chain
+in that band is the warrant of the I/Q rows. The supply row rests on a
+comparison with the supply testbench on the same samples, where the model
+reads up to 8.0 dB above the testbench and the testbench keeps 13.85 dB over
+the limit (runs supply-model-86d381b-deck and supply-model-76a645b-model,
+model note, section 5.2). The model tables give the model's own
 figures in each band.
 
 .. include:: datasheet_tables.rst

@@ -361,8 +361,9 @@ is redrawn with the other blocks.
      - serious
      - Le returns alone through its own pin, vsslna, with an estimate of
        the strap and down-bonds (111 pH, 60 mohm) in every deck that holds
-       the LNA and Le refit (77 pH then, 120 pH since finding 44). The cascode base decoupler returns
-       to vdd and the pad to vss, so the return closes no loop through the
+       the LNA and Le refit (77 pH then, 120 pH since finding 44). The
+       cascode base decoupler returns to vdd and the pad to vss, so with
+       the rails at the pins the return closes no loop through the
        common-base stage.
      - Rows ``lna_stability_return``, ``lna_stability_return_high``,
        ``s11_span_return_high`` and ``lna_nf_span_return_high``; LNA note,
@@ -624,3 +625,34 @@ code, and its fix is kept as a row, a run or a test.
      - Tank Q of 1.2 from a run in cell and note; the other sentences
        restated.
      - LNA note; README.
+   * - 52
+     - The crossings had been run on commit 01a0776, before the LNA was
+       re-centred, and held no run of the band option, the weaker LO level
+       at the top of the band, the span with the ESD diodes or the divider
+       at the span's ends. Runs of the lna and rx decks at the crossings
+       then read 21.70 dB of conversion gain at slow devices and passives,
+       2.3 V and 85 C (LO 11.65 GHz, 0.3 V), and S11 over the span of
+       -12.3 dB at fast devices, 2.7 V and -40 C with the ESD diodes.
+     - moderate
+     - The crossings configuration holds those runs with the
+       specification's limits, and ran again on the refit match. Every row
+       was met; the nearest are 20.37 dB of gain and an LNA noise figure of
+       3.52 dB at slow devices, 2.3 V and 85 C, and S11 of -10.8 dB with the
+       ESD diodes at fast devices, 2.7 V and -40 C (run crossings-c785359).
+     - ``make crossings``; crossings note.
+   * - 53
+     - The run sat at its ceiling (94.8 CPU-minutes on an idle AMD EPYC for
+       commit 5bfc2e8 in the plan's record), and the rail rows, the real
+       load of the divider deck and the model's decks in the top cell's
+       order each add CPU. On the machine of this build the same commit
+       took 212.8 CPU-minutes (run CI-5bfc2e8), so no figure of one machine
+       can stand for the kind.
+     - serious
+     - Two named cuts: the model's planted fault is caught by a row of its
+       block runs, so its check reruns 10 block-only samples in place of
+       three nominal model runs with nine rx chain runs, and the rows of
+       the small divider split share their runs with divider_range. This
+       build took 212.9 CPU-minutes on the machine where the build before
+       it took 212.8 (run CI-e6041da). Open: no run under 100 CPU-minutes
+       exists.
+     - README, section 3.1; ``ci_cpu_budget`` in the pending list.

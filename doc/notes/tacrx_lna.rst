@@ -303,7 +303,9 @@ near 1 GHz and is narrow. Rows lna_stability_rail and s11_span_rail take
 ``rail = 1``, rows lna_stability_rail_high and s11_span_rail_high
 ``rail = 1.5``.
 
-The figures below come from ``signoff sim signoff/tacrx.toml lna --corner
+These runs hold the match before its refit for the rail bonds (section
+7.10), whose own figures are in that section and in the datasheet. The
+figures below come from ``signoff sim signoff/tacrx.toml lna --corner
 CORNER -j 2``, before the damping on commit 747100c (runs
 rails-lna-CORNER-747100c, tacrx_decap of four cap_cmim, 9.6 pF) and after
 it on commit 7d5bb43 (runs rails-lna-CORNER-7d5bb43, the damped cell of the

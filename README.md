@@ -20,79 +20,85 @@ The LNA's emitter coil returns through its own pin, vsslna, which the integrator
 
 The switching core (divider, followers and both quads) is drawn by a gdstk script and signed off in its own configuration, signoff/tacrx_core.toml: zero errors in the kit's KLayout deck, an LVS match, capacitance-only extraction, and the divider row on the extracted core at every corner. Every row of the receiver's configuration, signoff/tacrx.toml, simulates the extracted core, with the other blocks as schematics with estimated pad and wire loads.
 
-The tables below are written by `make datasheet` from the report of run CI-1ca7f8a (`.ci/run` on a clean clone of commit 1ca7f8a with an empty HOME, AMD EPYC, 8 cores), the same run that writes the datasheet's tables, so the two agree. Each cell is the worst value at that corner on the side of the row's limit, over both ends of the LO range and every other condition of the row; a row under mismatch gives the judged figure of its 10 fixed-seed samples at tt. Source is signoff's own label: "schematic" for every transistor row, because the configuration holds schematic blocks beside the extracted core (every bench that holds the core simulates its extracted netlist), and "model" for the model. Rows without "lowband" or "span" in their name are at the specified band.
+The tables below are written by `make datasheet` from the report of run CI-e6041da (`.ci/run` on a clean clone of commit e6041da with an empty HOME, AMD EPYC, 8 cores), the same run that writes the datasheet's tables, so the two agree. Each cell is the worst value at that corner on the side of the row's limit, over both ends of the LO range and every other condition of the row; a row under mismatch gives the judged figure of its 10 fixed-seed samples at tt. Source is signoff's own label: "schematic" for every transistor row, because the configuration holds schematic blocks beside the extracted core (every bench that holds the core simulates its extracted netlist), and "model" for the model. Rows without "lowband" or "span" in their name are at the specified band.
 
 <!-- results: begin, written by make datasheet -->
-Written by `make datasheet` from `signoff run signoff/tacrx.toml` in `/tmp/ci/main/build/signoff/tacrx` (verdict PASS) on commit 1ca7f8a.
+Written by `make datasheet` from run CI-e6041da (`signoff run signoff/tacrx.toml`, verdict PASS) on commit e6041da.
 
 Specified band, 5.725 to 5.825 GHz:
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | min 18 | 23.75 |  |  |  | dB | schematic | pass |
-| conv_gain | min 18 | 23.75 | 24.62 | 22.65 |  | dB | schematic | pass |
-| s11 | max -9 | -19.36 | -14.92 | -26 |  | dB | schematic | pass |
-| lna_nf | max 4.5 | 2.257 | 2.243 | 2.197 |  | dB | schematic | pass |
+| function_tt | min 18 | 22.25 |  |  |  | dB | schematic | pass |
+| conv_gain | min 18 | 22.25 | 23.21 | 21.07 |  | dB | schematic | pass |
+| s11 | max -9 | -17.28 | -14.73 | -17.33 |  | dB | schematic | pass |
+| lna_nf | max 4.5 | 2.369 | 2.358 | 2.303 |  | dB | schematic | pass |
 | lna_stability | min 1 | 1.097 | 1.079 | 1.12 |  |  | schematic | pass |
-| iq_gain | max 0.4 | 0.005038 | 0.007247 | 0.003686 |  | dB | schematic | pass |
-| iq_phase | max 3.7 | 0.06017 | 0.1056 | 0.03318 |  | deg | schematic | pass |
-| iq_gain_mismatch | max 0.4 |  |  |  | 0.1888 (worst of 10) | dB | schematic | pass |
-| iq_phase_mismatch | max 3.7 |  |  |  | 1.481 (worst of 10) | deg | schematic | pass |
+| iq_gain | max 0.4 | 0.005153 | 0.007763 | 0.00362 |  | dB | schematic | pass |
+| iq_phase | max 3.7 | 0.06075 | 0.1079 | 0.03266 |  | deg | schematic | pass |
+| iq_gain_mismatch | max 0.4 |  |  |  | 0.1808 (worst of 10) | dB | schematic | pass |
+| iq_phase_mismatch | max 3.7 |  |  |  | 1.48 (worst of 10) | deg | schematic | pass |
 | psrr | min 40 | 79.81 | 71.56 | 84.76 |  | dB | schematic | pass |
-| psrr_mismatch | min 40 |  |  |  | 53.08 (worst of 10) | dB | schematic | pass |
-| power | max 70 | 48.24 |  |  |  | mW | schematic | pass |
-| hbt_vce | max 1.5 | 1.348 | 1.414 | 1.413 |  | V | schematic | pass |
+| psrr_mismatch | min 40 |  |  |  | 53.59 (worst of 10) | dB | schematic | pass |
+| power | max 70 | 48.14 |  |  |  | mW | schematic | pass |
+| hbt_vce | max 1.5 | 1.347 | 1.413 | 1.413 |  | V | schematic | pass |
 | divider_range | min 1.9999, max 2.0001 | 2 | 2 | 2 |  |  | schematic | pass |
-| model_agreement | max 0.5 | 0.1483 | 0.2153 | 0.1229 |  | dB | model | pass |
-| nf_cascade | none (stretch) | 3.729 | 3.597 | 3.769 |  | dB | model | printed |
-| iip2 | min 30 (stretch) |  |  |  | 62.46 (worst of 10) | dBm | model | printed |
-| offset_i | max 1 (stretch) |  |  |  | 0.9913 (sigma of 10) | mV | schematic | printed |
-| offset_q | max 1 (stretch) |  |  |  | 0.9841 (sigma of 10) | mV | schematic | printed |
-| hbt_vce_fast_cold | max 1.5 |  |  | 1.406 |  | V | schematic | pass |
-| divider_start_split | max 3 | 0.7771 | 0.7331 | 0.1883 |  |  | schematic | pass |
+| model_agreement | max 0.5 | 0.1488 | 0.2166 | 0.1237 |  | dB | model | pass |
+| nf_cascade | none (stretch) | 4.058 | 3.901 | 4.128 |  | dB | model | printed |
+| iip2 | min 30 (stretch) |  |  |  | 62.39 (worst of 10) | dBm | model | printed |
+| offset_i | max 1 (stretch) |  |  |  | 1.062 (sigma of 10) | mV | schematic | printed |
+| offset_q | max 1 (stretch) |  |  |  | 1.054 (sigma of 10) | mV | schematic | printed |
+| hbt_vce_fast_cold | max 1.5 |  |  | 1.407 |  | V | schematic | pass |
+| divider_start_split | max 3 | 0.7771 | 0.7331 | 0.1873 |  |  | schematic | pass |
 | divider_range_split | min 1.9999, max 2.0001 | 2 | 2 | 2 |  |  | schematic | pass |
-| conv_gain_lo_low | min 18 | 23.65 | 24.58 | 22.49 |  | dB | schematic | pass |
-| iq_gain_lo_low | max 0.4 | 0.004989 | 0.006819 | 0.003774 |  | dB | schematic | pass |
-| iq_phase_lo_low | max 3.7 | 0.09893 | 0.1465 | 0.06721 |  | deg | schematic | pass |
-| iq_phase_mismatch_lo_low | max 3.7 |  |  |  | 1.616 (worst of 10) | deg | schematic | pass |
-| iq_gain_mismatch_lo_low | max 0.4 |  |  |  | 0.1997 (worst of 10) | dB | schematic | pass |
+| conv_gain_lo_low | min 18 | 22.14 | 23.17 | 20.91 |  | dB | schematic | pass |
+| iq_gain_lo_low | max 0.4 | 0.00509 | 0.007052 | 0.003709 |  | dB | schematic | pass |
+| iq_phase_lo_low | max 3.7 | 0.09926 | 0.1489 | 0.06619 |  | deg | schematic | pass |
+| iq_phase_mismatch_lo_low | max 3.7 |  |  |  | 1.615 (worst of 10) | deg | schematic | pass |
+| iq_gain_mismatch_lo_low | max 0.4 |  |  |  | 0.1919 (worst of 10) | dB | schematic | pass |
 | psrr_lo_low | min 40 | 79.62 | 71.95 | 84.81 |  | dB | schematic | pass |
-| psrr_mismatch_lo_low | min 40 |  |  |  | 52.2 (worst of 10) | dB | schematic | pass |
+| psrr_mismatch_lo_low | min 40 |  |  |  | 52.67 (worst of 10) | dB | schematic | pass |
 | lna_stability_return | min 1 | 1.097 | 1.079 | 1.12 |  |  | schematic | pass |
 | lna_stability_return_high | min 1 | 1.097 | 1.079 | 1.12 |  |  | schematic | pass |
+| lna_stability_rail | min 1 | 1.097 | 1.08 | 1.121 |  |  | schematic | pass |
+| lna_stability_rail_high | min 1 | 1.097 | 1.08 | 1.121 |  |  | schematic | pass |
 
 Band option, 5.15 to 5.35 GHz:
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| model_agreement_lowband | max 0.5 | 0.2029 | 0.2501 | 0.1912 |  | dB | model | pass |
-| iq_gain_mismatch_lowband | max 0.4 |  |  |  | 0.1622 (worst of 10) | dB | model | pass |
-| iq_phase_mismatch_lowband | max 3.7 |  |  |  | 0.8936 (worst of 10) | deg | model | pass |
-| psrr_mismatch_lowband | min 40 |  |  |  | 59.21 (worst of 10) | dB | model | pass |
-| conv_gain_band_option | min 18 | 24.22 | 25.39 | 22.66 |  | dB | schematic | pass |
-| iq_gain_band_option | max 0.4 | 0.00297 | 0.00663 | 0.00247 |  | dB | schematic | pass |
-| iq_phase_band_option | max 3.7 | 0.081 | 0.1197 | 0.05647 |  | deg | schematic | pass |
-| power_band_option | max 70 | 47.41 |  |  |  | mW | schematic | pass |
+| model_agreement_lowband | max 0.5 | 0.2019 | 0.2493 | 0.1897 |  | dB | model | pass |
+| iq_gain_mismatch_lowband | max 0.4 |  |  |  | 0.1625 (worst of 10) | dB | model | pass |
+| iq_phase_mismatch_lowband | max 3.7 |  |  |  | 1.244 (worst of 10) | deg | model | pass |
+| psrr_mismatch_lowband | min 40 |  |  |  | 58.98 (worst of 10) | dB | model | pass |
+| conv_gain_band_option | min 18 | 22.65 | 23.85 | 21.14 |  | dB | schematic | pass |
+| iq_gain_band_option | max 0.4 | 0.002976 | 0.007089 | 0.002468 |  | dB | schematic | pass |
+| iq_phase_band_option | max 3.7 | 0.08101 | 0.1233 | 0.05505 |  | deg | schematic | pass |
+| power_band_option | max 70 | 47.31 |  |  |  | mW | schematic | pass |
 | psrr_band_option | min 40 | 78.1 | 71.73 | 81.21 |  | dB | schematic | pass |
 
 Whole span, 5.15 to 5.85 GHz:
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| s11_span | max -9 | -18.86 | -14.64 | -16.1 |  | dB | schematic | pass |
-| lna_nf_span | max 4.5 | 2.271 | 2.261 | 2.207 |  | dB | schematic | pass |
-| s11_span_esd | max -9 | -18.21 | -16.88 | -14.06 |  | dB | schematic | pass |
-| lna_nf_span_esd | max 4.5 | 2.243 | 2.211 | 2.204 |  | dB | schematic | pass |
-| s11_span_return_high | max -9 | -17.53 | -15.5 | -14.15 |  | dB | schematic | pass |
-| lna_nf_span_return_high | max 4.5 | 2.34 | 2.323 | 2.28 |  | dB | schematic | pass |
+| s11_span | max -9 | -16.94 | -14.45 | -15.26 |  | dB | schematic | pass |
+| lna_nf_span | max 4.5 | 2.385 | 2.379 | 2.315 |  | dB | schematic | pass |
+| s11_span_esd | max -9 | -18.21 | -15.97 | -13.6 |  | dB | schematic | pass |
+| lna_nf_span_esd | max 4.5 | 2.35 | 2.321 | 2.306 |  | dB | schematic | pass |
+| s11_span_return_high | max -9 | -14.33 | -13.69 | -12.47 |  | dB | schematic | pass |
+| lna_nf_span_return_high | max 4.5 | 2.462 | 2.447 | 2.398 |  | dB | schematic | pass |
+| s11_span_rail | max -9 | -12.85 | -14.73 | -10.71 |  | dB | schematic | pass |
+| s11_span_rail_high | max -9 | -11.21 | -12.03 | -10.14 |  | dB | schematic | pass |
 | divider_span | min 1.9999, max 2.0001 | 2 | 2 | 2 |  |  | schematic | pass |
 | divider_span_esd | min 1.9999, max 2.0001 |  | 2 | 2 |  |  | schematic | pass |
 
 <!-- results: end -->
 
-The band option's rx rows run at 0.3 V LO, which read worse at tt than 0.6 V (24.50 and 24.76 dB against 24.58 and 24.85 dB at 10.30 and 10.70 GHz), and its supply row at 0.6 V, which read worse than 0.3 V (79.92 against 80.74 dB); both levels are in the top note. The I/Q and supply rows under mismatch of the band option come from the model's block runs of its samples, because the chain's records are too long for CI. The model's agreement with the chain in that band (row model_agreement_lowband, at every corner) is the warrant of the I/Q rows. The supply row rests on `make supply-model`, which runs the supply deck and the model on the same 10 circuits: the model reads up to 8.0 dB above the deck, and the deck itself reads 53.85 dB at its worst sample at 10.50 GHz and 0.3 V (tacrx_model note, section 5.2). The lock-range sweep (`make lock-range`, 9.5 to 12.5 GHz at ss_cold and ff_hot at 0.3 V, commit 958ce03) read a ratio of 2 at every point, at least 0.80 GHz beyond each end of the 10.30 to 11.70 GHz span (tacrx_core note, section 8).
+The band option's rx rows run at 0.3 V LO and its supply row at 0.6 V, the levels that read worse at tt (runs band-rx-tt-1c7513d and band-supply-tt-1c7513d, tacrx_top note, section 2, and tacrx_supply note, section 5). The I/Q and supply rows under mismatch of the band option come from the model's block runs of its samples, because the chain's records are too long for CI. The model's agreement with the chain in that band (row model_agreement_lowband, at every corner) is the warrant of the I/Q rows. The supply row rests on `make supply-model`, which runs the supply deck and the model on the same 10 circuits. There the model reads up to 8.0 dB above the deck, and the deck itself reads 53.85 dB at its worst sample at 10.50 GHz and 0.3 V (runs supply-model-86d381b-deck and supply-model-76a645b-model, tacrx_model note, section 5.2).
 
-The stretch row offset_i, missed at 1.10 mV in the signed-off build, reads 0.991 mV in run CI-1ca7f8a. The whole run's CPU time is over the 100 CPU-minutes allowed (section 3) and is listed there too. Every open item, with its reason, is in `signoff/pending`, which CI prints.
+The lock-range sweep (`make lock-range`, 9.5 to 12.5 GHz at ss_cold and ff_hot at 0.3 V, commit 958ce03) read a ratio of 2 at every point, at least 0.80 GHz beyond each end of the 10.30 to 11.70 GHz span (tacrx_core note, section 8). The crossings of the ranges met every row on the refit LNA (run crossings-c785359, tacrx crossings note).
+
+The stretch rows offset_i and offset_q read 1.062 and 1.054 mV in run CI-e6041da against their 1 mV limit, where run CI-1ca7f8a read 0.991 and 0.984 mV. Between the two runs the decoupling cell gained 16 kit devices ahead of the baseband loads in the netlist, which changes the mismatch drawn for every later device under the same seed, and the LNA was refit. No run separated the two causes. Both rows stand in `signoff/pending`, with the rest of what is open and its reason, and CI prints that list.
 
 The noise figure of the LNA comes from .noise on transistors. ngspice has no periodic noise analysis, so the cascaded noise figure is a model estimate, from .noise on the mixer in its switching states.
 
@@ -122,9 +128,25 @@ The project needs the sign-off command `signoff`, installed on the machine with 
 
 ## 3. Run time
 
-CI stops at 120 minutes, and a machine may have only 2 cores, so the whole `.ci/run` must stay within 100 CPU-minutes on the AMD EPYC kind (about 230 on the Intel Xeon kind at 2.0 GHz, where one rx run takes 2.3 times as long). Every time below is the CPU time of one ngspice thread (`/usr/bin/time`, user seconds) on this machine, an 8-core AMD EPYC shared with other jobs. Under that load the decks of the signed-off build took 1.2 to 1.3 times the idle times of its own record (rx 65.6 s against 55 s at tt), which is close to the load of a whole CI run.
+CI stops at 120 minutes, and a machine may have only 2 cores, so the whole `.ci/run` must stay within 100 CPU-minutes on the AMD EPYC kind (about 230 on the Intel Xeon kind at 2.0 GHz, where one rx run takes 2.3 times as long). Every time below is CPU time (`/usr/bin/time`, user and system seconds) and names the machine it was taken on. Machines of one kind differ in speed, so a change is judged against the build before it on the same machine.
 
-### 3.1 Decks and their checks
+### 3.1 This build
+
+Run CI-e6041da (`.ci/run` on a clean clone of commit e6041da with an empty HOME, `/usr/bin/time` over the whole script) took 212.9 CPU-minutes and 30 min 0 s of wall time on an 8-core AMD EPYC with nothing else running, SIGNOFF PASS on both configurations. The build before this work, commit 5bfc2e8, took 212.8 CPU-minutes and 32 min 47 s of wall time on the same machine right after it (run CI-5bfc2e8, the same script on a clean clone), where the plan records 94.8 CPU-minutes for that commit on an idle 8-core AMD EPYC (tacrx architecture, section 5). This machine is therefore about 2.2 times slower than that one, and on it this build costs 0.1 CPU-minutes more than the build before it, with 2 min 47 s less wall time. Scaled by the ratio of the two runs, this build would take about 95 CPU-minutes on the machine of the plan's record, an estimate that no run on such a machine has checked. Single decks run one at a time on the idle machine show the same: the band-option rx run at tt, 10.30 GHz and 0.3 V took 67.0 s on commit 5bfc2e8 and 70.2 s on commit e6041da (runs speed-rx-tt-5bfc2e8 and speed-rx-tt-e6041da), against 47.7 s on the machine of the table in section 3.2. Both runs stay under the 120-minute limit on 8 cores, and on 2 cores of this machine the build would take about 107 minutes of wall time. The CPU budget stays open in `signoff/pending` until a run under 100 CPU-minutes.
+
+The table gives what this build adds and what it cut. The added costs were measured one deck at a time on the AMD EPYC with other jobs running (in the notes named), and the cuts in runs and in the time of the fault check.
+
+| Change | Runs in a CI run | Cost |
+|---|---|---|
+| rail rows of the lna deck, and its log sweep from 0.1 GHz | 18 lna runs, 6 of them new | about 2.7 CPU-minutes more (tacrx_lna note, section 4.1) |
+| the LNA as the load of the divider deck | 40 div runs | about 1 CPU-minute more, a few percent a run (tacrx_core note, section 3.2) |
+| the model's block decks in the top cell's order, the LNA in the lo deck | every rf and lo run of the model | about 1.4 CPU-minutes more over the 20 rf runs of the 10 samples of two LOs (tacrx_model note, section 6) |
+| cut: the model's planted fault lna_q_coupler, caught by iq_gain_mismatch_lowband from block runs, in place of q_mixer_input and model_agreement | 10 block-only sample runs in place of 3 nominal model runs with 9 rx chain runs | the fault check took 133 s of wall time on 8 cores in run CI-e6041da against 384 s in run CI-5bfc2e8 |
+| cut: the div deck starts from a 1 mV latch split by default, so divider_start_split and divider_range_split share their runs with divider_range | 6 div runs fewer | about 3.6 CPU-minutes at the 36 s of one div run on this machine (run speed-div-tt-e6041da) |
+
+No row was dropped or thinned. The supply deck (29 runs, 20 of them the mismatch samples of the locked rows) and the rx deck (38 runs and 9 chain runs) hold most of the run, and the checked cuts left on them do not hold their bounds (section 3.2).
+
+### 3.2 Decks and their checks
 
 Each cut was checked against a tighter run at the corner where it is most at risk, with these bounds: gain within 0.02 dB, I/Q phase within 0.05 degrees, supply rejection within 0.1 dB and the divider ratio equal to its printed digits. The tighter run is 1 ps steps, 10 ns of settling and the sparse solver at reltol 1e-4 for rx, 1 ps for supply, and 40 steps an LO period with the sparse solver for div. The checks ran as scratch copies of `signoff sim` run folders, each named in the table by its bench, corner, LO and commit, with the same ngspice set-up.
 
@@ -137,7 +159,7 @@ Each cut was checked against a tighter run at the corner where it is most at ris
 | div | KLU, 30 steps an LO period (was 40) | ss_cold, 11.65 GHz, 0.3 V, 1 mV split, commit a9efaf9 | ratio 2, start 0.7329 | same | ratio 2, start 0.7331 |
 | div | same | ff_hot, 11.75 GHz, 0.3 V, commit 98c1ca0 | ratio 2 | same | ratio 2 |
 
-The rx deck at 5 ns of settling read the gain at ss_cold 0.021 dB under the tighter run, with either solver, so settling is now 7 ns, which costs about 4 %. KLU at 1e-3 moves the rx figures by less than 0.001 dB and 0.003 degrees against the sparse solver at 1e-4. The supply deck keeps its 2 ps step, because KLU at 3 ps read the rejection at ss_cold 0.16 dB over the tighter run and KLU at 2.5 ps 0.19 dB under it, while at tt 3 ps had moved it by only 0.05 dB. reltol 1e-3 moved it by 0.12 dB, and 1e-5 in place of 1e-4 by 0.2 dB, because the output ripple is some 3e-5 of the node voltages, so a rejection figure carries about 0.2 dB of solver tolerance. KLU breaks .noise and stays out of the lna and model_rf decks. The div window stays 3 ns of start and 30 ns of count at every LO, the ends of the span included. At 20 steps an LO period (about half the CPU) the lock-range sweep read 2.00005 at ff_hot and 11.75 GHz and 2.014 at ss_cold and 9.5 GHz, both at 0.3 V, where 30 and 40 steps read 2, so the deck takes 30. The first run at 20 steps also read 1.9883 at ss_cold, 11.45 GHz and a 1 mV split, because the deck counted a crossing in the step across the start of the window that its own `meas` placed before it. The count now runs from the first to the last measured crossing, and the same run reads 2 (tacrx_core note, section 8).
+In the runs of the table (commits a9efaf9, 77ab784 and 98c1ca0), the rx deck at 5 ns of settling read the gain at ss_cold 0.021 dB under the tighter run, with either solver, so settling is now 7 ns, which costs about 4 %. KLU at 1e-3 moves the rx figures by less than 0.001 dB and 0.003 degrees against the sparse solver at 1e-4. The supply deck keeps its 2 ps step, because KLU at 3 ps read the rejection at ss_cold 0.16 dB over the tighter run and KLU at 2.5 ps 0.19 dB under it, while at tt 3 ps had moved it by only 0.05 dB. reltol 1e-3 moved it by 0.12 dB, and 1e-5 in place of 1e-4 by 0.2 dB, because the output ripple is some 3e-5 of the node voltages, so a rejection figure carries about 0.2 dB of solver tolerance. KLU breaks .noise and stays out of the lna and model_rf decks. The div window stays 3 ns of start and 30 ns of count at every LO, the ends of the span included. At 20 steps an LO period (about half the CPU) the lock-range sweep read 2.00005 at ff_hot and 11.75 GHz and 2.014 at ss_cold and 9.5 GHz, both at 0.3 V, where 30 and 40 steps read 2, so the deck takes 30. The first run at 20 steps also read 1.9883 at ss_cold, 11.45 GHz and a 1 mV split, because the deck counted a crossing in the step across the start of the window that its own `meas` placed before it. The count now runs from the first to the last measured crossing, and the same run reads 2 (tacrx_core note, section 8).
 
 Earlier checks still set the step and the settling. Trapezoidal steps of 4 ps read the rx phase at ff_hot 0.19 degrees against 0.006 at 1 ps, and gear needed 2 ps where the trapezoidal rule holds at 3 ps. The supply deck keeps 10 ns of settling, because sample 7 of psrr_mismatch_lo_low on the cells of commit ace0aaa read 44.94 dB with 5 ns and 44.67 dB with 10 ns (44.65 dB with 15 ns).
 
@@ -149,34 +171,11 @@ Each deck ran at each corner before and after the cuts, one run at a time with o
 | supply (10.50 GHz, 0.6 V) | 92.8 s | 73.2 s | 98.6 s | 89.5 s | 88.4 s | 67.8 s |
 | div (11.65 GHz, 0.3 V) | 43.1 s | 27.4 s | 53.8 s | 37.2 s | 42.2 s | 28.9 s |
 
-The op deck (gear, 1 ps, every node saved, 30 s a run) and the lna deck (.noise) are unchanged. Since commit b0d5118 the div deck loads the mixer inputs with the LNA and its ground return in place of a 20 ohm stand-in, which adds 49 equations to its 1881 and a few percent of CPU a run, about 1 CPU-minute over its 46 runs (tacrx_core note, section 3.2). The model's block decks model_tone and model_lo are transients at reltol 1e-4 and could take KLU (about 20 %, near 1 CPU-minute over the whole run); model_rf runs .noise and cannot.
-
-### 3.2 Estimate of the whole run
-
-The estimate counts every run of `.ci/run` with the rows of every branch: the band option's rx, supply and divider rows, about a dozen more lna runs, one more rx chain run in each nominal model run and in each of its three fault reruns, and a low-band LO block run (taken as 7.5 s) in every model run and sample. Each run is charged at its corner's time from the table above. The part that no bench explains (drawing, DRC, LVS and extraction of the core, the LVS fault, the tests and the load of eight parallel runs) was taken from the signed-off build: the same count with the old decks gives 119.0 CPU-minutes, against the 131.8 of run CI-53edb02, so 12.8 CPU-minutes are added.
-
-| Bench | Runs (tt, ss_cold, ff_hot) | Of which | CPU-minutes, old decks | CPU-minutes, new decks |
-|---|---|---|---|---|
-| rx deck | 56 (32, 12, 12) | 18 nominal, 20 mismatch samples, 18 chain runs of the model | 60.0 | 46.4 |
-| supply | 29 (23, 3, 3) | 9 nominal, 20 mismatch samples | 44.9 | 35.9 |
-| div | 46 (14, 16, 16) | 34 in the receiver, 12 in the core's configuration | 35.7 | 24.0 |
-| model block decks | 16 model runs and 10 samples | | 8.0 | 8.0 |
-| op | 4 | | 2.5 | 2.5 |
-| lna | 18 | | 0.8 | 0.8 |
-| drawing, checks, tests, load | | | 12.8 | 12.8 |
-| whole run | | | 165 | 130 |
-
-The cuts save about 35 CPU-minutes, and the whole run comes to about 130 CPU-minutes on the AMD EPYC kind, 30 over the 100 allowed. On the Intel Xeon kind that is about 300 CPU-minutes, or 150 minutes on 2 of its cores, over the 120-minute limit. No row was dropped or thinned. The checked cuts left cannot close it alone:
-
-- supply at 3 ps would save about 9 CPU-minutes, but read 0.16 dB from the tighter run at ss_cold;
-- rx at 5 ns of settling would save about 2, but read the gain 0.021 dB low at ss_cold;
-- KLU in the model's transient block decks would save about 1.
-
-The largest costs left are the 40 mismatch samples of rx and supply at tt (about 40 CPU-minutes), which the locked rows fix, and the model's fault reruns (three model runs with three rx chain runs each, about 10 CPU-minutes with their block decks). Closing the remaining 30 CPU-minutes needs a cheaper way to plant and catch the model fault, or a supply deck that holds 0.1 dB at a coarser step, and neither was reached here.
+The op deck (gear, 1 ps, every node saved) and the lna deck (.noise) are unchanged. The model's block decks model_tone and model_lo are transients at reltol 1e-4 and could take KLU, which has not been tried. model_rf runs .noise and cannot.
 
 ### 3.3 Recorded runs
 
-The measured whole run, CI-1ca7f8a (`.ci/run` on a clean clone of commit 1ca7f8a with an empty HOME, `/usr/bin/time` over the whole script), took 104.6 CPU-minutes on the AMD EPYC kind, less than the 130 of the estimate above, whose deck times were taken on a shared machine, and 4.6 over the 100 allowed. It is listed in `signoff/pending`.
+Run CI-1ca7f8a (`.ci/run` on a clean clone of commit 1ca7f8a with an empty HOME, `/usr/bin/time` over the whole script) took 104.6 CPU-minutes on an AMD EPYC with other jobs running, 4.6 over the 100 allowed.
 
 The table gives the whole runs and the targets recorded so far.
 
@@ -191,8 +190,12 @@ The table gives the whole runs and the targets recorded so far.
 | whole `.ci/run`, run CI-53edb02 (signed-off build, AMD EPYC, 8 cores) | 131.8 min | 19 min 48 s |
 | whole `.ci/run`, run CI-a7d1173 (Intel Xeon at 2.0 GHz, 8 cores, other jobs beside it) | 266.8 min | 41 min 30 s |
 | whole `.ci/run`, run CI-1ca7f8a (every row of both bands, SIGNOFF PASS on both configurations, AMD EPYC, 8 cores) | 104.6 min | 16 min 7 s |
+| `make supply-model`, 40 runs on 2 cores, runs supply-model-86d381b-deck and -model (AMD EPYC, other jobs running) | 55.5 min | 28 min 22 s |
+| `make crossings`, 92 runs on 4 cores, run crossings-c785359 on commit c785359 (AMD EPYC, idle) | 84.5 min | 21 min 16 s |
+| whole `.ci/run`, run CI-e6041da (this build, SIGNOFF PASS on both configurations, AMD EPYC, 8 cores, idle) | 212.9 min | 30 min 0 s |
+| whole `.ci/run`, run CI-5bfc2e8 (the build before it, on the same machine right after, idle) | 212.8 min | 32 min 47 s |
 
-The rx deck shunts every node with 1 Gohm to ground, so that the chain with the faulted Q input stage finds an operating point at every corner; on the unfaulted chain at tt this moved the gain by 0.001 dB and the power by 0.017 mW (tacrx_model note, section 6.7).
+The rx deck shunts every node with 1 Gohm to ground, so that a chain with a dead input stage still finds an operating point at every corner. On the unfaulted chain at tt this moved the gain by 0.001 dB and the power by 0.017 mW (copies of run CI-46bf735, tacrx_model note, section 7.7).
 
 ## 4. Files
 
