@@ -64,7 +64,8 @@ The findings and their coverage are listed below.
      - Row ``model_agreement``: in each nominal corner run the model
        bench runs ``benches/rx.sp`` unchanged at both LO ends on the
        extracted core and compares the gain of each path (0.21 dB worst,
-       run ds-859aeed); fault ``q_mixer_input``.
+       run ds-859aeed); fault ``q_mixer_input`` until finding 53, which
+       replaced it by ``lna_q_coupler``.
    * - 5
      - At flo = 11.65 GHz the tone lies below LO/2, so a fixed "Q lags
        I" expectation reads 180 degrees. Swapped lop and lon cannot be

@@ -350,6 +350,12 @@ def linearity(rf, tone, quad):
     return result
 
 
+def switched_imbalance(rf, quad, v_t):
+    """p_0 and leak of each path of one lo run: its pair offsets switched by its LO waveform."""
+    for path in PATHS:
+        quad[path]["p_0"], quad[path]["leak"] = model.quasi_static_imbalance(quad[path]["v_lo"], *rf["pairs"][path], v_t)
+
+
 def supply(rf, quad):
     """Supply rejection of each path at the rx tone and across frequency."""
     result = {}
@@ -443,8 +449,7 @@ def evaluate(rf, tones, quads, v_t):
     # exact) switched by its LO waveform. The transient's own mean of p(t)
     # carries about 1e-3 of solver error, as large as a mismatch sample's.
     for quad in quads.values():
-        for path in PATHS:
-            quad[path]["p_0"], quad[path]["leak"] = model.quasi_static_imbalance(quad[path]["v_lo"], *rf["pairs"][path], v_t)
+        switched_imbalance(rf, quad, v_t)
 
     bands = [band for band in LO_RANGE if any(band_of(flo) == band for flo in quads)]
     if "high" not in bands:
@@ -572,14 +577,20 @@ def source_commit(root):
     return {"hash": head.stdout.strip(), "clean": status.stdout.strip() == ""}
 
 
+def write_record(folder, record, figures):
+    """model.json of one run, then its figures for signoff."""
+    with open(os.path.join(folder, "model.json"), "w") as handle:
+        json.dump(record, handle, indent=1)
+    measure.emit(figures)
+
+
 # ---------------------------------------------------------------------------
 # Supply rejection at one LO
 # ---------------------------------------------------------------------------
 
 def supply_at_lo(rf, quad, v_t):
     """Supply rejection at 20 MHz of each path with the quads of one lo run."""
-    for path in PATHS:
-        quad[path]["p_0"], quad[path]["leak"] = model.quasi_static_imbalance(quad[path]["v_lo"], *rf["pairs"][path], v_t)
+    switched_imbalance(rf, quad, v_t)
     rejection = supply(rf, quad)["vdd_bb"]
     figures = {f"psrr_{path}_db": float(rejection[path][0]) for path in PATHS}
     figures["psrr_db"] = min(figures.values())
@@ -604,9 +615,7 @@ def supply_main(root, folder):
                   "flo_hz": flo, "lo_emf_v": lo_emf, "commit": source_commit(root), "figures": figures,
                   "terms": {path: {"p_0": quad[path]["p_0"], "leak": quad[path]["leak"], "pairs_v": list(rf["pairs"][path]),
                                    "lo_mv": quad[path]["lo_mv"], "offset_mv": quad[path]["offset_mv"]} for path in PATHS}}
-        with open(os.path.join(folder, "model.json"), "w") as handle:
-            json.dump(record, handle, indent=1)
-        measure.emit(figures)
+        write_record(folder, record, figures)
     except KeyError as error:
         sys.stderr.write(f"model supply: the environment lacks {error}\n")
         return 1
@@ -665,9 +674,7 @@ def main(argv=()):
         record = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": int(seed) if seed else None,
                   "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": temp, "commit": commit,
                   "lo_runs_hz": sorted(quads), "figures": figures, **curves}
-        with open(os.path.join(folder, "model.json"), "w") as handle:
-            json.dump(record, handle, indent=1)
-        measure.emit(figures)
+        write_record(folder, record, figures)
     except KeyError as error:
         sys.stderr.write(f"model: the environment lacks {error}\n")
         return 1
