@@ -13,7 +13,11 @@ Vsup    vdd   0     dc {vdd} pwl(0 0 0.1n 0 {0.1n+tramp} {vdd})
 Iref    vdd   iref  dc 100u
 Istep   vdd   iref  dc 0 pwl(0 0 100n 0 100.05n 10u)   ; 10 % reference step for the loop check
 
-Xbias   iref vblna vcas vbm vbn vq vclk vdd 0 tacrx_bias
+* en from a CMOS driver at the vdd level, high
+Ven     ensrc 0     dc {vdd}
+Ren     ensrc en    100
+Xctrl   en vsw foot vclk vq vbm vblna vcas vdd 0 tacrx_ctrl
+Xbias   iref vblna vcas vbm vbn vq vclk vsw vdd 0 tacrx_bias
 
 *-------------------------------------------------------------------------------
 * Line loads at their planned currents

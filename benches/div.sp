@@ -12,6 +12,7 @@ tacrx divider testbench
 .include ../cells/tacrx_mixgm.spice
 .include ../cells/tacrx_bbload.spice
 .include ../cells/tacrx_core.spice
+.include ../cells/tacrx_ctrl.spice
 
 *-------------------------------------------------------------------------------
 * Parameters
@@ -38,7 +39,12 @@ vcore    vddc    0       {vdd}                                 ; core supply alo
 * Bias
 *-------------------------------------------------------------------------------
 iref     vdd     iref    100u
-xbias    iref vblna vcas vbm vbn vq vclk vdd 0                tacrx_bias
+
+* en from a CMOS driver at the vdd level, high
+ven      ensrc   0       {vdd}
+ren      ensrc   en      100
+xctrl    en vsw foot vclk vq vbm vblna vcas vdd 0             tacrx_ctrl
+xbias    iref vblna vcas vbm vbn vq vclk vsw vdd 0            tacrx_bias
 
 *-------------------------------------------------------------------------------
 * LO, 50 ohm per side, starting at t = 0
@@ -67,7 +73,7 @@ vmark_esd mark_esd 0 {esd}
 * Switching core and its neighbours
 *-------------------------------------------------------------------------------
 xloin    lop lon clkp clkn vclk 0                              tacrx_loin
-xcore    clkp clkn ip in qp qn bbip bbin bbqp bbqn vq vddc 0  tacrx_core
+xcore    clkp clkn ip in qp qn bbip bbin bbqp bbqn vq foot vddc 0 tacrx_core
 
 * The master latch outputs are held split about their mid level in the
 * operating point, because an exactly symmetric divider rests at its
@@ -104,6 +110,10 @@ cwqn     qn      0       15f
 * 11.75 GHz and 2.014 at ss_cold and 9.5 GHz (0.3 V LO), where the finer
 * runs read 2.
 .options klu
+
+* The control cell's inverters send the operating point into gmin stepping,
+* where KLU fails; their enabled state is a starting guess.
+.nodeset v(vsw)={vdd} v(xctrl.off)=0 v(xctrl.on)={vdd} v(xctrl.offa)=0
 
 .control
 save v(xcore.mp) v(xcore.mn) i(vcore)

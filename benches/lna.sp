@@ -37,7 +37,11 @@ vpinvdd  vddpcb  vdd     0
 vpinvss  vss     0       0
 .endif
 
-xbias    iref    vblna   vcas    vbm     vbn     vq      vclk    vdd     vss     tacrx_bias
+* en from a CMOS driver at the vdd level, high
+ven      ensrc   0       {vdd}
+ren      ensrc   en      100
+xctrl    en      vsw     foot    vclk    vq      vbm     vblna   vcas    vdd     vss     tacrx_ctrl
+xbias    iref    vblna   vcas    vbm     vbn     vq      vclk    vsw     vdd     vss     tacrx_bias
 
 * The source resistor is noiseless and the figure adds kT0 at 290 K for it,
 * so the figure does not follow the corner temperature.
@@ -59,7 +63,7 @@ xmixq    outq    qp      qn      vbm     vbn     vdd     vss     tacrx_mixgm
 rlop     lop     0       50
 rlon     lon     0       50
 xloin    lop     lon     clkp    clkn    vclk    vss     tacrx_loin
-xcore    clkp clkn ip in qp qn bbip bbin bbqp bbqn vq vdd vss tacrx_core
+xcore    clkp clkn ip in qp qn bbip bbin bbqp bbqn vq foot vdd vss tacrx_core
 xloadi   bbip    bbin    vdd     vss     tacrx_bbload
 xloadq   bbqp    bbqn    vdd     vss     tacrx_bbload
 
@@ -102,7 +106,10 @@ vpvddsp  vddpcbsp vddsp  0
 vpvsssp  vsssp   0       0
 .endif
 
-xbiassp  irefsp  vblnasp vcassp  vbmsp   vbnsp   vqsp    vclksp  vddsp   vsssp   tacrx_bias
+ven_sp   ensrcsp 0       {vdd}
+ren_sp   ensrcsp ensp    100
+xctrlsp  ensp    vswsp   footsp  vclksp  vqsp    vbmsp   vblnasp vcassp  vddsp   vsssp   tacrx_ctrl
+xbiassp  irefsp  vblnasp vcassp  vbmsp   vbnsp   vqsp    vclksp  vswsp   vddsp   vsssp   tacrx_bias
 
 vport1   rfinsp  0       dc 0 ac 1 portnum 1 z0 50
 xlnasp   rfinsp  outisp  outqsp  vblnasp vcassp  vddsp   vsssp   vsslnasp tacrx_lna
@@ -119,7 +126,7 @@ xmixqsp  outqsp  qpsp    qnsp    vbmsp   vbnsp   vddsp   vsssp   tacrx_mixgm
 rlopsp   lopsp   0       50
 rlonsp   lonsp   0       50
 xloinsp  lopsp   lonsp   clkpsp  clknsp  vclksp  vsssp   tacrx_loin
-xcoresp  clkpsp clknsp ipsp insp qpsp qnsp bbipsp bbinsp bbqpsp bbqnsp vqsp vddsp vsssp tacrx_core
+xcoresp  clkpsp clknsp ipsp insp qpsp qnsp bbipsp bbinsp bbqpsp bbqnsp vqsp footsp vddsp vsssp tacrx_core
 xloadisp bbipsp  bbinsp  vddsp   vsssp   tacrx_bbload
 xloadqsp bbqpsp  bbqnsp  vddsp   vsssp   tacrx_bbload
 

@@ -8,7 +8,11 @@ tacrx_mixgm testbench
 *-------------------------------------------------------------------------------
 Vsup    vdd   0     dc {vdd}
 Iref    vdd   iref  dc 100u
-Xbias   iref vblna vcas vbm vbn vq vclk vdd 0 tacrx_bias
+* en from a CMOS driver at the vdd level, high
+Ven     ensrc 0     dc {vdd}
+Ren     ensrc en    100
+Xctrl   en vsw foot vclk vq vbm vblna vcas vdd 0 tacrx_ctrl
+Xbias   iref vblna vcas vbm vbn vq vclk vsw vdd 0 tacrx_bias
 
 *-------------------------------------------------------------------------------
 * RF source through the LNA coupler
@@ -35,7 +39,7 @@ Xmixq   rfq qp qn vbm vbn vdd 0 tacrx_mixgm
 Rlop    lop   0     50
 Rlon    lon   0     50
 Xloin   lop lon clkp clkn vclk 0 tacrx_loin
-Xcore   clkp clkn ip in qp qn bbip bbin bbqp bbqn vq vdd 0 tacrx_core
+Xcore   clkp clkn ip in qp qn bbip bbin bbqp bbqn vq foot vdd 0 tacrx_core
 Xloadi  bbip bbin vdd 0 tacrx_bbload
 Xloadq  bbqp bbqn vdd 0 tacrx_bbload
 

@@ -27,7 +27,7 @@ tacrx model lo: quad switching functions and baseband offset
 * as the rx and supply decks under the same seed.
 vsupply vdd    0      {vdd}
 iref    vdd    iref   100u
-xbias   iref   vblna  vcas   vbm    vbn    vq     vclk   vdd    0      tacrx_bias
+xbias   iref   vblna  vcas   vbm    vbn    vq     vclk   vsw    vdd    0      tacrx_bias
 
 vlop    lopsrc 0      dc 0 sin(0 {lo_emf} {flo})
 vlon    lonsrc 0      dc 0 sin(0 {-lo_emf} {flo})
@@ -59,10 +59,16 @@ vsbin   bbin   bbinc  0
 vsbqp   bbqp   bbqpc  0
 vsbqn   bbqn   bbqnc  0
 
-xcore   clkp clkn ip in qp qn bbipc bbinc bbqpc bbqnc vq vdd 0 tacrx_core
+xcore   clkp clkn ip in qp qn bbipc bbinc bbqpc bbqnc vq foot vdd 0 tacrx_core
 xdecap  vdd    0      tacrx_decap
 xloadi  bbip   bbin   vdd    0      tacrx_bbload
 xloadq  bbqp   bbqn   vdd    0      tacrx_bbload
+
+* en from a CMOS driver at the vdd level, high; the cell stands last, as in
+* the top cell
+ven     ensrc  0      {vdd}
+ren     ensrc  en     100
+xctrl   en     vsw    foot   vclk   vq     vbm    vblna  vcas   vdd    0      tacrx_ctrl
 xgret   vsslna 0      tacrx_gndret
 
 * wire estimates of the top cell
@@ -97,6 +103,10 @@ rbbq    bbqp   bbqn   10k
 * .options interp lost the record after 4 ns here, so the raw points are kept.
 * KLU read every figure of the deck to the printed digit at 13 % less CPU.
 .options method=trap reltol=1e-4 klu
+
+* The control cell's inverters send the operating point into gmin stepping,
+* where KLU fails; their enabled state is a starting guess.
+.nodeset v(vsw)={vdd} v(xctrl.off)=0 v(xctrl.on)={vdd} v(xctrl.offa)=0
 .control
 save i(vsip) i(vsin) i(vsqp) i(vsqn) i(vsbip) i(vsbin) i(vsbqp) i(vsbqn)
 save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xcore.lip) v(xcore.lin) v(xcore.lqp) v(xcore.lqn)

@@ -19,7 +19,7 @@ tacrx model rf: small-signal gains, noise and supply paths of the blocks
 * holds the same devices as the rx and supply decks under the same seed.
 vsupply vdd    0      dc {vdd} ac 0
 iref    vdd    iref   100u
-xbias   iref   vblna  vcas   vbm    vbn    vq     vclk   vdd    0      tacrx_bias
+xbias   iref   vblna  vcas   vbm    vbn    vq     vclk   vsw    vdd    0      tacrx_bias
 
 * The source resistor is noiseless; the noise factor adds kT0 for it.
 vsrc    src    0      dc 0 ac 1
@@ -48,10 +48,16 @@ vsbqn   bbqn   bbqnc  0
 iinji   ipm    inm    dc 0
 iinjq   qpm    qnm    dc 0
 
-xcore   clkp clkn ip in qp qn bbipc bbinc bbqpc bbqnc vq vdd 0 tacrx_core
+xcore   clkp clkn ip in qp qn bbipc bbinc bbqpc bbqnc vq foot vdd 0 tacrx_core
 xdecap  vdd    0      tacrx_decap
 xloadi  bbip   bbin   vdd    0      tacrx_bbload
 xloadq  bbqp   bbqn   vdd    0      tacrx_bbload
+
+* en from a CMOS driver at the vdd level, high; the cell stands last, as in
+* the top cell
+ven     ensrc  0      {vdd}
+ren     ensrc  en     100
+xctrl   en     vsw    foot   vclk   vq     vbm    vblna  vcas   vdd    0      tacrx_ctrl
 xgret   vsslna 0      tacrx_gndret
 
 * differential test currents into each load, for Z_L

@@ -19,7 +19,7 @@ tacrx model tone: two tones through the LNA and both input stages
 
 vsupply vdd    0      {vdd}
 iref    vdd    iref   100u
-xbias   iref   vblna  vcas   vbm    vbn    vq     vclk   vdd    0      tacrx_bias
+xbias   iref   vblna  vcas   vbm    vbn    vq     vclk   vsw    vdd    0      tacrx_bias
 
 vrf1    src1   0      dc 0 sin(0 {emf} {f1})
 vrf2    src    src1   dc 0 sin(0 {emf} {f2})
@@ -29,6 +29,12 @@ xgret   vsslna 0      tacrx_gndret
 
 xmixi   rfi    ipm    inm    vbm    vbn    vdd    0      tacrx_mixgm
 xmixq   rfq    qpm    qnm    vbm    vbn    vdd    0      tacrx_mixgm
+
+* en from a CMOS driver at the vdd level, high; the cell stands last, as in
+* the top cell
+ven     ensrc  0      {vdd}
+ren     ensrc  en     100
+xctrl   en     vsw    foot   vclk   vq     vbm    vblna  vcas   vdd    0      tacrx_ctrl
 
 * The core cannot take the stand-in's place. With its LO at rest its latches
 * run as a ring within 0.5 ns of a transient, and the AC-coupled LO port

@@ -24,13 +24,21 @@ vlon  lonsrc 0 dc 0 sin(0 {-lo_emf} {flo})
 rlop  lopsrc lop 50
 rlon  lonsrc lon 50
 
-xrx rfin lop lon iref bbip bbin bbqp bbqn vdd 0 vsslna tacrx
+* en from a CMOS driver at the vdd level, high since before the run
+ven     ensrc   0       {vdd}
+ren     ensrc   en      100
+
+xrx rfin lop lon iref en bbip bbin bbqp bbqn vdd 0 vsslna tacrx
 xgret vsslna 0 tacrx_gndret
 
 * The master latch starts from a set state held only in the operating
 * point, because an exactly symmetric divider rests at its metastable point.
 * The transient releases the node at once, and the LO takes over.
 .ic v(xrx.xcore.mp)={vdd-0.02} v(xrx.xcore.mn)={vdd-0.22}
+
+* The control cell's inverters send the operating point into gmin stepping,
+* where KLU fails at ss_cold; their enabled state is a starting guess.
+.nodeset v(xrx.vsw)={vdd} v(xrx.xctrl.off)=0 v(xrx.xctrl.on)={vdd} v(xrx.xctrl.offa)=0
 
 * output loads
 cbip bbip 0 1p

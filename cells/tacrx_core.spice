@@ -2,7 +2,7 @@
 * tacrx_core.spice   divide-by-2, followers and I/Q switching quads
 *===============================================================================
 
-.subckt tacrx_core clkp clkn ip in qp qn bbip bbin bbqp bbqn vq vdd vss
+.subckt tacrx_core clkp clkn ip in qp qn bbip bbin bbqp bbqn vq foot vdd vss
 
 * The master latch (mp, mn) drives the I quad and the slave latch (sp, sn)
 * drives the Q quad.
@@ -106,11 +106,12 @@ xfqnc     vdd     sn      fqn     vss  npn13G2 Nx=1
 xfqnd     vdd     sn      fqn     vss  npn13G2 Nx=1
 
 * Resistor pull-downs, because a current source here would see 1.7 V at
-* 2.7 V and 85 C.
-xpullip   fip     vss     vss     rppd w=2u l=9.5u            ; 1.27 kohm, 1.2 mA at tt
-xpullin   fin     vss     vss     rppd w=2u l=9.5u
-xpullqp   fqp     vss     vss     rppd w=2u l=9.5u
-xpullqn   fqn     vss     vss     rppd w=2u l=9.5u
+* 2.7 V and 85 C. They return through the foot switch of tacrx_ctrl, which
+* opens in power-down.
+xpullip   fip     foot    vss     rppd w=2u l=9.5u            ; 1.27 kohm, 1.2 mA at tt
+xpullin   fin     foot    vss     rppd w=2u l=9.5u
+xpullqp   fqp     foot    vss     rppd w=2u l=9.5u
+xpullqn   fqn     foot    vss     rppd w=2u l=9.5u
 
 *-------------------------------------------------------------------------------
 * Quad base coupling and bias

@@ -32,6 +32,7 @@ VSS_RAIL = 3.0          # Metal3, 4.8 mA near the port, 1.6 mA/um
 VSS_TRUNK = 4.0         # Metal4, one tail, under 4.8 mA, 1.2 mA/um
 WIDE = 0.8              # Metal3 quad lines, 1.1 mA, 1.4 mA/um
 TAIL_LINE = 1.2         # Metal3 latch tail, 1.6 mA at tt, 1.3 mA/um
+FOOT_RAIL = 2.0         # Metal3, follower feet, 2.8 mA a half, 1.4 mA/um
 SIGNAL = 0.4
 
 LAYER = {
@@ -255,7 +256,8 @@ hline(half, "m3", Y_VQ, 0.0, 4.5, SIGNAL)
 # ===========================================================================
 Y_RAIL0 = min(QUAD_LOW.values()) - 2.6
 Y_RAIL2 = max(QUAD_HIGH.values()) + 2.6
-Y_JOG = Y_RAIL2 + 2.0
+Y_FOOT = Y_RAIL2 + VSS_RAIL / 2 + 0.6 + FOOT_RAIL / 2
+Y_JOG = Y_FOOT + 2.0
 Y_CAP = Y_JOG + 1.6                             # MIM corner, plate 0.6 below
 CAP = size(COUPLER)[0]
 W_PULL, L_PULL = size(PULL)
@@ -271,7 +273,7 @@ for net, (x_exit, x_drop) in ROUTE.items():
     hline(half, "m5", Y_JOG, min(x_exit, x_drop) - 0.25, max(x_exit, x_drop) + 0.25, 0.5)
     vline(half, "m5", x_drop, LO[net] - 0.25, Y_JOG + 0.25, 0.5)
 
-# pull-downs beside the couplers, heads to fa or fb and vss rail 2
+# pull-downs beside the couplers, heads to fa or fb and the foot line
 # The follower outputs run between two vdd lines, and every strap to fb
 # reaches on to fa and every strap to fa on to fb, so both see vdd alike.
 Y_FVDD2 = Y_CAP + max(CAP, L_PULL) + 2.4
@@ -282,7 +284,8 @@ FOLLOWER = {"fa": Y_FA, "fb": Y_FB, "vdd": Y_FVDD}
 for net, x in (("fa", X_QC - CAP - 4.3 - W_PULL), ("fb", X_QC + CAP + 4.3)):
     low, high = rppd(PULL, x, Y_CAP)
     stub(half, high[0], high[1], FOLLOWER[net], 1.9, reach=Y_FA)
-    stub(half, low[0], low[1], Y_RAIL2, 1.9)
+    stub(half, low[0], low[1], Y_FOOT, 1.9)
+hline(half, "m3", Y_FOOT, 0.0, X_QC + CAP + 5.3 + W_PULL, FOOT_RAIL)
 
 # coupler top plates (TopMetal1) to the follower outputs
 for net, part in (("fa", "a"), ("fb", "b")):
@@ -441,6 +444,7 @@ label(top, "m5", "clkn", 0.0, Y_JUMP["clkn"])
 label(top, "m3", "vdd", 0.0, Y_VDD)
 label(top, "m3", "vss", 0.0, Y_RAIL2)
 label(top, "m3", "vq", 0.0, Y_VQ)
+label(top, "m3", "foot", 0.0, Y_FOOT)
 x_port = AXIS + PITCH / 2
 for net, left, right in (("ca", "bbip", "bbqp"), ("cb", "bbin", "bbqn"),
                          ("ea", "ip", "qp"), ("eb", "in", "qn")):
