@@ -2,7 +2,7 @@
 * tacrx_ctrl.spice     enable decode, bias switch, holds and follower feet
 *===============================================================================
 
-.subckt tacrx_ctrl en vsw foot vclk vq vbm vblna vcas vdd vss
+.subckt tacrx_ctrl en vsw foot vclk vq vbm vblna vcas vbn vdd vss
 
 * Every device here is a 3.3 V hv MOS, because its gate or drain sees the
 * full supply. Nothing in this cell carries RF.
@@ -45,5 +45,11 @@ XMhq    vq     off    vss  vss  sg13_hv_nmos w=2u l=0.45u
 XMhbm   vbm    off    vss  vss  sg13_hv_nmos w=2u l=0.45u
 XMhlna  vblna  off    vss  vss  sg13_hv_nmos w=2u l=0.45u
 XMhcas  vcas   off    vss  vss  sg13_hv_nmos w=2u l=0.45u
+
+* The reference may stay on. With the beta helper's feed off it enters vbn
+* through the helper's base, and held here it leaves the mirror devices off
+* rather than saturated, with the reference device at 0.9 V of Vce instead
+* of 1.5 V.
+XMhbn   vbn    off    vss  vss  sg13_hv_nmos w=10u l=0.45u  ; 100 uA of reference at under 40 mV
 
 .ends tacrx_ctrl

@@ -428,6 +428,113 @@ def op_figures(vectors, devices, report=None):
     return {"vce_max_v": worst[1], "hbt_count": len(table)}
 
 
+# Power-down: a device whose forward Vbe stays under HELD_VBE over the whole
+# record carries no collector current to multiply, so it stands at BVCES
+# and its Vce is not held to the 1.5 V of a conducting device. A floating
+# base drifts forward under avalanche (the kit's card has weak avalanche)
+# and then counts as not held.
+OFF_WINDOW = 1e-9
+HELD_VBE = 0.4
+
+
+def stress_table(vectors, devices):
+    """Largest Vce, largest and least Vbe of each HBT over the whole record."""
+    time = vector(vectors, "time")
+    table = []
+    for path, collector, base, emitter in devices:
+        vce = np.broadcast_to(node_voltage(vectors, collector) - node_voltage(vectors, emitter), time.shape)
+        vbe = np.broadcast_to(node_voltage(vectors, base) - node_voltage(vectors, emitter), time.shape)
+        table.append((path, float(vce.max()), float(vbe.max()), float(vbe.min())))
+    if not table:
+        raise MeasureError("the netlist holds no HBT")
+    return table
+
+
+def off_figures(vectors, devices, report=None):
+    """Supply current over whole LO periods, and HBT stress, in power-down."""
+    time = vector(vectors, "time")
+    lo_frequency = marker(vectors, "mark_flo")
+    stop = float(time[-1])
+    start = whole_periods(stop, lo_frequency, OFF_WINDOW)
+    mask = time >= start
+    current = mean(-vector(vectors, "i(vsupply)")[mask], time[mask])
+
+    table = stress_table(vectors, devices)
+    if report:
+        with open(report, "w") as handle:
+            handle.write("device,vce_max_v,vbe_max_v,vbe_min_v,held\n")
+            for path, vce, vbe_high, vbe_low in sorted(table, key=lambda row: -row[1]):
+                handle.write(f"{path},{vce:.4f},{vbe_high:.4f},{vbe_low:.4f},{int(vbe_high < HELD_VBE)}\n")
+    unheld = [row for row in table if row[2] >= HELD_VBE]
+    held = [row for row in table if row[2] < HELD_VBE]
+    if not unheld:
+        raise MeasureError("no HBT conducts, so the reference branch is missing")
+    return {
+        "off_current_ua": current * 1e6,
+        "vce_unheld_max_v": max(row[1] for row in unheld),
+        "vce_held_max_v": max((row[1] for row in held), default=0.0),
+        "vbe_reverse_max_v": max(0.0, -min(row[3] for row in table)),
+        "unheld_count": float(len(unheld)),
+    }
+
+
+# Wake-up: each signal must enter and stay within 1 % of its final value,
+# the mean over the last WAKE_FINAL of the record.
+WAKE_FINAL = 50e-9
+WAKE_BAND = 0.01
+WAKE_SIGNALS = {
+    "lna": LNA_CURRENT,
+    "vblna": "v(xrx.vblna)",
+    "vcas": "v(xrx.vcas)",
+    "vbm": "v(xrx.vbm)",
+    "vbn": "v(xrx.vbn)",
+    "vq": "v(xrx.vq)",
+    "vclk": "v(xrx.vclk)",
+}
+
+
+def rising_crossing(time, signal, level):
+    """First time the signal rises through level, interpolated."""
+    above = signal >= level
+    index = np.flatnonzero(above[1:] & ~above[:-1])
+    if index.size == 0:
+        raise MeasureError(f"the signal never rises through {level:g}")
+    k = int(index[0])
+    fraction = (level - signal[k]) / (signal[k + 1] - signal[k])
+    return float(time[k] + fraction * (time[k + 1] - time[k]))
+
+
+def settle_time(time, signal, band=WAKE_BAND, final_length=WAKE_FINAL):
+    """Time after which the signal stays within band of its final value."""
+    final_start = time[-1] - final_length
+    if final_start <= time[0]:
+        raise MeasureError("the record is shorter than its final window")
+    final = mean(signal[time >= final_start], time[time >= final_start])
+    if final == 0:
+        raise MeasureError("a final value of zero has no relative band")
+    outside = np.flatnonzero(np.abs(signal - final) > band * abs(final))
+    if outside.size == 0:
+        return float(time[0])
+    last = int(outside[-1])
+    if time[last] >= final_start:
+        raise MeasureError("a signal is still outside its band in the final window")
+    return float(time[last + 1])
+
+
+def wake_figures(vectors):
+    """Time from en crossing half the supply until every signal has settled."""
+    time = vector(vectors, "time")
+    supply = marker(vectors, "mark_vdd")
+    start = rising_crossing(time, vector(vectors, "v(en)"), 0.5 * supply)
+    signals = {name: vector(vectors, key) for name, key in WAKE_SIGNALS.items()}
+    for side in ("i", "q"):
+        signals[f"cm_{side}"] = 0.5 * (vector(vectors, f"v(bb{side}p)") + vector(vectors, f"v(bb{side}n)"))
+    figures = {f"wake_{name}_ns": (settle_time(time, signal) - start) * 1e9
+               for name, signal in signals.items()}
+    figures = {"wake_ns": max(figures.values()), **figures}
+    return figures
+
+
 def terminal_nets(devices):
     """Collector and emitter nets of these HBTs, ground left out."""
     return sorted({net for _path, collector, _base, emitter in devices
@@ -460,8 +567,8 @@ def emit(figures, stream=sys.stdout):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("rx", "supply", "op"):
-        sys.stderr.write("usage: python3 -m tacrx.measure rx|supply|op\n")
+    if len(argv) != 1 or argv[0] not in ("rx", "supply", "op", "off", "wake"):
+        sys.stderr.write("usage: python3 -m tacrx.measure rx|supply|op|off|wake\n")
         return 2
     bench = argv[0]
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -473,6 +580,11 @@ def main(argv=None):
             figures["vce_min_v"] = switching_vce_min(vectors, devices)
         elif bench == "supply":
             figures = supply_figures(vectors)
+        elif bench == "wake":
+            figures = wake_figures(vectors)
+        elif bench == "off":
+            devices = hbt_list(read_netlist(os.path.join(folder, "run.sp")))
+            figures = off_figures(vectors, devices, os.path.join(folder, "off_stress.csv"))
         else:
             devices = hbt_list(read_netlist(os.path.join(folder, "run.sp")))
             figures = op_figures(vectors, devices, os.path.join(folder, "op_vce.csv"))
