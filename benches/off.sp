@@ -11,7 +11,7 @@ tacrx off: supply current and HBT stress with en low and the LO running
 .param lo_emf = 0.6
 .param rf_emf = 0
 .param frf    = {flo/2 - 20e6}
-.param trec   = 3n
+.param nper   = 60
 
 vsupply vdd    0 {vdd}
 
@@ -44,11 +44,14 @@ rbbq bbqp bbqn 10k
 
 vmark_flo mark_flo 0 {flo}
 
-.csparam trec = {trec}
+* The record and its output grid hold whole LO periods, 20 points each, so
+* the displacement current of the LO averages out of the supply current.
+.csparam tstep = {1/(20*flo)}
+.csparam tstop = {nper/flo}
 .options method=gear reltol=1e-4 interp
 .control
 save all
-tran 5p $&trec 0 5p
+tran $&tstep $&tstop 0 $&tstep
 write off.raw
 .endc
 .end

@@ -457,7 +457,10 @@ def off_figures(vectors, devices, report=None):
     stop = float(time[-1])
     start = whole_periods(stop, lo_frequency, OFF_WINDOW)
     mask = time >= start
-    current = mean(-vector(vectors, "i(vsupply)")[mask], time[mask])
+    # The helper and the LO couplers settle for tens of nanoseconds after the
+    # LO starts, and the mean carries up to 0.1 uA of either sign from them,
+    # so the figure is its magnitude.
+    current = abs(mean(-vector(vectors, "i(vsupply)")[mask], time[mask]))
 
     table = stress_table(vectors, devices)
     if report:
