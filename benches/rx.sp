@@ -69,7 +69,8 @@ vmark_flo_mid mark_flo_mid 0 {flo_mid}
 .csparam tsave = {tsettle - 50p}
 
 * Only the vectors that tacrx/measure.py reads are kept: the ports, the
-* supply current, the LNA current and the terminals of every mixer and core
+* supply current, the LNA current, the bias switch and the shunt currents,
+* and the terminals of every mixer and core
 * HBT for vce_min_v, named by net so that an extracted core keeps them.
 * 1 Gohm from every node to ground gives a net that a wiring slip leaves
 * floating (only capacitors) an operating point, so the slip reads as a
@@ -79,6 +80,7 @@ vmark_flo_mid mark_flo_mid 0 {flo_mid}
 .control
 save v(rfin) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vsupply) v(vdd)
 save v(mark_flo) v(mark_frf) v(mark_vdd) @q.xrx.xlna.xq1.qnpn13g2[ic]
+save v(xrx.vsw) @q.xrx.xbias.xqm.qnpn13g2[ic] @q.xrx.xbias.xqc.qnpn13g2[ic] @q.xrx.xbias.xqq.qnpn13g2[ic]
 save v(xrx.ip) v(xrx.in) v(xrx.qp) v(xrx.qn)
 save v(xrx.xmixi.ep) v(xrx.xmixi.en) v(xrx.xmixi.tail)
 save v(xrx.xmixi.et1) v(xrx.xmixi.et2) v(xrx.xmixi.et3) v(xrx.xmixi.et4)

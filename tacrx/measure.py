@@ -352,6 +352,9 @@ def whole_periods(stop, frequency, length):
 RX_WINDOW = 50e-9
 OP_WINDOW = 1e-9
 LNA_CURRENT = "i(@q.xrx.xlna.xq1.qnpn13g2[ic])"
+SHUNTS = {"vbm": "i(@q.xrx.xbias.xqm.qnpn13g2[ic])",
+          "vclk": "i(@q.xrx.xbias.xqc.qnpn13g2[ic])",
+          "vq": "i(@q.xrx.xbias.xqq.qnpn13g2[ic])"}
 
 
 def marker(vectors, name):
@@ -380,6 +383,8 @@ def rx_figures(vectors):
     current = -vector(vectors, "i(vsupply)")[mask]
     power = supply * mean(current, span)
     lna_current = mean(vector(vectors, LNA_CURRENT)[mask], span)
+    switch_drop = mean(vector(vectors, "v(vdd)")[mask] - vector(vectors, "v(xrx.vsw)")[mask], span)
+    shunts = {name: mean(vector(vectors, key)[mask], span) for name, key in SHUNTS.items()}
 
     return {
         "gain_db": worst_gain(gain_i, gain_q),
@@ -392,6 +397,9 @@ def rx_figures(vectors):
         "offset_q_mv": offset_q * 1e3,
         "rf_mv": rf_amplitude * 1e3,
         "lna_ic_ma": lna_current * 1e3,
+        "switch_drop_mv": switch_drop * 1e3,
+        "shunt_min_ua": min(shunts.values()) * 1e6,
+        **{f"shunt_{name}_ua": value * 1e6 for name, value in shunts.items()},
     }
 
 

@@ -61,6 +61,11 @@ def rx_record(lo, rf, q_shift_deg, gain_i=10.0, gain_q=10.0, invert_q=False, swa
         "v(mark_flo)": np.full_like(time, lo),
         "v(mark_frf)": np.full_like(time, rf),
         "v(mark_vdd)": np.full_like(time, 2.5),
+        "v(vdd)": np.full_like(time, 2.5),
+        "v(xrx.vsw)": np.full_like(time, 2.488),
+        "i(@q.xrx.xbias.xqm.qnpn13g2[ic])": np.full_like(time, 300e-6),
+        "i(@q.xrx.xbias.xqc.qnpn13g2[ic])": np.full_like(time, 150e-6),
+        "i(@q.xrx.xbias.xqq.qnpn13g2[ic])": np.full_like(time, 80e-6),
     }
 
 
