@@ -7,7 +7,7 @@ Vsup    vdd   0     dc {vdd}
 Ven     en    0     dc 0
 
 * lines as the bias block loads them: feeds from vsw, followers on the foot
-Xctrl   en vsw foot vclk vq vbm vblna vcas vbn vdd 0 tacrx_ctrl
+Xctrl   en vsw foot vclk vq vbm vblna vcas vbn iref vdd 0 tacrx_ctrl
 Rfeed   vsw   vq    1.2k
 Rline   vq    0     20k
 Rfoot   vdd   foot  300
@@ -16,6 +16,7 @@ Rbm     vbm   vdd   100k
 Rlna    vblna vdd   100k
 Rcas    vcas  vdd   100k
 Rbn     vbn   vdd   100k
+Rref    iref  vdd   100k
 
 .csparam vtop = {vdd}
 .control
@@ -37,14 +38,15 @@ alter Rbm 1e12
 alter Rlna 1e12
 alter Rcas 1e12
 alter Rbn 1e12
+alter Rref 1e12
 alter Rfeed 1e12
 op
-let static_off_ua = -1e6 * i(vsup)
-echo "static_off_ua = $&static_off_ua"
+let static_off_na = -1e9 * i(vsup)
+echo "static_off_na = $&static_off_na"
 alter Ven dc = $&vtop
 op
-let static_on_ua = -1e6 * i(vsup)
-echo "static_on_ua = $&static_on_ua"
+let static_on_na = -1e9 * i(vsup)
+echo "static_on_na = $&static_on_na"
 quit
 .endc
 

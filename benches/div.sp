@@ -43,7 +43,7 @@ iref     vdd     iref    100u
 * en from a CMOS driver at the vdd level, high
 ven      ensrc   0       {vdd}
 ren      ensrc   en      100
-xctrl    en vsw foot vclk vq vbm vblna vcas vbn vdd 0         tacrx_ctrl
+xctrl    en vsw foot vclk vq vbm vblna vcas vbn iref vdd 0    tacrx_ctrl
 xbias    iref vblna vcas vbm vbn vq vclk vsw vdd 0            tacrx_bias
 
 *-------------------------------------------------------------------------------

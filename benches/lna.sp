@@ -40,7 +40,7 @@ vpinvss  vss     0       0
 * en from a CMOS driver at the vdd level, high
 ven      ensrc   0       {vdd}
 ren      ensrc   en      100
-xctrl    en      vsw     foot    vclk    vq      vbm     vblna   vcas    vbn     vdd     vss     tacrx_ctrl
+xctrl    en      vsw     foot    vclk    vq      vbm     vblna   vcas    vbn     iref    vdd     vss     tacrx_ctrl
 xbias    iref    vblna   vcas    vbm     vbn     vq      vclk    vsw     vdd     vss     tacrx_bias
 
 * The source resistor is noiseless and the figure adds kT0 at 290 K for it,
@@ -108,7 +108,7 @@ vpvsssp  vsssp   0       0
 
 ven_sp   ensrcsp 0       {vdd}
 ren_sp   ensrcsp ensp    100
-xctrlsp  ensp    vswsp   footsp  vclksp  vqsp    vbmsp   vblnasp vcassp  vbnsp   vddsp   vsssp   tacrx_ctrl
+xctrlsp  ensp    vswsp   footsp  vclksp  vqsp    vbmsp   vblnasp vcassp  vbnsp   irefsp  vddsp   vsssp   tacrx_ctrl
 xbiassp  irefsp  vblnasp vcassp  vbmsp   vbnsp   vqsp    vclksp  vswsp   vddsp   vsssp   tacrx_bias
 
 vport1   rfinsp  0       dc 0 ac 1 portnum 1 z0 50

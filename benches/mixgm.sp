@@ -11,7 +11,7 @@ Iref    vdd   iref  dc 100u
 * en from a CMOS driver at the vdd level, high
 Ven     ensrc 0     dc {vdd}
 Ren     ensrc en    100
-Xctrl   en vsw foot vclk vq vbm vblna vcas vbn vdd 0 tacrx_ctrl
+Xctrl   en vsw foot vclk vq vbm vblna vcas vbn iref vdd 0 tacrx_ctrl
 Xbias   iref vblna vcas vbm vbn vq vclk vsw vdd 0 tacrx_bias
 
 *-------------------------------------------------------------------------------

@@ -57,7 +57,7 @@ xloadq  bbqp   bbqn   vdd    0      tacrx_bbload
 * the top cell
 ven     ensrc  0      {vdd}
 ren     ensrc  en     100
-xctrl   en     vsw    foot   vclk   vq     vbm    vblna  vcas   vbn    vdd    0      tacrx_ctrl
+xctrl   en     vsw    foot   vclk   vq     vbm    vblna  vcas   vbn    iref   vdd    0      tacrx_ctrl
 xgret   vsslna 0      tacrx_gndret
 
 * differential test currents into each load, for Z_L

@@ -34,7 +34,7 @@ xmixq   rfq    qpm    qnm    vbm    vbn    vdd    0      tacrx_mixgm
 * the top cell
 ven     ensrc  0      {vdd}
 ren     ensrc  en     100
-xctrl   en     vsw    foot   vclk   vq     vbm    vblna  vcas   vbn    vdd    0      tacrx_ctrl
+xctrl   en     vsw    foot   vclk   vq     vbm    vblna  vcas   vbn    iref   vdd    0      tacrx_ctrl
 
 * The core cannot take the stand-in's place. With its LO at rest its latches
 * run as a ring within 0.5 ns of a transient, and the AC-coupled LO port

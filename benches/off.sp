@@ -12,6 +12,7 @@ tacrx off: supply current and HBT stress with en low and the LO running
 .param rf_emf = 0
 .param frf    = {flo/2 - 20e6}
 .param nper   = 60
+.param tjudge = 0
 
 vsupply vdd    0 {vdd}
 
@@ -43,12 +44,17 @@ rbbi bbip bbin 10k
 rbbq bbqp bbqn 10k
 
 vmark_flo mark_flo 0 {flo}
+vmark_tjudge mark_tjudge 0 {tjudge}
 
 * The record and its output grid hold whole LO periods, 20 points each, so
 * the displacement current of the LO averages out of the supply current.
 .csparam tstep = {1/(20*flo)}
 .csparam tstop = {nper/flo}
 .options method=gear reltol=1e-4 interp
+
+* From the zero guess the operating point in power-down ran into the HBT's
+* temperature limit (NaN) at tt; the off state of the decode is the guess.
+.nodeset v(xrx.xctrl.off)={vdd} v(xrx.xctrl.on)=0 v(xrx.xctrl.offa)={vdd} v(xrx.vsw)=0 v(xrx.foot)={vdd-0.25}
 .control
 save all
 tran $&tstep $&tstop 0 $&tstep

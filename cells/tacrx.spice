@@ -27,7 +27,7 @@ xloadq  bbqp bbqn vdd vss                                    tacrx_bbload
 * Enable decode, bias switch, holds and follower feet. The kit draws
 * mismatch in netlist order, so this cell comes after the blocks of the
 * signal path and leaves their draws as they were.
-xctrl   en vsw foot vclk vq vbm vblna vcas vbn vdd vss           tacrx_ctrl
+xctrl   en vsw foot vclk vq vbm vblna vcas vbn iref vdd vss      tacrx_ctrl
 
 * wire loads, estimated for routes between blocks
 cw_rfi  rfi  vss 20f

@@ -2,7 +2,7 @@
 * tacrx_ctrl.spice     enable decode, bias switch, holds and follower feet
 *===============================================================================
 
-.subckt tacrx_ctrl en vsw foot vclk vq vbm vblna vcas vbn vdd vss
+.subckt tacrx_ctrl en vsw foot vclk vq vbm vblna vcas vbn iref vdd vss
 
 * Every device here is a 3.3 V hv MOS, because its gate or drain sees the
 * full supply. Nothing in this cell carries RF.
@@ -40,16 +40,16 @@ XMft    foot   on     vss  vss  sg13_hv_nmos w=200u l=0.45u ng=20  ; 8 ohm, 40 m
 * Each line is pulled to vss, so the bases of the clock pairs, quads, mixer
 * pairs and both LNA devices sit at their emitters, and the stacks that keep
 * the full supply across them stand at BVCES rather than BVCEO.
-XMhclk  vclk   off    vss  vss  sg13_hv_nmos w=2u l=0.45u
-XMhq    vq     off    vss  vss  sg13_hv_nmos w=2u l=0.45u
-XMhbm   vbm    off    vss  vss  sg13_hv_nmos w=2u l=0.45u
-XMhlna  vblna  off    vss  vss  sg13_hv_nmos w=2u l=0.45u
-XMhcas  vcas   off    vss  vss  sg13_hv_nmos w=2u l=0.45u
+XMhclk  vclk   off    vss  vss  sg13_hv_nmos w=10u l=0.45u  ; about 0.5 kohm, empties 3.4 pF in under 2 ns
+XMhq    vq     off    vss  vss  sg13_hv_nmos w=10u l=0.45u
+XMhbm   vbm    off    vss  vss  sg13_hv_nmos w=10u l=0.45u
+XMhlna  vblna  off    vss  vss  sg13_hv_nmos w=10u l=0.45u
+XMhcas  vcas   off    vss  vss  sg13_hv_nmos w=10u l=0.45u
 
-* The reference may stay on. With the beta helper's feed off it enters vbn
-* through the helper's base, and held here it leaves the mirror devices off
-* rather than saturated, with the reference device at 0.9 V of Vce instead
-* of 1.5 V.
-XMhbn   vbn    off    vss  vss  sg13_hv_nmos w=10u l=0.45u  ; 100 uA of reference at under 40 mV
+* The reference may stay on. Held here it flows to vss, so the beta helper
+* and the reference device are off rather than saturated, and vbn keeps the
+* mirror devices off.
+XMhref  iref   off    vss  vss  sg13_hv_nmos w=10u l=0.45u  ; 100 uA of reference at under 40 mV
+XMhbn   vbn    off    vss  vss  sg13_hv_nmos w=10u l=0.45u
 
 .ends tacrx_ctrl

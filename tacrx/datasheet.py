@@ -33,6 +33,11 @@ BANDS = {
 }
 LOW_CENTRE_HZ = 10.5e9
 
+# the power-down and the enable input get a table of their own
+GROUP_TITLES = {**{band: BANDS[band]["title"] for band in BANDS}, "power": "Power-down and enable input"}
+POWER_BENCHES = ("off", "wake", "ctrl")
+POWER_RX_ROWS = ("bias_switch_drop", "shunt_current", "switching_vce_min")
+
 # a run is named by a word and the short commit it ran on, never by its folder
 RUN_NAME = re.compile(r"[A-Za-z][\w.]*(-[\w.]+)*-[0-9a-f]{7}")
 TONE_TOLERANCE_HZ = 1.0
@@ -407,6 +412,13 @@ def band_of_row(row):
     return inside[0] if inside else "span"
 
 
+def group_of_row(row):
+    """The row's band, or power for the power-down and enable rows."""
+    if row["figure"].split(".")[0] in POWER_BENCHES or row["name"] in POWER_RX_ROWS:
+        return "power"
+    return band_of_row(row)
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -508,15 +520,15 @@ def tables(run_name, config, report, values, rows, nominal, samples, commit):
     ]
     header = ["Parameter", "Limit", "tt", "ss_cold", "ff_hot", "Samples", "Unit", "Source", "Status"]
     widths = [30, 12, 8, 8, 8, 12, 6, 9, 7]
-    grouped = {band: [] for band in BANDS}
+    grouped = {group: [] for group in GROUP_TITLES}
     for row in rows:
-        grouped[band_of_row(row)].append(row_entry(row, report, values))
+        grouped[group_of_row(row)].append(row_entry(row, report, values))
     number_of = 0
     for band, lines in grouped.items():
         if not lines:
             continue
         number_of += 1
-        title = f"4.{number_of} {BANDS[band]['title']}"
+        title = f"4.{number_of} {GROUP_TITLES[band]}"
         text += [title, "-" * len(title), "",
                  "The rows of the specification and of this configuration are listed below, with the",
                  "worst value at each corner on the side of the limit and the judged figure of the",
@@ -543,13 +555,13 @@ def results_markdown(run_name, config, report, values, rows, commit):
     text = [README_BEGIN,
             f"Written by `make datasheet` from run {run_name} (`signoff run {config}`, "
             f"verdict {report['verdict']}) on commit {commit[:7]}.", ""]
-    grouped = {band: [] for band in BANDS}
+    grouped = {group: [] for group in GROUP_TITLES}
     for row in rows:
-        grouped[band_of_row(row)].append((row["name"], row_entry(row, report, values)))
+        grouped[group_of_row(row)].append((row["name"], row_entry(row, report, values)))
     for band, lines in grouped.items():
         if not lines:
             continue
-        text += [f"{BANDS[band]['title']}:", "",
+        text += [f"{GROUP_TITLES[band]}:", "",
                  "| Row | Limit | tt | ss_cold | ff_hot | Samples | Unit | Source | Status |",
                  "|---|---|---|---|---|---|---|---|---|"]
         for name, cells in lines:

@@ -445,13 +445,16 @@ OFF_WINDOW = 1e-9
 HELD_VBE = 0.4
 
 
-def stress_table(vectors, devices):
-    """Largest Vce, largest and least Vbe of each HBT over the whole record."""
+def stress_table(vectors, devices, start):
+    """Largest Vce, largest and least Vbe of each HBT from start to the end."""
     time = vector(vectors, "time")
+    mask = time >= start
+    if mask.sum() < 2:
+        raise MeasureError("no samples after the start of the judged span")
     table = []
     for path, collector, base, emitter in devices:
-        vce = np.broadcast_to(node_voltage(vectors, collector) - node_voltage(vectors, emitter), time.shape)
-        vbe = np.broadcast_to(node_voltage(vectors, base) - node_voltage(vectors, emitter), time.shape)
+        vce = np.broadcast_to(node_voltage(vectors, collector) - node_voltage(vectors, emitter), time.shape)[mask]
+        vbe = np.broadcast_to(node_voltage(vectors, base) - node_voltage(vectors, emitter), time.shape)[mask]
         table.append((path, float(vce.max()), float(vbe.max()), float(vbe.min())))
     if not table:
         raise MeasureError("the netlist holds no HBT")
@@ -470,7 +473,12 @@ def off_figures(vectors, devices, report=None):
     # so the figure is its magnitude.
     current = abs(mean(-vector(vectors, "i(vsupply)")[mask], time[mask]))
 
-    table = stress_table(vectors, devices)
+    # The deck marks where the off state is judged (0 for a run that starts
+    # in power-down).
+    judged = marker(vectors, "mark_tjudge")
+    if judged >= start:
+        raise MeasureError("the judged span starts inside the current window")
+    table = stress_table(vectors, devices, judged)
     if report:
         with open(report, "w") as handle:
             handle.write("device,vce_max_v,vbe_max_v,vbe_min_v,held\n")
@@ -478,11 +486,11 @@ def off_figures(vectors, devices, report=None):
                 handle.write(f"{path},{vce:.4f},{vbe_high:.4f},{vbe_low:.4f},{int(vbe_high < HELD_VBE)}\n")
     unheld = [row for row in table if row[2] >= HELD_VBE]
     held = [row for row in table if row[2] < HELD_VBE]
-    if not unheld:
-        raise MeasureError("no HBT conducts, so the reference branch is missing")
+    # With the reference held as well, no device need conduct at all; the
+    # count beside the figure says so.
     return {
         "off_current_ua": current * 1e6,
-        "vce_unheld_max_v": max(row[1] for row in unheld),
+        "vce_unheld_max_v": max((row[1] for row in unheld), default=0.0),
         "vce_held_max_v": max((row[1] for row in held), default=0.0),
         "vbe_reverse_max_v": max(0.0, -min(row[3] for row in table)),
         "unheld_count": float(len(unheld)),

@@ -181,6 +181,18 @@ def test_band_of_a_row(row, band):
     assert datasheet.band_of_row(row) == band
 
 
+@pytest.mark.parametrize("row, group", [
+    ({"name": "off_current", "figure": "off.off_current_ua"}, "power"),
+    ({"name": "wake_up", "figure": "wake.wake_ns"}, "power"),
+    ({"name": "en_threshold", "figure": "ctrl.trip_frac"}, "power"),
+    ({"name": "bias_switch_drop", "figure": "rx.switch_drop_mv", "at": {"flo": [11.45e9, 11.65e9]}}, "power"),
+    ({"name": "conv_gain", "figure": "rx.gain_db", "at": {"flo": [11.45e9, 11.65e9]}}, "high"),
+    ({"name": "divider", "figure": "div.ratio", "at": {"flo": [10.3e9, 11.7e9]}}, "span"),
+])
+def test_group_of_a_row(row, group):
+    assert datasheet.group_of_row(row) == group
+
+
 # ---------------------------------------------------------------------------
 # Faults in the run folder
 # ---------------------------------------------------------------------------

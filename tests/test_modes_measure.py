@@ -60,6 +60,7 @@ def off_record(current, ripple=2e-6):
         "time": time,
         "i(vsupply)": -(current + ripple * np.cos(2 * math.pi * LO * time)),
         "v(mark_flo)": np.full_like(time, LO),
+        "v(mark_tjudge)": np.full_like(time, 1e-9),
         # q1: collector 2.6 V, base and emitter at 0 with 0.3 V of LO, held
         "v(c1)": np.full_like(time, 2.6),
         "v(b1)": 0.3 * lo,
@@ -108,14 +109,38 @@ def test_a_conducting_device_counts_whichever_order():
         assert figures["unheld_count"] == 2
 
 
-def test_stress_with_no_conducting_device_fails():
+def test_stress_with_no_conducting_device_reads_none():
+    figures = measure.off_figures(off_record(1e-6), [DEVICES[0]])
+    assert figures["unheld_count"] == 0
+    assert figures["vce_unheld_max_v"] == 0.0
+    assert figures["vce_held_max_v"] == pytest.approx(2.6, abs=1e-6)
+
+
+def test_stress_with_no_device_fails():
     with pytest.raises(MeasureError):
-        measure.off_figures(off_record(1e-6), [DEVICES[0]])
+        measure.off_figures(off_record(1e-6), [])
 
 
 def test_stress_with_an_unsaved_net_fails():
     record = off_record(1e-6)
     del record["v(b2)"]
+    with pytest.raises(MeasureError):
+        measure.off_figures(record, DEVICES)
+
+
+def test_stress_before_the_judged_span_is_left_out():
+    record = off_record(1e-6)
+    early = record["time"] < 1e-9
+    record["v(c1)"] = np.where(early, 1.4, 2.6)
+    record["v(b1)"] = np.where(early, 0.8, record["v(b1)"])
+    figures = measure.off_figures(record, DEVICES)
+    assert figures["unheld_count"] == 1
+    assert figures["vce_held_max_v"] == pytest.approx(2.6, abs=1e-6)
+
+
+def test_judged_span_inside_the_current_window_fails():
+    record = off_record(1e-6)
+    record["v(mark_tjudge)"][:] = record["time"][-1] - 0.1e-9
     with pytest.raises(MeasureError):
         measure.off_figures(record, DEVICES)
 
