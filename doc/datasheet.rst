@@ -32,6 +32,9 @@ cap_cmim, with lumped coils of Q = 12.
                +----------+
    iref ------>| bias     |---> bias lines of every block
                +----------+
+               +----------+
+   en -------->| control  |---> bias switch, follower feet, holds
+               +----------+
 
 1. Description
 ==============
@@ -53,7 +56,10 @@ quads form the drawn switching core.
 
 Each baseband output is loaded by 300 ohm of rppd to vdd, with a cap_cmim
 filter across and to vdd. The bias block derives every bias line from the
-reference current at iref.
+reference current at iref. A control cell of the kit's hv MOS devices
+decodes the enable input en. It switches the bias block's feeds from vdd and
+the return of the core's emitter followers, and in power-down it holds every
+bias line at vss. It carries no RF.
 
 2. Pins
 =======
@@ -67,7 +73,8 @@ Pin         Direction  Description                              Level
 ==========  =========  =======================================  ================================
 rfin        input      RF input, 50 ohm, DC-blocked in the LNA  AC-coupled, no DC path
 lop, lon    input      differential LO, 50 ohm terminations     AC-coupled, no DC path
-iref        input      bias reference current                   1.70 V at tt
+iref        input      bias reference current                   1.70 V at tt, vss when off
+en          input      enable, high = on, weak pull-down        CMOS at the vdd level
 bbip, bbin  output     I baseband, differential                 common mode vdd - 0.33 V
 bbqp, bbqn  output     Q baseband, differential                 common mode vdd - 0.33 V
 vdd         supply     supply of every block                    section 3
@@ -83,6 +90,25 @@ and the rows are also held with that estimate 50 % larger. The pads and
 their ESD belong to the chip's pad ring. The rows take the specification's
 100 fF pad, and further rows add the kit's ESD diodes at rfin and at the LO
 pads.
+
+2.1 Enable and power-down
+-------------------------
+
+en is a static CMOS input at the vdd level, high for operation. A weak
+pull-down of rhigh to vss holds the receiver off when the pin is left open,
+and draws a few microamps from the driver while en is high. The input switches
+at about half the supply at every corner, within the band of 0.3 to 0.7 vdd
+of the row en_threshold, and the decode draws no static current of its own
+(table 4.5 gives both).
+
+With en low the bias switch and the feet of the core's followers open, and
+vclk, vq, vbm, vblna, vcas, vbn and iref are held at vss. The receiver then
+draws leakage only, also with the LO running, and no HBT that conducts keeps
+more than 1.5 V across it. A reference current left on flows to vss through
+the hold on iref. After en rises the LNA current, every bias line and both
+outputs' common mode settle within 1 % in about a tenth of a microsecond,
+with the LO at rest. The rows off_current, off_stress_vce, off_stress_vbe and
+wake_up of table 4.5 give the figures at each corner.
 
 3. Operating conditions
 =======================

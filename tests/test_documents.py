@@ -31,6 +31,8 @@ CONDITIONS = {
     # supply, temperature and the specification's limits
     "2.3 V", "2.5 V", "2.7 V", "-40 C", "27 C", "85 C", "1.5 V", "18 dB", "-9 dB", "4.5 dB", "0.4 dB",
     "3.7 deg", "3.7 degrees", "40 dB", "70 mW", "30 dBm", "1 mV", "90 degrees", "180 degrees",
+    # limits of the power-down rows
+    "1 %", "1 us", "10 uA", "20 mV", "0 dBm", "1.6 V", "0.45 V",
     # testbench stimulus and loads
     "50 ohm", "100 fF", "300 mV", "0.3 V", "0.6 V", "20 MHz", "10 mV", "100 uA", "-50 dBm", "-40 dBm",
     "1 pF", "10 kohm", "0 V", "50 %",

@@ -1,6 +1,6 @@
 # tacrx
 
-tacrx is a 5 GHz Wi-Fi direct-conversion receiver front end on IHP SG13G2, for the radio of a wireless microcontroller. One circuit covers the specified band, 5.725 to 5.825 GHz, and the specification's band option, 5.15 to 5.35 GHz, with no band pin: the band is chosen by the LO alone (11.45 to 11.65 GHz or 10.30 to 10.70 GHz). It converts a 50 ohm RF input to differential I and Q baseband with at least 18 dB of conversion gain, from a 2.3 to 2.7 V supply shared with a CPU, over -40 to 85 C. Every block is hand-written SPICE on npn13G2, rsil, rppd and cap_cmim, with lumped coils of Q = 12.
+tacrx is a 5 GHz Wi-Fi direct-conversion receiver front end on IHP SG13G2, for the radio of a wireless microcontroller. One circuit covers the specified band, 5.725 to 5.825 GHz, and the specification's band option, 5.15 to 5.35 GHz, with no band pin: the band is chosen by the LO alone (11.45 to 11.65 GHz or 10.30 to 10.70 GHz). It converts a 50 ohm RF input to differential I and Q baseband with at least 18 dB of conversion gain, from a 2.3 to 2.7 V supply shared with a CPU, over -40 to 85 C. Every block of the signal path is hand-written SPICE on npn13G2, rsil, rppd and cap_cmim, with lumped coils of Q = 12. One control cell of the kit's hv MOS devices decodes the enable input en and powers the receiver down.
 
 A cascode LNA with inductive emitter degeneration drives two Gilbert-cell mixers. Each mixer input pair takes the single-ended LNA output on one base and holds the other at AC ground, so the pair itself is the balun. The LO arrives at twice the RF and a master-slave CML divide-by-2 makes the four quadrature phases, so no polyphase filter is needed. The divided phases run at the RF inside the core, so LO leakage to the input still self-mixes to DC; what the 2x LO buys is an LO source that runs outside the receive band, where in-band signals cannot pull it.
 
@@ -11,8 +11,25 @@ A cascode LNA with inductive emitter degeneration drives two Gilbert-cell mixers
                   |                                 div2, EF,
           vsslna (own bond)                         I and Q quads
  lop, lon ---------- tacrx_loin ------------------+
- iref -------------- tacrx_bias --> bias lines to every block
+ iref -------------- tacrx_bias --> bias lines to every block, fed through the bias switch
+ en ---------------- tacrx_ctrl --> bias switch, follower feet, holds of the bias lines
 ```
+
+The pins of the top cell are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| rfin | input | RF input, 50 ohm, DC-blocked in the LNA |
+| lop, lon | input | differential LO at twice the RF, 50 ohm terminations, AC-coupled |
+| iref | input | 100 uA bias reference sourced from vdd; held at vss in power-down |
+| en | input | enable, CMOS at the vdd level, high = on, weak pull-down (an open pin reads off) |
+| bbip, bbin | output | I baseband, differential, common mode under vdd by the drop across the 300 ohm loads |
+| bbqp, bbqn | output | Q baseband, differential |
+| vdd | supply | 2.3 to 2.7 V |
+| vss | ground | ground and substrate |
+| vsslna | ground | return of the LNA emitter coil alone, own bond |
+
+With en low, tacrx_ctrl opens the bias switch and the feet of the core's followers and holds every bias line at vss, so the receiver draws only leakage from vdd. The wake-up from en rising took 70 to 113 ns over the corners in run modes-wake-0b7e404 (tacrx_ctrl note, section 3), and the power-down rows of section 1 give the figures of the CI run.
 
 The LNA's emitter coil returns through its own pin, vsslna, which the integrator bonds to the package ground apart from vss. Its return inductance adds to the emitter coil, so the benches carry an estimate of it (cells/tacrx_gndret.spice: a TopMetal2 strap and four down-bonds, 111 pH and 60 mohm), and the LNA rows also hold with that estimate 50 % larger. The cascode base decoupling returns to vdd and the pad to vss, so with the rails held at the pins the return carries the emitter current alone and closes no loop through the cascode (tacrx_lna note, section 3). The rails themselves reach the die through bonds, and their decoupling, tacrx_decap, would ring with them near 1 GHz, so a share of it is damped by rppd. Own rows put one bond of 1 nH and 0.5 ohm on each rail into the lna bench, and again with the bonds 50 % larger (tacrx_supply note, section 7). The pads and their ESD belong to the chip's pad ring: the locked rows take the specification's 100 fF pad, and own rows add the kit's diodevdd_2kv and diodevss_2kv at rfin and at the LO pads.
 
@@ -201,9 +218,9 @@ The rx deck shunts every node with 1 Gohm to ground, so that a chain with a dead
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block (tacrx_decap is the damped rail decoupling, tacrx_gndret the estimate of the LNA's ground return that the benches place at vsslna), and the top cell `tacrx.spice` |
+| cells/ | one SPICE subcircuit a block (tacrx_decap is the damped rail decoupling, tacrx_gndret the estimate of the LNA's ground return that the benches place at vsslna, tacrx_ctrl the enable decode and power-down switches), and the top cell `tacrx.spice` |
 | layout/ | gdstk script of the drawn core, its PCell step and its plot (`make layout`, `make layout-plot`) |
-| benches/ | ngspice decks: rx, supply, lna, div, op, the model's block decks model_rf, model_tone and model_lo, and the block decks bias and mixgm |
+| benches/ | ngspice decks: rx, supply, lna, div, op, the power-down decks off and wake, the model's block decks model_rf, model_tone and model_lo, and the block decks bias, mixgm and ctrl |
 | tacrx/measure.py | bench post-processing (tone projection, rx tone placement, I/Q sign, Vce list) |
 | tacrx/model.py | the receiver model's equations |
 | tacrx/model_bench.py | command bench model: block decks, the model, the rx chain in both bands |
