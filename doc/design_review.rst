@@ -657,3 +657,81 @@ code, and its fix is kept as a row, a run or a test.
        it took 212.8 (run CI-e6041da). Open: no run under 100 CPU-minutes
        exists.
      - README, section 3.1; ``ci_cpu_budget`` in the pending list.
+
+7. Review of the power-down
+===========================
+
+The power-down was built from the plan's section on the modes, as changed
+by findings 18, 19, 21 and 22 of the plan's review, which are taken up
+first below. The cases after them were met while the control cell and its
+benches were built, each worked through by simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - With the bias feeds off and the sink of vcas dead, vcas would float
+       to vdd, and the LNA's input device would keep about 2.2 V of Vce at
+       2.7 V with an open base; the quads would hang on a floating vq.
+     - serious
+     - tacrx_ctrl holds vclk, vq, vbm, vblna, vcas, vbn and iref at vss
+       through hv NMOS devices of 10 um, so the devices that keep the full
+       supply (the LNA cascode, the quads, the clock pairs) have base and
+       emitter at vss, and every other device has no current.
+     - Rows ``off_stress_vce`` and ``off_stress_vbe`` at every corner
+       (2.7 V, LO running, 0 dBm at rfin); finding 58.
+   * - 19
+     - A switch in the core's rail would take its drop off the clock
+       pairs' Vce at 2.3 V and -40 C; a bias switch of 30 to 60 mV would
+       take vq or vbm out of regulation.
+     - serious
+     - No switch in the core's rail: the core stops with vclk at vss and
+       the followers' foot open. The bias switch is an hv PMOS of 600 um,
+       12.9 mV at ss_cold (run modes-rx-ss-183705c), where the least
+       switching Vce read 0.4636 V against 0.4629 V before (run
+       base-rx-ss-472366a).
+     - Rows ``bias_switch_drop``, ``shunt_current`` and
+       ``switching_vce_min`` at ss_cold.
+   * - 54
+     - Every rx run at ss_cold stopped with 'Transient op failed' once the
+       control cell was in the top cell: its inverters sent the operating
+       point into gmin stepping, where KLU met a singular matrix at an
+       internal node of the PSP model.
+     - moderate
+     - The KLU decks set the decode's enabled state as a .nodeset.
+     - Every row of the rx, supply, op, div and model decks; tacrx_ctrl
+       note, section 4.1.
+   * - 55
+     - With the reference current on in power-down it entered vbn through
+       the beta helper, whose feed was off, and the reference device sat
+       at Vce 1.505 V with 0.57 V of Vbe at tt. A hold on vbn alone left the
+       helper in deep saturation, where the off run at ss_cold could not
+       take its first transient step.
+     - serious
+     - The hold on iref sends the reference current to vss, so the helper
+       and the reference device are off.
+     - Rows ``off_current`` and ``off_stress_vce``; tacrx_ctrl note,
+       section 4.2.
+   * - 56
+     - The off current read -0.10 uA at tt: the mean of the supply
+       current carried the LO's displacement current and the settling of
+       the couplers after the LO starts.
+     - moderate
+     - The off deck's record and output grid hold whole LO periods, and
+       the figure is the magnitude of the mean; its tests give a known
+       current, a factor of two and a current into the supply.
+     - Row ``off_current``; tests/test_modes_measure.py.
+   * - 57
+     - An off deck that starts on and falls into power-down still read 14
+       to 39 uA after 20 ns, because the followers charge their open foot
+       through a current that falls only as 1/t.
+     - moderate
+     - The off deck starts in power-down, with the decode's off state as
+       its .nodeset.
+     - Row ``off_current``; tacrx_ctrl note, section 4.4.
