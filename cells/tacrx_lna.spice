@@ -41,10 +41,10 @@ xq2      tank    vcas    col1    vss  npn13G2 Nx=4         ; higher Vbe keeps xq
 * The decoupler returns to vdd, the rail of the tank. On the shared return
 * it made the cascode a common-base stage with an inductive base (mu < 0).
 xcdec    vcas    vdd     cap_cmim w=40u l=40u              ; 2.4 pF, cascode base decoupler
-* In power-down a strong tone swings the base by some 0.7 V, and xq1's
+* In power-down a strong tone swings the base by some 0.6 V, and xq1's
 * collector capacitance would drag col1 below vcas (held at vss), turning
 * xq2 on from the tank at over 3 V. This capacitor holds col1 still.
-xccol    col1    vss     cap_cmim w=8.2u l=8.2u            ; 100 fF, about 2 % of the signal current
+xccol    col1    vss     cap_cmim w=8.2u l=8.2u            ; 100 fF, costs 0.04 dB of gain
 
 * ============================================================================
 * Load tank

@@ -43,6 +43,7 @@ R_B        rppd 1 x 19.2 um, 5.0 kohm       base feed, 50 kohm over total Nx
 Q1         npn13G2 Nx = 10, one instance    5.0 mA at 0.5 mA per Nx
 Q2         npn13G2 Nx = 4                   higher Vbe keeps Q1 under 1.5 V
 Ccas       cap_cmim 40 x 40 um, 2.4 pF      cascode base decoupler, to vdd
+Ccol       cap_cmim 8.2 x 8.2 um, 100 fF    holds the cascode node in power-down
 Lt         1.2 nH, Q = 12                   tank, with Ct and the mixer loads
 Ct         cap_cmim 14 x 14 um, 296 fF      tank
 Rt         rppd 6 x 1.7 um, 85 ohm          tank damping, sets the gain
@@ -121,8 +122,9 @@ the own rows (167 pH, 90 mohm).
 ------------------------------
 
 Only Le returns to vsslna. The pad capacitance, the base bias rppd, the
-substrate terminals and the wire estimates return to vss, and the cascode
-base decoupler returns to vdd, the rail of the tank.
+cascode node capacitor Ccol (section 9), the substrate terminals and the
+wire estimates return to vss, and the cascode base decoupler returns to vdd,
+the rail of the tank.
 
 With every return of the LNA on one shared 50 pH return, the signed-off
 circuit read mu = -1.56 at tt. The same test on the new match (design runs
@@ -573,6 +575,31 @@ the conversion gain of every rx row by about as much. A larger Lb moves the
 resonance down, which the slow corner and the rails both favour, and the
 rows of the slow corner with ideal rails set its limit.
 
+7.11 Cascode device turned on by a tone in power-down
+-----------------------------------------------------
+
+With en low at 2.7 V and a 0 dBm tone at rfin, Q2 read a Vce of 3.31 V at
+ff_hot with a forward Vbe of 0.61 V, so it was not held (run off0-fee3306).
+The tone swings the base of Q1 by 0.64 V either way, and on the falling half
+Q1's collector capacitance drags the cascode node below vcas, which
+tacrx_ctrl holds at vss, so Q2 conducts from the tank. The fix is Ccol,
+100 fF from the cascode node to vss (section 9).
+
+7.12 Off deck stopped at its first step at ss_cold
+--------------------------------------------------
+
+With 20 output points an LO period (commit 307eb3a), the off deck at ss_cold
+stopped at its first time step with the tone and without it, naming the
+reference device, whose self-heating reads NaN in the operating point there
+(run base-off-307eb3a, and a scratch copy of it at rf_emf = 0). The same
+deck ran at 16 points (scratch run step16-ss-307eb3a) and stopped again at
+25 (step25-ss-307eb3a). The deck now takes 16 points an LO period (commit
+fee3306), which still holds whole LO periods on its output grid. One
+ngspice run of the deck took 23.10 s of user time at tt and 28.29 s at
+ff_hot with 20 points, and 23.79 s, 26.43 s and 27.55 s at tt, ss_cold and
+ff_hot with 16 (``/usr/bin/time`` on copies of runs base-off-307eb3a and
+off0-fee3306, AMD EPYC, 8 cores shared with other jobs).
+
 8. Differences from the plan
 ============================
 
@@ -586,3 +613,102 @@ earlier match, run fault-le-1712ad2 (the patch applied to commit 1712ad2,
 ``signoff sim signoff/tacrx.toml lna --corner tt -j 1``) read
 s11_db = -5.04 and s11_span_db = -4.99 at tt, so row s11 fails. The same
 patch read s11_db = -5.44 at ss_cold and -4.43 at ff_hot.
+
+9. Power-down
+=============
+
+9.1 Operation
+-------------
+
+With en low, tacrx_ctrl holds vblna and vcas at vss, and the supply current
+of the LNA stops. A large signal at rfin still reaches the base, because the
+input match has no damping of its own once Q1 carries no current. Q1 then
+conducts on the positive peaks and is not held in the sense of the off-state
+row (forward Vbe of 0.4 V or more), but its collector stays near its emitter,
+so its Vce is small. Ccol keeps the cascode node from following the base
+down on the negative half, so Q2's base-emitter junction stays under 0.4 V
+and Q2 stands at BVCES with its base held at vss.
+
+9.2 Stress at 0 dBm
+-------------------
+
+The row is the largest Vce of an HBT that is not held, and the largest
+reverse Vbe, at 2.7 V with en low, the LO at 11.65 GHz and 0.6 V, and a
+0 dBm tone 20 MHz under LO/2 (``signoff sim signoff/tacrx.toml off --corner
+tt,ss_cold,ff_hot --at vdd=2.7 --at rf_emf=0.632 --at nper=120 -j 2``).
+Before the fix, Q1 drove the cascode node to -0.61 V on the negative
+half-cycles at ff_hot, where Q2 took the current from the tank. The
+following design runs at ff_hot are scratch copies of run base-off-307eb3a
+(commit 307eb3a), each with one change in its netlist. The added
+capacitance was put on the wire estimate of the cascode node.
+
+=====================================================  ==========  ===========
+Change at ff_hot                                       Q2 Vce      Q2 Vbe max
+=====================================================  ==========  ===========
+none                                                   3.313 V     0.613 V
+vblna left to the replica (hold removed)               3.313 V     0.613 V
+30 fF more at the cascode node                         3.116 V     0.416 V
+60 fF more at the cascode node                         3.018 V     0.318 V
+100 fF more at the cascode node                        2.949 V     0.249 V
+300 fF more at the cascode node                        2.847 V     0.147 V
+=====================================================  ==========  ===========
+
+The runs are noblna-ff-307eb3a and ccol30-ff-307eb3a to ccol300-ff-307eb3a.
+Leaving vblna to the replica changes nothing, because Rrep still returns it
+to vbm, which is held at vss. A hold level on vcas was not tried. To keep
+Q2 under 1.5 V while it conducts, vcas would need about 1.8 V, which the
+4.4 kohm of the vcas drop and the bias feeds on vsw would carry to vss at
+some 0.4 mA, against the 10 uA allowed in power-down, and the cascode node
+would then sit high enough to put Q1 over 1.5 V on the positive peaks.
+
+One attempt was recorded, Ccol of 100 fF (commit 6109272), and it meets
+the row at every corner. The figures below are from run off0-fee3306 before
+it and run off1-6109272 after it.
+
+============================  ========  ========  ========  ========  ========  ========
+Figure                        tt        tt        ss_cold   ss_cold   ff_hot    ff_hot
+                              before    after     before    after     before    after
+============================  ========  ========  ========  ========  ========  ========
+largest Vce, not held         0.351 V   0.162 V   0.549 V   0.549 V   3.313 V   0.153 V
+largest reverse Vbe           0.653 V   0.646 V   0.584 V   0.577 V   0.729 V   0.724 V
+Q2 forward Vbe max            0.354 V   0.093 V   0.227 V   0.062 V   0.613 V   0.260 V
+Q2 Vce max                    3.054 V   2.793 V   2.927 V   2.762 V   3.313 V   2.960 V
+supply current                0.349 uA  0.021 uA  0.268 uA  0.136 uA  3.696 uA  0.221 uA
+============================  ========  ========  ========  ========  ========  ========
+
+At ss_cold the largest Vce of a device that is not held, 0.549 V, belongs to
+the core's follower devices, not to the LNA, and Ccol does not move it. Q1
+reads a Vce of at most 0.162 V after the fix. Most of the supply current
+before the fix at ff_hot was the current of Q2.
+
+9.3 Cost in normal operation
+----------------------------
+
+The rows that Ccol can move were run before and after it: the lna deck at every corner, one rx run
+at ff_hot (LO at 11.45 GHz, 0.6 V), the op deck at ff_hot and the wake deck
+at ss_cold. The runs before are base-lna-307eb3a (tt and ff_hot, the same
+LNA as commit fee3306), base-lna-ss-fee3306, base-rx-ff-307eb3a,
+base-op-ff-307eb3a and base-wake-ss-307eb3a, and the runs after are
+lna1-6109272, lna1-ss-6109272, rx1-ff-6109272, op1-ff-6109272 and
+wake1-ss-6109272.
+
+=========================================  ===========  ===========  ===========  ===========  ===========  ===========
+Figure                                     tt before    tt after     ss_cold      ss_cold      ff_hot       ff_hot
+                                                                     before       after        before       after
+=========================================  ===========  ===========  ===========  ===========  ===========  ===========
+s11_db                                     -17.29 dB    -17.20 dB    -14.72 dB    -14.66 dB    -17.54 dB    -17.46 dB
+s11_span_db, rail estimate x 1.5           -11.17 dB    -11.22 dB    -11.95 dB    -12.03 dB    -10.13 dB    -10.15 dB
+nf_db                                      2.370 dB     2.398 dB     2.359 dB     2.395 dB     2.307 dB     2.327 dB
+nf_span_db, return x 1.5                   2.463 dB     2.496 dB     2.448 dB     2.490 dB     2.402 dB     2.426 dB
+mu_min                                     1.0966       1.0956       1.0787       1.0777       1.1205       1.1195
+gain_db, 5.775 GHz                         14.506 dB    14.468 dB    14.720 dB    14.667 dB    14.255 dB    14.229 dB
+conv_gain                                                                                      21.112 dB    21.088 dB
+hbt_vce                                                                                        1.391 V      1.391 V
+wake_ns                                                              98.5 ns      98.5 ns
+=========================================  ===========  ===========  ===========  ===========  ===========  ===========
+
+The LNA gain falls by up to 0.05 dB, the noise figure rises by up to
+0.04 dB, S11 moves by up to 0.12 dB either way and mu falls by 0.001, and
+every row still holds. Ccol adds one kit device ahead of the mixers and the
+core in the netlist, so every later device draws a different mismatch sample
+under the same seed. The rows under mismatch were not run again.
