@@ -46,11 +46,9 @@ rbbq bbqp bbqn 10k
 vmark_flo mark_flo 0 {flo}
 vmark_tjudge mark_tjudge 0 {tjudge}
 
-* The record and its output grid hold whole LO periods, 16 points each, so
+* The record and its output grid hold whole LO periods, 20 points each, so
 * the displacement current of the LO averages out of the supply current.
-* At 20 and 25 points the ss_cold run stopped at its first time step (the
-* reference device's self-heating reads NaN in the operating point there).
-.csparam tstep = {1/(16*flo)}
+.csparam tstep = {1/(20*flo)}
 .csparam tstop = {nper/flo}
 .options method=gear reltol=1e-4 interp
 

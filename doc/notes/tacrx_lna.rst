@@ -593,12 +593,10 @@ stopped at its first time step with the tone and without it, naming the
 reference device, whose self-heating reads NaN in the operating point there
 (run base-off-307eb3a, and a scratch copy of it at rf_emf = 0). The same
 deck ran at 16 points (scratch run step16-ss-307eb3a) and stopped again at
-25 (step25-ss-307eb3a). The deck now takes 16 points an LO period (commit
-fee3306), which still holds whole LO periods on its output grid. One
-ngspice run of the deck took 23.10 s of user time at tt and 28.29 s at
-ff_hot with 20 points, and 23.79 s, 26.43 s and 27.55 s at tt, ss_cold and
-ff_hot with 16 (``/usr/bin/time`` on copies of runs base-off-307eb3a and
-off0-fee3306, AMD EPYC, 8 cores shared with other jobs).
+25 (step25-ss-307eb3a), so the step only moved the failure. Its cause was
+the beta helper, left in deep saturation by the reference current in
+power-down; since tacrx_ctrl holds iref at vss the deck runs at 20 points at
+every corner (tacrx_ctrl note, section 4.2).
 
 8. Differences from the plan
 ============================
