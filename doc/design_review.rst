@@ -735,3 +735,15 @@ benches were built, each worked through by simulation.
      - The off deck starts in power-down, with the decode's off state as
        its .nodeset.
      - Row ``off_current``; tacrx_ctrl note, section 4.4.
+   * - 58
+     - At ff_hot, 2.7 V and a 0 dBm tone at rfin in power-down, xq2 of the
+       LNA reached Vce 3.31 V with 0.61 V of forward Vbe: the tone swings
+       xq1's base, and on the negative half xq1's collector capacitance
+       dragged col1 to -0.61 V, so xq2 drew current from the tank.
+     - serious
+     - 100 fF of cap_cmim from col1 to vss holds xq2's forward Vbe at
+       0.26 V (run modes-off-e25c756), at a cost of up to 0.05 dB of LNA
+       gain and 0.04 dB of noise figure. A hold level on vcas was weighed
+       and left, because it would draw some 0.4 mA in power-down.
+     - Row ``off_stress_vce``; LNA note, sections 7.11 and 9; tacrx_ctrl
+       note, section 4.5.

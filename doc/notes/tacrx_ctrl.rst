@@ -76,18 +76,20 @@ decode current, en high (nA)        0.009   0.003    0.464
 The power-down was read by the off testbench (off.sp, the whole receiver with
 en held low from the start, the LO running at 0.6 V and the reference current
 from its own supply) and the wake testbench (wake.sp, en rising at 10 ns with
-a 1 ns edge, LO at rest, 1.2 us of record). Off current and wake-up come from
-runs modes-off-0b7e404 and modes-wake-0b7e404 on commit 0b7e404. The stress
-runs are at 2.7 V with a 0 dBm tone at rfin and 10 ns of record.
+a 1 ns edge, LO at rest, 1.2 us of record). The off figures come from run
+modes-off-e25c756 (commit e25c756, with the LNA's cascode node capacitor of
+section 4.5) and the wake-up from run modes-wake-0b7e404 (commit 0b7e404,
+the same bias network). The stress runs are at 2.7 V with a 0 dBm tone at
+rfin and 10 ns of record.
 
 ================================================  ======  =======  ======
 Figure                                            tt      ss_cold  ff_hot
 ================================================  ======  =======  ======
-off current, LO running (uA)                      0.0043  0.0050   0.0145
-off current with the 0 dBm tone, 2.7 V (uA)       0.443   0.143    3.82
-largest Vce of a device that conducts (V)         0.351   0.549    3.313
-largest Vce of a device held off (V)              3.053   2.927    2.699
-largest reverse Vbe (V)                           0.653   0.586    0.729
+off current, LO running (uA)                      0.0044  0.0048   0.0144
+off current with the 0 dBm tone, 2.7 V (uA)       0.025   0.125    0.234
+largest Vce of a device that conducts (V)         0.161   0.549    0.153
+largest Vce of a device held off (V)              2.793   2.762    2.959
+largest reverse Vbe (V)                           0.645   0.579    0.724
 wake-up (ns)                                      89.5    112.5    70.5
 ================================================  ======  =======  ======
 
@@ -159,9 +161,11 @@ the operating point in power-down failed at tt.
 ----------------------------------
 
 Failing case: at ff_hot, 2.7 V and a 0 dBm tone at rfin, xq2 of the LNA
-reaches Vce 3.31 V while its Vbe peaks at 0.61 V. With xq1 off the input
-network swings xq1's base by +-0.73 V, xq1 conducts on the peaks and pulls
-col1 to -0.61 V, and xq2 supplies that current from the tank at vdd (run
-modes-stress-ff-4f4b201 and modes-off-0b7e404). At tt and ss_cold xq2 stays
-held (Vbe under 0.4 V). The attempts on this row are recorded in the LNA
-note (section 8).
+reached Vce 3.31 V while its Vbe peaked at 0.61 V. With xq1 off the input
+network swings xq1's base by about 0.7 V either way, and on the negative
+half xq1's collector capacitance dragged col1 to -0.61 V, so xq2 conducted
+from the tank at vdd (runs modes-stress-ff-4f4b201 and modes-off-0b7e404).
+Fix: 100 fF of cap_cmim from col1 to vss in the LNA, which holds xq2's
+forward Vbe at 0.26 V at ff_hot, so it stands at BVCES with its base at vss.
+It costs up to 0.05 dB of LNA gain and 0.04 dB of noise figure. The attempts
+and their runs are in the LNA note, sections 7.11 and 9.
