@@ -87,6 +87,10 @@ cwqn     qn      0       15f
 * Run and measure
 *-------------------------------------------------------------------------------
 * Step and solver as in the div deck: thirty steps an LO period with KLU.
+* ngspice's first step is a tenth of the print step. From power-down at
+* ss_cold a first step of 0.3 ps failed on the cold HBTs that carry no
+* current (timestep too small at the initial timepoint) where 10 ps passes,
+* so the print step is 100 ps and tstep bounds every step.
 .options klu
 
 * The control cell's inverters send the operating point into gmin stepping,
@@ -95,7 +99,7 @@ cwqn     qn      0       15f
 
 .control
 save v(en) v(xcore.mp) v(xcore.mn) i(vcore)
-tran $&tstep $&tend 0 $&tstep
+tran 100p $&tend 0 $&tstep
 
 let out    = v(xcore.mp) - v(xcore.mn)
 let outabs = abs(out)
