@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= 4
 
-.PHONY: sim mismatch test pytest signoff tables bench compression crossings lock-range supply-model datasheet layout layout-plot clean
+.PHONY: sim mismatch test pytest signoff tables bench compression crossings lock-range supply-model wake datasheet layout layout-plot clean
 
 # nominal receiver at one corner: both ends of the LO range, both LO levels, no samples
 sim: layout
@@ -69,6 +69,32 @@ supply-model: layout
 	-signoff sim signoff/tacrx.toml supply --corner tt --samples 10 $(SUPPLY_AT) -j $(JOBS) --out $(SUPPLY_OUT)-deck
 	-signoff sim signoff/tacrx.toml model_supply --corner tt --samples 10 $(SUPPLY_AT) -j $(JOBS) --out $(SUPPLY_OUT)-model
 	$(PYTHON) -m tacrx.supply_compare $(SUPPLY_OUT)-deck $(SUPPLY_OUT)-model
+
+# divider and chain started from power-down with the LO running, outside CI.
+# The divider runs at each end of the span at its corner, both LO levels,
+# and the chain at tt beside the rx deck, each under the same two mismatch
+# samples, because no latch split is held. A run may fail and the rest go
+# on, so the last step fails on any run that printed no figure.
+WAKE_COMMIT := $(shell git rev-parse --short HEAD)
+WAKE_DIV    := ss:ss_cold:11.70e9 ff:ff_hot:10.30e9
+wake: layout
+	-for point in $(WAKE_DIV); do \
+		set -- $$(echo $$point | tr : ' '); \
+		signoff sim signoff/tacrx.toml wake_div --corner $$2 --samples 2 --at flo=$$3 \
+			--at lo_emf=0.3,0.6 -j $(JOBS) --out build/signoff/wake-div-$$1-$(WAKE_COMMIT); \
+	done
+	-signoff sim signoff/tacrx.toml rx rx_wake --corner tt --samples 2 --at flo=11.45e9 \
+		--at flo_mid=11.55e9 --at lo_emf=0.6 -j $(JOBS) --out build/signoff/wake-rx-tt-$(WAKE_COMMIT)
+	@status=0; \
+	for log in build/signoff/wake-div-*-$(WAKE_COMMIT)/spec/wake_div/*/run.log; do \
+		grep -q '^start_ns = [-0-9]' $$log && grep -q '^ratio = [0-9]' $$log || { echo "no figure in $$log"; status=1; }; \
+		echo "$$log" | sed 's,.*/spec/wake_div/,,; s,/run.log,,'; grep -h '^\(ratio\|start_ns\|full_ns\|swing_mv\) = ' $$log; \
+	done; \
+	for log in build/signoff/wake-rx-tt-$(WAKE_COMMIT)/spec/*/*/post.log; do \
+		grep -q '^gain_db = [0-9]' $$log || { echo "no figure in $$log"; status=1; }; \
+		echo "$$log" | sed 's,.*/spec/,,; s,/post.log,,'; grep -h '^gain\(_i\|_q\)*_db = ' $$log; \
+	done; \
+	exit $$status
 
 # datasheet tables and curves from one whole sign-off run and its model runs,
 # named by the run and its commit (generated, committed):

@@ -144,6 +144,15 @@ def window(time, length):
     return time >= time[-1] - length * (1 + 1e-9)
 
 
+def window_ending(time, end, length):
+    """Mask of the `length` seconds of a record that end at `end`."""
+    if end > time[-1] + length * 1e-6:
+        raise MeasureError(f"record ends at {time[-1]:.4g} s, the window at {end:.4g} s")
+    if end - length < time[0] - length * 1e-6:
+        raise MeasureError(f"record starts at {time[0]:.4g} s, the window at {end - length:.4g} s")
+    return (time >= end - length * (1 + 1e-9)) & (time <= end + length * 1e-9)
+
+
 def mean(values, time):
     """Time average over the span of the samples."""
     return float(np.trapezoid(values, time) / (time[-1] - time[0]))
@@ -359,13 +368,14 @@ def marker(vectors, name):
     return float(values[-1])
 
 
-def rx_figures(vectors):
-    """Figures of the rx bench from its raw file."""
+def rx_figures(vectors, mask=None):
+    """Figures of the rx bench from its raw file, over the last RX_WINDOW or a mask."""
     time = vector(vectors, "time")
     lo_frequency = marker(vectors, "mark_flo")
     rf_frequency = marker(vectors, "mark_frf")
     supply = marker(vectors, "mark_vdd")
-    mask = window(time, RX_WINDOW)
+    if mask is None:
+        mask = window(time, RX_WINDOW)
     span = time[mask]
 
     tone = baseband_frequency(rf_frequency, lo_frequency)
@@ -538,6 +548,28 @@ def wake_figures(vectors):
     return figures
 
 
+# Chain wake-up: the rx figures over the RX_WINDOW that ends a set time
+# (the deck's mark_tgain) after en crosses half the supply.
+RX_WAKE_FIGURES = ("gain_db", "gain_i_db", "gain_q_db", "iq_gain_db", "iq_phase_deg", "power_mw", "lna_ic_ma")
+
+
+def rx_wake_figures(vectors):
+    """Conversion gain of the chain a set time after en rises."""
+    time = vector(vectors, "time")
+    supply = marker(vectors, "mark_vdd")
+    delay = marker(vectors, "mark_tgain")
+    if delay <= RX_WINDOW:
+        raise MeasureError(f"the gain delay of {delay:.4g} s is no longer than its window")
+    enable = rising_crossing(time, vector(vectors, "v(en)"), 0.5 * supply)
+    mask = window_ending(time, enable + delay, RX_WINDOW)
+    figures = rx_figures(vectors, mask)
+    return {
+        "enable_ns": enable * 1e9,
+        "window_end_ns": (enable + delay) * 1e9,
+        **{name: figures[name] for name in RX_WAKE_FIGURES},
+    }
+
+
 def terminal_nets(devices):
     """Collector and emitter nets of these HBTs, ground left out."""
     return sorted({net for _path, collector, _base, emitter in devices
@@ -570,8 +602,8 @@ def emit(figures, stream=sys.stdout):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("rx", "supply", "op", "off", "wake"):
-        sys.stderr.write("usage: python3 -m tacrx.measure rx|supply|op|off|wake\n")
+    if len(argv) != 1 or argv[0] not in ("rx", "supply", "op", "off", "wake", "rx_wake"):
+        sys.stderr.write("usage: python3 -m tacrx.measure rx|supply|op|off|wake|rx_wake\n")
         return 2
     bench = argv[0]
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -585,6 +617,8 @@ def main(argv=None):
             figures = supply_figures(vectors)
         elif bench == "wake":
             figures = wake_figures(vectors)
+        elif bench == "rx_wake":
+            figures = rx_wake_figures(vectors)
         elif bench == "off":
             devices = hbt_list(read_netlist(os.path.join(folder, "run.sp")))
             figures = off_figures(vectors, devices, os.path.join(folder, "off_stress.csv"))

@@ -342,3 +342,94 @@ def test_vce_min_takes_the_lower_device_in_both_orders():
     first = [("x1.xcore.xq1", "c1", "b", "e"), ("x1.xmixq.xq1", "c3", "b", "e")]
     for devices in (first, first[::-1]):
         assert measure.switching_vce_min(record, devices) == pytest.approx(0.5, abs=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Chain wake-up
+# ---------------------------------------------------------------------------
+
+def rx_wake_record(gain_i=10.0, gain_q=10.0, delay=100e-9, falling=False):
+    """en rises through 1.25 V at 10.5 ns; gain_i and gain_q hold only over the
+    50 ns that end `delay` later, a quarter of them before and four times after."""
+    time = np.arange(0, 140e-9, 2e-12)
+    lo, rf = 11.45e9, 5.745e9
+    tone = abs(rf - lo / 2)
+    enable = np.clip((time - 10e-9) / 1e-9, 0, 1) * 2.5
+    if falling:
+        enable = 2.5 - enable
+    end = 10.5e-9 + delay
+    scale = np.where(time < end - 50e-9, 0.25, np.where(time <= end, 1.0, 4.0))
+    path_i = scale * gain_i * 1e-3 * np.cos(2 * math.pi * tone * time + 0.3)
+    path_q = scale * gain_q * 1e-3 * np.cos(2 * math.pi * tone * time + 0.3 + math.pi / 2)
+    common = 2.1
+    return {
+        "time": time,
+        "v(en)": enable,
+        "v(rfin)": 1e-3 * np.cos(2 * math.pi * rf * time) + 0.8,
+        "v(bbip)": common + path_i / 2,
+        "v(bbin)": common - path_i / 2,
+        "v(bbqp)": common + path_q / 2,
+        "v(bbqn)": common - path_q / 2,
+        "i(vsupply)": np.full_like(time, -20e-3),
+        "i(@q.xrx.xlna.xq1.qnpn13g2[ic])": np.full_like(time, 5e-3),
+        "v(mark_flo)": np.full_like(time, lo),
+        "v(mark_frf)": np.full_like(time, rf),
+        "v(mark_vdd)": np.full_like(time, 2.5),
+        "v(mark_tgain)": np.full_like(time, delay),
+    }
+
+
+def test_wake_gain_is_read_in_the_window_after_en():
+    figures = measure.rx_wake_figures(rx_wake_record())
+    assert figures["enable_ns"] == pytest.approx(10.5, abs=1e-3)
+    assert figures["window_end_ns"] == pytest.approx(110.5, abs=1e-3)
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["iq_phase_deg"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("gain_i, gain_q", [(10.0, 5.0), (5.0, 10.0)])
+def test_wake_gain_takes_the_worse_path_in_both_orders(gain_i, gain_q):
+    figures = measure.rx_wake_figures(rx_wake_record(gain_i, gain_q))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(5.0), abs=0.01)
+    assert figures["gain_i_db"] == pytest.approx(20 * math.log10(gain_i), abs=0.01)
+    assert figures["iq_gain_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
+
+
+def test_wake_window_follows_the_delay_marker():
+    figures = measure.rx_wake_figures(rx_wake_record(delay=70e-9))
+    assert figures["window_end_ns"] == pytest.approx(80.5, abs=1e-3)
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_wake_refuses_a_falling_enable():
+    with pytest.raises(MeasureError, match="never rises"):
+        measure.rx_wake_figures(rx_wake_record(falling=True))
+
+
+def test_wake_refuses_a_record_that_ends_before_its_window():
+    record = rx_wake_record()
+    keep = record["time"] < 100e-9
+    with pytest.raises(MeasureError, match="ends"):
+        measure.rx_wake_figures({name: values[keep] for name, values in record.items()})
+
+
+@pytest.mark.parametrize("name", ["v(en)", "v(mark_tgain)"])
+def test_wake_refuses_a_missing_vector(name):
+    record = rx_wake_record()
+    del record[name]
+    with pytest.raises(MeasureError, match=re.escape(name.split("(")[1].rstrip(")"))):
+        measure.rx_wake_figures(record)
+
+
+def test_wake_reads_its_raw_file(tmp_path, monkeypatch):
+    write_binary_raw(tmp_path / "rx_wake.raw", rx_wake_record())
+    figures = measure.rx_wake_figures(measure.read_raw(tmp_path / "rx_wake.raw"))
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["rx_wake"]) == 0
+
+
+def test_wake_main_fails_on_a_truncated_raw_file(tmp_path, monkeypatch):
+    write_binary_raw(tmp_path / "rx_wake.raw", rx_wake_record(), points=80000)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["rx_wake"]) == 1
