@@ -76,12 +76,12 @@ supply-model: layout
 # samples, because no latch split is held. A run may fail and the rest go
 # on, so the last step fails on any run that printed no figure.
 WAKE_COMMIT := $(shell git rev-parse --short HEAD)
-WAKE_DIV    := ss:ss_cold:11.70e9 ff:ff_hot:10.30e9
+WAKE_DIV    := ss:ss_cold:11.70e9:0.3 ff:ff_hot:10.30e9:0.3 ss:ss_cold:11.70e9:0.6 ff:ff_hot:10.30e9:0.6
 wake: layout
 	-for point in $(WAKE_DIV); do \
 		set -- $$(echo $$point | tr : ' '); \
-		signoff sim signoff/tacrx.toml wake_div --corner $$2 --samples 2 --at flo=$$3 \
-			--at lo_emf=0.3,0.6 -j $(JOBS) --out build/signoff/wake-div-$$1-$(WAKE_COMMIT); \
+		signoff sim signoff/tacrx.toml wake_div --corner $$2 --samples 2 --at flo=$$3 --at lo_emf=$$4 \
+			-j $(JOBS) --out build/signoff/wake-div-$$1-$$(echo $$4 | tr -d .)-$(WAKE_COMMIT); \
 	done
 	-signoff sim signoff/tacrx.toml rx rx_wake --corner tt --samples 2 --at flo=11.45e9 \
 		--at flo_mid=11.55e9 --at lo_emf=0.6 -j $(JOBS) --out build/signoff/wake-rx-tt-$(WAKE_COMMIT)
