@@ -122,7 +122,7 @@ The tests and every sign-off configuration, as CI runs them:
 
     make test
 
-`make datasheet RUN=build/signoff/tacrx NAME=CI-1ca7f8a` writes the datasheet's tables (doc/datasheet_tables.rst), its curves (doc/plots) and the results block of this README from the report and the model runs of one whole `signoff run` of signoff/tacrx.toml, named by the run's name and commit. It refuses a run whose model runs record no commit, a changed tree or two commits, a name that does not end in that commit, a model row of values.csv that differs from its model run, and a report whose figure or verdict of a row differs from values.csv. `make lock-range` sweeps the divider from 9.5 to 12.5 GHz at ss_cold and ff_hot (outside CI), and `make supply-model` compares the model's supply rejection with the supply deck on the 10 mismatch samples at 10.50 and 11.55 GHz and 0.3 V (outside CI). `make layout` draws the core into build/gds/tacrx_core.gds (gdstk, and the kit's KLayout PCells through `$PYTHON_EXE` where it is set), and every simulation target runs it first, because the benches simulate the extracted core. `make layout-plot` redraws the layout plot. `make bench BENCH=lna CORNER=ss_cold` runs one bench at one corner, `make tables` regenerates the device tables, `make compression` the compression run and `make crossings` the block benches at the crossings of the ranges (outside CI). `JOBS` sets the cores that a target may use (4 by default).
+`make datasheet RUN=build/signoff/tacrx NAME=CI-1ca7f8a` writes the datasheet's tables (doc/datasheet_tables.rst), its curves (doc/plots) and the results block of this README from the report and the model runs of one whole `signoff run` of signoff/tacrx.toml, named by the run's name and commit. It refuses a run whose model runs record no commit, a changed tree or two commits, a name that does not end in that commit, a model row of values.csv that differs from its model run, and a report whose figure or verdict of a row differs from values.csv. `make lock-range` sweeps the divider from 9.5 to 12.5 GHz at ss_cold and ff_hot (outside CI), and `make supply-model` compares the model's supply rejection with the supply deck on the 10 mismatch samples at 10.50 and 11.55 GHz and 0.3 V (outside CI). `make wake` starts the divider at ss_cold and ff_hot and the chain at tt from power-down with the LO running, each under two mismatch samples because no latch split survives power-down (outside CI, tacrx_wake note, section 3). `make layout` draws the core into build/gds/tacrx_core.gds (gdstk, and the kit's KLayout PCells through `$PYTHON_EXE` where it is set), and every simulation target runs it first, because the benches simulate the extracted core. `make layout-plot` redraws the layout plot. `make bench BENCH=lna CORNER=ss_cold` runs one bench at one corner, `make tables` regenerates the device tables, `make compression` the compression run and `make crossings` the block benches at the crossings of the ranges (outside CI). `JOBS` sets the cores that a target may use (4 by default).
 
 The project needs the sign-off command `signoff`, installed on the machine with ngspice, KLayout, Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. A stretch row gates nothing.
 
