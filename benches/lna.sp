@@ -156,6 +156,12 @@ rbbqsp   bbqpsp  bbqnsp  10k
 cport2   outisp  port2   20p
 vport2   port2   vsssp   dc 0 ac 0 portnum 2 z0 1k
 
+* Each analysis finds its own operating point, and the control cells'
+* inverters sent every one of them into gmin stepping, which took four fifths
+* of the deck's CPU. Their enabled state is a starting guess.
+.nodeset v(vsw)={vdd} v(xctrl.off)=0 v(xctrl.on)={vdd} v(xctrl.offa)=0
+.nodeset v(vswsp)={vdd} v(xctrlsp.off)=0 v(xctrlsp.on)={vdd} v(xctrlsp.offa)=0
+
 * ============================================================================
 * Measurements
 * ============================================================================

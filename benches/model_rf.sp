@@ -105,6 +105,11 @@ rzz     zp     zn     10k
 .nodeset v(xcore.mp)={vdd-0.116} v(xcore.mn)={vdd-0.116}
 .nodeset v(xcore.sp)={vdd-0.116} v(xcore.sn)={vdd-0.116}
 
+* Every analysis finds its own operating point, and the control cell's
+* inverters sent each of them into gmin stepping. Their enabled state is a
+* starting guess.
+.nodeset v(vsw)={vdd} v(xctrl.off)=0 v(xctrl.on)={vdd} v(xctrl.offa)=0
+
 .control
 set filetype=binary
 op

@@ -60,7 +60,10 @@ cw_in   in     0      15f
 cw_qp   qp     0      15f
 cw_qn   qn     0      15f
 
+* The control cell's inverters send the operating point into gmin stepping,
+* so their enabled state is a starting guess.
 .options method=trap reltol=1e-4
+.nodeset v(vsw)={vdd} v(xctrl.off)=0 v(xctrl.on)={vdd} v(xctrl.offa)=0
 .control
 save v(rfin) v(rfi) v(rfq) i(vsip) i(vsin) i(vsqp) i(vsqn)
 tran 5p $&tstop $&tsave 3p
