@@ -42,8 +42,9 @@ rbbq bbqp bbqn 10k
 vmark_flo mark_flo 0 {flo}
 
 * Output is interpolated to a 2 ps grid with the internal step held under
-* 1 ps, so every node can be kept.
-.options method=gear reltol=1e-4 interp
+* 1 ps, so every node can be kept. With the control cell in place the
+* sparse solver's factorization took 8 times as long, so the deck takes KLU.
+.options method=gear reltol=1e-4 interp klu
 .control
 save all
 tran 2p 3n 0 1p
