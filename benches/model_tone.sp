@@ -61,9 +61,9 @@ cw_qp   qp     0      15f
 cw_qn   qn     0      15f
 
 * The control cell's inverters send the operating point into gmin stepping,
-* so their enabled state is a starting guess. With the control cell in place
-* the sparse solver's factorization grew, and KLU takes about 30 % less CPU.
-.options method=trap reltol=1e-4 klu
+* so their enabled state is a starting guess. KLU saves nothing here, because
+* the device models take nearly all of the time.
+.options method=trap reltol=1e-4
 .nodeset v(vsw)={vdd} v(xctrl.off)=0 v(xctrl.on)={vdd} v(xctrl.offa)=0
 .control
 save v(rfin) v(rfi) v(rfq) i(vsip) i(vsin) i(vsqp) i(vsqn)

@@ -42,8 +42,10 @@ rbbq bbqp bbqn 10k
 vmark_flo mark_flo 0 {flo}
 
 * Output is interpolated to a 2 ps grid with the internal step held under
-* 1 ps, so every node can be kept. With the control cell in place the
-* sparse solver's factorization took 8 times as long, so the deck takes KLU.
+* 1 ps, so every node can be kept. The sparse solver took its pivot order
+* from the gmin stepping of the operating point, which at tt made every
+* factorization 8 times slower once the control cell was in, so the deck
+* takes KLU.
 .options method=gear reltol=1e-4 interp klu
 .control
 save all
