@@ -190,12 +190,16 @@ let bb_cm_drop_v = v(vdd) - (v(bbip) + v(bbin) + v(bbqp) + v(bbqn))/4
 echo "iref_v = $&iref_v"
 echo "bb_cm_drop_v = $&bb_cm_drop_v"
 
+* Every analysis repeats the operating point, which needs gmin stepping at
+* ss_cold and ff_hot, so each sweep of the band and the span is one
+* analysis. Points 115 to 135 of the 5 MHz grid are the band.
+
 * match, the band and the whole span
-sp lin 21 5.725g 5.825g
-let s11_db = 20*log10(vecmax(mag(s_1_1)))
+sp lin 141 5.15g 5.85g
+let s11_mag = mag(s_1_1)
+let s11_db = 20*log10(vecmax(s11_mag[115,135]))
+let s11_span_db = 20*log10(vecmax(s11_mag))
 echo "s11_db = $&s11_db"
-sp lin 71 5.15g 5.85g
-let s11_span_db = 20*log10(vecmax(mag(s_1_1)))
 echo "s11_span_db = $&s11_span_db"
 
 * stability, port 2 renormalised from 1 kohm to 50 ohm. The log sweep takes
@@ -256,29 +260,25 @@ let mu_min_29_ghz = vecmax(fsweep*(mu_inside eq mu_min_29))/1e9
 echo "mu_min_29 = $&mu_min_29"
 echo "mu_min_29_ghz = $&mu_min_29_ghz"
 
-* gain from the pad to the mixer base, centre and the span. The output is
+* gain from the pad to the mixer base, centre (point 25) and the span. The output is
 * read against the die's vdd, the rail of the tank and of the mixer reference
 * base, which with rail = 0 is the bench ground.
-ac lin 1 5.775g 5.775g
-let gain_db = db((v(outi) - v(vdd))/v(rfin))
-echo "gain_db = $&gain_db"
-ac lin 15 5.15g 5.85g
+ac lin 29 5.15g 5.85g
 let gain_span = db((v(outi) - v(vdd))/v(rfin))
+let gain_db = gain_span[25]
+echo "gain_db = $&gain_db"
 let gain_span_min_db = vecmin(gain_span)
 let gain_span_max_db = vecmax(gain_span)
 echo "gain_span_min_db = $&gain_span_min_db"
 echo "gain_span_max_db = $&gain_span_max_db"
 
 * noise figure, worst across the band and the span
-noise v(outi, vdd) vsrc lin 11 5.725g 5.825g
+noise v(outi, vdd) vsrc lin 141 5.15g 5.85g
 setplot previous
 let fnoise = 1 + inoise_spectrum^2/(4*1.380649e-23*290*50)
-let nf_db = 10*log10(vecmax(fnoise))
+let nf_db = 10*log10(vecmax(fnoise[115,135]))
+let nf_span_db = 10*log10(vecmax(fnoise))
 echo "nf_db = $&nf_db"
-noise v(outi, vdd) vsrc lin 15 5.15g 5.85g
-setplot previous
-let fnoise_span = 1 + inoise_spectrum^2/(4*1.380649e-23*290*50)
-let nf_span_db = 10*log10(vecmax(fnoise_span))
 echo "nf_span_db = $&nf_span_db"
 .endc
 
