@@ -178,6 +178,42 @@ At ff_hot every analysis repeats an operating point that needs gmin
 stepping (the HBT's temperature limiter reports NaN once), which sets most
 of the time there.
 
+With the control cell of the power-down in both copies of the deck, the
+operating point needed gmin stepping at every corner (section 7.11). The
+deck now gives the cell's enabled state as a ``.nodeset``, which lets the
+operating point at tt converge directly, and it sweeps the band and the span
+in one analysis each for S11, gain and noise, so that a run finds its
+operating point six times instead of nine. The band is points 115 to 135 of
+the 5 MHz grid of the S11 and noise sweeps, and 5.775 GHz is point 25 of the
+25 MHz grid of the gain sweep, so the band's noise figure takes 21 points
+where it took 11. On all fifteen conditions and corners of the
+rows every row figure read the same to the printed digit as the deck
+before, and gain_span_max_db, which no row reads, at most 0.0009 dB higher
+on the finer grid (runs chk-lna-tt-e327f91, chk-lna-ss-e327f91 and
+chk-lna-ff-5760afe against fin-lna-4639390). The table gives the user CPU
+of one run, the mean over the row conditions at each corner, from
+``/usr/bin/time signoff sim signoff/tacrx.toml lna --corner CORNER --samples
+0 -j 1`` (AMD EPYC, 8 cores shared with other jobs).
+
+=========================================  ========  ========  ========
+Deck                                       tt        ss_cold   ff_hot
+=========================================  ========  ========  ========
+commit 472366a, before the control cell    6.6 s     4.5 s     28.0 s
+commit 307eb3a, with the control cell      23.5 s    16.5 s    37.3 s
+commit 4639390, nodeset and merged sweeps  6.1 s     18.3 s    28.6 s
+=========================================  ========  ========  ========
+
+The runs are pre-lna-tt-307eb3a, chk-lna-ss-e327f91 and chk-lna-ff-5760afe
+for commit 307eb3a (the ``.nodeset`` of e327f91 leaves the gmin stepping at
+ss_cold and ff_hot as it was), fin-lna-tt-4639390, fin-lna-ss-4639390 and
+fin-lna-ff-4639390 for the cut, and ctrl-lna-tt-472366a, chk-lna-ss-472366a
+and chk-lna-ff-472366a before the cell (tt with its default condition
+alone). Single runs on the shared machine differ by up to a third, which
+hides the change at ss_cold. There the merged deck takes 3252 iterations
+against 4878, and copies of the ss_cold run of chk-lna-ss-e327f91 and of
+fin-lna-4639390, run in turn twice, took 17.8 and 21.2 s before the merge
+against 12.9 and 18.2 s after it.
+
 4.2 Figures over the band and the span
 --------------------------------------
 
@@ -572,6 +608,25 @@ section 4.2 (16.03 dB) and less than 0.15 dB of noise figure, and it moves
 the conversion gain of every rx row by about as much. A larger Lb moves the
 resonance down, which the slow corner and the rails both favour, and the
 rows of the slow corner with ideal rails set its limit.
+
+7.11 Control cell sent every operating point into gmin stepping
+---------------------------------------------------------------
+
+With tacrx_ctrl in the deck (commit 307eb3a) each of the nine analyses of a
+run found its operating point only by gmin stepping, after the plain Newton
+iteration had made the HBT temperature limiter report NaN, and one run at tt
+took 35.3 s of CPU against 6.6 s (runs ctrl-lna-tt-307eb3a and
+ctrl-lna-tt-472366a). A ``.nodeset`` of the cell's enabled state lets the
+operating point at tt converge in 18 iterations against 647 (operating point
+alone, in copies of runs ctrl-lna-tt-307eb3a and chk-lna-ss-e327f91). At ss_cold it
+does not: there the hold on vbn (XMhbn) alone is enough, since with that one
+device replaced by 1 Tohm the operating point converges in 20 iterations,
+and with its gate tied to vss it still fails. A ``.nodeset`` of every
+top-level net at its converged value converged in 12 iterations, while one
+of the bias lines at rounded values failed at every corner, so no corner-free
+guess was found. The deck takes the ``.nodeset`` and finds its operating
+point six times instead of nine (section 4.1); ss_cold and ff_hot keep the
+gmin stepping.
 
 8. Differences from the plan
 ============================

@@ -436,6 +436,22 @@ on the loaded machine). The three rx chain runs take about 205 s of a
 nominal run, more than the 200 s aimed at for the whole run, because
 ``benches/rx.sp`` runs unchanged with the sparse solver here.
 
+With the control cell of the power-down in the decks, each of the sixteen
+operating points of the rf deck needed gmin stepping, and the rf run of the
+nominal run at tt took 17.9 s against 1.4 s (copies of the rf runs of
+ctrl-model-tt-307eb3a and ctrl-model-tt-472366a, ``ngspice -b``, AMD EPYC
+shared with other jobs). With the cell's enabled state as a ``.nodeset`` in
+the rf and tone decks the same run took 1.7 s (section 7.19). The whole
+nominal run at tt took 359.8 s on commit 307eb3a and 343.8 s on commit
+4639390 (runs ctrl-model-tt-307eb3a and fin-model-tt-4639390, ``/usr/bin/time
+signoff sim signoff/tacrx.toml model --corner tt --samples 0 -j 1``), where
+the three chain runs vary by several seconds each with the machine's load.
+Every figure of the nominal run at tt moved by less than 0.001 dB, IIP2 by
+0.0008 dB (run ctrl-model-s2-5760afe against ctrl-model-tt-307eb3a). KLU in
+the tone deck was tried again with the cell in place (commit e327f91). It
+changed the factorization time by less than 0.3 s of a run that the device
+models set, so the deck keeps the sparse solver.
+
 7. Design failures
 ==================
 
@@ -626,3 +642,15 @@ stand-in in the specified band. The LO reaches the clock pairs through
 can hold a latch, and an element on the core's inner nodes has no place in a
 deck. The stand-in stays, with the held-core runs of section 4.1 as its
 bound.
+
+7.19 Control cell's operating point in the block decks
+------------------------------------------------------
+
+With tacrx_ctrl in the block decks (commit 307eb3a), every operating point
+of the rf deck and the one of the tone deck needed gmin stepping, as in the
+lna deck (tacrx_lna note, section 7.11), which cost the rf run 16 s at tt.
+The cell's enabled state is now a ``.nodeset`` in both decks, and the nominal
+runs at tt converge directly. The rf runs of the mismatch samples at tt and
+of the nominal run at ss_cold still step gmin at every analysis (runs
+ctrl-model-s2-5760afe and chk-model-ss-e327f91), about 10 s an rf run of a
+sample; no ``.nodeset`` that holds for every draw was found.

@@ -76,3 +76,19 @@ at the metastable point. Every bench that runs the core now holds the master
 latch outputs apart in the operating point with ``.ic`` (vdd - 0.02 V and
 vdd - 0.22 V), which the transient releases at once. The operating point then
 needs gmin stepping, which converges.
+
+3.3 Sparse solver slowed by the control cell in the op deck
+-----------------------------------------------------------
+
+With tacrx_ctrl in the top cell, a run of the op deck at tt and 2.7 V took
+48.8 s of CPU against 17.0 s without the cell, with the same 3007 time
+points and 10 880 iterations (copies of runs ctrl-op-tt-307eb3a and
+ctrl-op-tt-472366a, ``ngspice -b``, AMD EPYC shared with other jobs). Its
+factorization took 23.6 s against 2.8 s. The sparse solver takes its pivot
+order in the operating point, which needs gmin stepping in this deck, and
+the order that it found with the cell in place filled the matrix far more.
+At ss_cold the same deck factorized in 2.8 s. The deck now takes KLU, which
+orders the matrix by its structure, and the run at tt took 14.8 s. The mean
+and least Vce of all 167 HBTs read the same to the 0.1 mV of op_vce.csv as
+with the sparse solver at ss_cold and at ff_hot and -40 C (README, section
+3.2).

@@ -158,6 +158,11 @@ Each cut was checked against a tighter run at the corner where it is most at ris
 | supply | KLU at 2 ps | ss_cold, 11.55 GHz, 0.3 V, commit a9efaf9 | 74.035 dB | 73.959 dB | 73.959 dB |
 | div | KLU, 30 steps an LO period (was 40) | ss_cold, 11.65 GHz, 0.3 V, 1 mV split, commit a9efaf9 | ratio 2, start 0.7329 | same | ratio 2, start 0.7331 |
 | div | same | ff_hot, 11.75 GHz, 0.3 V, commit 98c1ca0 | ratio 2 | same | ratio 2 |
+| op | KLU (was the sparse solver) | ss_cold, 2.7 V, commit e327f91 | 1.43121 V | 1.43121 V | 1.43121 V |
+| op | same | ff_hot, 2.7 V, -40 C, commit e327f91 | 1.38998 V | 1.38998 V | 1.38998 V |
+| lna | the control cell's enabled state as .nodeset | tt, all six conditions, commit e327f91 | none, settings unchanged | S11 -17.294 dB, NF 2.36962 dB, mu 1.09655 | -17.2939 dB, 2.36962 dB, 1.09655 |
+| model_rf, model_tone | same | tt, nominal, commit 5760afe | none, settings unchanged | gain error 0.154893 dB, IIP2 78.8486 dBm | 0.154886 dB, 78.8478 dBm |
+| lna | one sweep each of band and span for S11, gain and noise | every corner and condition, commit 4639390 | none, settings unchanged | every row figure | same to the printed digit |
 
 In the runs of the table (commits a9efaf9, 77ab784 and 98c1ca0), the rx deck at 5 ns of settling read the gain at ss_cold 0.021 dB under the tighter run, with either solver, so settling is now 7 ns, which costs about 4 %. KLU at 1e-3 moves the rx figures by less than 0.001 dB and 0.003 degrees against the sparse solver at 1e-4. The supply deck keeps its 2 ps step, because KLU at 3 ps read the rejection at ss_cold 0.16 dB over the tighter run and KLU at 2.5 ps 0.19 dB under it, while at tt 3 ps had moved it by only 0.05 dB. reltol 1e-3 moved it by 0.12 dB, and 1e-5 in place of 1e-4 by 0.2 dB, because the output ripple is some 3e-5 of the node voltages, so a rejection figure carries about 0.2 dB of solver tolerance. KLU breaks .noise and stays out of the lna and model_rf decks. The div window stays 3 ns of start and 30 ns of count at every LO, the ends of the span included. At 20 steps an LO period (about half the CPU) the lock-range sweep read 2.00005 at ff_hot and 11.75 GHz and 2.014 at ss_cold and 9.5 GHz, both at 0.3 V, where 30 and 40 steps read 2, so the deck takes 30. The first run at 20 steps also read 1.9883 at ss_cold, 11.45 GHz and a 1 mV split, because the deck counted a crossing in the step across the start of the window that its own `meas` placed before it. The count now runs from the first to the last measured crossing, and the same run reads 2 (tacrx_core note, section 8).
 
@@ -171,7 +176,21 @@ Each deck ran at each corner before and after the cuts, one run at a time with o
 | supply (10.50 GHz, 0.6 V) | 92.8 s | 73.2 s | 98.6 s | 89.5 s | 88.4 s | 67.8 s |
 | div (11.65 GHz, 0.3 V) | 43.1 s | 27.4 s | 53.8 s | 37.2 s | 42.2 s | 28.9 s |
 
-The op deck (gear, 1 ps, every node saved) and the lna deck (.noise) are unchanged. The model's block decks model_tone and model_lo are transients at reltol 1e-4 and could take KLU, which has not been tried. model_rf runs .noise and cannot.
+The op deck keeps gear at 1 ps with every node saved, and takes KLU, because with the control cell in place the sparse solver's pivot order from the operating point made every factorization at tt 8 times slower (tacrx top note, section 3.3). Its tighter run is 0.5 ps and reltol 1e-5 with the sparse solver, and the Vce of every HBT read within 0.1 mV of it (0.5 mV for the least Vce) in copies of the ss_cold and ff_hot runs of run chk-op-e327f91. The lna and model_rf decks run .noise and keep the sparse solver. model_lo takes KLU. model_tone tried KLU twice and keeps the sparse solver, because the device models set its time (tacrx_model note, section 6). Row lna_stability_return names no condition since commit 5760afe, because its "at" of gret = 1 is the deck's default and made signoff run the same circuit a second time at each corner.
+
+The control cell of the power-down, ten hv MOS devices, is in every deck. The table gives the user CPU of one run at tt (`/usr/bin/time signoff sim`, one run at a time beside at most one other, AMD EPYC, 8 cores shared with other jobs) on commit 472366a, before the cell, on commit 307eb3a, with it, and on commit 4639390, with the cuts (runs ctrl-DECK-tt-COMMIT, pre-lna-tt-307eb3a, fin-lna-tt-4639390 and fin-model-tt-4639390). The lna time is the mean over its row conditions, the op time that of one run at 2.7 V. A sample of the model is its nominal run subtracted from run chk-model-s2-e327f91, whose rf runs step gmin at every analysis with or without the cut.
+
+| Deck | Runs in a CI run | 472366a | 307eb3a | 4639390 |
+|---|---|---|---|---|
+| rx, 11.45 GHz, 0.6 V | 38, and 9 chain runs of the model | 82.3 s | 90.9 s | deck unchanged |
+| supply, 11.55 GHz, 0.6 V | 29 | 144.9 s | 191.7 s | deck unchanged |
+| div, 11.45 GHz, 0.6 V | 28, and 12 of signoff/tacrx_core.toml | 40.6 s | 44.6 s | deck unchanged |
+| lna | 21, now 18 (3 of them the planted fault) | 6.6 s (one condition) | 23.5 s | 6.1 s |
+| op | 4 | 16.7 s | 57.8 s | 15.7 s |
+| model, nominal | 3 | 278.3 s | 359.8 s | 343.8 s |
+| model, a sample | 20 (10 of them the planted fault) | not run | about 37 s | about 37 s |
+
+Single runs on the shared machine differ by up to a third from one run to the next, so the rows of the unchanged decks show the direction of the change rather than its size. Copies of runs ctrl-rx-tt-472366a and ctrl-rx-tt-307eb3a, run side by side at the same time, took 93.0 s and 103.3 s, with the same 19 007 time points and 66 793 and 66 780 iterations, so the cell's devices cost the rx deck about 10 %. The rx runs also find their operating point by gmin stepping since the cell went in, 1 295 iterations against 78 at tt (some 1.5 s a run), in copies of the same runs. The deck's 1 Gohm shunts bring it about there: without them, or with 10 Gohm, the operating point converges in under 80 iterations, and with 100 Gohm it does not, so the step depends on where the iteration happens to go, and the shunts stay as they are. Over a CI run the cuts save about 5 CPU-minutes on this machine: 3.7 in the lna deck, 0.9 in the op deck and 0.4 in the nominal model runs at tt.
 
 ### 3.3 Recorded runs
 
