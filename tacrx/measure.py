@@ -393,8 +393,6 @@ def rx_figures(vectors, mask=None):
     current = -vector(vectors, "i(vsupply)")[mask]
     power = supply * mean(current, span)
     lna_current = mean(vector(vectors, LNA_CURRENT)[mask], span)
-    switch_drop = mean(vector(vectors, "v(vdd)")[mask] - vector(vectors, "v(xrx.vsw)")[mask], span)
-    shunts = {name: mean(vector(vectors, key)[mask], span) for name, key in SHUNTS.items()}
 
     return {
         "gain_db": worst_gain(gain_i, gain_q),
@@ -407,6 +405,17 @@ def rx_figures(vectors, mask=None):
         "offset_q_mv": offset_q * 1e3,
         "rf_mv": rf_amplitude * 1e3,
         "lna_ic_ma": lna_current * 1e3,
+    }
+
+
+def bias_switch_figures(vectors):
+    """Drop of the bias switch and the shunt regulators' currents, last RX_WINDOW."""
+    time = vector(vectors, "time")
+    mask = window(time, RX_WINDOW)
+    span = time[mask]
+    switch_drop = mean(vector(vectors, "v(vdd)")[mask] - vector(vectors, "v(xrx.vsw)")[mask], span)
+    shunts = {name: mean(vector(vectors, key)[mask], span) for name, key in SHUNTS.items()}
+    return {
         "switch_drop_mv": switch_drop * 1e3,
         "shunt_min_ua": min(shunts.values()) * 1e6,
         **{f"shunt_{name}_ua": value * 1e6 for name, value in shunts.items()},
@@ -627,6 +636,7 @@ def main(argv=None):
         vectors = read_raw(os.path.join(folder, f"{bench}.raw"))
         if bench == "rx":
             figures = rx_figures(vectors)
+            figures.update(bias_switch_figures(vectors))
             devices = hbt_list(read_netlist(os.path.join(folder, "run.sp")))
             figures["vce_min_v"] = switching_vce_min(vectors, devices)
         elif bench == "supply":

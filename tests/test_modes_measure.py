@@ -17,7 +17,7 @@ from test_measure import rx_record
 # ---------------------------------------------------------------------------
 
 def test_switch_drop_and_shunts_read_their_values():
-    figures = measure.rx_figures(rx_record(11.45e9, 5.745e9, 90.0))
+    figures = measure.bias_switch_figures(rx_record(11.45e9, 5.745e9, 90.0))
     assert figures["switch_drop_mv"] == pytest.approx(12.0, abs=0.01)
     assert figures["shunt_vbm_ua"] == pytest.approx(300.0, rel=1e-6)
     assert figures["shunt_vclk_ua"] == pytest.approx(150.0, rel=1e-6)
@@ -29,20 +29,20 @@ def test_least_shunt_is_found_wherever_it_sits(low):
     record = rx_record(11.45e9, 5.745e9, 90.0)
     for name in ("xqm", "xqc", "xqq"):
         record[f"i(@q.xrx.xbias.{name}.qnpn13g2[ic])"][:] = 40e-6 if name == low else 200e-6
-    assert measure.rx_figures(record)["shunt_min_ua"] == pytest.approx(40.0, rel=1e-6)
+    assert measure.bias_switch_figures(record)["shunt_min_ua"] == pytest.approx(40.0, rel=1e-6)
 
 
 def test_switch_drop_keeps_its_sign():
     record = rx_record(11.45e9, 5.745e9, 90.0)
     record["v(xrx.vsw)"] = record["v(vdd)"] + 0.005
-    assert measure.rx_figures(record)["switch_drop_mv"] == pytest.approx(-5.0, abs=0.01)
+    assert measure.bias_switch_figures(record)["switch_drop_mv"] == pytest.approx(-5.0, abs=0.01)
 
 
 def test_rx_without_the_switched_rail_fails():
     record = rx_record(11.45e9, 5.745e9, 90.0)
     del record["v(xrx.vsw)"]
     with pytest.raises(MeasureError):
-        measure.rx_figures(record)
+        measure.bias_switch_figures(record)
 
 
 # ---------------------------------------------------------------------------
