@@ -747,3 +747,32 @@ benches were built, each worked through by simulation.
        and left, because it would draw some 0.4 mA in power-down.
      - Row ``off_stress_vce``; LNA note, sections 7.11 and 9; tacrx_ctrl
        note, section 4.5.
+   * - 21
+     - The decks hold the master latch split by .ic; from power-down the
+       split decays within picoseconds once the core is off, so a
+       symmetric divider would start on round-off or not at all.
+     - moderate
+     - The wake_div deck holds no split and runs under the kit's mismatch
+       at fixed seeds, at ss_cold with the LO at 11.70 GHz and at ff_hot
+       at 10.30 GHz, both LO levels, and the rx_wake deck reads the chain's
+       gain 1 us after en rises at tt. On the final circuit every divider
+       run divided by 2, the master output reaching 0.1 V 48 to 54 ns after
+       en at ss_cold and 33 to 36 ns at ff_hot (runs wake-div-ss-03-c2408c7,
+       wake-div-ss-06-c2408c7, wake-div-ff-03-c2408c7 and
+       wake-div-ff-06-c2408c7).
+     - ``make wake``, outside CI; tacrx_wake note. In CI the wake_up row
+       and the divider start rows.
+   * - 22
+     - The run sat at its ceiling, and the count of the modes left out the
+       long runs: a divider record from power-down at every corner and LO
+       end would cost some 30 CPU-minutes.
+     - serious
+     - The divider and chain from power-down run outside CI (``make
+       wake``, about 1.4 CPU-hours); the off and wake decks run the whole
+       receiver at a coarse step or a short LO record. The control cell
+       itself made every deck slower (about 10 % a transient step for its
+       PSP devices, and gmin stepping in the operating points), and the
+       cuts of the lna, op and model decks and the shared runs of
+       lna_stability_return pay back about 5 CPU-minutes a run (README,
+       section 3.2).
+     - README, section 3.1; ``ci_cpu_budget`` in the pending list.
