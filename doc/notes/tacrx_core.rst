@@ -398,6 +398,20 @@ carry:
 
 The baseband loads are not drawn yet. They now take rppd w=16u l=18.2u.
 
+5.5 Samples of the power-down build
+-----------------------------------
+
+The LNA gained a capacitor (cap_cmim, 100 fF at the cascode node) for the
+power-down, and the kit draws mismatch device by device in netlist order,
+so the same ten seeds now draw other samples for every device after it, the
+core included. With those samples the offset rows read 0.825 mV for I and
+0.795 mV for Q at tt and 11.65 GHz (run offset-tt-fec702f, 10 samples, on
+the cells of commit fec702f, the same as the CI build's), against 1.062
+and 1.054 mV for the samples of run CI-e6041da. The core itself did not
+change: the rows are met with this draw of ten samples, not by a repair,
+and the spread between the two draws shows how little ten samples fix a
+sigma near 1 mV.
+
 6. Differences from the plan
 ============================
 

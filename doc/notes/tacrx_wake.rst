@@ -144,6 +144,37 @@ and 5.26 mA. At 100 ns the bias is still coming up, as the wake deck's
 83 ns at tt, set by vcas and the LNA current (run m-wake-tt, commit
 30e9d14), implies.
 
+3.3 The final power-down circuit
+---------------------------------
+
+The runs above were made before tacrx_ctrl held iref and vbn and before its
+holds were widened to 10 um; vbn then stayed biased in power-down. The whole
+``make wake JOBS=3`` ran again on commit c2408c7, whose cells are those of
+the CI build, in 89.5 CPU-minutes of user time and 44 min 28 s of wall time
+(AMD EPYC, 8 cores shared with other jobs). Every divider run divided by 2.
+The later start comes from the reference line, which now charges from vss
+once en rises.
+
+=======  =========  ======  ======  =======  ========  =======  =========================
+Corner   flo (GHz)  lo_emf  Sample  Ratio    start_ns  full_ns  Run
+=======  =========  ======  ======  =======  ========  =======  =========================
+ss_cold  11.70      0.3     1       2        54.24     72.70    wake-div-ss-03-c2408c7
+ss_cold  11.70      0.3     2       2        53.30     73.30    wake-div-ss-03-c2408c7
+ss_cold  11.70      0.6     1       2        49.28     71.67    wake-div-ss-06-c2408c7
+ss_cold  11.70      0.6     2       2        48.34     72.44    wake-div-ss-06-c2408c7
+ff_hot   10.30      0.3     1       2        35.65     41.86    wake-div-ff-03-c2408c7
+ff_hot   10.30      0.3     2       2        34.88     41.67    wake-div-ff-03-c2408c7
+ff_hot   10.30      0.6     1       2        33.42     41.38    wake-div-ff-06-c2408c7
+ff_hot   10.30      0.6     2       2        32.65     41.18    wake-div-ff-06-c2408c7
+=======  =========  ======  ======  =======  ========  =======  =========================
+
+The chain at tt (run wake-rx-tt-c2408c7) read a gain 1 us after en of
+22.5244 dB and 22.2754 dB for samples 1 and 2, against 22.5255 dB and
+22.2791 dB in the steady rx runs of the same samples, so the gain is within
+0.004 dB of its final value. The figures were measured after the run with
+the measurement code of commit fec702f, which reads the chain's gain
+exactly as the code of c2408c7 does.
+
 4. Run time
 ===========
 

@@ -195,7 +195,7 @@ Each deck ran at each corner before and after the cuts, one run at a time with o
 
 The op deck keeps gear at 1 ps with every node saved, and takes KLU, because with the control cell in place the sparse solver's pivot order from the operating point made every factorization at tt 8 times slower (tacrx top note, section 3.3). Its tighter run is 0.5 ps and reltol 1e-5 with the sparse solver, and the Vce of every HBT read within 0.1 mV of it (0.5 mV for the least Vce) in copies of the ss_cold and ff_hot runs of run chk-op-e327f91. The lna and model_rf decks run .noise and keep the sparse solver. model_lo takes KLU. model_tone tried KLU twice and keeps the sparse solver, because the device models set its time (tacrx_model note, section 6). Row lna_stability_return names no condition since commit 5760afe, because its "at" of gret = 1 is the deck's default and made signoff run the same circuit a second time at each corner.
 
-The control cell of the power-down, ten hv MOS devices, is in every deck. The table gives the user CPU of one run at tt (`/usr/bin/time signoff sim`, one run at a time beside at most one other, AMD EPYC, 8 cores shared with other jobs) on commit 472366a, before the cell, on commit 307eb3a, with it, and on commit 4639390, with the cuts (runs ctrl-DECK-tt-COMMIT, pre-lna-tt-307eb3a, fin-lna-tt-4639390 and fin-model-tt-4639390). The lna time is the mean over its row conditions, the op time that of one run at 2.7 V. A sample of the model is its nominal run subtracted from run chk-model-s2-e327f91, whose rf runs step gmin at every analysis with or without the cut.
+The control cell of the power-down, fifteen hv MOS devices (fourteen in the runs on commit 307eb3a, before the hold on iref), is in every deck. The table gives the user CPU of one run at tt (`/usr/bin/time signoff sim`, one run at a time beside at most one other, AMD EPYC, 8 cores shared with other jobs) on commit 472366a, before the cell, on commit 307eb3a, with it, and on commit 4639390, with the cuts (runs ctrl-DECK-tt-COMMIT, pre-lna-tt-307eb3a, fin-lna-tt-4639390 and fin-model-tt-4639390). The lna time is the mean over its row conditions, the op time that of one run at 2.7 V. A sample of the model is its nominal run subtracted from run chk-model-s2-e327f91, whose rf runs step gmin at every analysis with or without the cut.
 
 | Deck | Runs in a CI run | 472366a | 307eb3a | 4639390 |
 |---|---|---|---|---|
