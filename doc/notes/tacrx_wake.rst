@@ -171,9 +171,10 @@ ff_hot   10.30      0.6     2       2        32.65     41.18    wake-div-ff-06-c
 The chain at tt (run wake-rx-tt-c2408c7) read a gain 1 us after en of
 22.5244 dB and 22.2754 dB for samples 1 and 2, against 22.5255 dB and
 22.2791 dB in the steady rx runs of the same samples, so the gain is within
-0.004 dB of its final value. The figures were measured after the run with
-the measurement code of commit fec702f, which reads the chain's gain
-exactly as the code of c2408c7 does.
+0.004 dB of its final value. The post-processing of the run used the
+measurement code of commit fec702f, because at c2408c7 the chain figures
+also asked for the bias switch's vectors, which the rx_wake deck does not
+save; the simulations are those of c2408c7.
 
 4. Run time
 ===========
