@@ -158,9 +158,13 @@ vport2   port2   vsssp   dc 0 ac 0 portnum 2 z0 1k
 
 * Each analysis finds its own operating point, and the control cells'
 * inverters sent every one of them into gmin stepping, which took four fifths
-* of the deck's CPU. Their enabled state is a starting guess.
+* of the deck's CPU. Their enabled state is a starting guess, with the bias
+* lines near their levels, without which the planted fault's LNA (Le ten
+* times its value) found no operating point at ff_hot.
 .nodeset v(vsw)={vdd} v(xctrl.off)=0 v(xctrl.on)={vdd} v(xctrl.offa)=0
+.nodeset v(vbn)=0.87 v(vblna)=0.81 v(vcas)=2.2 v(vbm)=1.4 v(vq)=1.9 v(vclk)=1.25
 .nodeset v(vswsp)={vdd} v(xctrlsp.off)=0 v(xctrlsp.on)={vdd} v(xctrlsp.offa)=0
+.nodeset v(vbnsp)=0.87 v(vblnasp)=0.81 v(vcassp)=2.2 v(vbmsp)=1.4 v(vqsp)=1.9 v(vclksp)=1.25
 
 * ============================================================================
 * Measurements
