@@ -40,7 +40,7 @@ XMft    foot   on     vss  vss  sg13_hv_nmos w=200u l=0.45u ng=20  ; 8 ohm, 40 m
 * Each line is pulled to vss, so the bases of the clock pairs, quads, mixer
 * pairs and both LNA devices sit at their emitters, and the stacks that keep
 * the full supply across them stand at BVCES rather than BVCEO.
-XMhclk  vclk   off    vss  vss  sg13_hv_nmos w=10u l=0.45u  ; about 0.5 kohm, empties 3.4 pF in under 2 ns
+XMhclk  vclk   off    vss  vss  sg13_hv_nmos w=10u l=0.45u  ; about 170 ohm, empties 3.4 pF in under 1 ns
 XMhq    vq     off    vss  vss  sg13_hv_nmos w=10u l=0.45u
 XMhbm   vbm    off    vss  vss  sg13_hv_nmos w=10u l=0.45u
 XMhlna  vblna  off    vss  vss  sg13_hv_nmos w=10u l=0.45u

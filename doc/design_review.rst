@@ -776,3 +776,16 @@ benches were built, each worked through by simulation.
        lna_stability_return pay back about 5 CPU-minutes a run (README,
        section 3.2).
      - README, section 3.1; ``ci_cpu_budget`` in the pending list.
+   * - 59
+     - The first whole run of the power-down build (run CI-c4d6640) failed
+       its fault check: with the planted fault lna_emitter_coil the lna deck
+       at ff_hot found no operating point, so row s11 gave no value there
+       instead of failing. The control cell's .nodeset alone sent the
+       faulted circuit's Newton steps astray.
+     - serious
+     - The lna deck's .nodeset also places the bias lines near their
+       levels. Every lna row reads as before at every corner and condition
+       (run lna-nodeset-eeb3bb6), and the faulted copy misses s11 at all
+       three corners (-3.19 dB at ff_hot).
+     - The ``lna_emitter_coil`` fault of signoff/tacrx.toml; LNA note,
+       section 7.14.

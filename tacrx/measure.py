@@ -455,8 +455,8 @@ def op_figures(vectors, devices, report=None):
     return {"vce_max_v": worst[1], "hbt_count": len(table)}
 
 
-# Power-down: a device whose forward Vbe stays under HELD_VBE over the whole
-# record carries no collector current to multiply, so it stands at BVCES
+# Power-down: a device whose forward Vbe stays under HELD_VBE over the judged
+# span carries no collector current to multiply, so it stands at BVCES
 # and its Vce is not held to the 1.5 V of a conducting device. A floating
 # base drifts forward under avalanche (the kit's card has weak avalanche)
 # and then counts as not held.
@@ -487,9 +487,9 @@ def off_figures(vectors, devices, report=None):
     stop = float(time[-1])
     start = whole_periods(stop, lo_frequency, OFF_WINDOW)
     mask = time >= start
-    # The helper and the LO couplers settle for tens of nanoseconds after the
-    # LO starts, and the mean carries up to 0.1 uA of either sign from them,
-    # so the figure is its magnitude.
+    # The LO couplers and the lines behind them settle for nanoseconds after
+    # the LO starts, and the mean carries tens of nanoamps of either sign
+    # from them, so the figure is its magnitude.
     current = abs(mean(-vector(vectors, "i(vsupply)")[mask], time[mask]))
 
     # The deck marks where the off state is judged (0 for a run that starts

@@ -653,6 +653,21 @@ guess was found. The deck takes the ``.nodeset`` and finds its operating
 point six times instead of nine (section 4.1); ss_cold and ff_hot keep the
 gmin stepping.
 
+7.14 Planted fault without an operating point at ff_hot
+-------------------------------------------------------
+
+In run CI-c4d6640 the planted fault lna_emitter_coil (Le ten times its
+value) gave no S11 at ff_hot: the operating point failed after gmin and
+source stepping, with the control cell's enabled state as the only
+.nodeset. A copy of that run converged with the bias lines added to the
+.nodeset (vbn 0.87 V, vblna 0.81 V, vcas 2.2 V, vbm 1.4 V, vq 1.9 V, vclk
+1.25 V) and with no .nodeset at all. The deck now sets both. The unfaulted
+deck read every row figure as before at every corner and condition (run
+lna-nodeset-eeb3bb6, 15 runs in 438 s of user time on the AMD EPYC, against
+a few seconds a run with the control cell's guess alone, because the
+operating points go through gmin stepping again), and the faulted copy read
+S11 of -3.81 to -3.19 dB at the three corners.
+
 8. Differences from the plan
 ============================
 
