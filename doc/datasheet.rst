@@ -65,7 +65,7 @@ bias line at vss. It carries no RF.
 =======
 
 The pins of the top cell tacrx are listed below. The levels at rest are
-those that the lna bench read at tt in run CI-e6041da (iref_v and
+those that the lna bench read at tt in run CI-eeb3bb6 (iref_v and
 bb_cm_drop_v).
 
 ==========  =========  =======================================  ================================
@@ -99,7 +99,7 @@ pull-down of rhigh to vss holds the receiver off when the pin is left open,
 and draws a few microamps from the driver while en is high. The input switches
 at about half the supply at every corner, within the band of 0.3 to 0.7 vdd
 of the row en_threshold, and the decode draws no static current of its own
-(table 4.5 gives both).
+(table 4.4 gives both).
 
 With en low the bias switch and the feet of the core's followers open, and
 vclk, vq, vbm, vblna, vcas, vbn and iref are held at vss. The receiver then
@@ -108,7 +108,7 @@ more than 1.5 V across it. A reference current left on flows to vss through
 the hold on iref. After en rises the LNA current, every bias line and both
 outputs' common mode settle within 1 % in about a tenth of a microsecond,
 with the LO at rest. The rows off_current, off_stress_vce, off_stress_vbe and
-wake_up of table 4.5 give the figures at each corner.
+wake_up of table 4.4 give the figures at each corner.
 
 3. Operating conditions
 =======================
@@ -135,7 +135,7 @@ Output load                                            1 pF from each output to 
 Each of vdd and vss must be bonded with at least one bond of at most 1 nH
 and 0.5 ohm. The rows lna_stability_rail and s11_span_rail hold at every
 corner in that case, and their rows with the bonds 50 % larger too (run
-CI-e6041da, section 4).
+CI-eeb3bb6, section 4).
 
 The figures are held at three corners unless section 4 says otherwise:
 tt (typical devices and passives, 2.5 V, 27 C), ss_cold (slow devices and

@@ -37,77 +37,91 @@ The LNA's emitter coil returns through its own pin, vsslna, which the integrator
 
 The switching core (divider, followers and both quads) is drawn by a gdstk script and signed off in its own configuration, signoff/tacrx_core.toml: zero errors in the kit's KLayout deck, an LVS match, capacitance-only extraction, and the divider row on the extracted core at every corner. Every row of the receiver's configuration, signoff/tacrx.toml, simulates the extracted core, with the other blocks as schematics with estimated pad and wire loads.
 
-The tables below are written by `make datasheet` from the report of run CI-e6041da (`.ci/run` on a clean clone of commit e6041da with an empty HOME, AMD EPYC, 8 cores), the same run that writes the datasheet's tables, so the two agree. Each cell is the worst value at that corner on the side of the row's limit, over both ends of the LO range and every other condition of the row; a row under mismatch gives the judged figure of its 10 fixed-seed samples at tt. Source is signoff's own label: "schematic" for every transistor row, because the configuration holds schematic blocks beside the extracted core (every bench that holds the core simulates its extracted netlist), and "model" for the model. Rows without "lowband" or "span" in their name are at the specified band.
+The tables below are written by `make datasheet` from the report of run CI-eeb3bb6 (`.ci/run` on a clean clone of commit eeb3bb6 with an empty HOME, AMD EPYC, 8 cores), the same run that writes the datasheet's tables, so the two agree. Each cell is the worst value at that corner on the side of the row's limit, over both ends of the LO range and every other condition of the row; a row under mismatch gives the judged figure of its 10 fixed-seed samples at tt. Source is signoff's own label: "schematic" for every transistor row, because the configuration holds schematic blocks beside the extracted core (every bench that holds the core simulates its extracted netlist), and "model" for the model. Rows without "lowband" or "span" in their name are at the specified band.
 
 <!-- results: begin, written by make datasheet -->
-Written by `make datasheet` from run CI-e6041da (`signoff run signoff/tacrx.toml`, verdict PASS) on commit e6041da.
+Written by `make datasheet` from run CI-eeb3bb6 (`signoff run signoff/tacrx.toml`, verdict PASS) on commit eeb3bb6.
 
 Specified band, 5.725 to 5.825 GHz:
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | min 18 | 22.25 |  |  |  | dB | schematic | pass |
-| conv_gain | min 18 | 22.25 | 23.21 | 21.07 |  | dB | schematic | pass |
-| s11 | max -9 | -17.28 | -14.73 | -17.33 |  | dB | schematic | pass |
-| lna_nf | max 4.5 | 2.369 | 2.358 | 2.303 |  | dB | schematic | pass |
-| lna_stability | min 1 | 1.097 | 1.079 | 1.12 |  |  | schematic | pass |
-| iq_gain | max 0.4 | 0.005153 | 0.007763 | 0.00362 |  | dB | schematic | pass |
-| iq_phase | max 3.7 | 0.06075 | 0.1079 | 0.03266 |  | deg | schematic | pass |
-| iq_gain_mismatch | max 0.4 |  |  |  | 0.1808 (worst of 10) | dB | schematic | pass |
-| iq_phase_mismatch | max 3.7 |  |  |  | 1.48 (worst of 10) | deg | schematic | pass |
-| psrr | min 40 | 79.81 | 71.56 | 84.76 |  | dB | schematic | pass |
-| psrr_mismatch | min 40 |  |  |  | 53.59 (worst of 10) | dB | schematic | pass |
-| power | max 70 | 48.14 |  |  |  | mW | schematic | pass |
-| hbt_vce | max 1.5 | 1.347 | 1.413 | 1.413 |  | V | schematic | pass |
+| function_tt | min 18 | 22.2 |  |  |  | dB | schematic | pass |
+| conv_gain | min 18 | 22.2 | 23.15 | 21.02 |  | dB | schematic | pass |
+| s11 | max -9 | -17.2 | -14.66 | -17.46 |  | dB | schematic | pass |
+| lna_nf | max 4.5 | 2.398 | 2.395 | 2.327 |  | dB | schematic | pass |
+| lna_stability | min 1 | 1.096 | 1.078 | 1.119 |  |  | schematic | pass |
+| iq_gain | max 0.4 | 0.005141 | 0.008164 | 0.003501 |  | dB | schematic | pass |
+| iq_phase | max 3.7 | 0.06037 | 0.108 | 0.03219 |  | deg | schematic | pass |
+| iq_gain_mismatch | max 0.4 |  |  |  | 0.1105 (worst of 10) | dB | schematic | pass |
+| iq_phase_mismatch | max 3.7 |  |  |  | 1.019 (worst of 10) | deg | schematic | pass |
+| psrr | min 40 | 79.79 | 71.68 | 84.57 |  | dB | schematic | pass |
+| psrr_mismatch | min 40 |  |  |  | 49.33 (worst of 10) | dB | schematic | pass |
+| power | max 70 | 47.7 |  |  |  | mW | schematic | pass |
+| hbt_vce | max 1.5 | 1.367 | 1.431 | 1.391 |  | V | schematic | pass |
 | divider_range | min 1.9999, max 2.0001 | 2 | 2 | 2 |  |  | schematic | pass |
-| model_agreement | max 0.5 | 0.1488 | 0.2166 | 0.1237 |  | dB | model | pass |
-| nf_cascade | none (stretch) | 4.058 | 3.901 | 4.128 |  | dB | model | printed |
-| iip2 | min 30 (stretch) |  |  |  | 62.39 (worst of 10) | dBm | model | printed |
-| offset_i | max 1 (stretch) |  |  |  | 1.062 (sigma of 10) | mV | schematic | printed |
-| offset_q | max 1 (stretch) |  |  |  | 1.054 (sigma of 10) | mV | schematic | printed |
-| hbt_vce_fast_cold | max 1.5 |  |  | 1.407 |  | V | schematic | pass |
-| divider_start_split | max 3 | 0.7771 | 0.7331 | 0.1873 |  |  | schematic | pass |
+| model_agreement | max 0.5 | 0.1558 | 0.2271 | 0.1278 |  | dB | model | pass |
+| nf_cascade | none (stretch) | 4.093 | 3.947 | 4.166 |  | dB | model | printed |
+| iip2 | min 30 (stretch) |  |  |  | 60.74 (worst of 10) | dBm | model | printed |
+| offset_i | max 1 (stretch) |  |  |  | 0.825 (sigma of 10) | mV | schematic | printed |
+| offset_q | max 1 (stretch) |  |  |  | 0.795 (sigma of 10) | mV | schematic | printed |
+| hbt_vce_fast_cold | max 1.5 |  |  | 1.39 |  | V | schematic | pass |
+| divider_start_split | max 3 | 0.7775 | 0.1832 | 0.1886 |  |  | schematic | pass |
 | divider_range_split | min 1.9999, max 2.0001 | 2 | 2 | 2 |  |  | schematic | pass |
-| conv_gain_lo_low | min 18 | 22.14 | 23.17 | 20.91 |  | dB | schematic | pass |
-| iq_gain_lo_low | max 0.4 | 0.00509 | 0.007052 | 0.003709 |  | dB | schematic | pass |
-| iq_phase_lo_low | max 3.7 | 0.09926 | 0.1489 | 0.06619 |  | deg | schematic | pass |
-| iq_phase_mismatch_lo_low | max 3.7 |  |  |  | 1.615 (worst of 10) | deg | schematic | pass |
-| iq_gain_mismatch_lo_low | max 0.4 |  |  |  | 0.1919 (worst of 10) | dB | schematic | pass |
-| psrr_lo_low | min 40 | 79.62 | 71.95 | 84.81 |  | dB | schematic | pass |
-| psrr_mismatch_lo_low | min 40 |  |  |  | 52.67 (worst of 10) | dB | schematic | pass |
-| lna_stability_return | min 1 | 1.097 | 1.079 | 1.12 |  |  | schematic | pass |
-| lna_stability_return_high | min 1 | 1.097 | 1.079 | 1.12 |  |  | schematic | pass |
-| lna_stability_rail | min 1 | 1.097 | 1.08 | 1.121 |  |  | schematic | pass |
-| lna_stability_rail_high | min 1 | 1.097 | 1.08 | 1.121 |  |  | schematic | pass |
+| conv_gain_lo_low | min 18 | 22.1 | 23.12 | 20.86 |  | dB | schematic | pass |
+| iq_gain_lo_low | max 0.4 | 0.005081 | 0.007337 | 0.003596 |  | dB | schematic | pass |
+| iq_phase_lo_low | max 3.7 | 0.09803 | 0.1482 | 0.06501 |  | deg | schematic | pass |
+| iq_phase_mismatch_lo_low | max 3.7 |  |  |  | 1.037 (worst of 10) | deg | schematic | pass |
+| iq_gain_mismatch_lo_low | max 0.4 |  |  |  | 0.1143 (worst of 10) | dB | schematic | pass |
+| psrr_lo_low | min 40 | 79.63 | 71.95 | 84.83 |  | dB | schematic | pass |
+| psrr_mismatch_lo_low | min 40 |  |  |  | 49.16 (worst of 10) | dB | schematic | pass |
+| lna_stability_return | min 1 | 1.096 | 1.078 | 1.119 |  |  | schematic | pass |
+| lna_stability_return_high | min 1 | 1.096 | 1.078 | 1.119 |  |  | schematic | pass |
+| lna_stability_rail | min 1 | 1.097 | 1.079 | 1.12 |  |  | schematic | pass |
+| lna_stability_rail_high | min 1 | 1.097 | 1.079 | 1.12 |  |  | schematic | pass |
 
 Band option, 5.15 to 5.35 GHz:
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| model_agreement_lowband | max 0.5 | 0.2019 | 0.2493 | 0.1897 |  | dB | model | pass |
-| iq_gain_mismatch_lowband | max 0.4 |  |  |  | 0.1625 (worst of 10) | dB | model | pass |
-| iq_phase_mismatch_lowband | max 3.7 |  |  |  | 1.244 (worst of 10) | deg | model | pass |
-| psrr_mismatch_lowband | min 40 |  |  |  | 58.98 (worst of 10) | dB | model | pass |
-| conv_gain_band_option | min 18 | 22.65 | 23.85 | 21.14 |  | dB | schematic | pass |
-| iq_gain_band_option | max 0.4 | 0.002976 | 0.007089 | 0.002468 |  | dB | schematic | pass |
-| iq_phase_band_option | max 3.7 | 0.08101 | 0.1233 | 0.05505 |  | deg | schematic | pass |
-| power_band_option | max 70 | 47.31 |  |  |  | mW | schematic | pass |
-| psrr_band_option | min 40 | 78.1 | 71.73 | 81.21 |  | dB | schematic | pass |
+| model_agreement_lowband | max 0.5 | 0.208 | 0.2584 | 0.1934 |  | dB | model | pass |
+| iq_gain_mismatch_lowband | max 0.4 |  |  |  | 0.08977 (worst of 10) | dB | model | pass |
+| iq_phase_mismatch_lowband | max 3.7 |  |  |  | 0.886 (worst of 10) | deg | model | pass |
+| psrr_mismatch_lowband | min 40 |  |  |  | 52.87 (worst of 10) | dB | model | pass |
+| conv_gain_band_option | min 18 | 22.61 | 23.79 | 21.11 |  | dB | schematic | pass |
+| iq_gain_band_option | max 0.4 | 0.003012 | 0.006901 | 0.002472 |  | dB | schematic | pass |
+| iq_phase_band_option | max 3.7 | 0.08012 | 0.1235 | 0.05408 |  | deg | schematic | pass |
+| power_band_option | max 70 | 46.87 |  |  |  | mW | schematic | pass |
+| psrr_band_option | min 40 | 78.03 | 71.68 | 81.14 |  | dB | schematic | pass |
 
 Whole span, 5.15 to 5.85 GHz:
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| s11_span | max -9 | -16.94 | -14.45 | -15.26 |  | dB | schematic | pass |
-| lna_nf_span | max 4.5 | 2.385 | 2.379 | 2.315 |  | dB | schematic | pass |
-| s11_span_esd | max -9 | -18.21 | -15.97 | -13.6 |  | dB | schematic | pass |
-| lna_nf_span_esd | max 4.5 | 2.35 | 2.321 | 2.306 |  | dB | schematic | pass |
-| s11_span_return_high | max -9 | -14.33 | -13.69 | -12.47 |  | dB | schematic | pass |
-| lna_nf_span_return_high | max 4.5 | 2.462 | 2.447 | 2.398 |  | dB | schematic | pass |
-| s11_span_rail | max -9 | -12.85 | -14.73 | -10.71 |  | dB | schematic | pass |
-| s11_span_rail_high | max -9 | -11.21 | -12.03 | -10.14 |  | dB | schematic | pass |
+| s11_span | max -9 | -16.85 | -14.38 | -15.38 |  | dB | schematic | pass |
+| lna_nf_span | max 4.5 | 2.415 | 2.416 | 2.34 |  | dB | schematic | pass |
+| s11_span_esd | max -9 | -18.12 | -15.88 | -13.69 |  | dB | schematic | pass |
+| lna_nf_span_esd | max 4.5 | 2.379 | 2.359 | 2.33 |  | dB | schematic | pass |
+| s11_span_return_high | max -9 | -14.27 | -13.61 | -12.58 |  | dB | schematic | pass |
+| lna_nf_span_return_high | max 4.5 | 2.496 | 2.49 | 2.426 |  | dB | schematic | pass |
+| s11_span_rail | max -9 | -12.86 | -14.75 | -10.73 |  | dB | schematic | pass |
+| s11_span_rail_high | max -9 | -11.22 | -12.03 | -10.16 |  | dB | schematic | pass |
 | divider_span | min 1.9999, max 2.0001 | 2 | 2 | 2 |  |  | schematic | pass |
 | divider_span_esd | min 1.9999, max 2.0001 |  | 2 | 2 |  |  | schematic | pass |
+
+Power-down and enable input:
+
+| Row | Limit | tt | ss_cold | ff_hot | Samples | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| off_current | max 10 | 0.004448 | 0.004801 | 0.01439 |  | uA | schematic | pass |
+| off_stress_vce | max 1.5 | 0.1614 | 0.5494 | 0.153 |  | V | schematic | pass |
+| off_stress_vbe | max 1.6 | 0.6446 | 0.5785 | 0.724 |  | V | schematic | pass |
+| wake_up | max 1000 | 89.5 | 112.5 | 70.5 |  | ns | schematic | pass |
+| bias_switch_drop | max 20 |  | 12.89 |  |  | mV | schematic | pass |
+| shunt_current | min 20 |  | 54.43 |  |  | uA | schematic | pass |
+| switching_vce_min | min 0.45 |  | 0.4636 |  |  | V | schematic | pass |
+| en_threshold | min 0.3, max 0.7 | 0.47697 | 0.466317 | 0.486366 |  |  | schematic | pass |
+| ctrl_static | max 1000 | 0.008608 | 0.003476 | 0.4641 |  | nA | schematic | pass |
 
 <!-- results: end -->
 
@@ -115,11 +129,11 @@ The band option's rx rows run at 0.3 V LO and its supply row at 0.6 V, the level
 
 The lock-range sweep (`make lock-range`, 9.5 to 12.5 GHz at ss_cold and ff_hot at 0.3 V, commit 958ce03) read a ratio of 2 at every point, at least 0.80 GHz beyond each end of the 10.30 to 11.70 GHz span (tacrx_core note, section 8). The crossings of the ranges met every row on the refit LNA (run crossings-c785359, tacrx crossings note).
 
-The stretch rows offset_i and offset_q read 1.062 and 1.054 mV in run CI-e6041da against their 1 mV limit, where run CI-1ca7f8a read 0.991 and 0.984 mV. Between the two runs the decoupling cell gained 16 kit devices ahead of the baseband loads in the netlist, which changes the mismatch drawn for every later device under the same seed, and the LNA was refit. No run separated the two causes. Both rows stand in `signoff/pending`, with the rest of what is open and its reason, and CI prints that list.
+The stretch rows offset_i and offset_q read 0.825 and 0.795 mV in run CI-eeb3bb6 against their 1 mV limit, where run CI-e6041da read 1.062 and 1.054 mV. The core did not change between the two runs. The LNA gained a capacitor for the power-down, which changes the mismatch drawn for every later device under the same seeds, so the rows are met with another draw of ten samples rather than by a repair (tacrx_core note, section 5.5). What is still open stands in `signoff/pending` with its reason, and CI prints that list.
 
 The noise figure of the LNA comes from .noise on transistors. ngspice has no periodic noise analysis, so the cascaded noise figure is a model estimate, from .noise on the mixer in its switching states.
 
-The planted faults are lna_emitter_coil (the LNA emitter coil written ten times its value), caught by s11; lna_q_coupler (the LNA's Q coupler taken from the cascode node instead of the tank), which moves the model's I/Q gain and is caught by iq_gain_mismatch_lowband from the model's block runs alone; and core_lo_via (one via of the Q LO route drawn one line pitch off), caught by LVS of the core.
+The planted faults are lna_emitter_coil (the LNA emitter coil written ten times its value), caught by s11; lna_q_coupler (the LNA's Q coupler taken from the cascode node instead of the tank), which moves the model's I/Q gain and is caught by iq_gain_mismatch_lowband from the model's block runs alone; core_lo_via (one via of the Q LO route drawn one line pitch off), caught by LVS of the core; and ctrl_foot_gate (the gate of the follower foot in tacrx_ctrl wired to the power-down line), which leaves the followers drawing in power-down and is caught by off_current.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, the electrical characteristics of both bands from the same run, and the model's curves over 5.15 to 5.85 GHz. doc/design_review.rst keeps the findings of each review with the rows that cover them.
 
@@ -149,19 +163,23 @@ CI stops at 120 minutes, and a machine may have only 2 cores, so the whole `.ci/
 
 ### 3.1 This build
 
-Run CI-e6041da (`.ci/run` on a clean clone of commit e6041da with an empty HOME, `/usr/bin/time` over the whole script) took 212.9 CPU-minutes and 30 min 0 s of wall time on an 8-core AMD EPYC with nothing else running, SIGNOFF PASS on both configurations. The build before this work, commit 5bfc2e8, took 212.8 CPU-minutes and 32 min 47 s of wall time on the same machine right after it (run CI-5bfc2e8, the same script on a clean clone), where the plan records 94.8 CPU-minutes for that commit on an idle 8-core AMD EPYC (tacrx architecture, section 5). This machine is therefore about 2.2 times slower than that one, and on it this build costs 0.1 CPU-minutes more than the build before it, with 2 min 47 s less wall time. Scaled by the ratio of the two runs, this build would take about 95 CPU-minutes on the machine of the plan's record, an estimate that no run on such a machine has checked. Single decks run one at a time on the idle machine show the same: the band-option rx run at tt, 10.30 GHz and 0.3 V took 67.0 s on commit 5bfc2e8 and 70.2 s on commit e6041da (runs speed-rx-tt-5bfc2e8 and speed-rx-tt-e6041da), against 47.7 s on the machine of the table in section 3.2. Both runs stay under the 120-minute limit on 8 cores, and on 2 cores of this machine the build would take about 107 minutes of wall time. The CPU budget stays open in `signoff/pending` until a run under 100 CPU-minutes.
+Run CI-eeb3bb6 (`.ci/run` on a clean clone of commit eeb3bb6 with an empty HOME, `/usr/bin/time` over the whole script) took 244.8 CPU-minutes and 36 min 2 s of wall time on an 8-core AMD EPYC with no other simulation running, SIGNOFF PASS on both configurations. The build before the power-down, commit e6041da, took 212.9 CPU-minutes on the same machine (run CI-e6041da), so this build costs 31.9 CPU-minutes more, where the plan records 94.8 for commit 5bfc2e8 on its reference machine, about 2.2 times faster. The first whole run of this work, run CI-c4d6640 (commit c4d6640), took 229.7 CPU-minutes and 44 min 57 s with three `make wake` simulations beside it for its first 10 minutes, and failed its fault check (design review, finding 59). The CPU budget stays open in `signoff/pending`.
 
-The table gives what this build adds and what it cut. The added costs were measured one deck at a time on the AMD EPYC with other jobs running (in the notes named), and the cuts in runs and in the time of the fault check.
+The table gives what the power-down adds and what was cut to pay for it. The per-run figures are user CPU of single runs on the AMD EPYC with other jobs beside them (section 3.2 names the runs), which vary by up to a third from run to run.
 
 | Change | Runs in a CI run | Cost |
 |---|---|---|
-| rail rows of the lna deck, and its log sweep from 0.1 GHz | 18 lna runs, 6 of them new | about 2.7 CPU-minutes more (tacrx_lna note, section 4.1) |
-| the LNA as the load of the divider deck | 40 div runs | about 1 CPU-minute more, a few percent a run (tacrx_core note, section 3.2) |
-| the model's block decks in the top cell's order, the LNA in the lo deck | every rf and lo run of the model | about 1.4 CPU-minutes more over the 20 rf runs of the 10 samples of two LOs (tacrx_model note, section 6) |
-| cut: the model's planted fault lna_q_coupler, caught by iq_gain_mismatch_lowband from block runs, in place of q_mixer_input and model_agreement | 10 block-only sample runs in place of 3 nominal model runs with 9 rx chain runs | the fault check took 133 s of wall time on 8 cores in run CI-e6041da against 384 s in run CI-5bfc2e8 |
-| cut: the div deck starts from a 1 mV latch split by default, so divider_start_split and divider_range_split share their runs with divider_range | 6 div runs fewer | about 3.6 CPU-minutes at the 36 s of one div run on this machine (run speed-div-tt-e6041da) |
+| control cell in every deck (fifteen hv MOS devices) | every run | about 10 % a transient step of the rx and supply decks, and gmin stepping in the operating points of the lna and model_rf decks (section 3.2) |
+| off deck: off current and off-state stress | 6 | about 2.4 CPU-minutes (run modes-off-e25c756, 145 s of user time for the six) |
+| wake deck, ctrl deck | 3 and 3 | about 0.5 CPU-minutes (10 s a wake run, under 1 s a ctrl run) |
+| planted fault ctrl_foot_gate, caught by off_current | 3 off runs | about 0.5 CPU-minutes |
+| bias switch, shunt and switching Vce rows | none, read from the rx runs at ss_cold | none |
+| cut: lna_stability_return reads the deck's default ground return and shares the runs of lna_stability | 3 lna runs fewer | one lna run a corner |
+| cut: the lna deck sweeps band and span once each for match, gain and noise | 18 lna runs | six operating points a run in place of nine |
+| cut: the op deck takes KLU | 4 op runs | 57.8 s to 15.7 s a run at tt (section 3.2) |
+| the lna deck's bias lines in its .nodeset, for the planted fault | 18 lna runs | back to gmin stepping in each operating point, 438 s of user time for 15 runs (run lna-nodeset-eeb3bb6) |
 
-No row was dropped or thinned. The supply deck (29 runs, 20 of them the mismatch samples of the locked rows) and the rx deck (38 runs and 9 chain runs) hold most of the run, and the checked cuts left on them do not hold their bounds (section 3.2).
+The divider and the chain started from power-down run outside CI (`make wake`, 89.5 CPU-minutes on commit c2408c7, tacrx_wake note). No row was dropped or thinned. The cuts pay for the new rows but not for the control cell's own cost in every deck, and no run under 100 CPU-minutes exists on this machine.
 
 ### 3.2 Decks and their checks
 
@@ -228,8 +246,11 @@ The table gives the whole runs and the targets recorded so far.
 | whole `.ci/run`, run CI-1ca7f8a (every row of both bands, SIGNOFF PASS on both configurations, AMD EPYC, 8 cores) | 104.6 min | 16 min 7 s |
 | `make supply-model`, 40 runs on 2 cores, runs supply-model-86d381b-deck and -model (AMD EPYC, other jobs running) | 55.5 min | 28 min 22 s |
 | `make crossings`, 92 runs on 4 cores, run crossings-c785359 on commit c785359 (AMD EPYC, idle) | 84.5 min | 21 min 16 s |
-| whole `.ci/run`, run CI-e6041da (this build, SIGNOFF PASS on both configurations, AMD EPYC, 8 cores, idle) | 212.9 min | 30 min 0 s |
+| whole `.ci/run`, run CI-e6041da (the band-option build, SIGNOFF PASS on both configurations, AMD EPYC, 8 cores, idle) | 212.9 min | 30 min 0 s |
 | whole `.ci/run`, run CI-5bfc2e8 (the build before it, on the same machine right after, idle) | 212.8 min | 32 min 47 s |
+| whole `.ci/run`, run CI-c4d6640 (power-down, fault check failed, three `make wake` runs beside it at first) | 229.7 min | 44 min 57 s |
+| `make wake` on commit c2408c7 (JOBS=3, other jobs running) | 89.5 min | 44 min 28 s |
+| whole `.ci/run`, run CI-eeb3bb6 (this build, AMD EPYC, 8 cores) | 244.8 min | 36 min 2 s |
 
 The rx deck shunts every node with 1 Gohm to ground, so that a chain with a dead input stage still finds an operating point at every corner. On the unfaulted chain at tt this moved the gain by 0.001 dB and the power by 0.017 mW (copies of run CI-46bf735, tacrx_model note, section 7.7).
 
