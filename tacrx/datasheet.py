@@ -524,11 +524,11 @@ def tables(run_name, config, report, values, rows, nominal, samples, commit):
     for row in rows:
         grouped[group_of_row(row)].append(row_entry(row, report, values))
     number_of = 0
-    for band, lines in grouped.items():
+    for group, lines in grouped.items():
         if not lines:
             continue
         number_of += 1
-        title = f"4.{number_of} {GROUP_TITLES[band]}"
+        title = f"4.{number_of} {GROUP_TITLES[group]}"
         text += [title, "-" * len(title), "",
                  "The rows of the specification and of this configuration are listed below, with the",
                  "worst value at each corner on the side of the limit and the judged figure of the",
@@ -558,10 +558,10 @@ def results_markdown(run_name, config, report, values, rows, commit):
     grouped = {group: [] for group in GROUP_TITLES}
     for row in rows:
         grouped[group_of_row(row)].append((row["name"], row_entry(row, report, values)))
-    for band, lines in grouped.items():
+    for group, lines in grouped.items():
         if not lines:
             continue
-        text += [f"{GROUP_TITLES[band]}:", "",
+        text += [f"{GROUP_TITLES[group]}:", "",
                  "| Row | Limit | tt | ss_cold | ff_hot | Samples | Unit | Source | Status |",
                  "|---|---|---|---|---|---|---|---|---|"]
         for name, cells in lines:
