@@ -89,7 +89,9 @@ the testbenches (111 pH and 60 mohm, four down-bonds and a TopMetal2 strap),
 and the rows are also held with that estimate 50 % larger. The pads and
 their ESD belong to the chip's pad ring. The rows take the specification's
 100 fF pad, and further rows add the kit's ESD diodes at rfin and at the LO
-pads.
+pads with the rails at the pins. With the ESD diodes at rfin and the rail
+bonds together, the input match fails the -9 dB row at the low end of the
+band option at the fast corner.
 
 2.1 Enable and power-down
 -------------------------
@@ -134,8 +136,8 @@ Output load                                            1 pF from each output to 
 
 Each of vdd and vss must be bonded with at least one bond of at most 1 nH
 and 0.5 ohm. The rows lna_stability_rail and s11_span_rail hold at every
-corner in that case, and their rows with the bonds 50 % larger too (run
-CI-eeb3bb6, section 4).
+corner in that case without the ESD diodes at rfin, and their rows with the
+bonds 50 % larger too (run CI-eeb3bb6, section 4).
 
 The figures are held at three corners unless section 4 says otherwise:
 tt (typical devices and passives, 2.5 V, 27 C), ss_cold (slow devices and

@@ -789,3 +789,25 @@ benches were built, each worked through by simulation.
        three corners (-3.19 dB at ff_hot).
      - The ``lna_emitter_coil`` fault of signoff/tacrx.toml; LNA note,
        section 7.14.
+
+8. Review of the ESD diodes with the rail bonds
+===============================================
+
+The top cell was run with the kit's ESD diodes at rfin and one bond of
+1 nH and 0.5 ohm on each rail together, a case that no row holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 60
+     - S11 fails the -9 dB limit at the low end of the band option at the
+       fast corner.
+     - moderate
+     - No circuit change. The documents state the case as failing.
+     - Datasheet, sections 2 and 3; LNA note, section 5; README.

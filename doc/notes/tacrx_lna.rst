@@ -408,12 +408,16 @@ of vdd and vss, is given in the datasheet's operating conditions.
 
 No band pin is needed. A pin would switch a cap_cmim in the input network
 through a kit MOS switch, whose on resistance sits in the match and adds to
-the noise figure, and whose off capacitance stays in the input. The single
-match holds S11 at -14.06 dB or better over 5.15 to 5.85 GHz at every corner,
-with the ESD diodes and with the return 50 % larger, the noise figure under
-2.35 dB, and the LNA gain within 0.9 dB over the span (ss_cold, 15.99 to
-16.89 dB), figures of section 4.2. A pin could only recover part of a 5 dB
-margin that is not needed.
+the noise figure, and whose off capacitance stays in the input. With the
+rails at the pins the single match holds S11 at -12.58 dB or better over
+5.15 to 5.85 GHz at every corner, with the ESD diodes and with the return
+50 % larger, and the noise figure at 2.50 dB or less (rows s11_span,
+s11_span_esd, s11_span_return_high and their noise rows in run CI-eeb3bb6).
+With the ESD diodes at rfin and the rail bonds together, the input match
+fails the -9 dB row at the low end of the band option at the fast corner,
+because the diodes return to the die's rails, which move against the board
+ground as section 4.4 describes for the pad. With the rails at the pins a
+pin could only recover part of a 3.5 dB margin that is not needed.
 
 6. Coil check
 =============

@@ -31,7 +31,7 @@ The pins of the top cell are listed below.
 
 With en low, tacrx_ctrl opens the bias switch and the feet of the core's followers and holds every bias line at vss, so the receiver draws only leakage from vdd. The wake-up from en rising took 70 to 113 ns over the corners in run modes-wake-0b7e404 (tacrx_ctrl note, section 3), and the power-down rows of section 1 give the figures of the CI run.
 
-The LNA's emitter coil returns through its own pin, vsslna, which the integrator bonds to the package ground apart from vss. Its return inductance adds to the emitter coil, so the benches carry an estimate of it (cells/tacrx_gndret.spice: a TopMetal2 strap and four down-bonds, 111 pH and 60 mohm), and the LNA rows also hold with that estimate 50 % larger. The cascode base decoupling returns to vdd and the pad to vss, so with the rails held at the pins the return carries the emitter current alone and closes no loop through the cascode (tacrx_lna note, section 3). The rails themselves reach the die through bonds, and their decoupling, tacrx_decap, would ring with them near 1 GHz, so a share of it is damped by rppd. Own rows put one bond of 1 nH and 0.5 ohm on each rail into the lna bench, and again with the bonds 50 % larger (tacrx_supply note, section 7). The pads and their ESD belong to the chip's pad ring: the locked rows take the specification's 100 fF pad, and own rows add the kit's diodevdd_2kv and diodevss_2kv at rfin and at the LO pads.
+The LNA's emitter coil returns through its own pin, vsslna, which the integrator bonds to the package ground apart from vss. Its return inductance adds to the emitter coil, so the benches carry an estimate of it (cells/tacrx_gndret.spice: a TopMetal2 strap and four down-bonds, 111 pH and 60 mohm), and the LNA rows also hold with that estimate 50 % larger. The cascode base decoupling returns to vdd and the pad to vss, so with the rails held at the pins the return carries the emitter current alone and closes no loop through the cascode (tacrx_lna note, section 3). The rails themselves reach the die through bonds, and their decoupling, tacrx_decap, would ring with them near 1 GHz, so a share of it is damped by rppd. Own rows put one bond of 1 nH and 0.5 ohm on each rail into the lna bench, and again with the bonds 50 % larger (tacrx_supply note, section 7). The pads and their ESD belong to the chip's pad ring: the locked rows take the specification's 100 fF pad, and own rows add the kit's diodevdd_2kv and diodevss_2kv at rfin and at the LO pads with the rails at the pins. With the ESD diodes at rfin and the rail bonds together, the input match fails the -9 dB row at the low end of the band option at the fast corner.
 
 ## 1. Results
 
