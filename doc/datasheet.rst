@@ -65,7 +65,7 @@ bias line at vss. It carries no RF.
 =======
 
 The pins of the top cell tacrx are listed below. The levels at rest are
-those that the lna bench read at tt in run CI-eeb3bb6 (iref_v and
+those that the lna bench read at tt in run CI-bb44ed4 (iref_v and
 bb_cm_drop_v).
 
 ==========  =========  =======================================  ================================
@@ -137,7 +137,7 @@ Output load                                            1 pF from each output to 
 Each of vdd and vss must be bonded with at least one bond of at most 1 nH
 and 0.5 ohm. The rows lna_stability_rail and s11_span_rail hold at every
 corner in that case without the ESD diodes at rfin, and their rows with the
-bonds 50 % larger too (run CI-eeb3bb6, section 4).
+bonds 50 % larger too (run CI-bb44ed4, section 4).
 
 The figures are held at three corners unless section 4 says otherwise:
 tt (typical devices and passives, 2.5 V, 27 C), ss_cold (slow devices and

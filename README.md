@@ -37,10 +37,10 @@ The LNA's emitter coil returns through its own pin, vsslna, which the integrator
 
 The switching core (divider, followers and both quads) is drawn by a gdstk script and signed off in its own configuration, signoff/tacrx_core.toml: zero errors in the kit's KLayout deck, an LVS match, capacitance-only extraction, and the divider row on the extracted core at every corner. Every row of the receiver's configuration, signoff/tacrx.toml, simulates the extracted core, with the other blocks as schematics with estimated pad and wire loads.
 
-The tables below are written by `make datasheet` from the report of run CI-eeb3bb6 (`.ci/run` on a clean clone of commit eeb3bb6 with an empty HOME, AMD EPYC, 8 cores), the same run that writes the datasheet's tables, so the two agree. Each cell is the worst value at that corner on the side of the row's limit, over both ends of the LO range and every other condition of the row; a row under mismatch gives the judged figure of its 10 fixed-seed samples at tt. Source is signoff's own label: "schematic" for every transistor row, because the configuration holds schematic blocks beside the extracted core (every bench that holds the core simulates its extracted netlist), and "model" for the model. Rows without "lowband" or "span" in their name are at the specified band.
+The tables below are written by `make datasheet` from the report of run CI-bb44ed4 (`.ci/run` on a clean clone of commit bb44ed4 with an empty HOME, Intel Xeon at 2.0 GHz, 8 cores), the same run that writes the datasheet's tables, so the two agree. Each cell is the worst value at that corner on the side of the row's limit, over both ends of the LO range and every other condition of the row; a row under mismatch gives the judged figure of its 10 fixed-seed samples at tt. Source is signoff's own label: "schematic" for every transistor row, because the configuration holds schematic blocks beside the extracted core (every bench that holds the core simulates its extracted netlist), and "model" for the model. Rows without "lowband" or "span" in their name are at the specified band.
 
 <!-- results: begin, written by make datasheet -->
-Written by `make datasheet` from run CI-eeb3bb6 (`signoff run signoff/tacrx.toml`, verdict PASS) on commit eeb3bb6.
+Written by `make datasheet` from run CI-bb44ed4 (`signoff run signoff/tacrx.toml`, verdict PASS) on commit bb44ed4.
 
 Specified band, 5.725 to 5.825 GHz:
 
@@ -163,7 +163,7 @@ CI stops at 120 minutes, and a machine may have only 2 cores, so the whole `.ci/
 
 ### 3.1 This build
 
-Run CI-eeb3bb6 (`.ci/run` on a clean clone of commit eeb3bb6 with an empty HOME, `/usr/bin/time` over the whole script) took 244.8 CPU-minutes and 36 min 2 s of wall time on an 8-core AMD EPYC with no other simulation running, SIGNOFF PASS on both configurations. The build before the power-down, commit e6041da, took 212.9 CPU-minutes on the same machine (run CI-e6041da), so this build costs 31.9 CPU-minutes more, where the plan records 94.8 for commit 5bfc2e8 on its reference machine, about 2.2 times faster. The first whole run of this work, run CI-c4d6640 (commit c4d6640), took 229.7 CPU-minutes and 44 min 57 s with three `make wake` simulations beside it for its first 10 minutes, and failed its fault check (design review, finding 59). The CPU budget stays open in `signoff/pending`.
+Run CI-eeb3bb6 (`.ci/run` on a clean clone of commit eeb3bb6 with an empty HOME, `/usr/bin/time` over the whole script) took 244.8 CPU-minutes and 36 min 2 s of wall time on an 8-core AMD EPYC with no other simulation running, SIGNOFF PASS on both configurations. The build before the power-down, commit e6041da, took 212.9 CPU-minutes on the same machine (run CI-e6041da), so this build costs 31.9 CPU-minutes more, where the plan records 94.8 for commit 5bfc2e8 on its reference machine, about 2.2 times faster. The first whole run of this work, run CI-c4d6640 (commit c4d6640), took 229.7 CPU-minutes and 44 min 57 s with three `make wake` simulations beside it for its first 10 minutes, and failed its fault check (design review, finding 59). The same circuit on commit bb44ed4, whose changes are to documents only, took 274.5 CPU-minutes and 39 min 34 s on an 8-core Intel Xeon at 2.0 GHz with no other simulation running (run CI-bb44ed4), against about 230 on that kind. The CPU budget stays open in `signoff/pending`.
 
 The table gives what the power-down adds and what was cut to pay for it. The per-run figures are user CPU of single runs on the AMD EPYC with other jobs beside them (section 3.2 names the runs), which vary by up to a third from run to run.
 
@@ -251,6 +251,7 @@ The table gives the whole runs and the targets recorded so far.
 | whole `.ci/run`, run CI-c4d6640 (power-down, fault check failed, three `make wake` runs beside it at first) | 229.7 min | 44 min 57 s |
 | `make wake` on commit c2408c7 (JOBS=3, other jobs running) | 89.5 min | 44 min 28 s |
 | whole `.ci/run`, run CI-eeb3bb6 (this build, AMD EPYC, 8 cores) | 244.8 min | 36 min 2 s |
+| whole `.ci/run`, run CI-bb44ed4 (the circuit of eeb3bb6, Intel Xeon at 2.0 GHz, 8 cores, no other simulation) | 274.5 min | 39 min 34 s |
 
 The rx deck shunts every node with 1 Gohm to ground, so that a chain with a dead input stage still finds an operating point at every corner. On the unfaulted chain at tt this moved the gain by 0.001 dB and the power by 0.017 mW (copies of run CI-46bf735, tacrx_model note, section 7.7).
 
