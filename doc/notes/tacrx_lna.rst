@@ -412,7 +412,7 @@ the noise figure, and whose off capacitance stays in the input. With the
 rails at the pins the single match holds S11 at -12.58 dB or better over
 5.15 to 5.85 GHz at every corner, with the ESD diodes and with the return
 50 % larger, and the noise figure at 2.50 dB or less (rows s11_span,
-s11_span_esd, s11_span_return_high and their noise rows in run CI-eeb3bb6).
+s11_span_esd, s11_span_return_high and their noise rows in run CI-bb44ed4).
 With the ESD diodes at rfin and the rail bonds together, the input match
 fails the -9 dB row at the low end of the band option at the fast corner,
 because the diodes return to the die's rails, which move against the board
